@@ -1,0 +1,53 @@
+# pinsize flow for the PGA. `make` builds everything up to the layouts; `make test` runs the tests.
+
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+export PDK_ROOT PDK
+
+SIZING := design/pga/sizing.toml
+CELLS := pga_gm
+PINSIZE := $(PYTHON) -m pinsize.cli
+
+.PHONY: all setup views layout check-rings test signoff clean
+
+all: setup views layout check-rings
+
+# SET-UP
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
+	mkdir -p build && touch $@
+
+# VIEWS
+VIEW_FILES := $(foreach c,$(CELLS),design/$(c)/$(c).spice build/$(c)/params.tcl)
+
+views: $(VIEW_FILES)
+
+$(VIEW_FILES) &: $(SIZING) $(wildcard pinsize/*.py)
+	$(PINSIZE) views --sizing $(SIZING) $(CELLS)
+
+# LAYOUT
+layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+build/gds/%.gds: layout/%.tcl build/%/params.tcl
+	mkdir -p build/gds build/magic
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/magic/$*.log 2>&1 \
+		|| { tail -30 build/magic/$*.log; exit 1; }
+	test -s $@
+
+check-rings: layout
+	$(KLAYOUT_PYTHON) layout/check_guard_rings.py $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+# TESTS AND SIGN-OFF
+test: setup
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/pga.toml
+
+clean:
+	rm -rf build

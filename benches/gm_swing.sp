@@ -1,0 +1,33 @@
+* pga_gm large-signal transconductance at rs = 1, ss, 0 C, 1.08 V
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+.include design/pga_gm/pga_gm.spice
+.temp 0
+.param vsup=1.08 vbi=0.72
+
+* BIAS
+vdd vdd 0 {vsup}
+vss vss 0 0
+vrs rs 0 {vsup}
+ibp vbp 0 10u
+xmb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=2
+
+* DIFFERENTIAL INPUT ABOUT VBI, OUTPUTS HELD AT VDD/2
+vid id 0 0
+egp gp 0 vol='vbi + v(id)/2'
+egn gn 0 vol='vbi - v(id)/2'
+vop outp 0 {vsup/2}
+von outn 0 {vsup/2}
+
+xdut gp gn outp outn vbp rs vdd vss pga_gm
+
+.control
+dc vid -0.2 0.2 0.002
+let iout = i(vop) - i(von)
+let gm = deriv(iout)
+meas dc iout_max max iout
+meas dc iout_min min iout
+meas dc gm0 find gm at=0
+print iout_max iout_min gm0
+wrdata build/pga_gm/gm_swing.txt iout
+.endc
+.end

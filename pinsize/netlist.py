@@ -1,0 +1,61 @@
+"""SPICE subcircuits from a topology and a sizing."""
+
+from .sizing import MOS_MODELS
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def device_line(instance, device):
+    nodes = " ".join(instance.nodes)
+    head = f"X{instance.name} {nodes} {device.spice_model}"
+    if device.model in MOS_MODELS:
+        w, l, nf = device.w, device.l, device.nf
+        finger = w / nf
+        drains, sources = (nf + 1) // 2, (nf + 2) // 2
+        return (f"{head} L={number(l)} W={number(w)} nf={nf}"
+                f" ad={number(drains * finger * 0.29)} as={number(sources * finger * 0.29)}"
+                f" pd={number(2 * drains * (finger + 0.29))} ps={number(2 * sources * (finger + 0.29))}"
+                f" nrd={number(0.29 / w)} nrs={number(0.29 / w)} sa=0 sb=0 sd=0 mult=1 m=1")
+    return f"{head} W={number(device.w)} L={number(device.l)} mult=1 m=1"
+
+
+def subckt(cell, sizing):
+    lines = [f"* {cell.name}, written by pinsize views from {sizing.path.name}"
+             f" (sizing fingerprint {sizing.fingerprint}); do not edit",
+             f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for instance in cell.instances:
+        lines.append(device_line(instance, sizing.device(cell.name, instance.size)))
+    lines.append(f".ends {cell.name}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_devices(text):
+    """Devices of a flat subcircuit as {name: (model, nodes, W, L, nf)}; used to match netlists."""
+    joined = []
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+
+    devices = {}
+    for line in joined:
+        if line[0].lower() != "x":
+            continue
+        words = line.split()
+        positional = [w for w in words[1:] if "=" not in w]
+        params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+        params = {k.lower(): v for k, v in params.items()}
+        model, nodes = positional[-1], tuple(positional[:-1])
+        name = words[0].upper()
+        if name in devices:
+            raise ValueError(f"device {name} appears twice")
+        size = tuple(float(params[k]) if k in params else None for k in ("w", "l"))
+        nf = int(float(params.get("nf", 1)))
+        devices[name] = (model, nodes, *size, nf)
+    return devices
