@@ -23,11 +23,11 @@ build/.setup: pyproject.toml
 	mkdir -p build && touch $@
 
 # VIEWS
-VIEW_FILES := $(foreach c,$(CELLS),design/$(c)/$(c).spice build/$(c)/params.tcl)
+VIEW_FILES := $(foreach c,$(CELLS),design/$(c)/$(c).spice design/$(c)/$(c).sch build/$(c)/params.tcl)
 
 views: $(VIEW_FILES)
 
-$(VIEW_FILES) &: $(SIZING) $(wildcard pinsize/*.py)
+$(VIEW_FILES) &: $(SIZING) $(wildcard pinsize/*.py) $(wildcard xschem/*.sch)
 	$(PINSIZE) views --sizing $(SIZING) $(CELLS)
 
 # LAYOUT

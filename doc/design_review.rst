@@ -76,3 +76,38 @@ First review
      - make stops before sign-off, .ci/run runs signoff run once, and the datasheet is built outside CI.
      - .ci/run runs `signoff run signoff/pga.toml` once and prints the time of each step. doc/ci_times.rst gives the times of a run.
      - none
+
+Second review
+-------------
+
+A second reading of the plan and the specification found four more cases. Each was checked with the shortest run that shows it where the block exists. Where the block is not built yet, the rule below is what its design and benches must meet, and the case stays open as a listed miss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 22 16
+
+   * - #
+     - failing case
+     - rule or fix
+     - run or state
+     - open item
+   * - 1
+     - No bench checks start-up. The DC solver can land on the running state of the self-biased reference even where the start-up branch is too weak, so a PGA that never powers up can pass every row.
+     - pga_bias gets a transient start-up bench on the extracted pga: VDD ramps from 0 in 1 us and in 1 ms with every node at 0, at every corner, and the bench fails unless the bias current and the output common mode settle to their operating-point values.
+     - Not built. pga_bias does not exist yet.
+     - misses:case_startup
+   * - 2
+     - No output level is stated. The output current of each half is bounded by k I1, so the low-load codes clip at less than half the output of code 7.
+     - The peak differential output that every code must deliver is to be stated, and k I1 sized from it at load word 0111 before the current budget is fixed, with a transient distortion bench at codes 7, 4 and 0. No document gives that level yet, and a limit cannot be made up here.
+     - benches/gm_swing.sp on pga_gm (ss, 0 C, 1.08 V, rs = 1, outputs held at 0.54 V): the differential output current is linear to about 43 uA and compresses beyond. That is 0.58 V peak across 27 kOhm (code 7) and 0.25 V across 11.4 kOhm (codes 4 and 0), as the case says.
+     - misses:case_output_swing
+   * - 3
+     - The output common mode is read only by the mc row, at tt, 27 C and 1.08 V, so a CMFB that misses VDD/2 at other corners passes every row.
+     - The amp bench measures the output common mode of every code at all 21 corners and fails beyond 50 mV from VDD/2. The loop bench fails when the loop gain never crosses unity.
+     - Not built. The amp and loop benches and the CMFB do not exist yet.
+     - misses:case_output_cm
+   * - 4
+     - vcm_ref is a bare tap of the string that also gives VDD/4 to the CMFB. A 1 uA load on vcm_ref pulls the outputs about 75 mV low, and no bench loads the pin.
+     - The CMFB gets its own VDD/4 string. The port table states the largest DC load on vcm_ref, the pin is buffered if the filter needs more than the string can give, and the benches run with that load.
+     - Not built. pga_bias does not exist yet.
+     - misses:case_vcm_ref_load

@@ -59,3 +59,27 @@ def parse_devices(text):
         nf = int(float(params.get("nf", 1)))
         devices[name] = (model, nodes, *size, nf)
     return devices
+
+
+def compare_devices(expected, actual):
+    """Differences between two netlists of one subcircuit, one line each; empty if they match."""
+    differences = []
+    heads = []
+    for text in (expected, actual):
+        lines = [line.split() for line in text.splitlines() if line.lower().startswith(".subckt")]
+        if len(lines) != 1:
+            raise ValueError(f"{len(lines)} .subckt lines where one is expected")
+        heads.append((lines[0][1], [word for word in lines[0][2:] if "=" not in word]))
+    if heads[0][0] != heads[1][0]:
+        differences.append(f"subcircuit: {heads[0][0]} expected, {heads[1][0]} found")
+    if heads[0][1] != heads[1][1]:
+        differences.append(f"ports: {' '.join(heads[0][1])} expected, {' '.join(heads[1][1])} found")
+
+    want, got = parse_devices(expected), parse_devices(actual)
+    differences += [f"{name}: missing" for name in sorted(want.keys() - got.keys())]
+    differences += [f"{name}: not expected" for name in sorted(got.keys() - want.keys())]
+    for name in sorted(want.keys() & got.keys()):
+        for field, a, b in zip(("model", "nodes", "W", "L", "nf"), want[name], got[name]):
+            if a != b:
+                differences.append(f"{name} {field}: {a} expected, {b} found")
+    return differences

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .cells import CELLS
 from .netlist import subckt
+from .schematic import fill_template
 
 
 def params_tcl(cell, sizing):
@@ -20,12 +21,18 @@ def params_tcl(cell, sizing):
     return "\n".join(lines) + "\n"
 
 
-def write_views(name, sizing, design_dir="design", build_dir="build"):
+def write_views(name, sizing, design_dir="design", build_dir="build", template_dir="xschem"):
     cell = CELLS[name](sizing)
     netlist = Path(design_dir) / name / f"{name}.spice"
+    schematic = netlist.with_suffix(".sch")
     params = Path(build_dir) / name / "params.tcl"
+
+    # Fill the template first, so a bad template leaves no view behind.
+    filled = fill_template(Path(template_dir) / f"{name}.sch", sizing, name)
+
     for path in (netlist, params):
         path.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(subckt(cell, sizing))
+    schematic.write_text(filled)
     params.write_text(params_tcl(cell, sizing))
-    return netlist, params
+    return netlist, schematic, params
