@@ -11,7 +11,7 @@ SIZING := design/pga/sizing.toml
 CELLS := pga_gm
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup views layout check-rings test signoff clean
+.PHONY: all setup views layout check-rings pictures test signoff clean
 
 all: setup views layout check-rings
 
@@ -41,6 +41,10 @@ build/gds/%.gds: layout/%.tcl build/%/params.tcl
 
 check-rings: layout
 	$(KLAYOUT_PYTHON) layout/check_guard_rings.py $(foreach c,$(CELLS),build/gds/$(c).gds)
+
+# Pictures of the layouts for doc/, committed with this rule as their generator
+pictures: layout
+	$(foreach c,$(CELLS),$(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$(c).gds doc/$(c)_layout.png;)
 
 # TESTS AND SIGN-OFF
 test: setup
