@@ -8,6 +8,7 @@ class Instance:
     name: str        # instance name without the X prefix, as drawn in xschem
     size: str        # device entry of sizing.toml
     nodes: tuple     # d g s b for a transistor, r0 r1 b for a resistor
+    switch: bool = False
 
 
 @dataclass(frozen=True)
@@ -38,7 +39,7 @@ def pga_gm(sizing):
     for index, (a, b) in enumerate(zip(chain, chain[1:]), start=1):
         instances.append(Instance(f"R{index}", "RU", (a, b, "vss")))
 
-    instances.append(Instance("MSW", "MSW", ("ta", "rs", "tb", "vss")))
+    instances.append(Instance("MSW", "MSW", ("ta", "rs", "tb", "vss"), switch=True))
     ports = ("gp", "gn", "outp", "outn", "vbp", "rs", "vdd", "vss")
     return Cell("pga_gm", ports, tuple(instances))
 

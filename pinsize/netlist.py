@@ -11,13 +11,13 @@ def device_line(instance, device):
     nodes = " ".join(instance.nodes)
     head = f"X{instance.name} {nodes} {device.spice_model}"
     if device.model in MOS_MODELS:
-        w, l, nf = device.w, device.l, device.nf
-        finger = w / nf
-        drains, sources = (nf + 1) // 2, (nf + 2) // 2
-        return (f"{head} L={number(l)} W={number(w)} nf={nf}"
-                f" ad={number(drains * finger * 0.29)} as={number(sources * finger * 0.29)}"
-                f" pd={number(2 * drains * (finger + 0.29))} ps={number(2 * sources * (finger + 0.29))}"
-                f" nrd={number(0.29 / w)} nrs={number(0.29 / w)} sa=0 sb=0 sd=0 mult=1 m=1")
+        # One single-finger device a finger, as drawn: a W=20 nf=4 device is not four W=5 fingers in these models
+        finger, fingers = device.finger_w, device.nf
+        return (f"{head} L={number(device.l)} W={number(finger)} nf=1"
+                f" ad={number(finger * 0.29)} as={number(finger * 0.29)}"
+                f" pd={number(2 * (finger + 0.29))} ps={number(2 * (finger + 0.29))}"
+                f" nrd={number(0.29 / finger)} nrs={number(0.29 / finger)} sa=0 sb=0 sd=0"
+                f" mult={fingers} m={fingers}")
     return f"{head} W={number(device.w)} L={number(device.l)} mult=1 m=1"
 
 
@@ -32,7 +32,7 @@ def subckt(cell, sizing):
 
 
 def parse_devices(text):
-    """Devices of a flat subcircuit as {name: (model, nodes, W, L, nf)}; used to match netlists."""
+    """Devices of a flat subcircuit as {name: (model, nodes, W, L, nf, m)}; used to match netlists."""
     joined = []
     for line in text.splitlines():
         line = line.strip()
@@ -57,7 +57,8 @@ def parse_devices(text):
             raise ValueError(f"device {name} appears twice")
         size = tuple(float(params[k]) if k in params else None for k in ("w", "l"))
         nf = int(float(params.get("nf", 1)))
-        devices[name] = (model, nodes, *size, nf)
+        multiplier = int(float(params.get("m", params.get("mult", 1))))
+        devices[name] = (model, nodes, *size, nf, multiplier)
     return devices
 
 
@@ -79,7 +80,7 @@ def compare_devices(expected, actual):
     differences += [f"{name}: missing" for name in sorted(want.keys() - got.keys())]
     differences += [f"{name}: not expected" for name in sorted(got.keys() - want.keys())]
     for name in sorted(want.keys() & got.keys()):
-        for field, a, b in zip(("model", "nodes", "W", "L", "nf"), want[name], got[name]):
+        for field, a, b in zip(("model", "nodes", "W", "L", "nf", "m"), want[name], got[name]):
             if a != b:
                 differences.append(f"{name} {field}: {a} expected, {b} found")
     return differences

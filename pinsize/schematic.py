@@ -4,8 +4,8 @@ from pathlib import Path
 from .netlist import number
 from .sizing import SizingError
 
-PLACEHOLDER = re.compile(r"\b([A-Z][A-Z0-9]*)_(W|L|NF)\b")
-SIZE_ATTRIBUTE = re.compile(r"(?:^|\s)(W|L|nf)=(\"[^\"]*\"|\S*)")
+PLACEHOLDER = re.compile(r"\b([A-Z][A-Z0-9]*)_(WF|W|L|NF)\b")
+SIZE_ATTRIBUTE = re.compile(r"(?:^|\s)(W|L|nf|mult)=(\"[^\"]*\"|\S*)")
 INSTANCE = re.compile(r"^C \{[^}]*\} [^{\n]*\{", re.M)
 POSITION = re.compile(r"^(?:N (-?[\d.]+) (-?[\d.]+)|C \{[^}\n]*\}) (-?[\d.]+) (-?[\d.]+)", re.M)
 
@@ -31,7 +31,7 @@ def escape(text):
 
 
 def fill_schematic(template, sizing, cell, source="template"):
-    """Schematic text with every NAME_W, NAME_L and NAME_NF replaced by the size of entry NAME."""
+    """Schematic text with every NAME_W, NAME_WF, NAME_L and NAME_NF replaced by the size of entry NAME."""
     devices = sizing.cells.get(cell, {})
 
     def size(match):
@@ -41,7 +41,7 @@ def fill_schematic(template, sizing, cell, source="template"):
         device = devices[name]
         if key == "NF":
             return str(device.nf)
-        return number(device.w if key == "W" else device.l)
+        return number({"W": device.w, "WF": device.finger_w, "L": device.l}[key])
 
     filled = PLACEHOLDER.sub(size, template)
 
@@ -52,7 +52,7 @@ def fill_schematic(template, sizing, cell, source="template"):
                 float(value.strip('"'))
             except ValueError:
                 raise SizingError(f"{source}: {key}={value} is left over, it is not a placeholder"
-                                  f" NAME_W, NAME_L or NAME_NF of an entry in {sizing.path}") from None
+                                  f" NAME_W, NAME_WF, NAME_L or NAME_NF of an entry in {sizing.path}") from None
 
     # note below the drawing
     xs, ys = [], []

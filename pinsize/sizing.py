@@ -5,7 +5,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-GRID_NM = 5
+from .rules import GRID_NM, RuleError, check_transistor
 
 # Device models pinsize may place, by sizing key "model"
 MOS_MODELS = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
@@ -89,6 +89,11 @@ def read_device(cell, name, table, path):
         raise SizingError(f"{where}: nf is for transistors only")
     if w_nm % (GRID_NM * nf):
         raise SizingError(f"{where}: finger width {table['w']}/{nf} um is off the {GRID_NM} nm grid")
+    if model in MOS_MODELS:
+        try:
+            check_transistor(model, w_nm / nf / 1000.0, table["l"], where)
+        except RuleError as error:
+            raise SizingError(str(error)) from None
     return Device(name, model, float(table["w"]), float(table["l"]), nf)
 
 

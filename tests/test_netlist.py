@@ -21,7 +21,7 @@ def test_pga_gm_devices(sizing):
     devices = parse_devices(subckt(pga_gm(sizing), sizing))
     units = 2 * sizing.count("pga_gm", "rs_units", "outer") + sizing.count("pga_gm", "rs_units", "inner")
     assert len(devices) == 8 + 1 + units
-    assert devices["XM1P"] == ("sky130_fd_pr__nfet_01v8_lvt", ("xp", "gp", "sp", "vss"), 20.0, 0.5, 4)
+    assert devices["XM1P"] == ("sky130_fd_pr__nfet_01v8_lvt", ("xp", "gp", "sp", "vss"), 5.0, 0.5, 1, 4)
     assert devices["XM8N"][1] == ("outn", "xn", "vss", "vss")
     assert devices["XMSW"][1] == ("ta", "rs", "tb", "vss")
 
@@ -37,12 +37,19 @@ def test_rs_chain_is_one_series_path(sizing):
     assert set(ends.values()) == {2}
 
 
-def test_no_multiplier_on_own_subcircuits(sizing):
+def test_only_kit_devices_carry_a_multiplier(sizing):
     text = subckt(pga_gm(sizing), sizing)
     for line in text.splitlines():
         if line.startswith("X"):
-            assert "sky130_fd_pr__" in line
-            assert not re.search(r"\bm=(?!1\b)", line)
+            assert " sky130_fd_pr__" in line
+
+
+def test_fingers_are_single_devices(sizing):
+    devices = parse_devices(subckt(pga_gm(sizing), sizing))
+    for name in ("XM1P", "XM2N", "XM6P", "XM8N", "XMSW"):
+        model, nodes, w, l, nf, m = devices[name]
+        size = sizing.device("pga_gm", name[1:].rstrip("PN") if name != "XMSW" else "MSW")
+        assert (w * m, nf, m) == (size.w, 1, size.nf)
 
 
 def test_netlist_names_its_sizing(sizing):

@@ -75,10 +75,13 @@ def test_template_sizes_are_symbolic(sizing):
             drawn[keys["name"]] = keys
     for instance in CELLS["pga_gm"](sizing).instances:
         keys = drawn.pop(instance.name)
-        assert (keys["W"], keys["L"]) == (f"{instance.size}_W", f"{instance.size}_L")
+        assert keys["L"] == f"{instance.size}_L"
         if sizing.device("pga_gm", instance.size).model in MOS_MODELS:
-            assert keys["nf"] == f"{instance.size}_NF"
-        assert keys.get("mult") == "1" and "m" not in keys
+            # single fingers, counted by the kit symbol's mult
+            assert (keys["W"], keys["nf"], keys["mult"]) == (f"{instance.size}_WF", "1", f"{instance.size}_NF")
+        else:
+            assert (keys["W"], keys.get("mult")) == (f"{instance.size}_W", "1")
+        assert "m" not in keys
     assert drawn == {}
 
 
@@ -100,8 +103,8 @@ def test_miswired_schematic_is_caught(tmp_path, sizing):
 
 
 def test_unknown_placeholder_is_refused(sizing):
-    template = TEMPLATE.read_text().replace("W=M8_W", "W=M9_W")
-    with pytest.raises(SizingError, match="M9_W has no entry pga_gm.M9"):
+    template = TEMPLATE.read_text().replace("W=M8_WF", "W=M9_WF")
+    with pytest.raises(SizingError, match="M9_WF has no entry pga_gm.M9"):
         fill_schematic(template, sizing, "pga_gm")
 
 

@@ -112,10 +112,10 @@ C {devices/ipin.sym} 0 370 3 0 {name=p6 lab=rs sim_pinnumber=6}
 C {devices/iopin.sym} 0 -290 3 0 {name=p7 lab=vdd sim_pinnumber=7}
 C {devices/iopin.sym} 0 470 1 0 {name=p8 lab=vss sim_pinnumber=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -780 -100 0 0 {name=M1P
-W=M1_W
+W=M1_WF
 L=M1_L
-nf=M1_NF
-mult=1
+nf=1
+mult=M1_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -126,10 +126,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -740 -190 0 1 {name=M2P
-W=M2_W
+W=M2_WF
 L=M2_L
-nf=M2_NF
-mult=1
+nf=1
+mult=M2_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -140,10 +140,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -780 90 0 0 {name=M6P
-W=M6_W
+W=M6_WF
 L=M6_L
-nf=M6_NF
-mult=1
+nf=1
+mult=M6_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -154,10 +154,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -1060 90 0 1 {name=M8P
-W=M8_W
+W=M8_WF
 L=M8_L
-nf=M8_NF
-mult=1
+nf=1
+mult=M8_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -171,10 +171,10 @@ C {devices/lab_pin.sym} -640 -100 0 1 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -940 -150 0 0 {name=l2 lab=xp}
 C {devices/lab_pin.sym} -680 0 0 0 {name=l3 lab=sp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -100 0 1 {name=M1N
-W=M1_W
+W=M1_WF
 L=M1_L
-nf=M1_NF
-mult=1
+nf=1
+mult=M1_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -185,10 +185,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -190 0 0 {name=M2N
-W=M2_W
+W=M2_WF
 L=M2_L
-nf=M2_NF
-mult=1
+nf=1
+mult=M2_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -199,10 +199,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 780 90 0 1 {name=M6N
-W=M6_W
+W=M6_WF
 L=M6_L
-nf=M6_NF
-mult=1
+nf=1
+mult=M6_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -213,10 +213,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1060 90 0 0 {name=M8N
-W=M8_W
+W=M8_WF
 L=M8_L
-nf=M8_NF
-mult=1
+nf=1
+mult=M8_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -326,10 +326,10 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -650 -40 0 0 {name=l18 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 3 0 {name=MSW
-W=MSW_W
+W=MSW_WF
 L=MSW_L
-nf=MSW_NF
-mult=1
+nf=1
+mult=MSW_NF
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"

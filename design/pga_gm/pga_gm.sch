@@ -112,10 +112,10 @@ C {devices/ipin.sym} 0 370 3 0 {name=p6 lab=rs sim_pinnumber=6}
 C {devices/iopin.sym} 0 -290 3 0 {name=p7 lab=vdd sim_pinnumber=7}
 C {devices/iopin.sym} 0 470 1 0 {name=p8 lab=vss sim_pinnumber=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -780 -100 0 0 {name=M1P
-W=20
+W=5
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -126,10 +126,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -740 -190 0 1 {name=M2P
-W=10
+W=5
 L=1
-nf=2
-mult=1
+nf=1
+mult=2
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -140,10 +140,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -780 90 0 0 {name=M6P
-W=12
+W=5
 L=1
-nf=2
-mult=1
+nf=1
+mult=2
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -154,10 +154,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -1060 90 0 1 {name=M8P
-W=24
+W=5
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -171,10 +171,10 @@ C {devices/lab_pin.sym} -640 -100 0 1 {name=l1 lab=vss}
 C {devices/lab_pin.sym} -940 -150 0 0 {name=l2 lab=xp}
 C {devices/lab_pin.sym} -680 0 0 0 {name=l3 lab=sp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -100 0 1 {name=M1N
-W=20
+W=5
 L=0.5
-nf=4
-mult=1
+nf=1
+mult=4
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -185,10 +185,10 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -190 0 0 {name=M2N
-W=10
+W=5
 L=1
-nf=2
-mult=1
+nf=1
+mult=2
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -199,10 +199,10 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 780 90 0 1 {name=M6N
-W=12
+W=5
 L=1
-nf=2
-mult=1
+nf=1
+mult=2
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -213,10 +213,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1060 90 0 0 {name=M8N
-W=24
+W=5
 L=1
-nf=4
-mult=1
+nf=1
+mult=4
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -326,10 +326,10 @@ spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -650 -40 0 0 {name=l18 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 3 0 {name=MSW
-W=20
+W=5
 L=0.15
-nf=4
-mult=1
+nf=1
+mult=4
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -342,4 +342,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} -500 300 0 1 {name=l19 lab=ta}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l20 lab=tb}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l21 lab=vss}
-T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint e414d0249a0835e5); do not edit} -1120 550 0 0 0.4 0.4 {}
+T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint 16fbc6ae3bdc85f8); do not edit} -1120 550 0 0 0.4 0.4 {}

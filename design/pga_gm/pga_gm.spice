@@ -1,13 +1,13 @@
-* pga_gm, written by pinsize views from sizing.toml (sizing fingerprint e414d0249a0835e5); do not edit
+* pga_gm, written by pinsize views from sizing.toml (sizing fingerprint 16fbc6ae3bdc85f8); do not edit
 .subckt pga_gm gp gn outp outn vbp rs vdd vss
-XM1P xp gp sp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XM2P xp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XM6P sp xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 mult=1 m=1
-XM8P outp xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 mult=1 m=1
-XM1N xn gn sn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-XM2N xn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-XM6N sn xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=12 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0241667 nrs=0.0241667 sa=0 sb=0 sd=0 mult=1 m=1
-XM8N outn xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 nrd=0.0120833 nrs=0.0120833 sa=0 sb=0 sd=0 mult=1 m=1
+XM1P xp gp sp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
+XM2P xp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
+XM6P sp xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
+XM8P outp xp vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
+XM1N xn gn sn vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
+XM2N xn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
+XM6N sn xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
+XM8N outn xn vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
 XR1 sp rp1 vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XR2 rp1 ta vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XR3 ta ri1 vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
@@ -22,5 +22,5 @@ XR11 ri8 ri9 vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XR12 ri9 tb vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XR13 tb rn1 vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XR14 rn1 sn vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-XMSW ta rs tb vss sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+XMSW ta rs tb vss sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
 .ends pga_gm
