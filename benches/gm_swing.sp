@@ -9,7 +9,7 @@ vdd vdd 0 {vsup}
 vss vss 0 0
 vrs rs 0 {vsup}
 ibp vbp 0 10u
-xmb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=10 nf=2
+xmb vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 m=2
 
 * DIFFERENTIAL INPUT ABOUT VBI, OUTPUTS HELD AT VDD/2
 vid id 0 0

@@ -44,11 +44,11 @@ The sizes in design/pga/sizing.toml are a hand starting point (I1 about 10 uA, k
      - 2
    * - M6
      - nfet_01v8
-     - 12 / 1
+     - 10 / 1
      - 2
    * - M8
      - nfet_01v8
-     - 24 / 1
+     - 20 / 1
      - 4
    * - MSW
      - nfet_01v8
@@ -59,7 +59,9 @@ The sizes in design/pga/sizing.toml are a hand starting point (I1 about 10 uA, k
      - 1.41 / 3.2, about 1.0 kOhm at tt
      - 2 outer units on each side, 10 inner units
 
-Rs is then about 4 kOhm with rs high and 14 kOhm with rs low. The large-signal bench benches/gm_swing.sp (ss, 0 C, 1.08 V, outputs held at 0.54 V) gives a small-signal transconductance of 0.83 mS and a differential output current that is linear to about 43 uA, that is 2 k I1 plus the 7 % that M8 at VDD/2 carries over M6.
+Every finger is 5 um wide, the width at which the gm/ID tables are made, and is drawn and netlisted as its own single-finger device (W = 5 um, nf = 1, m = the finger count). In the sky130 models an nfet_01v8_lvt of W = 20 um, nf = 4 is not four 5 um fingers: at tt, 27 C and L = 0.5 um its gm is 9 % higher, because the model bins and the threshold terms follow the total width. The single-finger netlist is what the layout extracts to, and what the tables scale exactly.
+
+Rs is then about 4 kOhm with rs high and 14 kOhm with rs low. The large-signal bench benches/gm_swing.sp (ss, 0 C, 1.08 V, outputs held at 0.54 V) gives a small-signal transconductance of 0.82 mS and a differential output current that is linear to about 43 uA, that is 2 k I1 plus the 7 % that M8 at VDD/2 carries over M6.
 
 Layout
 ------
