@@ -11,9 +11,9 @@ SIZING := design/pga/sizing.toml
 CELLS := pga_gm
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup views layout check-rings pictures test signoff clean
+.PHONY: all setup views tables opcheck layout check-rings pictures test signoff clean
 
-all: setup views layout check-rings
+all: setup views tables opcheck layout check-rings
 
 # SET-UP
 setup: build/.setup
@@ -29,6 +29,15 @@ views: $(VIEW_FILES)
 
 $(VIEW_FILES) &: $(SIZING) $(wildcard pinsize/*.py) $(wildcard xschem/*.sch)
 	$(PINSIZE) views --sizing $(SIZING) $(CELLS)
+
+# GM/ID TABLES AND THE LOOKUP CHECK
+WORKERS ?= $(shell nproc)
+
+tables: setup
+	$(PINSIZE) tables --workers $(WORKERS)
+
+opcheck: views tables
+	$(PINSIZE) opcheck --sizing $(SIZING) --workers $(WORKERS)
 
 # LAYOUT
 layout: $(foreach c,$(CELLS),build/gds/$(c).gds)

@@ -20,8 +20,8 @@ First review
      - pfet_01v8 current sources need about 1.07 V of threshold at ss, 0 C (10/1 um), so M2, M12, the mirrors and the reference stop at 1.08 V.
      - high
      - Every pMOS source, mirror and reference device is pfet_01v8_lvt with L of at least 0.35 um, and every pMOS source leaves its diode branch its saturation voltage at ss, 0 C, 1.08 V. In pga_gm, M2 is a pfet_01v8_lvt of L = 1 um.
-     - Not yet. The amp and bias benches that print vds minus vdsat of M2, M12 and the reference devices do not exist.
-     - pga:spec:*, pinsize:rules
+     - The sizing reader refuses a pfet_01v8_lvt under 0.35 um (tests/test_rules.py). The amp and bias benches that print vds minus vdsat of M2, M12 and the reference devices do not exist yet.
+     - pga:spec:*
    * - 2
      - The highest gain lands at 16 to 18 dB, because k RLd/Rs ignores the follower gain of M1, the output conductance across RLd/2 and the roll-off at 2 MHz.
      - high
@@ -43,15 +43,15 @@ First review
    * - 5
      - The lookup check is undefined on switches (VDS = 0, gm = 0), and interpolation across length bins misses gds by 6 to 78 %.
      - high
-     - Length is chosen from the tabulated list, queries outside the grid raise, and switches are checked on their on-resistance from a direct .op.
-     - Not yet. The tables, the lookup and opcheck do not exist.
-     - pinsize:tables, pinsize:opcheck
+     - Length is chosen from the tabulated list, queries outside the grid raise, and switches are checked on their on-resistance from a direct .op. The tables are made at one 5 um finger and every device is netlisted and drawn as single fingers of that width, because a W = 20 um, nf = 4 device is not four 5 um fingers in these models.
+     - tests/test_lookup.py (untabulated length, VDS = 0, garbled, truncated and missing tables, nokit), tests/test_opcheck.py (4.9 % passes and 5.1 % fails on gm and gds, worst picks in both orders, a whole run at tt), `pinsize opcheck` passing on pga_gm at all 21 corners, and the swapped_tables fault failing it inside the sign-off run (doc/tables.rst).
+     - none for pga_gm; the other cells come with pinsize:first_pass
    * - 6
      - opcheck read the sizing of the previous landing, and the mc bench read extracted gains before anything was extracted.
      - high
-     - The flow runs first pass, refinement, views, opcheck, layout, typical gains, sign-off in that order, and opcheck.csv carries the fingerprint of the sizing. Every view that pinsize writes already names the fingerprint of the sizing it came from.
-     - Not yet. opcheck and the gain table do not exist.
-     - pinsize:opcheck, pga:rebuilt
+     - The flow runs first pass, refinement, views, opcheck, layout, typical gains, sign-off in that order, and opcheck.csv carries the fingerprint of the sizing. Every view that pinsize writes names the fingerprint of the sizing it came from, and opcheck refuses a netlist whose fingerprint is not that of the sizing it is given.
+     - `make` runs views, tables and opcheck before the layout. tests/test_opcheck.py checks the fingerprint in opcheck.csv and the refusal of a stale netlist. The mc bench and the gain table do not exist yet.
+     - pga:rebuilt, pga:spec:mc_yield
    * - 7
      - The supply current passes 150 uA at the low resistor crossing (ss, 85 C), where a res_high_po beta multiplier gives +43 %.
      - high

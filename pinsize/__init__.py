@@ -1,3 +1,3 @@
 """pinsize: gm/ID sizing of SKY130 analog blocks."""
 
-__version__ = "0.1.0"
+__version__ = "0.2.0"

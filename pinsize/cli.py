@@ -1,9 +1,14 @@
 """Command line of pinsize."""
 
 import argparse
+import os
 import sys
 
+from .lookup import TableError
+from .opcheck import OpcheckError, opcheck, read_corners, summary, write_csv
 from .sizing import SizingError, read_sizing
+from .spice import SpiceError
+from .tables import CORNERS, DEVICES, TEMPS, build_tables
 from .views import write_views
 
 
@@ -12,6 +17,41 @@ def views(args):
     for cell in args.cells:
         for path in write_views(cell, sizing, args.design, args.build):
             print(f"pinsize views: wrote {path}")
+
+
+def tables(args):
+    try:
+        build_tables(args.out, devices=args.device or DEVICES, corners=args.corner or CORNERS,
+                     temps=args.temp or TEMPS, workers=args.workers, pdk=args.pdk)
+    except TableError as error:
+        print(f"pinsize: {error}", file=sys.stderr)
+        raise SystemExit(2) from None
+
+
+def check_operating_points(args):
+    sizing = read_sizing(args.sizing)
+    netlist = args.netlist or f"{args.design}/{args.cell}/{args.cell}.spice"
+    try:
+        first = open(netlist).readline()
+    except OSError as error:
+        raise OpcheckError(f"cannot read {netlist}: {error.strerror}") from None
+    if sizing.fingerprint not in first:
+        raise OpcheckError(f"{netlist} was not written from {args.sizing} as it is now; run pinsize views")
+
+    result = opcheck(sizing, args.cell, netlist, read_corners(args.corners), args.tables,
+                     args.runs, workers=args.workers)
+    write_csv(result, args.out, sizing)
+    for line in summary(result):
+        print(f"opcheck: {line}")
+    checked = {(row.corner, row.device) for row in result.rows}
+    if result.failed:
+        for row in result.failed[:10]:
+            shown = "" if row.error_pct is None else f" {row.error_pct:.2f} % (limit {row.limit_pct:g} %)"
+            print(f"opcheck: {row.status}: {row.corner} {row.device} {row.quantity}{shown} {row.note}")
+        print(f"opcheck: FAIL: {len(result.failed)} of {len(result.rows)} comparisons failed or were not made;"
+              f" see {args.out}")
+        raise SystemExit(1)
+    print(f"opcheck: PASS: {len(result.rows)} comparisons of {len(checked)} devices and corners; see {args.out}")
 
 
 def main(argv=None):
@@ -25,9 +65,34 @@ def main(argv=None):
     command.add_argument("cells", nargs="*", default=["pga_gm"])
     command.set_defaults(run=views)
 
+    command = commands.add_parser("tables", help="build the gm/ID tables from ngspice sweeps")
+    command.add_argument("--out", default="build/tables")
+    command.add_argument("--workers", type=int, default=os.cpu_count())
+    command.add_argument("--pdk", help="kit under $PDK_ROOT (default $PDK, else sky130A)")
+    command.add_argument("--device", action="append", choices=DEVICES)
+    command.add_argument("--corner", action="append", choices=CORNERS)
+    command.add_argument("--temp", action="append", type=int, choices=TEMPS)
+    command.set_defaults(run=tables)
+
+    command = commands.add_parser("opcheck", help="hold lookups to direct ngspice operating points")
+    command.add_argument("--sizing", default="design/pga/sizing.toml")
+    command.add_argument("--cell", default="pga_gm")
+    command.add_argument("--design", default="design")
+    command.add_argument("--netlist")
+    command.add_argument("--corners", default="signoff/pga.limits.toml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--runs", default="build/pga/opcheck")
+    command.add_argument("--out", default="build/pga/opcheck.csv")
+    command.add_argument("--workers", type=int, default=os.cpu_count())
+    command.set_defaults(run=check_operating_points)
+
     args = parser.parse_args(argv)
     try:
         args.run(args)
+    except (OpcheckError, SpiceError, TableError) as error:
+        print(f"pinsize: {error}", file=sys.stderr)
+        print("opcheck: FAIL" if args.command == "opcheck" else f"{args.command}: FAIL", file=sys.stderr)
+        return 2
     except SizingError as error:
         print(f"pinsize: {error}", file=sys.stderr)
         return 2

@@ -7,16 +7,20 @@ def number(value):
     return f"{value:.6g}"
 
 
+def finger_parameters(finger):
+    """Diffusion geometry of one single-finger device, as the kit's xschem symbols give it."""
+    return (f"ad={number(finger * 0.29)} as={number(finger * 0.29)}"
+            f" pd={number(2 * (finger + 0.29))} ps={number(2 * (finger + 0.29))}"
+            f" nrd={number(0.29 / finger)} nrs={number(0.29 / finger)} sa=0 sb=0 sd=0")
+
+
 def device_line(instance, device):
     nodes = " ".join(instance.nodes)
     head = f"X{instance.name} {nodes} {device.spice_model}"
     if device.model in MOS_MODELS:
         # One single-finger device a finger, as drawn: a W=20 nf=4 device is not four W=5 fingers in these models
         finger, fingers = device.finger_w, device.nf
-        return (f"{head} L={number(device.l)} W={number(finger)} nf=1"
-                f" ad={number(finger * 0.29)} as={number(finger * 0.29)}"
-                f" pd={number(2 * (finger + 0.29))} ps={number(2 * (finger + 0.29))}"
-                f" nrd={number(0.29 / finger)} nrs={number(0.29 / finger)} sa=0 sb=0 sd=0"
+        return (f"{head} L={number(device.l)} W={number(finger)} nf=1 {finger_parameters(finger)}"
                 f" mult={fingers} m={fingers}")
     return f"{head} W={number(device.w)} L={number(device.l)} mult=1 m=1"
 
