@@ -11,7 +11,7 @@ SIZING := design/pga/sizing.toml
 CELLS := pga_gm
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup views tables opcheck layout check-rings pictures test signoff clean
+.PHONY: all setup views tables opcheck layout check-rings pictures gm-study test signoff clean
 
 all: setup views tables opcheck layout check-rings
 
@@ -54,6 +54,18 @@ check-rings: layout
 # Pictures of the layouts for doc/, committed with this rule as their generator
 pictures: layout
 	$(foreach c,$(CELLS),$(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$(c).gds doc/$(c)_layout.png;)
+
+# pga_gm transconductance on the schematic and the extracted netlist, rs high and low
+gm-study: views layout
+	mkdir -p build/pga_gm
+	signoff extract signoff/pga.toml pga_gm
+	for netlist in design/pga_gm/pga_gm.spice build/extracted/pga_gm.spice; do \
+	  for rs in '{vsup}' 0; do \
+	    sed -e "s#^.include .*#.include $$netlist#" -e "s#^vrs rs 0 .*#vrs rs 0 $$rs#" -e "s#^wrdata .*##" \
+	      benches/gm_swing.sp > build/pga_gm/gm_study.sp; \
+	    printf '%s rs=%s ' $$netlist $$rs; ngspice -b build/pga_gm/gm_study.sp 2>&1 | grep '^gm0 ='; \
+	  done; \
+	done | tee build/pga_gm/gm_study.txt
 
 # TESTS AND SIGN-OFF
 test: setup

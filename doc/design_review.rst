@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the PGA was reviewed before any circuit was drawn. The table below keeps each finding with its fix and the test or run that covers it. A row whose test does not exist yet says so, and its item stays open in signoff/pending.
+Two readings of the plan found the faults below before any circuit was drawn. The table keeps each finding with its fix and the test or run that covers it. A row whose test does not exist yet says so, and its item stays open in signoff/pending.
 
 First review
 ------------

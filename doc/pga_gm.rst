@@ -93,3 +93,26 @@ layout/pga_gm.tcl draws the cell from build/pga_gm/params.tcl with Magic's sky13
 Every dummy has drain, gate and source on its ring's rail. The generator stops with an error when a device's fingers or a set of resistor units do not have their centroid on the row centre. Nets run on metal2 along the rows and on metal3 between them, with the p-side nets on the left and the n-side nets mirrored on the right. The four vss rings are joined on metal2, so each stays a closed loop on every layer, which layout/check_guard_rings.py checks. doc/pga_gm_layout.png is a picture of the cell, written by `make pictures`.
 
 In the sign-off run of doc/ci_times.rst the cell is 34.98 um by 53.25 um (1862.7 um2), is clean in KLayout's and Magic's DRC, matches its schematic (23 devices, 8 ports) and extracts 154.3 fF and 6641 resistors of wiring.
+
+After extraction
+----------------
+
+`make gm-study` runs benches/gm_swing.sp (ss, 0 C, 1.08 V) on the schematic netlist and on the netlist that `signoff extract` writes from the layout (build/extracted/pga_gm.spice, with wiring resistance and capacitance):
+
+.. list-table::
+   :header-rows: 1
+
+   * - rs
+     - schematic gm (mS)
+     - extracted gm (mS)
+     - change
+   * - 1
+     - 0.824
+     - 0.790
+     - -4.1 % (-0.36 dB)
+   * - 0
+     - 0.265
+     - 0.260
+     - -1.9 % (-0.17 dB)
+
+Both changes match about 200 Ohm of wiring resistance in series with Rs, which weighs more against the 4 kOhm of rs = 1 than against the 14 kOhm of rs = 0. The first pass must carry this as a fifth loss term of code 7, or the Rs chain must be wired wider.

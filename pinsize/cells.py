@@ -6,9 +6,10 @@ from dataclasses import dataclass
 @dataclass(frozen=True)
 class Instance:
     name: str        # instance name without the X prefix, as drawn in xschem
-    size: str        # device entry of sizing.toml
-    nodes: tuple     # d g s b for a transistor, r0 r1 b for a resistor
+    size: str        # device entry of sizing.toml, or the name of an own cell
+    nodes: tuple     # d g s b for a transistor, r0 r1 b for a resistor, the ports of an own cell
     switch: bool = False
+    cell: bool = False  # an instance of an own cell, never multiplied
 
 
 @dataclass(frozen=True)

@@ -1,6 +1,6 @@
 """SPICE subcircuits from a topology and a sizing."""
 
-from .sizing import MOS_MODELS
+from .sizing import CAP_MODELS, MOS_MODELS
 
 
 def number(value):
@@ -22,6 +22,8 @@ def device_line(instance, device):
         finger, fingers = device.finger_w, device.nf
         return (f"{head} L={number(device.l)} W={number(finger)} nf=1 {finger_parameters(finger)}"
                 f" mult={fingers} m={fingers}")
+    if device.model in CAP_MODELS:
+        return f"{head} W={number(device.w)} L={number(device.l)} MF=1 m=1"
     return f"{head} W={number(device.w)} L={number(device.l)} mult=1 m=1"
 
 
@@ -30,7 +32,10 @@ def subckt(cell, sizing):
              f" (sizing fingerprint {sizing.fingerprint}); do not edit",
              f".subckt {cell.name} {' '.join(cell.ports)}"]
     for instance in cell.instances:
-        lines.append(device_line(instance, sizing.device(cell.name, instance.size)))
+        if instance.cell:
+            lines.append(f"X{instance.name} {' '.join(instance.nodes)} {instance.size}")
+        else:
+            lines.append(device_line(instance, sizing.device(cell.name, instance.size)))
     lines.append(f".ends {cell.name}")
     return "\n".join(lines) + "\n"
 
