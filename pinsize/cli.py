@@ -54,6 +54,23 @@ def check_operating_points(args):
     print(f"opcheck: PASS: {len(result.rows)} comparisons of {len(checked)} devices and corners; see {args.out}")
 
 
+def datasheet(args):
+    from .datasheet import DatasheetError, format_rows, read_datasheet
+    try:
+        sheet = read_datasheet(args.path)
+    except DatasheetError as error:
+        print(f"pinsize: {error}", file=sys.stderr)
+        print("datasheet: refused", file=sys.stderr)
+        raise SystemExit(2) from None
+    for warning in sheet.warnings:
+        print(f"pinsize: {sheet.path}: CACE: {warning}", file=sys.stderr)
+    print(f"{sheet.name}: {sheet.description}")
+    print(f"pins: {' '.join(pin.name for pin in sheet.pins)}")
+    print(f"corners: {len(sheet.corners)}: {' '.join(corner.name for corner in sheet.corners)}")
+    for line in format_rows(sheet):
+        print(line)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pinsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -85,6 +102,10 @@ def main(argv=None):
     command.add_argument("--out", default="build/pga/opcheck.csv")
     command.add_argument("--workers", type=int, default=os.cpu_count())
     command.set_defaults(run=check_operating_points)
+
+    command = commands.add_parser("datasheet", help="read a CACE datasheet and print its rows")
+    command.add_argument("path", help="the datasheet, for instance cace/pga.yaml")
+    command.set_defaults(run=datasheet)
 
     args = parser.parse_args(argv)
     try:
