@@ -8,7 +8,10 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 export PDK_ROOT PDK
 
 SIZING := design/pga/sizing.toml
-CELLS := pga_gm
+BIAS_SIZING := design/pga_bias/sizing.toml
+PGA_CELLS := pga_gm pga_core pga
+BIAS_CELLS := pga_bias
+LAYOUT_CELLS := pga_gm
 PINSIZE := $(PYTHON) -m pinsize.cli
 
 .PHONY: all setup views tables opcheck layout check-rings pictures gm-study test signoff clean
@@ -23,12 +26,18 @@ build/.setup: pyproject.toml
 	mkdir -p build && touch $@
 
 # VIEWS
-VIEW_FILES := $(foreach c,$(CELLS),design/$(c)/$(c).spice design/$(c)/$(c).sch build/$(c)/params.tcl)
+view_files = $(foreach c,$(1),design/$(c)/$(c).spice design/$(c)/$(c).sch build/$(c)/params.tcl)
+PGA_VIEWS := $(call view_files,$(PGA_CELLS))
+BIAS_VIEWS := $(call view_files,$(BIAS_CELLS))
+VIEW_SOURCES := $(wildcard pinsize/*.py) $(wildcard xschem/*.sch)
 
-views: $(VIEW_FILES)
+views: $(PGA_VIEWS) $(BIAS_VIEWS)
 
-$(VIEW_FILES) &: $(SIZING) $(wildcard pinsize/*.py) $(wildcard xschem/*.sch)
-	$(PINSIZE) views --sizing $(SIZING) $(CELLS)
+$(PGA_VIEWS) &: $(SIZING) $(VIEW_SOURCES)
+	$(PINSIZE) views --sizing $(SIZING) $(PGA_CELLS)
+
+$(BIAS_VIEWS) &: $(BIAS_SIZING) $(VIEW_SOURCES)
+	$(PINSIZE) views --sizing $(BIAS_SIZING) $(BIAS_CELLS)
 
 # GM/ID TABLES AND THE LOOKUP CHECK
 WORKERS ?= $(shell nproc)
@@ -40,7 +49,7 @@ opcheck: views tables
 	$(PINSIZE) opcheck --sizing $(SIZING) --workers $(WORKERS)
 
 # LAYOUT
-layout: $(foreach c,$(CELLS),build/gds/$(c).gds)
+layout: $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
 
 build/gds/%.gds: layout/%.tcl build/%/params.tcl
 	mkdir -p build/gds build/magic
@@ -49,11 +58,11 @@ build/gds/%.gds: layout/%.tcl build/%/params.tcl
 	test -s $@
 
 check-rings: layout
-	$(KLAYOUT_PYTHON) layout/check_guard_rings.py $(foreach c,$(CELLS),build/gds/$(c).gds)
+	$(KLAYOUT_PYTHON) layout/check_guard_rings.py $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
 
 # Pictures of the layouts for doc/, committed with this rule as their generator
 pictures: layout
-	$(foreach c,$(CELLS),$(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$(c).gds doc/$(c)_layout.png;)
+	$(foreach c,$(LAYOUT_CELLS),$(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$(c).gds doc/$(c)_layout.png;)
 
 # pga_gm transconductance on the schematic and the extracted netlist, rs high and low
 gm-study: views layout

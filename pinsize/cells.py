@@ -1,22 +1,8 @@
 """Topologies of the cells that pinsize writes views for."""
 
-from dataclasses import dataclass
-
-
-@dataclass(frozen=True)
-class Instance:
-    name: str        # instance name without the X prefix, as drawn in xschem
-    size: str        # device entry of sizing.toml, or the name of an own cell
-    nodes: tuple     # d g s b for a transistor, r0 r1 b for a resistor, the ports of an own cell
-    switch: bool = False
-    cell: bool = False  # an instance of an own cell, never multiplied
-
-
-@dataclass(frozen=True)
-class Cell:
-    name: str
-    ports: tuple
-    instances: tuple
+from .topology import Cell, Instance
+from .cells_bias import pga_bias
+from .cells_core import pga, pga_core
 
 
 def pga_gm(sizing):
@@ -45,4 +31,4 @@ def pga_gm(sizing):
     return Cell("pga_gm", ports, tuple(instances))
 
 
-CELLS = {"pga_gm": pga_gm}
+CELLS = {"pga_gm": pga_gm, "pga_core": pga_core, "pga_bias": pga_bias, "pga": pga}

@@ -10,12 +10,12 @@ from .schematic import fill_template
 def params_tcl(cell, sizing):
     lines = [f"# {cell.name} sizes, written by pinsize views from {sizing.path.name}"
              f" (sizing fingerprint {sizing.fingerprint}); do not edit"]
-    for name, device in sorted(sizing.cells[cell.name].items()):
+    for name, device in sorted(sizing.cells.get(cell.name, {}).items()):
         lines.append(f"set {name}(model) sky130_fd_pr__{device.model}")
         lines.append(f"set {name}(w) {device.w:g}")
         lines.append(f"set {name}(l) {device.l:g}")
         lines.append(f"set {name}(nf) {device.nf}")
-    for group, counts in sorted(sizing.counts[cell.name].items()):
+    for group, counts in sorted(sizing.counts.get(cell.name, {}).items()):
         for key, value in sorted(counts.items()):
             lines.append(f"set {group}({key}) {value}")
     return "\n".join(lines) + "\n"

@@ -1,0 +1,371 @@
+pga_core and pga
+================
+
+pga_core is the signal path of the PGA around the transconductor pga_gm. Each input is coupled through a MIM capacitor to the gate of M1 and biased from vbi through a res_xhigh_po resistor. The drains of M8 (in pga_gm) drive the outputs, where the pMOS sources M12 supply the current of M8 plus a trim current that the CMFB sinks M14 take back. Between the outputs sits the load array of res_high_po units: a fixed pair with the centre tap ct and four switched pairs, each with one pfet_01v8_lvt switch at the output common mode. The load word b3 b2 b1 b0 sets the switches through inverters, and rs reaches pga_gm's MSW through two inverters as rsi.
+
+pga is the top cell. It holds pga_core (XCORE) and the bias block pga_bias (XBIAS), joined by vbp, vbi, vfb and ct.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - meaning
+   * - inp, inn
+     - in
+     - differential input, coupled through C1P and C1N
+   * - outp, outn
+     - out
+     - differential output, 2 pF each
+   * - b3, b2, b1, b0
+     - in
+     - load word, a thermometer from b0 up; bi high switches pair i on
+   * - rs
+     - in
+     - degeneration bit, high for the high-gain half
+   * - vbp
+     - in
+     - gate line of the pfet_01v8_lvt sources of L = 1 um (5 uA a 5 um finger), to M2 and M12
+   * - vbi
+     - in
+     - DC gate bias of M1, from the replica in pga_bias
+   * - vfb
+     - in
+     - CMFB output, gates of M14 (0.5 uA a 5 um finger with the outputs at VDD/2)
+   * - ct
+     - out
+     - centre tap of the fixed pair, at the output common mode, to the sense divider in pga_bias
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.2 V; vss is also the substrate
+
+The ports of pga are vdd, vss, inp, inn, outp, outn, b3, b2, b1, b0, rs and vcm_ref, in this order. vcm_ref is the VDD/2 reference of pga_bias for the channel filter.
+
+Devices
+-------
+
+Sizes are the hand starting point in design/pga/sizing.toml (cell pga_core). Every transistor except the logic inverters is a number of single 5 um fingers, drawn and netlisted as single-finger devices with mult set to the finger count. The inverters are narrower because they switch static levels, carry no signal and are not sized from the gm/ID tables, and a small gate keeps the load on the b and rs pins low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - entry
+     - type
+     - size
+     - role
+   * - XGM
+     - pga_gm
+     - own cell
+     - see the pga_gm notes
+     - transconductor of both halves, rs on rsi
+   * - C1P[1:4], C1N[1:4]
+     - C1
+     - cap_mim_m3_1
+     - 4 units of 15.7 x 15.7 um each side, 2.01 pF
+     - input coupling, top plate (c0) on the gate
+   * - RBP[1:8], RBN[1:8]
+     - RB
+     - res_xhigh_po
+     - 8 units of 0.35 x 13.6 um each side, 801 kOhm
+     - gate bias from vbi
+   * - M12P, M12N
+     - M12
+     - pfet_01v8_lvt
+     - 5 fingers of 5 / 1 um
+     - output source on vbp, 25 uA nominal
+   * - M14P, M14N
+     - M14
+     - nfet_01v8
+     - 7 fingers of 5 / 1 um
+     - CMFB trim sink on vfb, 3.5 uA nominal
+   * - RFP, RFN
+     - RU
+     - res_high_po
+     - 15 units of 1.41 x 3.2 um each side
+     - fixed pair, outp to ct to outn
+   * - RS0P, RS0N and SW0
+     - RU, SW0
+     - res_high_po, pfet_01v8_lvt
+     - 35 units each side, switch 9 fingers of 5 / 0.35 um
+     - pair 0, b0
+   * - RS1P, RS1N and SW1
+     - RU, SW1
+     - res_high_po, pfet_01v8_lvt
+     - 27 units each side, switch 12 fingers of 5 / 0.35 um
+     - pair 1, b1
+   * - RS2P, RS2N and SW2
+     - RU, SW2
+     - res_high_po, pfet_01v8_lvt
+     - 21 units each side, switch 15 fingers of 5 / 0.35 um
+     - pair 2, b2
+   * - RS3P, RS3N and SW3
+     - RU, SW3
+     - res_high_po, pfet_01v8_lvt
+     - 16 units each side, switch 20 fingers of 5 / 0.35 um
+     - pair 3, b3 (ninth setting)
+   * - MPB0..MPB3, MNB0..MNB3
+     - INVP, INVN
+     - pfet_01v8, nfet_01v8
+     - 2 / 0.15 um and 1 / 0.15 um, one finger
+     - inverters from bi to the switch gate gbi
+   * - MPR1, MNR1, MPR2, MNR2
+     - INVP, INVN
+     - pfet_01v8, nfet_01v8
+     - 2 / 0.15 um and 1 / 0.15 um, one finger
+     - two inverters from rs to rsi
+
+The unit counts live in the count tables [pga_core.c1_units], [pga_core.rb_units] and [pga_core.load_units]. In the schematic each chain is one xschem vector instance (for example RFP[1:15] on the bus fp[1:14]), and the netlist names its units RFP[1] to RFP[15]. A resistor unit is netlisted from its M pin to its P pin, so RFP[1] runs from outp to fp[1] and RFP[15] from fp[14] to ct. pga_gm's Rs is unchanged (2 outer units on each side, 10 inner units).
+
+Coupling and gate bias
+----------------------
+
+The two coupling capacitors are four matched 502 fF units each, meant to be placed side by side in one row. The top plate sits on the gate side, so the larger bottom-plate parasitic loads the driving filter and not the high-impedance gate. Each gate is biased from vbi through eight 100 kOhm res_xhigh_po units in series. vbi has no DC load, so the gates sit at vbi (0.717 V at tt with the stand-in replica, path_tt.sp). From the unit values (2.01 pF, 801 kOhm) the high-pass corner is 99 kHz. At 2 MHz the divider of C1 against the gate of M1 costs 0.16 dB and the follower M1 a further 1.89 dB (path_tt.sp, code 7, tt).
+
+Output sources and trim
+-----------------------
+
+M8 carries 21.0 uA at tt with the outputs at VDD/2, 5 % over k I1 because its drain sits at VDD/2 while M6 sits near 0.18 V. M12 is five 5 uA fingers on vbp (24.8 uA at tt in noise_tt.sp), so M14 takes back the remaining 3.8 uA, which is 0.54 uA a finger and close to the 0.5 uA per finger that defines vfb. Both devices keep their saturation margin at the worst headroom corner (see the results).
+
+Load array
+----------
+
+Every resistor of the array is the pga_gm unit RU, about 1.015 kOhm at tt, in series only. The fixed pair has 15 units a side, so the differential load at code 7 is 30.4 kOhm. Each switched pair is two chains of N units with its switch in the middle. With all four switches off, the pairs hang on the outputs at their full signal swing, but they carry no current.
+
+The counts were chosen in two steps.
+
+- The fixed pair sets the highest gain. With 13 units a side (the 27 kOhm of pinsize architecture, section Bandwidth, and pairs of 40, 30, 23 and 17 units), gains_tt.sp and gains_ss.sp gave code 7 at 19.2 dB at tt and 18.7 dB at ss, 85 C, 1.08 V, under the 19.5 dB aim at the worst corner. pga_gm's Rs at rs = 1 is set by its outer units, which its layout needs at 2 a side, so the load is the only handle left. With 15 units the worst of the 21 corners is 19.62 dB.
+- The pairs then set the 2.5 dB steps. The output conductance of M8, M12 and M14 (about 280 kOhm differential in parallel, from zout_tt.sp and the unit value) and the output capacitance both flatten the steps, so a pair must be more conductive than a bare 2.5 dB ratio of resistors asks. We fitted the gain of codes 7 to 4 to a load of the form G + g0 + jwC at tt, solved for the conductance of each pair that gives 2.5 dB steps, and rounded to whole units. For example, the b0 pair alone takes the bare resistor load down by 3.1 dB and the gain down by 2.48 dB.
+
+The degeneration step (rs = 1 against rs = 0) is 10.1 dB at tt, larger than the 7.4 dB span of codes 7 to 4, so codes 4 and 3 stay in order with 2.29 dB or more between them at every sign-off corner. The ninth setting lies 2.4 dB below code 0.
+
+Load switches
+-------------
+
+Each switch is a pfet_01v8_lvt of L = 0.35 um with its n-well on ct. Its gate is at 0 V when on and at vdd when off. Both ends sit at the output common mode, so the switch carries no differential signal, and its on-resistance adds to the pair it switches. At ss, 0 C, 1.08 V with both ends and the well at VDD/2, one 5 um finger is worth about 30.9 kOhm (9 fingers read 3.44 kOhm), and the finger counts are the smallest that keep each switch at or under 5 % of its pair at that corner.
+
+.. list-table:: Switch on-resistance at ss, 0 C, 1.08 V, wells and both ends at VDD/2, gate at 0 V (benches/core_study/switch_ron.sp, ``ngspice -b switch_ron.sp``)
+   :header-rows: 1
+
+   * - switch
+     - fingers
+     - on-resistance (kOhm)
+     - pair at the same corner (kOhm)
+     - share
+   * - SW0
+     - 9
+     - 3.44
+     - 69.8 (70 units)
+     - 4.92 %
+   * - SW1
+     - 12
+     - 2.58
+     - 53.8 (54 units)
+     - 4.79 %
+   * - SW2
+     - 15
+     - 2.06
+     - 41.9 (42 units)
+     - 4.92 %
+   * - SW3
+     - 20
+     - 1.55
+     - 31.9 (32 units)
+     - 4.85 %
+
+Over the 21 corners of corners.py every load step lies between 2.29 and 2.50 dB (the smallest at sf, 0 C, 1.08 V), and the step from code 4 to code 3 between 2.29 and 3.03 dB.
+
+Decoding
+--------
+
+Each load bit drives one inverter (pfet_01v8 of 2 / 0.15 um over nfet_01v8 of 1 / 0.15 um) whose output gbi is the gate of SWi, so bi = 1 gives gbi = 0 and pair i is on. rs passes two such inverters to rsi, the gate of MSW in pga_gm. At ss, 0 C and 1.08 V with every bit low, gb0, gb3 and rsi (rs high) all sit at 1.080 V in headroom_ss.sp.
+
+Testbenches
+-----------
+
+The benches are in benches/core_study and include the netlists that ``make views`` writes into design/ from the sizing. Every deck is run from that folder with ``ngspice -b DECK``. standins.inc holds pga_core with stand-ins for pga_bias, all from ideal sources and single devices:
+
+- vbp is the gate of one diode-connected pfet_01v8_lvt finger (5 / 1 um) fed with 5 uA;
+- vbi is the gate of one diode-connected M1 finger (nfet_01v8_lvt, 5 / 0.5 um) at 2.5 uA over 72 kOhm;
+- vfb is a controlled source at the gate voltage of one diode-connected M14 finger at 0.5 uA plus 20 times (v(ct) - VDD/2).
+
+The input is a differential source around VDD/2 and each output has 2 pF to ground. The supply current of pga_core is read through its own 0 V source. A deck sets a code with its bits (b0 first, rs high for codes 7 to 4) and reads the differential gain at 2 MHz. "Code 8" in the tables is the ninth setting, all four pairs on with rs low.
+
+Results
+-------
+
+Gain at 2 MHz
+~~~~~~~~~~~~~
+
+.. list-table:: Gain in dB with the stand-in bias (gains_tt.sp, gains_ss.sp, gains_ff.sp; ``ngspice -b gains_tt.sp`` and likewise)
+   :header-rows: 1
+
+   * - code
+     - b[3:0]
+     - rs
+     - tt, 27 C, 1.2 V
+     - ss, 85 C, 1.08 V
+     - ff, 0 C, 1.2 V
+   * - 7
+     - 0000
+     - 1
+     - 20.19
+     - 19.69
+     - 20.26
+   * - 6
+     - 0001
+     - 1
+     - 17.72
+     - 17.25
+     - 17.78
+   * - 5
+     - 0011
+     - 1
+     - 15.22
+     - 14.77
+     - 15.28
+   * - 4
+     - 0111
+     - 1
+     - 12.77
+     - 12.34
+     - 12.83
+   * - 3
+     - 0000
+     - 0
+     - 10.10
+     - 9.97
+     - 10.08
+   * - 2
+     - 0001
+     - 0
+     - 7.62
+     - 7.52
+     - 7.59
+   * - 1
+     - 0011
+     - 0
+     - 5.13
+     - 5.05
+     - 5.10
+   * - 0
+     - 0111
+     - 0
+     - 2.67
+     - 2.61
+     - 2.64
+   * - 8 (ninth)
+     - 1111
+     - 0
+     - 0.23
+     - 0.17
+     - 0.19
+
+The output common mode in these runs is 600.2 mV at tt and ff and 540.4 mV at ss, 1.08 V, held by the stand-in of vfb.
+
+The same bench at all 21 sign-off corners (``python3 benches/core_study/corners.py``, which writes its decks and logs to build/core_study/corners) gives code 7 between 19.62 dB (fs, 85 C, 1.08 V) and 20.26 dB (ff, 0 C, 1.2 V), code 0 at 2.93 dB or less, the gains in order at every corner, and at least 2.29 dB between codes 4 and 3.
+
+Bandwidth, noise, current and headroom
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - deck
+   * - -3 dB bandwidth of code 7, tt, 27 C, 1.2 V
+     - 4.92 MHz
+     - gains_tt.sp
+   * - -3 dB bandwidth of code 7, ss, 85 C, 1.08 V
+     - 4.78 MHz
+     - gains_ss.sp
+   * - -3 dB bandwidth of code 7, ff, 0 C, 1.2 V
+     - 5.00 MHz
+     - gains_ff.sp
+   * - lowest -3 dB bandwidth of code 7 over the 21 corners
+     - 4.74 MHz (ss, 85 C, 1.2 V)
+     - corners.py
+   * - output resistance of one side at code 7, tt
+     - 13.7 kOhm
+     - zout_tt.sp
+   * - capacitance of one output at code 7, tt, with the 2 pF load
+     - 2.41 pF
+     - zout_tt.sp
+   * - output pole at code 7, tt
+     - 4.81 MHz
+     - zout_tt.sp
+   * - input-referred noise at 2 MHz, code 7, tt
+     - 25.4 nV/rtHz
+     - noise_tt.sp
+   * - output noise at 2 MHz, code 7, tt
+     - 259 nV/rtHz
+     - noise_tt.sp
+   * - supply current of pga_core, tt, 1.2 V
+     - 69.3 uA
+     - noise_tt.sp
+   * - current of M8, M12, M14 (one side), tt
+     - 21.0, 24.8, 3.8 uA
+     - noise_tt.sp
+   * - M12 at ss, 0 C, 1.08 V: vsd, vdsat, margin
+     - 540, 160, 379 mV
+     - headroom_ss.sp
+   * - M14 at ss, 0 C, 1.08 V: vds, vdsat, margin
+     - 540, 47, 494 mV
+     - headroom_ss.sp
+   * - current of M12 and M14 at ss, 0 C, 1.08 V
+     - 24.1 and 4.3 uA
+     - headroom_ss.sp
+
+The unit values behind the tables come from units_tt.sp at tt, 27 C: RU 1.015 kOhm, RB 100.1 kOhm and C1 502.4 fF.
+
+The whole pga
+~~~~~~~~~~~~~
+
+pga_tt.sp runs the whole pga (pga_core with the real pga_bias from design/pga_bias/pga_bias.spice, bias sizing fingerprint 1f5f9f62904df221) at tt, 27 C, 1.2 V with 2 pF on each output (``ngspice -b pga_tt.sp``).
+
+.. list-table:: Whole pga, tt, 27 C, 1.2 V (pga_tt.sp)
+   :header-rows: 1
+
+   * - code
+     - gain at 2 MHz (dB)
+     - against the stand-in bench (dB)
+   * - 7
+     - 20.22
+     - +0.03
+   * - 6
+     - 17.75
+     - +0.03
+   * - 5
+     - 15.26
+     - +0.04
+   * - 4
+     - 12.81
+     - +0.04
+   * - 3
+     - 10.13
+     - +0.03
+   * - 2
+     - 7.66
+     - +0.03
+   * - 1
+     - 5.16
+     - +0.04
+   * - 0
+     - 2.72
+     - +0.04
+   * - 8 (ninth)
+     - 0.27
+     - +0.04
+
+The output common mode is 605.3 mV at every code, 5.3 mV above VDD/2, with vcm_ref at 600.1 mV and ct at 603.0 mV. The whole pga draws 101.9 uA from the supply, of which pga_core takes 69.3 uA.
+
+Not met
+-------
+
+- pinsize architecture (section Bandwidth) puts the output pole at 5 MHz or more at tt, counting about 0.2 pF of the block's own per output. The block's own capacitance is 0.41 pF per output, mostly the body capacitance of the load units that hang on each output with their pairs off (99 units a side) and the drains of M8, M12, M14 and the switches. With 15 units in the fixed pair the pole is 4.81 MHz and the -3 dB bandwidth 4.92 MHz at tt. We keep 15 units because code 7 is aimed at 19.5 dB or more at the worst corner before extraction. With 14 units (and pairs of 33, 26, 20 and 15 units), gains_tt.sp and gains_ss.sp gave a bandwidth of 5.27 MHz at tt but code 7 at 19.24 dB at ss, 85 C, 1.08 V. Either choice keeps the sign-off rows of 18 dB and 4 MHz with margin at schematic level.
+- The whole pga draws 101.9 uA at tt, 1.2 V in pga_tt.sp, over the design target of 100 uA. pga_core takes 69.3 uA of it. M12 comes in whole 5 uA fingers, so each side carries 3.8 uA of trim where pinsize architecture (section Current budget) counts 2 uA, which is 3.6 uA over that budget for the two sides.
+- The load switches meet the 5 % rule with little to spare (4.79 to 4.92 %), because each has the smallest finger count that meets it.
