@@ -46,7 +46,7 @@ tables: setup
 	$(PINSIZE) tables --workers $(WORKERS)
 
 opcheck: views tables
-	$(PINSIZE) opcheck --sizing $(SIZING) --workers $(WORKERS)
+	$(PINSIZE) opcheck --sizing $(SIZING) --bias-sizing $(BIAS_SIZING) --workers $(WORKERS)
 
 # LAYOUT
 layout: $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)

@@ -23,7 +23,7 @@ def pga_bias(sizing):
     # MP8 copies the OTA input device, so MP3 sits at the drain voltage of the tail MP4
     instances += [
         Instance("MN3", "MNO", ("vbp_ota", "vbn", "vss", "vss")),
-        Instance("MP8", "MPQ", ("vbp_ota", "vq", "trep", "trep"), saturated=False),
+        Instance("MP8", "MPQ", ("vbp_ota", "vq", "trep", "trep"), saturated=False, lookup=False),
         Instance("MP3", "MPO", ("trep", "vbp_ota", "vdd", "vdd")),
     ]
 

@@ -29,29 +29,34 @@ def tables(args):
 
 
 def check_operating_points(args):
-    sizing = read_sizing(args.sizing)
-    netlist = args.netlist or f"{args.design}/{args.cell}/{args.cell}.spice"
-    try:
-        first = open(netlist).readline()
-    except OSError as error:
-        raise OpcheckError(f"cannot read {netlist}: {error.strerror}") from None
-    if sizing.fingerprint not in first:
-        raise OpcheckError(f"{netlist} was not written from {args.sizing} as it is now; run pinsize views")
+    pga_sizing, bias_sizing = read_sizing(args.sizing), read_sizing(args.bias_sizing)
+    sizings = {"pga_gm": pga_sizing, "pga_core": pga_sizing, "pga": pga_sizing, "pga_bias": bias_sizing}
+    netlists = []
+    for cell, sizing in sizings.items():
+        netlist = f"{args.design}/{cell}/{cell}.spice"
+        try:
+            first = open(netlist).readline()
+        except OSError as error:
+            raise OpcheckError(f"cannot read {netlist}: {error.strerror}") from None
+        if sizing.fingerprint not in first:
+            raise OpcheckError(f"{netlist} was not written from {sizing.path} as it is now; run pinsize views")
+        netlists.append(netlist)
 
-    result = opcheck(sizing, args.cell, netlist, read_corners(args.corners), args.tables,
-                     args.runs, workers=args.workers)
-    write_csv(result, args.out, sizing)
+    result = opcheck(sizings, netlists, read_corners(args.corners), args.tables, args.runs, workers=args.workers)
+    write_csv(result, args.out, sizings)
     for line in summary(result):
         print(f"opcheck: {line}")
-    checked = {(row.corner, row.device) for row in result.rows}
+    compared = [row for row in result.rows if row.status not in ("left out", "info")]
+    left_out = len(result.rows) - len(compared)
     if result.failed:
         for row in result.failed[:10]:
             shown = "" if row.error_pct is None else f" {row.error_pct:.2f} % (limit {row.limit_pct:g} %)"
             print(f"opcheck: {row.status}: {row.corner} {row.device} {row.quantity}{shown} {row.note}")
-        print(f"opcheck: FAIL: {len(result.failed)} of {len(result.rows)} comparisons failed or were not made;"
+        print(f"opcheck: FAIL: {len(result.failed)} of {len(compared)} comparisons failed or were not made;"
               f" see {args.out}")
         raise SystemExit(1)
-    print(f"opcheck: PASS: {len(result.rows)} comparisons of {len(checked)} devices and corners; see {args.out}")
+    print(f"opcheck: PASS: {len(compared)} comparisons, {left_out} rows left out or for information;"
+          f" see {args.out}")
 
 
 def datasheet(args):
@@ -93,9 +98,8 @@ def main(argv=None):
 
     command = commands.add_parser("opcheck", help="hold lookups to direct ngspice operating points")
     command.add_argument("--sizing", default="design/pga/sizing.toml")
-    command.add_argument("--cell", default="pga_gm")
+    command.add_argument("--bias-sizing", default="design/pga_bias/sizing.toml")
     command.add_argument("--design", default="design")
-    command.add_argument("--netlist")
     command.add_argument("--corners", default="signoff/pga.limits.toml")
     command.add_argument("--tables", default="build/tables")
     command.add_argument("--runs", default="build/pga/opcheck")

@@ -6,17 +6,20 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .cells import CELLS, Instance
+from .hierarchy import leaves
 from .lookup import Lookup, TableError
 from .netlist import device_line
 from .sizing import MOS_MODELS
 from .spice import SpiceError, kit_lib, run_deck
 from .tables import TABLE_FINGER_W
+from .topology import Instance
 
 LIMIT_PCT = 5.0          # lookup against direct .op, on gm and gds
-SWITCH_LIMIT_PCT = 5.0   # switch on-resistance against the resistance it shorts
-SOURCE_VOLTS = 0.18      # source of M1 set by the replica bias
+SWITCH_LIMIT_PCT = 5.0   # switch on-resistance against the resistance it shorts or switches
+SWITCH_RULE_CORNER = ("ss", 0, 1.08)   # process, temperature and supply at which that rule holds
 PROBE_VOLTS = 1e-3       # across a switch or a resistor unit to read its resistance
+RUNNING_AMPS = 30e-6     # supply current below which the reference has not started
+CODE_7 = ("0000", 1)     # load word b3..b0 and rs of the highest gain
 
 
 class OpcheckError(RuntimeError):
@@ -43,7 +46,7 @@ class Result:
 
     @property
     def failed(self):
-        return [row for row in self.rows if row.status != "pass"]
+        return [row for row in self.rows if row.status not in ("pass", "left out", "info")]
 
 
 def read_corners(path):
@@ -78,106 +81,133 @@ def worst(rows):
 
 
 # BENCHES
-def node(cell, net):
-    return net if net in cell.ports else f"xdut.{net}"
-
-
-def bias_deck(cell, sizing, netlist, corner, lib):
-    i1 = float(sizing.origin["i1_ua"]) * 1e-6
-    diode_p = device_line(Instance("DP", "M2", ("vbp", "vbp", "vdd", "vdd")), sizing.device(cell.name, "M2"))
-    diode_n = device_line(Instance("DN", "M1", ("vbi", "vbi", "vbs", "vss")), sizing.device(cell.name, "M1"))
-    nets = sorted({node(cell, net) for instance in cell.instances for net in instance.nodes})
-    prints = "\n".join(f"print v({net})" for net in nets)
-    return f"""* {cell.name} bias bench for opcheck at {corner['name']}
+def pga_deck(corner, lib, netlists, code_bits, title, prints):
+    """The whole pga at one corner: supply, inputs at VDD/2, a gain code, 2 pF on each output."""
+    vdd = corner["vdd"]
+    word, rs = code_bits
+    includes = "\n".join(f".include {Path(path).resolve()}" for path in netlists)
+    bits = "\n".join(f"vb{i} b{i} 0 {vdd if word[3 - i] == '1' else 0}" for i in range(4))
+    return f"""* {title} at {corner['name']}
 .lib {lib} {corner['process']}
-.include {Path(netlist).resolve()}
+{includes}
 .temp {corner['temp']}
 
-* SUPPLY AND CONTROL
-vdd vdd 0 {corner['vdd']}
+* SUPPLY, INPUTS AND CODE
+vdd vdd 0 {vdd}
 vss vss 0 0
-vrs rs 0 {corner['vdd']}
+vinp inp 0 {vdd / 2}
+vinn inn 0 {vdd / 2}
+{bits}
+vrs rs 0 {vdd if rs else 0}
+cop outp 0 2p
+con outn 0 2p
 
-* M2 LINE: I1 INTO A DIODE OF M2
-ibp vbp 0 {i1}
-{diode_p}
-
-* GATE BIAS: I1 INTO A REPLICA OF M1 WHOSE SOURCE SITS NEAR {SOURCE_VOLTS} V
-ibi vdd vbi {i1}
-{diode_n}
-rbs vbs 0 {SOURCE_VOLTS / i1}
-vgp gp vbi 0
-vgn gn vbi 0
-
-* OUTPUTS HELD AT VDD/2
-vop outp 0 {corner['vdd'] / 2}
-von outn 0 {corner['vdd'] / 2}
-
-xdut {' '.join(cell.ports)} {cell.name}
+xdut vdd vss inp inn outp outn b3 b2 b1 b0 rs vcm_ref pga
 
 .control
+set num_threads=1
 op
+print i(vdd)
 {prints}
 .endc
 .end
 """
 
 
-def terminal_voltages(cell, instance, volts):
-    try:
-        return [volts[f"v({node(cell, net)})"] for net in instance.nodes]
-    except KeyError as error:
-        raise OpcheckError(f"the bias bench printed no voltage {error}") from None
+def tag(leaf):
+    return leaf.name.lower().replace(".", "_")
 
 
-def direct_deck(cell, sizing, checks, corner, lib):
-    lines = [f"* single devices of {cell.name} at their operating points, {corner['name']}",
+def switch_reference(leaf, sizings):
+    """Units a switch is weighed against, what they are, and whether the rule holds at every corner.
+
+    MSW is held at every corner; a load switch at the corner of its sizing rule, and is reported elsewhere.
+    Other switches (logic and start-up) give None.
+    """
+    name = leaf.instance.name
+    if leaf.cell == "pga_gm" and name == "MSW":
+        return sizings["pga_gm"].count("pga_gm", "rs_units", "inner"), "the inner units of Rs it shorts", True
+    if leaf.cell == "pga_core" and name.startswith("SW"):
+        units = 2 * sizings["pga_core"].count("pga_core", "load_units", f"pair{name[2:]}")
+        return units, f"pair {name[2:]}", False
+    return None
+
+
+def direct_deck(checks, corner, lib, unit):
+    """Single devices at their operating points, the switches on, and one resistor unit."""
+    lines = [f"* single devices of the pga at their operating points, {corner['name']}",
              f".lib {lib} {corner['process']}", f".temp {corner['temp']}", ""]
     prints = []
-    for instance, voltages in checks:
-        device = sizing.device(cell.name, instance.size)
-        tag = instance.name.lower()
-        nets = [f"{terminal}_{tag}" for terminal in ("d", "g", "s", "b")]
-        if instance.switch:
+    for leaf, device, voltages, switch in checks:
+        name = tag(leaf)
+        nets = [f"{terminal}_{name}" for terminal in "dgsb"]
+        if switch:
             middle = (voltages[0] + voltages[2]) / 2
             voltages = [middle + PROBE_VOLTS / 2, voltages[1], middle - PROBE_VOLTS / 2, voltages[3]]
-            prints.append(f"print i(vd_{tag})")
+            prints.append(f"print i(vd_{name})")
         else:
-            model = device.spice_model
-            prints += [f"print @m.x{tag}.m{model}[gm]", f"print @m.x{tag}.m{model}[gds]"]
-        lines += [f"v{terminal}_{tag} {net} 0 {value}" for terminal, net, value in zip("dgsb", nets, voltages)]
-        lines.append(device_line(Instance(tag.upper(), instance.size, tuple(nets)), device))
+            prints += [f"print @m.x{name}.m{device.spice_model}[{q}]" for q in ("gm", "gds")]
+        lines += [f"v{terminal}_{name} {net} 0 {value}" for terminal, net, value in zip("dgsb", nets, voltages)]
+        lines.append(device_line(Instance(name.upper(), leaf.instance.size, tuple(nets)), device))
 
-    # one resistor unit, to weigh the switch against what it shorts
-    unit = sizing.device(cell.name, "RU")
-    lines += ["vr0 r0 0 0.2", f"vr1 r1 0 {0.2 - PROBE_VOLTS}", "vrb rb 0 0",
+    lines += ["vr0 r0 0 0.6", f"vr1 r1 0 {0.6 - PROBE_VOLTS}", "vrb rb 0 0",
               device_line(Instance("RUNIT", "RU", ("r0", "r1", "rb")), unit)]
     prints.append("print i(vr0)")
-    return "\n".join(lines + ["", ".control", "op"] + prints + [".endc", ".end", ""])
+    return "\n".join(lines + ["", ".control", "set num_threads=1", "op"] + prints + [".endc", ".end", ""])
 
 
 # CHECK
-def check_corner(cell, sizing, netlist, corner, lookup, lib, run_dir):
+def check_corner(sizings, netlists, corner, lookup, lib, run_dir):
     folder = Path(run_dir) / corner["name"]
-    volts = run_deck(bias_deck(cell, sizing, netlist, corner, lib), folder, "bias")
+    found = leaves("pga", sizings)
+    transistors = [(leaf, sizings[leaf.cell].device(leaf.cell, leaf.instance.size)) for leaf in found
+                   if not leaf.instance.cell]
+    transistors = [(leaf, device) for leaf, device in transistors if device.model in MOS_MODELS]
+    nets = sorted({net for leaf, _ in transistors for net in leaf.nodes})
+    prints = "\n".join(f"print v({net})" for net in nets)
+    volts = run_deck(pga_deck(corner, lib, netlists, CODE_7, "pga bias bench for opcheck", prints), folder, "bias")
+    if -volts.get("i(vdd)", 0.0) < RUNNING_AMPS:
+        raise OpcheckError(f"the reference did not start at {corner['name']}: {-volts.get('i(vdd)', 0) * 1e6:.2f} uA")
 
-    checks = [(instance, terminal_voltages(cell, instance, volts)) for instance in cell.instances
-              if sizing.device(cell.name, instance.size).model in MOS_MODELS]
-    direct = run_deck(direct_deck(cell, sizing, checks, corner, lib), folder, "direct")
+    rows, checks, references = [], [], {}
+    for leaf, device in transistors:
+        base = dict(corner=corner["name"], device=leaf.name, model=device.model)
+        voltages = [volts[f"v({net})"] for net in leaf.nodes]
+        if not leaf.instance.lookup:
+            rows.append(Row(**base, quantity="", lookup=None, direct=None, error_pct=None, limit_pct=LIMIT_PCT,
+                            status="left out", note="sized as a copy of another device, not from lookups"))
+            continue
+        if not leaf.instance.switch:
+            checks.append((leaf, device, voltages, False))
+            continue
+        reference = switch_reference(leaf, sizings)
+        if reference is None:
+            rows.append(Row(**base, quantity="", lookup=None, direct=None, error_pct=None, limit_pct=LIMIT_PCT,
+                            status="left out", note="logic or start-up device, not sized from lookups"))
+            continue
+        if leaf.cell == "pga_core":
+            # a load switch is checked on: gate at 0 V, both ends and the n-well at the centre tap
+            ct = voltages[3]
+            voltages = [ct, 0.0, ct, ct]
+        references[leaf.name] = reference
+        checks.append((leaf, device, voltages, True))
 
-    rows = []
+    unit = sizings["pga_gm"].device("pga_gm", "RU")
+    direct = run_deck(direct_deck(checks, corner, lib, unit), folder, "direct")
     unit_ohm = PROBE_VOLTS / abs(direct["i(vr0)"])
-    for instance, (vd, vg, vs, vb) in checks:
-        device = sizing.device(cell.name, instance.size)
-        tag = instance.name.lower()
-        base = dict(corner=corner["name"], device=instance.name, model=device.model)
-        if instance.switch:
-            ron = PROBE_VOLTS / abs(direct[f"i(vd_{tag})"])
-            shorted = sizing.count(cell.name, "rs_units", "inner") * unit_ohm
-            share = ron / shorted * 100.0
+
+    for leaf, device, (vd, vg, vs, vb), switch in checks:
+        base = dict(corner=corner["name"], device=leaf.name, model=device.model)
+        name = tag(leaf)
+        if switch:
+            units, what, everywhere = references[leaf.name]
+            ron = PROBE_VOLTS / abs(direct[f"i(vd_{name})"])
+            share = ron / (units * unit_ohm) * 100.0
+            ruled = everywhere or (corner["process"], corner["temp"], corner["vdd"]) == SWITCH_RULE_CORNER
+            status = judge(share, SWITCH_LIMIT_PCT) if ruled else "info"
             rows.append(Row(**base, quantity="ron_ohm", lookup=None, direct=ron, error_pct=share,
-                            limit_pct=SWITCH_LIMIT_PCT, status=judge(share, SWITCH_LIMIT_PCT),
-                            note=f"on-resistance as a share of the {shorted:.0f} Ohm it shorts"))
+                            limit_pct=SWITCH_LIMIT_PCT, status=status,
+                            note=f"on-resistance as a share of {what} ({units * unit_ohm:.0f} Ohm)"))
             continue
 
         sign = 1.0 if device.model.startswith("n") else -1.0
@@ -196,21 +226,20 @@ def check_corner(cell, sizing, netlist, corner, lookup, lib, run_dir):
                          status="not checked", note=f"{where}: {error}") for q in ("gm", "gds")]
             continue
         for quantity in ("gm", "gds"):
-            value = direct[f"@m.x{tag}.m{device.spice_model}[{quantity}]"]
+            value = direct[f"@m.x{name}.m{device.spice_model}[{quantity}]"]
             error = error_pct(point[quantity], value)
             rows.append(Row(**base, quantity=quantity, lookup=point[quantity], direct=value, error_pct=error,
                             limit_pct=LIMIT_PCT, status=judge(error, LIMIT_PCT), note=where))
     return rows
 
 
-def opcheck(sizing, cell_name, netlist, corners, tables_dir, run_dir, workers=1, lib=None):
-    cell = CELLS[cell_name](sizing)
+def opcheck(sizings, netlists, corners, tables_dir, run_dir, workers=1, lib=None):
     lib = lib or kit_lib()
     lookup = Lookup(tables_dir)
 
     def one(corner):
         try:
-            return check_corner(cell, sizing, netlist, corner, lookup, lib, run_dir)
+            return check_corner(sizings, netlists, corner, lookup, lib, run_dir)
         except (SpiceError, OpcheckError, KeyError) as error:
             return [Row(corner["name"], "(bench)", "", "op", None, None, None, LIMIT_PCT,
                         "not checked", f"{type(error).__name__}: {error}")]
@@ -222,12 +251,12 @@ def opcheck(sizing, cell_name, netlist, corners, tables_dir, run_dir, workers=1,
     return result
 
 
-def write_csv(result, path, sizing, tables_fingerprint=""):
+def write_csv(result, path, sizings):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    stamps = ", ".join(dict.fromkeys(f"{sizing.path} {sizing.fingerprint}" for sizing in sizings.values()))
     with path.open("w", newline="") as handle:
-        handle.write(f"# opcheck of {sizing.path}, sizing fingerprint {sizing.fingerprint}"
-                     f"{', tables ' + tables_fingerprint if tables_fingerprint else ''}\n")
+        handle.write(f"# opcheck of the pga, sizing fingerprints: {stamps}\n")
         writer = csv.writer(handle)
         writer.writerow(["corner", "device", "model", "quantity", "lookup", "direct",
                          "error_pct", "limit_pct", "status", "note"])

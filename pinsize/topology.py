@@ -11,6 +11,7 @@ class Instance:
     switch: bool = False     # a switch, logic or start-up device: not sized from lookups
     cell: bool = False       # an instance of an own cell, never multiplied
     saturated: bool = True   # must stay in saturation
+    lookup: bool = True      # sized from the gm/ID tables, so opcheck holds it to a direct .op
 
 
 @dataclass(frozen=True)

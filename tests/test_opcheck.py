@@ -13,6 +13,7 @@ from pinsize.views import write_views
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "design" / "pga" / "sizing.toml"
+BIAS_SIZING = ROOT / "design" / "pga_bias" / "sizing.toml"
 CORNER = ROOT / "tests" / "cases" / "corner_tt.toml"
 BUILT = ROOT / "build" / "tables"
 DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt")
@@ -91,13 +92,21 @@ def tables_dir(tmp_path_factory):
         return folder
 
 
-def run_opcheck(tmp_path, tables, *extra):
-    design = tmp_path / "design"
-    write_views("pga_gm", read_sizing(SIZING), design, tmp_path / "build", ROOT / "xschem")
+def write_design(folder):
+    design = folder / "design"
+    write_views("pga_gm", read_sizing(SIZING), design, folder / "build", ROOT / "xschem")
+    write_views("pga_core", read_sizing(SIZING), design, folder / "build", ROOT / "xschem")
+    write_views("pga", read_sizing(SIZING), design, folder / "build", ROOT / "xschem")
+    write_views("pga_bias", read_sizing(BIAS_SIZING), design, folder / "build", ROOT / "xschem")
+    return design
+
+
+def run_opcheck(tmp_path, tables, design=None):
+    design = design or write_design(tmp_path)
     out = tmp_path / "opcheck.csv"
-    command = [sys.executable, "-m", "pinsize.cli", "opcheck", "--sizing", str(SIZING), "--design", str(design),
-               "--corners", str(CORNER), "--tables", str(tables), "--runs", str(tmp_path / "runs"),
-               "--out", str(out), "--workers", "1", *extra]
+    command = [sys.executable, "-m", "pinsize.cli", "opcheck", "--sizing", str(SIZING),
+               "--bias-sizing", str(BIAS_SIZING), "--design", str(design), "--corners", str(CORNER),
+               "--tables", str(tables), "--runs", str(tmp_path / "runs"), "--out", str(out), "--workers", "1"]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True), out
 
 
@@ -106,11 +115,13 @@ def test_opcheck_passes_at_tt(tmp_path, tables_dir):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "opcheck: PASS" in result.stdout
     lines = out.read_text().splitlines()
-    assert read_sizing(SIZING).fingerprint in lines[0]
+    assert read_sizing(SIZING).fingerprint in lines[0] and read_sizing(BIAS_SIZING).fingerprint in lines[0]
     rows = list(csv.DictReader(lines[1:]))
-    assert {row["device"] for row in rows} == {"M1P", "M1N", "M2P", "M2N", "M6P", "M6N", "M8P", "M8N", "MSW"}
-    assert {row["quantity"] for row in rows if row["device"] == "MSW"} == {"ron_ohm"}
-    assert all(row["status"] == "pass" for row in rows)
+    devices = {row["device"] for row in rows}
+    assert {"CORE.GM.M1P", "CORE.GM.M8N", "CORE.M12P", "CORE.M14N", "BIAS.MN1", "BIAS.MP6"} <= devices
+    assert {row["quantity"] for row in rows if row["device"] in ("CORE.GM.MSW", "CORE.SW0")} == {"ron_ohm"}
+    assert {row["status"] for row in rows} <= {"pass", "left out", "info"}
+    assert all(row["note"] for row in rows if row["status"] == "left out")
 
 
 def test_opcheck_fails_without_tables(tmp_path):
@@ -118,14 +129,28 @@ def test_opcheck_fails_without_tables(tmp_path):
     assert result.returncode != 0
     assert "opcheck: FAIL" in result.stdout + result.stderr
     rows = list(csv.DictReader(out.read_text().splitlines()[1:]))
-    assert rows and all(row["status"] in ("not checked", "pass") for row in rows)
-    assert any("no table" in row["note"] for row in rows)
+    assert any(row["status"] == "not checked" and "no table" in row["note"] for row in rows)
 
 
 def test_opcheck_refuses_a_stale_netlist(tmp_path, tables_dir):
-    netlist = tmp_path / "stale.spice"
-    text = (ROOT / "design" / "pga_gm" / "pga_gm.spice").read_text()
-    netlist.write_text(text.replace(read_sizing(SIZING).fingerprint, "0123456789abcdef"))
-    result, _ = run_opcheck(tmp_path, tables_dir, "--netlist", str(netlist))
+    design = write_design(tmp_path)
+    netlist = design / "pga_gm" / "pga_gm.spice"
+    netlist.write_text(netlist.read_text().replace(read_sizing(SIZING).fingerprint, "0123456789abcdef"))
+    result, _ = run_opcheck(tmp_path, tables_dir, design)
     assert result.returncode != 0
     assert "was not written from" in result.stderr
+
+
+def test_switch_rules():
+    from pinsize.hierarchy import leaves
+    from pinsize.opcheck import switch_reference
+
+    pga, bias = read_sizing(SIZING), read_sizing(BIAS_SIZING)
+    sizings = {"pga_gm": pga, "pga_core": pga, "pga": pga, "pga_bias": bias}
+    found = {leaf.name: leaf for leaf in leaves("pga", sizings)}
+    units, _, everywhere = switch_reference(found["CORE.GM.MSW"], sizings)
+    assert (units, everywhere) == (pga.count("pga_gm", "rs_units", "inner"), True)
+    units, _, everywhere = switch_reference(found["CORE.SW0"], sizings)
+    assert (units, everywhere) == (2 * pga.count("pga_core", "load_units", "pair0"), False)
+    assert switch_reference(found["CORE.MPB0"], sizings) is None
+    assert switch_reference(found["BIAS.MS1"], sizings) is None
