@@ -14,7 +14,7 @@ BIAS_CELLS := pga_bias
 LAYOUT_CELLS := pga_gm
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup views tables opcheck layout check-rings pictures gm-study test signoff clean
+.PHONY: all setup views tables opcheck oprun layout check-rings pictures gm-study test signoff clean
 
 all: setup views tables opcheck layout check-rings
 
@@ -47,6 +47,10 @@ tables: setup
 
 opcheck: views tables
 	$(PINSIZE) opcheck --sizing $(SIZING) --bias-sizing $(BIAS_SIZING) --workers $(WORKERS)
+
+# Operating points of the whole pga, every code at every corner (a study, outside make)
+oprun: views
+	$(PINSIZE) oprun --sizing $(SIZING) --bias-sizing $(BIAS_SIZING) --workers $(WORKERS)
 
 # LAYOUT
 layout: $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)

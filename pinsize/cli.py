@@ -46,7 +46,7 @@ def check_operating_points(args):
     write_csv(result, args.out, sizings)
     for line in summary(result):
         print(f"opcheck: {line}")
-    compared = [row for row in result.rows if row.status not in ("left out", "info")]
+    compared = [row for row in result.rows if row.status != "left out"]
     left_out = len(result.rows) - len(compared)
     if result.failed:
         for row in result.failed[:10]:
@@ -55,8 +55,25 @@ def check_operating_points(args):
         print(f"opcheck: FAIL: {len(result.failed)} of {len(compared)} comparisons failed or were not made;"
               f" see {args.out}")
         raise SystemExit(1)
-    print(f"opcheck: PASS: {len(compared)} comparisons, {left_out} rows left out or for information;"
+    print(f"opcheck: PASS: {len(compared)} comparisons, {left_out} devices left out with their reason;"
           f" see {args.out}")
+
+
+def operating_points(args):
+    from .oprun import oprun, write_csv as write_points
+
+    pga_sizing, bias_sizing = read_sizing(args.sizing), read_sizing(args.bias_sizing)
+    sizings = {"pga_gm": pga_sizing, "pga_core": pga_sizing, "pga": pga_sizing, "pga_bias": bias_sizing}
+    netlists = [f"{args.design}/{cell}/{cell}.spice" for cell in sizings]
+    points = oprun(sizings, netlists, read_corners(args.corners), args.runs, workers=args.workers)
+    write_points(points, args.out)
+    failed = [point for point in points if point.status not in ("pass", "info")]
+    for point in failed[:20]:
+        print(f"oprun: {point.status}: {point.corner} code {point.code} {point.item} {point.value:.4g}"
+              f" (limit {point.limit})")
+    print(f"oprun: {'FAIL' if failed else 'PASS'}: {len(failed)} of {len(points)} points fail; see {args.out}")
+    if failed:
+        raise SystemExit(1)
 
 
 def datasheet(args):
@@ -106,6 +123,16 @@ def main(argv=None):
     command.add_argument("--out", default="build/pga/opcheck.csv")
     command.add_argument("--workers", type=int, default=os.cpu_count())
     command.set_defaults(run=check_operating_points)
+
+    command = commands.add_parser("oprun", help="operating points of the pga for every code at every corner")
+    command.add_argument("--sizing", default="design/pga/sizing.toml")
+    command.add_argument("--bias-sizing", default="design/pga_bias/sizing.toml")
+    command.add_argument("--design", default="design")
+    command.add_argument("--corners", default="signoff/pga.limits.toml")
+    command.add_argument("--runs", default="build/pga/oprun")
+    command.add_argument("--out", default="build/pga/oprun.csv")
+    command.add_argument("--workers", type=int, default=os.cpu_count())
+    command.set_defaults(run=operating_points)
 
     command = commands.add_parser("datasheet", help="read a CACE datasheet and print its rows")
     command.add_argument("path", help="the datasheet, for instance cace/pga.yaml")

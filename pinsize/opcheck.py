@@ -16,7 +16,6 @@ from .topology import Instance
 
 LIMIT_PCT = 5.0          # lookup against direct .op, on gm and gds
 SWITCH_LIMIT_PCT = 5.0   # switch on-resistance against the resistance it shorts or switches
-SWITCH_RULE_CORNER = ("ss", 0, 1.08)   # process, temperature and supply at which that rule holds
 PROBE_VOLTS = 1e-3       # across a switch or a resistor unit to read its resistance
 RUNNING_AMPS = 30e-6     # supply current below which the reference has not started
 CODE_7 = ("0000", 1)     # load word b3..b0 and rs of the highest gain
@@ -46,7 +45,7 @@ class Result:
 
     @property
     def failed(self):
-        return [row for row in self.rows if row.status not in ("pass", "left out", "info")]
+        return [row for row in self.rows if row.status not in ("pass", "left out")]
 
 
 def read_corners(path):
@@ -119,17 +118,13 @@ def tag(leaf):
 
 
 def switch_reference(leaf, sizings):
-    """Units a switch is weighed against, what they are, and whether the rule holds at every corner.
-
-    MSW is held at every corner; a load switch at the corner of its sizing rule, and is reported elsewhere.
-    Other switches (logic and start-up) give None.
-    """
+    """Resistor units a switch is weighed against and what they are; None for logic and start-up devices."""
     name = leaf.instance.name
     if leaf.cell == "pga_gm" and name == "MSW":
-        return sizings["pga_gm"].count("pga_gm", "rs_units", "inner"), "the inner units of Rs it shorts", True
+        return sizings["pga_gm"].count("pga_gm", "rs_units", "inner"), "the inner units of Rs it shorts"
     if leaf.cell == "pga_core" and name.startswith("SW"):
         units = 2 * sizings["pga_core"].count("pga_core", "load_units", f"pair{name[2:]}")
-        return units, f"pair {name[2:]}", False
+        return units, f"pair {name[2:]}"
     return None
 
 
@@ -200,13 +195,11 @@ def check_corner(sizings, netlists, corner, lookup, lib, run_dir):
         base = dict(corner=corner["name"], device=leaf.name, model=device.model)
         name = tag(leaf)
         if switch:
-            units, what, everywhere = references[leaf.name]
+            units, what = references[leaf.name]
             ron = PROBE_VOLTS / abs(direct[f"i(vd_{name})"])
             share = ron / (units * unit_ohm) * 100.0
-            ruled = everywhere or (corner["process"], corner["temp"], corner["vdd"]) == SWITCH_RULE_CORNER
-            status = judge(share, SWITCH_LIMIT_PCT) if ruled else "info"
             rows.append(Row(**base, quantity="ron_ohm", lookup=None, direct=ron, error_pct=share,
-                            limit_pct=SWITCH_LIMIT_PCT, status=status,
+                            limit_pct=SWITCH_LIMIT_PCT, status=judge(share, SWITCH_LIMIT_PCT),
                             note=f"on-resistance as a share of {what} ({units * unit_ohm:.0f} Ohm)"))
             continue
 

@@ -28,7 +28,7 @@ def run(corner):
     path = OUT / f"{corner['name']}.sp"
     path.write_text(deck(corner))
     # standins.inc includes its netlists relative to the bench folder
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=HERE, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=HERE, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (OUT / f"{corner['name']}.log").write_text(log)
     gains = dict(re.findall(r"^code (\d) gain_db (\S+)", log, re.M))
