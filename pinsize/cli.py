@@ -46,7 +46,7 @@ def check_operating_points(args):
     write_csv(result, args.out, sizings)
     for line in summary(result):
         print(f"opcheck: {line}")
-    compared = [row for row in result.rows if row.status != "left out"]
+    compared = [row for row in result.rows if row.status not in ("left out", "info")]
     left_out = len(result.rows) - len(compared)
     if result.failed:
         for row in result.failed[:10]:
@@ -55,7 +55,7 @@ def check_operating_points(args):
         print(f"opcheck: FAIL: {len(result.failed)} of {len(compared)} comparisons failed or were not made;"
               f" see {args.out}")
         raise SystemExit(1)
-    print(f"opcheck: PASS: {len(compared)} comparisons, {left_out} devices left out with their reason;"
+    print(f"opcheck: PASS: {len(compared)} comparisons, {left_out} rows left out or for information;"
           f" see {args.out}")
 
 

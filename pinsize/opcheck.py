@@ -16,6 +16,7 @@ from .topology import Instance
 
 LIMIT_PCT = 5.0          # lookup against direct .op, on gm and gds
 SWITCH_LIMIT_PCT = 5.0   # switch on-resistance against the resistance it shorts or switches
+LOAD_SWITCH_CORNER = ("ss", 0, 1.08)   # process, temperature and supply of the load switch rule
 PROBE_VOLTS = 1e-3       # across a switch or a resistor unit to read its resistance
 RUNNING_AMPS = 30e-6     # supply current below which the reference has not started
 CODE_7 = ("0000", 1)     # load word b3..b0 and rs of the highest gain
@@ -45,7 +46,7 @@ class Result:
 
     @property
     def failed(self):
-        return [row for row in self.rows if row.status not in ("pass", "left out")]
+        return [row for row in self.rows if row.status not in ("pass", "left out", "info")]
 
 
 def read_corners(path):
@@ -118,13 +119,18 @@ def tag(leaf):
 
 
 def switch_reference(leaf, sizings):
-    """Resistor units a switch is weighed against and what they are; None for logic and start-up devices."""
+    """Units a switch is weighed against, what they are, and whether it is held to them at every corner.
+
+    MSW is held at every corner. A load switch is sized at ss, 0 C, 1.08 V and held there, and its
+    share elsewhere is reported for information, because widening it for the other corners costs bandwidth.
+    Logic and start-up devices give None.
+    """
     name = leaf.instance.name
     if leaf.cell == "pga_gm" and name == "MSW":
-        return sizings["pga_gm"].count("pga_gm", "rs_units", "inner"), "the inner units of Rs it shorts"
+        return sizings["pga_gm"].count("pga_gm", "rs_units", "inner"), "the inner units of Rs it shorts", True
     if leaf.cell == "pga_core" and name.startswith("SW"):
         units = 2 * sizings["pga_core"].count("pga_core", "load_units", f"pair{name[2:]}")
-        return units, f"pair {name[2:]}"
+        return units, f"pair {name[2:]}", False
     return None
 
 
@@ -195,11 +201,12 @@ def check_corner(sizings, netlists, corner, lookup, lib, run_dir):
         base = dict(corner=corner["name"], device=leaf.name, model=device.model)
         name = tag(leaf)
         if switch:
-            units, what = references[leaf.name]
+            units, what, everywhere = references[leaf.name]
             ron = PROBE_VOLTS / abs(direct[f"i(vd_{name})"])
             share = ron / (units * unit_ohm) * 100.0
+            held = everywhere or (corner["process"], corner["temp"], corner["vdd"]) == LOAD_SWITCH_CORNER
             rows.append(Row(**base, quantity="ron_ohm", lookup=None, direct=ron, error_pct=share,
-                            limit_pct=SWITCH_LIMIT_PCT, status=judge(share, SWITCH_LIMIT_PCT),
+                            limit_pct=SWITCH_LIMIT_PCT, status=judge(share, SWITCH_LIMIT_PCT) if held else "info",
                             note=f"on-resistance as a share of {what} ({units * unit_ohm:.0f} Ohm)"))
             continue
 

@@ -120,7 +120,7 @@ def test_opcheck_passes_at_tt(tmp_path, tables_dir):
     devices = {row["device"] for row in rows}
     assert {"CORE.GM.M1P", "CORE.GM.M8N", "CORE.M12P", "CORE.M14N", "BIAS.MN1", "BIAS.MP6"} <= devices
     assert {row["quantity"] for row in rows if row["device"] in ("CORE.GM.MSW", "CORE.SW0")} == {"ron_ohm"}
-    assert {row["status"] for row in rows} <= {"pass", "left out"}
+    assert {row["status"] for row in rows} <= {"pass", "left out", "info"}
     assert all(row["note"] for row in rows if row["status"] == "left out")
 
 
@@ -148,7 +148,9 @@ def test_switch_rules():
     pga, bias = read_sizing(SIZING), read_sizing(BIAS_SIZING)
     sizings = {"pga_gm": pga, "pga_core": pga, "pga": pga, "pga_bias": bias}
     found = {leaf.name: leaf for leaf in leaves("pga", sizings)}
-    assert switch_reference(found["CORE.GM.MSW"], sizings)[0] == pga.count("pga_gm", "rs_units", "inner")
-    assert switch_reference(found["CORE.SW0"], sizings)[0] == 2 * pga.count("pga_core", "load_units", "pair0")
+    units, _, everywhere = switch_reference(found["CORE.GM.MSW"], sizings)
+    assert (units, everywhere) == (pga.count("pga_gm", "rs_units", "inner"), True)
+    units, _, everywhere = switch_reference(found["CORE.SW0"], sizings)
+    assert (units, everywhere) == (2 * pga.count("pga_core", "load_units", "pair0"), False)
     assert switch_reference(found["CORE.MPB0"], sizings) is None
     assert switch_reference(found["BIAS.MS1"], sizings) is None

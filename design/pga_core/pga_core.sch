@@ -311,7 +311,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -40 0 0 {name=SW0
 W=5
 L=0.35
 nf=1
-mult=18
+mult=9
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -347,7 +347,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -340 -40 0 0 {name=SW1
 W=5
 L=0.35
 nf=1
-mult=24
+mult=12
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -383,7 +383,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -40 0 0 {name=SW2
 W=5
 L=0.35
 nf=1
-mult=30
+mult=15
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -419,7 +419,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -40 0 0 {name=SW3
 W=5
 L=0.35
 nf=1
-mult=40
+mult=20
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -647,4 +647,4 @@ C {devices/lab_pin.sym} 140 450 1 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 160 400 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 200 340 0 1 {name=l115 lab=rsi}
 C {devices/lab_pin.sym} 60 340 0 0 {name=l116 lab=rsb}
-T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint 7f63593f6c63de6b); do not edit} -1360 530 0 0 0.4 0.4 {}
+T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint beae492b3c646cec); do not edit} -1360 530 0 0 0.4 0.4 {}

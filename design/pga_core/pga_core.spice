@@ -1,4 +1,4 @@
-* pga_core, written by pinsize views from sizing.toml (sizing fingerprint 7f63593f6c63de6b); do not edit
+* pga_core, written by pinsize views from sizing.toml (sizing fingerprint beae492b3c646cec); do not edit
 .subckt pga_core inp inn outp outn b3 b2 b1 b0 rs vbp vbi vfb ct vdd vss
 XGM gp gn outp outn vbp rsi vdd vss pga_gm
 XC1P[1] gp inp sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
@@ -94,7 +94,7 @@ XRS0P[32] s0p[31] s0p[32] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS0P[33] s0p[32] s0p[33] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS0P[34] s0p[33] s0p[34] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS0P[35] s0p[34] ap0 vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-XSW0 ap0 gb0 an0 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=18 m=18
+XSW0 ap0 gb0 an0 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=9 m=9
 XRS0N[1] an0 s0n[1] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS0N[2] s0n[1] s0n[2] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS0N[3] s0n[2] s0n[3] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
@@ -157,7 +157,7 @@ XRS1P[24] s1p[23] s1p[24] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS1P[25] s1p[24] s1p[25] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS1P[26] s1p[25] s1p[26] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS1P[27] s1p[26] ap1 vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-XSW1 ap1 gb1 an1 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=24 m=24
+XSW1 ap1 gb1 an1 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=12 m=12
 XRS1N[1] an1 s1n[1] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS1N[2] s1n[1] s1n[2] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS1N[3] s1n[2] s1n[3] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
@@ -206,7 +206,7 @@ XRS2P[18] s2p[17] s2p[18] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS2P[19] s2p[18] s2p[19] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS2P[20] s2p[19] s2p[20] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS2P[21] s2p[20] ap2 vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-XSW2 ap2 gb2 an2 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=30 m=30
+XSW2 ap2 gb2 an2 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=15 m=15
 XRS2N[1] an2 s2n[1] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS2N[2] s2n[1] s2n[2] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS2N[3] s2n[2] s2n[3] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
@@ -244,7 +244,7 @@ XRS3P[13] s3p[12] s3p[13] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS3P[14] s3p[13] s3p[14] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS3P[15] s3p[14] s3p[15] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS3P[16] s3p[15] ap3 vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
-XSW3 ap3 gb3 an3 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=40 m=40
+XSW3 ap3 gb3 an3 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=20 m=20
 XRS3N[1] an3 s3n[1] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS3N[2] s3n[1] s3n[2] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1
 XRS3N[3] s3n[2] s3n[3] vss sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1

@@ -342,4 +342,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} -500 300 0 1 {name=l19 lab=ta}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l20 lab=tb}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l21 lab=vss}
-T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint 7f63593f6c63de6b); do not edit} -1120 550 0 0 0.4 0.4 {}
+T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint beae492b3c646cec); do not edit} -1120 550 0 0 0.4 0.4 {}
