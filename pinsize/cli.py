@@ -28,9 +28,14 @@ def tables(args):
         raise SystemExit(2) from None
 
 
-def check_operating_points(args):
+def pga_sizings(args):
+    """The sizing of every cell of the pga, by cell name."""
     pga_sizing, bias_sizing = read_sizing(args.sizing), read_sizing(args.bias_sizing)
-    sizings = {"pga_gm": pga_sizing, "pga_core": pga_sizing, "pga": pga_sizing, "pga_bias": bias_sizing}
+    return {"pga_gm": pga_sizing, "pga_core": pga_sizing, "pga": pga_sizing, "pga_bias": bias_sizing}
+
+
+def check_operating_points(args):
+    sizings = pga_sizings(args)
     netlists = []
     for cell, sizing in sizings.items():
         netlist = f"{args.design}/{cell}/{cell}.spice"
@@ -62,8 +67,7 @@ def check_operating_points(args):
 def operating_points(args):
     from .oprun import oprun, write_csv as write_points
 
-    pga_sizing, bias_sizing = read_sizing(args.sizing), read_sizing(args.bias_sizing)
-    sizings = {"pga_gm": pga_sizing, "pga_core": pga_sizing, "pga": pga_sizing, "pga_bias": bias_sizing}
+    sizings = pga_sizings(args)
     netlists = [f"{args.design}/{cell}/{cell}.spice" for cell in sizings]
     points = oprun(sizings, netlists, read_corners(args.corners), args.runs, workers=args.workers)
     write_points(points, args.out)
@@ -93,6 +97,19 @@ def datasheet(args):
         print(line)
 
 
+def pga_runs(commands, name, help):
+    """A subcommand that simulates the whole pga at the sign-off corners."""
+    command = commands.add_parser(name, help=help)
+    command.add_argument("--sizing", default="design/pga/sizing.toml")
+    command.add_argument("--bias-sizing", default="design/pga_bias/sizing.toml")
+    command.add_argument("--design", default="design")
+    command.add_argument("--corners", default="signoff/pga.limits.toml")
+    command.add_argument("--runs", default=f"build/pga/{name}")
+    command.add_argument("--out", default=f"build/pga/{name}.csv")
+    command.add_argument("--workers", type=int, default=os.cpu_count())
+    return command
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="pinsize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -113,25 +130,11 @@ def main(argv=None):
     command.add_argument("--temp", action="append", type=int, choices=TEMPS)
     command.set_defaults(run=tables)
 
-    command = commands.add_parser("opcheck", help="hold lookups to direct ngspice operating points")
-    command.add_argument("--sizing", default="design/pga/sizing.toml")
-    command.add_argument("--bias-sizing", default="design/pga_bias/sizing.toml")
-    command.add_argument("--design", default="design")
-    command.add_argument("--corners", default="signoff/pga.limits.toml")
+    command = pga_runs(commands, "opcheck", "hold lookups to direct ngspice operating points")
     command.add_argument("--tables", default="build/tables")
-    command.add_argument("--runs", default="build/pga/opcheck")
-    command.add_argument("--out", default="build/pga/opcheck.csv")
-    command.add_argument("--workers", type=int, default=os.cpu_count())
     command.set_defaults(run=check_operating_points)
 
-    command = commands.add_parser("oprun", help="operating points of the pga for every code at every corner")
-    command.add_argument("--sizing", default="design/pga/sizing.toml")
-    command.add_argument("--bias-sizing", default="design/pga_bias/sizing.toml")
-    command.add_argument("--design", default="design")
-    command.add_argument("--corners", default="signoff/pga.limits.toml")
-    command.add_argument("--runs", default="build/pga/oprun")
-    command.add_argument("--out", default="build/pga/oprun.csv")
-    command.add_argument("--workers", type=int, default=os.cpu_count())
+    command = pga_runs(commands, "oprun", "operating points of the pga for every code at every corner")
     command.set_defaults(run=operating_points)
 
     command = commands.add_parser("datasheet", help="read a CACE datasheet and print its rows")
