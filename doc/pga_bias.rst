@@ -1,7 +1,7 @@
 pga_bias, bias and common-mode block
 ====================================
 
-pga_bias holds the current reference of the PGA, its bias lines, the common-mode references and the CMFB amplifier. It takes about 30 uA at tt and 1.2 V (29.8 uA from vdd and 0.3 uA from ct in the operating-point run below).
+pga_bias holds the current reference of the PGA, its bias lines, the common-mode references and the CMFB amplifier. It takes about 32.7 uA at tt and 1.2 V (32.4 uA from vdd and 0.3 uA from ct in the operating-point run below). The whole pga draws 104.6 uA at tt and 1.2 V in the CMFB loop run and in ``python3 -m pinsize.cli oprun``, against 101.9 uA before the level shift of the CMFB amplifier was added.
 
 Ports
 -----
@@ -84,39 +84,49 @@ Circuit
      - 10 uA output (ibias), mirrors MN1
    * - MP3
      - pfet_01v8_lvt
-     - 40 / 1
-     - 8
-     - vbp_ota source, 1.25 uA a finger
+     - 80 / 2
+     - 16
+     - vbp_ota source, 0.625 uA a finger
    * - MP8
      - pfet_01v8_lvt
-     - 40 / 1
-     - 8
+     - 80 / 1
+     - 16
      - copy of the OTA input device, puts MP3 at the drain voltage of MP4
    * - MP4
      - pfet_01v8_lvt
-     - 20 / 1
-     - 4
+     - 40 / 2
+     - 8
      - OTA tail, 5 uA
    * - MP6, MP7
      - pfet_01v8_lvt
-     - 10 / 1
-     - 2 each
+     - 20 / 1
+     - 4 each
      - OTA input pair (MP6 on ctdiv, MP7 on vq), n-well on tail
    * - MN6
      - nfet_01v8
      - 25 / 1
      - 5
-     - diode load of MP6 (oa)
+     - load of MP6, drain da, gate oa
    * - MN5
      - nfet_01v8
-     - 10 / 1
-     - 2
-     - vfb diode, 1.0 uA at balance
+     - 15 / 1
+     - 3
+     - vfb load, drain db, gate vfb, 1.5 uA at balance
    * - MN7
      - nfet_01v8
      - 15 / 1
      - 3
-     - mirror of MN6 into vfb, 1.5 uA at balance
+     - mirror of MN6 into db, 2.25 uA at balance
+   * - MP9, MP10
+     - pfet_01v8_lvt
+     - 10 / 2
+     - 2 each
+     - level-shift sources on vbp_ota, 1.25 uA into oa (MP9) and vfb (MP10)
+   * - RA1 to RA9, RB1 to RB9
+     - res_high_po
+     - 0.69 / 42.5
+     - 9 in series each
+     - level-shift strings from oa to da and from vfb to db, the RV unit, 185 kOhm at tt
    * - MP5A, MP5B
      - pfet_01v8_lvt
      - 5 / 1
@@ -183,8 +193,9 @@ Bias lines
 
 - vbp is the gate of MP1, a 5/1 pfet_01v8_lvt diode at 5 uA, so each 5/1 finger on vbp carries 5 uA.
 - vbn feeds MN3, two MN1 fingers, which carries the 10 uA output (ibias) from vdd through MP3.
-- vbp_ota is the gate of MP3 (8 fingers, 1.25 uA a finger), and MP4 (4 fingers) gives the OTA its 5 uA tail. MP8 is a copy of the OTA input devices at their current per finger (8 fingers at 10 uA against 2 fingers at 2.5 uA), with its gate on vq and its n-well on its source. It holds the drain of MP3 at the tail voltage of the OTA, so MP4 copies MP3 at the same drain-source voltage and the tail follows ibias at low supply. The low density keeps the saturation voltage of MP4 small at ss, 0 C, 1.08 V.
-- vbi comes from MN4, a diode copy of one M1 finger (nfet_01v8_lvt 5/0.5 um, bulk on vss like M1). MP5A and MP5B are two vbp fingers in series, about half of 5 uA (2.22 uA at tt). RV is a res_high_po string of 82 kOhm, so the source of MN4 sits at 0.182 V at tt. Because RV and the reference resistor are both res_high_po, this voltage follows only the ratio of the two resistors and the PTAT current, not the resistor corner.
+- vbp_ota is the gate of MP3 (16 fingers of 5/2, 0.625 uA a finger). MP4 (8 fingers) gives the OTA its 5 uA tail, and MP9 and MP10 (2 fingers each) give the level-shift strings 1.25 uA each. MP8 is a copy of the OTA input devices at their current per finger (16 fingers at 10 uA against 4 fingers at 2.5 uA), with its gate on vq and its n-well on its source. It holds the drain of MP3 at the tail voltage of the OTA, so MP4 copies MP3 at the same drain-source voltage and the tail follows ibias at low supply.
+- The low density on vbp_ota keeps the saturation voltage of MP4 small at sf, 0 C, 1.08 V, where the tail has the least headroom. MP3, MP4, MP9 and MP10 are 2 um long because MP8 leaves saturation at hot corners with a fast pMOS. MP3 then sits at a lower drain-source voltage than MP4, and the longer devices keep the tail within a few percent of ibias/2 in spite of it.
+- vbi comes from MN4, a diode copy of one M1 finger (nfet_01v8_lvt 5/0.5 um, bulk on vss like M1). MP5A and MP5B are two vbp fingers in series, about half of 5 uA (2.22 uA at tt). RV is a res_high_po string of 82 kOhm, so the source of MN4 sits at 0.183 V at tt. Because RV and the reference resistor are both res_high_po, this voltage follows only the ratio of the two resistors and the PTAT current, not the resistor corner.
 
 Common-mode references and sense divider
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -196,25 +207,51 @@ Common-mode references and sense divider
 CMFB amplifier
 ~~~~~~~~~~~~~~
 
-MP6 and MP7 share the 5 uA tail and work at an input common mode of VDD/4. MP6 drives the diode MN6 (5 fingers, 0.5 uA a finger). MP7 drives vfb, where the diode MN5 (2 fingers) and MN7 (3 fingers, a copy of MN6) share its current. At balance MN7 takes 1.5 uA and MN5 1.0 uA, so a 5/1 finger on vfb carries 0.5 uA and M14 of pga_core (7 fingers) carries 3.5 uA. MN6 and MN5 run at the same current per finger, so both drains of the pair sit at the same voltage.
+MP6 and MP7 share the 5 uA tail and work at an input common mode of VDD/4. MP6 drives node da, where the load MN6 (5 fingers) sinks its current. MP7 drives node db, where MN5 (3 fingers) and MN7 (3 fingers, a copy of MN6) share it. The gates of the loads do not sit on their drains. Each gate is lifted above its drain by a level shift:
 
-With alpha = 3/5 the fraction of the MP6 current that MN7 subtracts at vfb, the gain from ctdiv to vfb is
+- MP9 pushes 1.25 uA into oa, the gate of MN6 and MN7, and RA1 to RA9 carry it down to da;
+- MP10 pushes 1.25 uA into vfb, the gate of MN5 and the output, and RB1 to RB9 carry it down to db.
+
+The gates draw no current, so the whole 1.25 uA flows through each string and the drains sit 0.24 V below the gates at tt (0.20 to 0.32 V over the corners, column level shift below). The strings are the RV unit of res_high_po, and the source current follows the reference, so the drop is set by the ratio to the reference resistor and the PTAT current. It rises with temperature, where the pair has the least drain headroom. At DC each gate still follows its drain, so MN5 and MN6 behave as diodes with the drain moved down.
+
+At balance MN6 carries the 2.5 uA of MP6 plus the 1.25 uA of its string, 3.75 uA or 0.75 uA a finger. MN7 copies 3/5 of it, 2.25 uA, and MN5 takes the rest of the 3.75 uA arriving at db, 1.5 uA or 0.5 uA a finger. A 5/1 finger on vfb therefore carries 0.5 uA, and M14 of pga_core (7 fingers) carries 3.5 uA. In the operating-point run at tt MN5 carries 1.56 uA.
+
+With alpha = 3/5 the fraction of the MN6 current that MN7 subtracts at db, the gain from ctdiv to vfb is
 
 .. math::
 
    A = \frac{g_{m,pair}}{2\, g_{m,MN5}} (1 + \alpha),
 
-1.085 at tt (DC sweep of ct in benches/bias_study/op.sp, command ``python3 benches/bias_study/run.py ota``). A plain 5-finger diode load gives 0.28 in the same sweep, because one side of the pair sees only half the input. vfb still sees only 1/gm of a diode, so its pole stays well above the loop's unity-gain frequency. In an earlier sizing of this block the cmfb deck gave, at tt, 3.5 dB of loop gain and a common mode 16 mV high with the plain diode load, and with alpha = 4/5 a loop gain 6.5 dB above that of alpha = 3/5 but a phase margin of 36 deg, so we keep 3/5.
+0.834 at tt (DC sweep of ct in benches/bias_study/op.sp, command ``python3 benches/bias_study/run.py ota``). An increase of the output common mode lifts ctdiv, so MP7 and MN5 carry more and MN7 less, vfb rises and M14 pulls the outputs down.
 
-An increase of the output common mode lifts ctdiv, so MP7 and MN5 carry more and MN7 less, vfb rises and M14 pulls the outputs down.
+Why the loads are level-shifted
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+In the previous sizing the drains of the pair sat on nMOS diodes, at the voltage of vfb, which the port definition fixes at the gate voltage of a 5/1 nfet_01v8 at 0.5 uA (0.48 to 0.59 V in build/pga_bias/study/op.csv of the operating-point run below). The gate of the pair is at VDD/4 (0.27 V at 1.08 V), and the source-gate voltage of the pair is lowest with a fast pMOS at 85 C, where the pair lost its saturation. ``python3 -m pinsize.cli oprun`` on that sizing gave vds minus vdsat of -105 mV on MP7 at fs, 85 C, 1.08 V and 7 mV or less at three more corners, and the common mode reached 43.5 mV above VDD/2 there. At the other end, the tail had only 25 mV at sf, 0 C, 1.08 V.
+
+The level shift moves the drains about a quarter volt below the gates of the loads, which gives the pair its drain headroom at the fast, hot corners and still leaves the loads theirs at the slow ones. The pair went from 2 to 4 fingers, which lowers its source-gate voltage and gives the tail its headroom at sf, 0 C, 1.08 V, and the tail line went to the lower density above. The strings carry no capacitor. The loop probe below shows a phase margin of at least 70 deg, a gain margin of at least 13.8 dB and a single 0 dB crossing at every corner, so none is needed.
+
+The price is 2.5 uA for the two strings. The block current at tt went from 29.8 to 32.4 uA.
 
 Results
 -------
 
-Every run uses the netlist that benches/bias_study/run.py writes from design/pga_bias/sizing.toml into build/pga_bias/pga_bias.spice with pinsize.netlist.subckt, and runs the 21 corners of the locked sign-off list, at most three ngspice processes at a time, one thread each. Tables are written to build/pga_bias/study/.
+Every run uses the netlist that benches/bias_study/run.py writes from design/pga_bias/sizing.toml into build/pga_bias/pga_bias.spice with pinsize.netlist.subckt, and runs the 21 corners of the locked sign-off list, at most three ngspice processes at a time, one thread each. The benches of the whole pga include design/pga_gm/pga_gm.spice and design/pga_core/pga_core.spice as ``pinsize views`` writes them from design/pga/sizing.toml (M14 of 7 fingers). Tables are written to build/pga_bias/study/.
 
-Operating point, ibias and the start-up branch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Operating points of the whole pga
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m pinsize.cli oprun --workers 3`` passes, with 0 of 5712 points failing (every gain code at all 21 corners). Its figures for pga_bias:
+
+- the smallest saturation margin in the block is 55.2 mV (MP5B, fs, 85 C, 1.08 V, unchanged by this work);
+- the OTA devices keep at least 74.2 mV (MP3, sf, 0 C, 1.08 V), the pair at least 138.8 mV (MP6, fs, 85 C, 1.08 V) and the loads at least 118.8 mV (MN7, ff, 85 C, 1.2 V);
+- the output common mode is 0.24 mV above VDD/2 at tt, and M14 carries 3.04 to 5.35 uA;
+- the OTA tail is 5.11 uA at tt and between 0.500 and 0.521 of ibias elsewhere.
+
+``python3 -m pinsize.cli opcheck --workers 3`` passes on the same netlists with 1243 comparisons, among them MP9 and MP10. MP8 is left out as a copy.
+
+Operating point of the block, ibias and the start-up branch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Deck benches/bias_study/op.sp (ct held at VDD/2 by a source), command ``python3 benches/bias_study/run.py op``.
 
@@ -227,179 +264,200 @@ Deck benches/bias_study/op.sp (ct held at VDD/2 by a source), command ``python3 
      - OTA tail (uA)
      - vbi replica (uA)
      - replica source (V)
+     - level shift, oa to da (V)
      - start-up branch (nA)
      - block supply current (uA)
    * - tt
      - 10.20
      - 5.21
-     - 5.12
+     - 5.11
      - 2.22
      - 0.183
+     - 0.241
      - 0.015
-     - 29.8
+     - 32.4
    * - tt_cold_low
-     - 8.68
+     - 8.67
      - 4.65
      - 4.34
      - 1.93
      - 0.156
+     - 0.204
      - 5e-05
-     - 25.7
+     - 28.0
    * - tt_cold_nom
      - 9.29
      - 4.80
      - 4.65
      - 2.02
      - 0.164
+     - 0.218
      - 0.002
-     - 27.4
+     - 29.7
    * - tt_hot_low
-     - 11.44
+     - 11.43
      - 5.90
-     - 5.78
+     - 5.75
      - 2.52
      - 0.214
+     - 0.278
      - 0.026
-     - 33.1
+     - 36.0
    * - tt_hot_nom
-     - 12.13
+     - 12.12
      - 6.07
-     - 6.20
+     - 6.13
      - 2.64
      - 0.224
+     - 0.296
      - 0.32
-     - 35.0
+     - 38.0
    * - ss_cold_low
      - 8.36
      - 4.61
-     - 4.16
+     - 4.18
      - 1.88
      - 0.150
+     - 0.199
      - 1.9e-05
-     - 25.0
+     - 27.3
    * - ss_cold_nom
      - 8.99
      - 4.77
      - 4.50
      - 1.98
      - 0.158
+     - 0.211
      - 0.00082
-     - 26.7
+     - 29.1
    * - ss_hot_low
      - 11.13
      - 5.88
      - 5.57
      - 2.47
      - 0.206
+     - 0.268
      - 0.011
-     - 32.4
+     - 35.2
    * - ss_hot_nom
-     - 11.85
+     - 11.84
      - 6.05
-     - 5.95
+     - 5.93
      - 2.59
      - 0.216
+     - 0.285
      - 0.16
-     - 34.3
+     - 37.3
    * - ff_cold_low
-     - 8.99
+     - 8.98
      - 4.69
      - 4.50
      - 1.98
      - 0.163
+     - 0.212
      - 0.00013
-     - 26.4
+     - 28.7
    * - ff_cold_nom
      - 9.58
      - 4.83
-     - 4.83
+     - 4.81
      - 2.07
      - 0.171
+     - 0.227
      - 0.0047
-     - 28.0
+     - 30.4
    * - ff_hot_low
-     - 11.78
+     - 11.77
      - 5.94
-     - 6.14
+     - 6.01
      - 2.58
      - 0.222
+     - 0.293
      - 0.057
-     - 34.0
+     - 36.9
    * - ff_hot_nom
-     - 12.45
+     - 12.44
      - 6.09
-     - 6.58
+     - 6.39
      - 2.69
      - 0.232
+     - 0.312
      - 0.62
-     - 35.9
+     - 38.9
    * - sf_cold_low
-     - 8.20
+     - 8.21
      - 4.53
-     - 4.07
+     - 4.11
      - 1.84
      - 0.149
+     - 0.206
      - 2e-05
-     - 24.6
+     - 26.9
    * - sf_cold_nom
      - 8.82
      - 4.69
      - 4.41
      - 1.93
      - 0.157
+     - 0.214
      - 0.00085
-     - 26.2
+     - 28.6
    * - sf_hot_low
      - 11.02
      - 5.80
-     - 5.51
+     - 5.52
      - 2.45
      - 0.208
+     - 0.273
      - 0.014
-     - 32.1
+     - 34.9
    * - sf_hot_nom
-     - 11.67
+     - 11.66
      - 5.96
-     - 5.85
+     - 5.84
      - 2.55
      - 0.216
+     - 0.288
      - 0.18
-     - 33.8
+     - 36.8
    * - fs_cold_low
-     - 9.09
+     - 9.08
      - 4.75
-     - 4.58
+     - 4.57
      - 2.01
      - 0.163
+     - 0.209
      - 0.00012
-     - 26.7
+     - 29.0
    * - fs_cold_nom
-     - 9.75
+     - 9.74
      - 4.91
-     - 4.99
+     - 4.93
      - 2.12
      - 0.172
+     - 0.227
      - 0.0046
-     - 28.5
+     - 31.0
    * - fs_hot_low
-     - 11.89
+     - 11.88
      - 6.01
-     - 6.34
+     - 6.16
      - 2.59
      - 0.220
+     - 0.293
      - 0.049
-     - 34.5
+     - 37.4
    * - fs_hot_nom
-     - 12.69
+     - 12.68
      - 6.20
-     - 6.88
+     - 6.61
      - 2.75
      - 0.233
+     - 0.315
      - 0.55
-     - 36.7
+     - 39.7
 
-
-ibias runs from 8.20 uA (sf, 0 C, 1.08 V) to 12.69 uA (fs, 85 C, 1.2 V) against 10.20 uA at tt, that is +24.4 % and -19.6 %, a spread of 44 % of the tt value. The stretch goal of 10 % is not met. Temperature takes +31 % of it (tt, 1.2 V, 0 to 85 C), the supply 6 to 7 % (1.08 against 1.2 V), and process about 5 % either way. The start-up branch draws at most 0.62 nA (ff, 85 C, 1.2 V), and MS1 at most 0.19 nA.
+ibias runs from 8.21 uA (sf, 0 C, 1.08 V) to 12.68 uA (fs, 85 C, 1.2 V) against 10.20 uA at tt, that is +24.4 % and -19.5 %, a spread of 44 % of the tt value. The stretch goal of 10 % is not met. Temperature takes +31 % of it (tt, 1.2 V, 0 to 85 C), the supply 6 to 7 % (1.08 against 1.2 V), and process about 5 % either way. The start-up branch draws at most 0.62 nA (ff, 85 C, 1.2 V).
 
 Saturation margins
 ~~~~~~~~~~~~~~~~~~
@@ -430,12 +488,12 @@ The same run, vds minus vdsat of every device that must be saturated. MS1, MS2 a
      - 145.3
      - sf_cold_low
    * - MN3
-     - 322.5
-     - 264.4
+     - 323.9
+     - 271.1
      - sf_cold_low
    * - MP3
-     - 78.8
-     - 29.2
+     - 122.2
+     - 74.2
      - sf_cold_low
    * - MP5B
      - 201.3
@@ -446,32 +504,39 @@ The same run, vds minus vdsat of every device that must be saturated. MS1, MS2 a
      - 395.7
      - sf_hot_low
    * - MP4
-     - 75.9
-     - 26.6
+     - 123.2
+     - 75.1
      - sf_cold_low
    * - MP6
-     - 251.8
-     - -99.7
+     - 406.0
+     - 129.1
      - fs_hot_low
    * - MP7
-     - 251.9
-     - -99.7
+     - 422.4
+     - 149.1
      - fs_hot_low
    * - MN5
-     - 529.4
-     - 415.3
-     - sf_hot_low
+     - 333.1
+     - 124.6
+     - ff_hot_nom
    * - MN6
-     - 529.5
-     - 415.3
-     - sf_hot_low
+     - 346.3
+     - 139.8
+     - ff_hot_nom
    * - MN7
-     - 529.4
-     - 415.3
-     - sf_hot_low
+     - 329.9
+     - 119.5
+     - ff_hot_nom
+   * - MP9
+     - 397.6
+     - 364.6
+     - fs_cold_low
+   * - MP10
+     - 413.6
+     - 380.4
+     - fs_cold_low
 
-
-At ss, 0 C, 1.08 V the smallest margin is 75.9 mV (MP4). Over all corners MP6 and MP7 leave saturation at hot corners with a fast pMOS (fs, 85 C: -99.7 mV, ff, 85 C, 1.08 V: -1.8 mV), and MP4 and MP3 are at 26.6 and 29.2 mV at sf, 0 C, 1.08 V. See Limits of the CMFB amplifier.
+The smallest margin is 55.2 mV (MP5B at fs, 85 C, 1.08 V). Every device of the CMFB amplifier keeps at least 74.2 mV (MP3, sf, 0 C, 1.08 V).
 
 OTA tail current
 ~~~~~~~~~~~~~~~~
@@ -488,19 +553,19 @@ Deck benches/bias_study/op.sp at tt and 27 C, command ``python3 benches/bias_stu
      - tail / ibias
    * - 1.2 V
      - 10.20
-     - 5.116
-     - +2.3 %
+     - 5.109
+     - +2.2 %
      - 0.501
    * - 1.08 V
-     - 9.57
-     - 4.787
-     - -4.3 %
-     - 0.500
+     - 9.56
+     - 4.789
+     - -4.2 %
+     - 0.501
 
-Start-up
-~~~~~~~~
+Start-up of the block
+~~~~~~~~~~~~~~~~~~~~~
 
-Deck benches/bias_study/startup.sp, command ``python3 benches/bias_study/run.py startup``. The supply is a PWL ramp from 0 V over 1 us or 1 ms, with ct following VDD/2 from a controlled source, every node at 0 V at the start (``tran ... uic``), and 50 us of settling after the ramp. The reference starts at every corner for both ramps and ends within 1 % of the operating-point ibias (the table gives both). The kick current of MS1 peaks at 0.26 to 1.27 uA with the 1 us ramp. With the 1 ms ramp the core follows the supply up through its own leakage and MS1 passes at most 0.8 nA.
+Deck benches/bias_study/startup.sp, command ``python3 benches/bias_study/run.py startup``. The supply is a PWL ramp from 0 V over 1 us or 1 ms, with ct following VDD/2 from a controlled source, every node at 0 V at the start (``tran ... uic``), and 50 us of settling after the ramp. The reference starts at every corner for both ramps and ends within 1 % of the operating-point ibias (42 of 42 ramps). The kick current of MS1 peaks at 0.26 to 1.27 uA with the 1 us ramp. With the 1 ms ramp the core follows the supply up through its own leakage and MS1 passes at most 0.8 nA.
 
 .. list-table::
    :header-rows: 1
@@ -515,161 +580,302 @@ Deck benches/bias_study/startup.sp, command ``python3 benches/bias_study/run.py 
    * - tt
      - 10.20
      - 10.20
-     - 1.19
+     - 1.20
      - 10.20
      - 635
      - 0.0147
    * - tt_cold_low
-     - 8.68
-     - 8.68
-     - 2.11
-     - 8.68
+     - 8.67
+     - 8.67
+     - 2.14
+     - 8.67
      - 796
      - 0.0000
    * - tt_cold_nom
      - 9.29
      - 9.29
-     - 1.30
+     - 1.32
      - 9.29
      - 720
      - 0.0020
    * - tt_hot_low
-     - 11.44
-     - 11.44
-     - 1.17
-     - 11.44
+     - 11.43
+     - 11.43
+     - 1.18
+     - 11.43
      - 683
      - 0.0260
    * - tt_hot_nom
-     - 12.13
-     - 12.13
-     - 1.05
-     - 12.13
+     - 12.12
+     - 12.12
+     - 1.07
+     - 12.12
      - 624
      - 0.3228
    * - ss_cold_low
      - 8.36
      - 8.36
-     - 2.29
+     - 2.31
      - 8.36
      - 801
      - 0.0000
    * - ss_cold_nom
      - 8.99
      - 8.99
-     - 1.39
+     - 1.42
      - 8.99
-     - 726
+     - 727
      - 0.0008
    * - ss_hot_low
      - 11.13
      - 11.13
-     - 1.21
+     - 1.22
      - 11.13
      - 699
      - 0.0111
    * - ss_hot_nom
-     - 11.85
-     - 11.85
-     - 1.08
-     - 11.85
+     - 11.84
+     - 11.84
+     - 1.09
+     - 11.84
      - 639
      - 0.1551
    * - ff_cold_low
-     - 8.99
-     - 8.99
-     - 1.97
-     - 8.99
+     - 8.98
+     - 8.98
+     - 1.99
+     - 8.98
      - 692
      - 0.0001
    * - ff_cold_nom
      - 9.58
      - 9.58
-     - 1.24
+     - 1.25
      - 9.58
-     - 646
+     - 647
      - 0.0047
    * - ff_hot_low
-     - 11.78
-     - 11.78
-     - 1.15
-     - 11.78
+     - 11.77
+     - 11.77
+     - 1.16
+     - 11.77
      - 671
      - 0.0568
    * - ff_hot_nom
-     - 12.45
-     - 12.45
-     - 1.03
-     - 12.45
+     - 12.44
+     - 12.44
+     - 1.04
+     - 12.44
      - 614
      - 0.6198
    * - sf_cold_low
-     - 8.20
-     - 8.20
+     - 8.21
+     - 8.21
      - 2.50
-     - 8.20
+     - 8.21
      - 805
      - 0.0000
    * - sf_cold_nom
      - 8.82
      - 8.82
-     - 1.36
+     - 1.38
      - 8.82
      - 730
      - 0.0008
    * - sf_hot_low
      - 11.02
      - 11.02
-     - 1.19
+     - 1.22
      - 11.02
-     - 695
+     - 693
      - 0.0135
    * - sf_hot_nom
-     - 11.67
-     - 11.67
-     - 1.07
-     - 11.67
-     - 634
+     - 11.66
+     - 11.66
+     - 1.09
+     - 11.66
+     - 633
      - 0.1832
    * - fs_cold_low
-     - 9.09
-     - 9.09
-     - 2.04
-     - 9.09
+     - 9.08
+     - 9.08
+     - 2.05
+     - 9.08
      - 727
      - 0.0001
    * - fs_cold_nom
-     - 9.75
-     - 9.75
-     - 1.24
-     - 9.75
+     - 9.74
+     - 9.74
+     - 1.25
+     - 9.74
      - 665
      - 0.0046
    * - fs_hot_low
-     - 11.89
-     - 11.89
-     - 1.19
-     - 11.89
+     - 11.88
+     - 11.88
+     - 1.20
+     - 11.88
      - 713
      - 0.0488
    * - fs_hot_nom
-     - 12.69
-     - 12.69
-     - 1.05
-     - 12.69
+     - 12.68
+     - 12.68
+     - 1.06
+     - 12.68
      - 653
      - 0.5458
 
-CMFB loop
-~~~~~~~~~
+Start-up of the whole pga
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Deck benches/bias_study/cmfb.sp, command ``python3 benches/bias_study/run.py cmfb``. The bench holds pga_bias, pga_gm (design/pga_gm/pga_gm.spice, rs high), M12 of 5 pfet_01v8_lvt 5/1 fingers on vbp and M14 of 7 nfet_01v8 5/1 fingers on vfb at each output, 13.5 kOhm from each output to ct (27 kOhm differential) and 2 pF from each output to ground. The gates of M1 are biased from vbi through 800 kOhm. The loop is cut at the gates of M14 and probed by double injection: a voltage source between vfb and the gates, and a current source into vfb, with the loop gain combined from the two runs as
+Deck benches/bias_study/startup_pga.sp, command ``python3 benches/bias_study/run.py startup_pga`` (after the op and cmfb studies). It holds pga_core and pga_bias at code 7 with the inputs following VDD/2, the same ramps and 50 us of settling. Every one of the 42 ramps ends with ibias within 1 % of its operating point and the output common mode within 1 mV of the closed-loop operating point of the loop run below, so the CMFB loop comes up with the reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 1 us ramp: half of ibias at (us)
+     - 1 us ramp: common mode at end (mV)
+     - 1 ms ramp: half of ibias at (us)
+     - 1 ms ramp: common mode at end (mV)
+     - closed loop, .op (mV)
+   * - tt
+     - 1.23
+     - 0.2
+     - 671
+     - 0.2
+     - 0.2
+   * - tt_cold_low
+     - 1.97
+     - 9.6
+     - 776
+     - 9.6
+     - 9.6
+   * - tt_cold_nom
+     - 1.36
+     - -2.3
+     - 703
+     - -2.3
+     - -2.3
+   * - tt_hot_low
+     - 1.19
+     - 16.6
+     - 683
+     - 16.6
+     - 16.6
+   * - tt_hot_nom
+     - 1.08
+     - 3.8
+     - 624
+     - 3.8
+     - 3.8
+   * - ss_cold_low
+     - 2.43
+     - 10.4
+     - 810
+     - 10.4
+     - 10.4
+   * - ss_cold_nom
+     - 1.47
+     - -1.6
+     - 736
+     - -1.6
+     - -1.6
+   * - ss_hot_low
+     - 1.24
+     - 18.6
+     - 699
+     - 18.6
+     - 18.6
+   * - ss_hot_nom
+     - 1.11
+     - 6.0
+     - 639
+     - 6.0
+     - 6.0
+   * - ff_cold_low
+     - 1.68
+     - 8.4
+     - 786
+     - 8.4
+     - 8.4
+   * - ff_cold_nom
+     - 1.28
+     - -3.5
+     - 735
+     - -3.5
+     - -3.5
+   * - ff_hot_low
+     - 1.17
+     - 13.4
+     - 671
+     - 13.4
+     - 13.4
+   * - ff_hot_nom
+     - 1.06
+     - 0.7
+     - 614
+     - 0.7
+     - 0.7
+   * - sf_cold_low
+     - 3.61
+     - 2.3
+     - 852
+     - 2.3
+     - 2.3
+   * - sf_cold_nom
+     - 1.61
+     - -7.7
+     - 774
+     - -7.7
+     - -7.7
+   * - sf_hot_low
+     - 1.27
+     - 10.3
+     - 693
+     - 10.3
+     - 10.3
+   * - sf_hot_nom
+     - 1.14
+     - -0.4
+     - 633
+     - -0.4
+     - -0.4
+   * - fs_cold_low
+     - 1.56
+     - 16.2
+     - 727
+     - 16.2
+     - 16.2
+   * - fs_cold_nom
+     - 1.30
+     - 1.6
+     - 665
+     - 1.6
+     - 1.6
+   * - fs_hot_low
+     - 1.20
+     - 21.9
+     - 713
+     - 21.9
+     - 21.9
+   * - fs_hot_nom
+     - 1.08
+     - 6.1
+     - 653
+     - 6.1
+     - 6.1
+
+CMFB loop of the whole pga
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Deck benches/bias_study/cmfb.sp, command ``python3 benches/bias_study/run.py cmfb``. The bench holds the two cells of pga, pga_core and pga_bias, with 2 pF from each output to ground and the inputs at VDD/2, at code 7 (highest gain) and code 0 (lowest gain). The vfb port of pga_core, which reaches only the gates of M14, is on its own net, so the loop is cut at the gates of M14 and probed by double injection: a voltage source between vfb and the gates, and a current source into vfb, with the loop gain combined from the two runs as
 
 .. math::
 
    T = \frac{T_v T_i - 1}{T_v + T_i + 2}.
 
-The loop probe sources carry no DC, so the operating point is that of the closed loop.
+The loop probe sources carry no DC, so the operating point is that of the closed loop. The output common mode does not depend on the code (it is the same to 0.1 mV at codes 7 and 0).
 
 .. list-table::
    :header-rows: 1
@@ -682,210 +888,251 @@ The loop probe sources carry no DC, so the operating point is that of the closed
      - vfb (V)
      - loop gain at 1 kHz (dB)
      - unity-gain frequency (MHz)
-     - phase margin (deg)
+     - phase margin, code 7 (deg)
+     - gain margin, code 7 (dB)
+     - phase margin, code 0 (deg)
    * - tt
-     - 5.1
-     - 3.75
-     - 25.83
-     - 21.93
-     - 0.545
-     - 15.4
-     - 3.02
-     - 71.9
+     - 0.2
+     - 3.78
+     - 25.85
+     - 21.92
+     - 0.546
+     - 13.6
+     - 2.11
+     - 75.9
+     - 16.6
+     - 77.5
    * - tt_cold_low
-     - 12.4
-     - 3.46
-     - 22.67
+     - 9.6
+     - 3.48
+     - 22.69
      - 19.07
      - 0.564
-     - 14.6
-     - 2.90
-     - 72.6
+     - 12.7
+     - 2.02
+     - 75.9
+     - 17.0
+     - 77.2
    * - tt_cold_nom
-     - 2.7
-     - 3.31
-     - 23.69
-     - 20.23
-     - 0.561
-     - 15.6
-     - 3.06
-     - 69.4
+     - -2.3
+     - 3.34
+     - 23.71
+     - 20.22
+     - 0.562
+     - 13.6
+     - 2.12
+     - 72.6
+     - 16.6
+     - 74.2
    * - tt_hot_low
-     - 21.1
-     - 4.84
-     - 29.25
-     - 24.27
-     - 0.514
-     - 13.2
-     - 2.71
-     - 83.7
+     - 16.6
+     - 4.88
+     - 29.27
+     - 24.25
+     - 0.515
+     - 12.4
+     - 2.14
+     - 85.0
+     - 15.0
+     - 86.7
    * - tt_hot_nom
-     - 8.9
-     - 4.70
-     - 30.39
-     - 25.54
-     - 0.512
-     - 14.8
-     - 3.03
-     - 81.2
+     - 3.8
+     - 4.74
+     - 30.42
+     - 25.53
+     - 0.513
+     - 13.6
+     - 2.36
+     - 82.1
+     - 14.1
+     - 84.1
    * - ss_cold_low
-     - 13.5
-     - 3.37
-     - 22.15
+     - 10.4
+     - 3.40
+     - 22.16
      - 18.63
      - 0.579
-     - 14.6
-     - 2.88
-     - 72.6
+     - 12.6
+     - 1.97
+     - 76.7
+     - 16.8
+     - 77.3
    * - ss_cold_nom
-     - 3.5
-     - 3.22
-     - 23.21
-     - 19.83
+     - -1.6
+     - 3.26
+     - 23.23
+     - 19.82
      - 0.577
-     - 15.7
-     - 3.09
-     - 68.5
-   * - ss_hot_low
-     - 21.7
-     - 4.77
-     - 28.77
-     - 23.85
-     - 0.530
-     - 14.0
-     - 2.96
-     - 74.5
-   * - ss_hot_nom
-     - 10.9
-     - 4.62
-     - 29.94
-     - 25.17
-     - 0.528
-     - 15.3
-     - 3.09
-     - 73.2
-   * - ff_cold_low
-     - 11.8
-     - 3.54
-     - 23.18
-     - 19.50
-     - 0.548
-     - 14.2
-     - 2.75
-     - 76.1
-   * - ff_cold_nom
-     - 1.5
-     - 3.39
-     - 24.16
-     - 20.62
-     - 0.546
-     - 15.3
-     - 2.90
-     - 76.1
-   * - ff_hot_low
-     - 20.4
-     - 4.93
-     - 29.81
-     - 24.74
-     - 0.498
-     - 11.2
-     - 2.31
-     - 93.2
-   * - ff_hot_nom
-     - 5.6
-     - 4.82
-     - 30.95
-     - 25.98
-     - 0.497
-     - 13.3
-     - 2.70
-     - 87.2
-   * - sf_cold_low
-     - 8.2
-     - 3.11
-     - 21.57
-     - 18.32
-     - 0.530
-     - 14.5
-     - 2.85
-     - 72.6
-   * - sf_cold_nom
-     - -0.9
-     - 2.99
-     - 22.61
-     - 19.47
-     - 0.528
-     - 15.7
-     - 3.10
-     - 67.6
-   * - sf_hot_low
-     - 14.9
-     - 4.49
-     - 28.22
-     - 23.58
-     - 0.481
-     - 14.5
-     - 3.12
-     - 71.0
-   * - sf_hot_nom
-     - 6.2
-     - 4.37
-     - 29.30
-     - 24.79
-     - 0.479
-     - 15.6
-     - 3.25
-     - 68.3
-   * - fs_cold_low
-     - 22.8
-     - 3.79
-     - 23.66
-     - 19.73
-     - 0.596
-     - 11.5
-     - 2.06
-     - 91.4
-   * - fs_cold_nom
-     - 5.8
-     - 3.63
-     - 24.75
-     - 20.97
-     - 0.594
      - 13.5
-     - 2.45
-     - 86.8
-   * - fs_hot_low
-     - 43.3
-     - 5.16
-     - 30.39
-     - 25.08
-     - 0.547
-     - 5.6
-     - 1.18
-     - 116.0
-   * - fs_hot_nom
-     - 13.8
-     - 5.11
-     - 31.77
-     - 26.51
-     - 0.546
+     - 2.10
+     - 72.4
+     - 15.7
+     - 73.3
+   * - ss_hot_low
+     - 18.6
+     - 4.80
+     - 28.78
+     - 23.84
+     - 0.531
+     - 12.5
+     - 2.12
+     - 76.1
+     - 16.9
+     - 77.6
+   * - ss_hot_nom
+     - 6.0
+     - 4.66
+     - 29.96
+     - 25.15
+     - 0.529
+     - 13.7
+     - 2.18
+     - 77.3
+     - 15.5
+     - 78.8
+   * - ff_cold_low
      - 8.4
-     - 1.51
-     - 105.4
+     - 3.57
+     - 23.19
+     - 19.49
+     - 0.548
+     - 12.7
+     - 1.99
+     - 78.5
+     - 17.6
+     - 80.1
+   * - ff_cold_nom
+     - -3.5
+     - 3.42
+     - 24.18
+     - 20.61
+     - 0.546
+     - 13.7
+     - 2.09
+     - 81.0
+     - 15.9
+     - 82.7
+   * - ff_hot_low
+     - 13.4
+     - 4.99
+     - 29.85
+     - 24.72
+     - 0.499
+     - 12.3
+     - 2.28
+     - 85.4
+     - 14.6
+     - 87.4
+   * - ff_hot_nom
+     - 0.7
+     - 4.85
+     - 30.97
+     - 25.97
+     - 0.497
+     - 13.6
+     - 2.44
+     - 81.6
+     - 14.0
+     - 83.8
+   * - sf_cold_low
+     - 2.3
+     - 3.16
+     - 21.60
+     - 18.30
+     - 0.531
+     - 12.5
+     - 1.96
+     - 76.5
+     - 17.5
+     - 76.7
+   * - sf_cold_nom
+     - -7.7
+     - 3.04
+     - 22.63
+     - 19.45
+     - 0.529
+     - 13.4
+     - 2.08
+     - 72.0
+     - 15.8
+     - 72.4
+   * - sf_hot_low
+     - 10.3
+     - 4.53
+     - 28.24
+     - 23.57
+     - 0.482
+     - 12.7
+     - 2.17
+     - 73.0
+     - 16.6
+     - 74.3
+   * - sf_hot_nom
+     - -0.4
+     - 4.41
+     - 29.33
+     - 24.77
+     - 0.480
+     - 13.7
+     - 2.24
+     - 70.3
+     - 16.4
+     - 71.9
+   * - fs_cold_low
+     - 16.2
+     - 3.83
+     - 23.69
+     - 19.72
+     - 0.597
+     - 12.5
+     - 1.94
+     - 86.5
+     - 16.0
+     - 88.1
+   * - fs_cold_nom
+     - 1.6
+     - 3.65
+     - 24.76
+     - 20.96
+     - 0.595
+     - 13.6
+     - 2.18
+     - 83.9
+     - 14.8
+     - 85.8
+   * - fs_hot_low
+     - 21.9
+     - 5.35
+     - 30.51
+     - 25.03
+     - 0.549
+     - 11.7
+     - 2.20
+     - 87.4
+     - 14.7
+     - 89.4
+   * - fs_hot_nom
+     - 6.1
+     - 5.17
+     - 31.81
+     - 26.49
+     - 0.546
+     - 13.4
+     - 2.42
+     - 83.0
+     - 13.8
+     - 85.2
 
+The phase margin is 75.9 deg at tt and at least 70.3 deg at every corner (sf, 85 C, 1.2 V), 71.9 deg at code 0. The gain margin is 16.6 dB at tt and at least 13.8 dB (fs, 85 C, 1.2 V), 14.6 dB at code 0, and the loop gain crosses 0 dB once at every corner and both codes. The output common mode is 0.2 mV above VDD/2 at tt and within -7.7 to +21.9 mV at every corner (fs, 85 C, 1.08 V is the highest). M14 carries at least 3.04 uA (sf, 0 C, 1.2 V) and keeps at least 490 mV of saturation margin. The loop gain at 1 kHz is 11.7 to 13.7 dB, below the 15.4 dB of the previous sizing, because MN5 now carries 1.5 uA at balance instead of 1.0 uA.
 
-The output common mode is 5.1 mV above VDD/2 at tt and within 43.3 mV at every corner (fs, 85 C, 1.08 V is the worst). M14 carries at least 2.99 uA (sf, 0 C, 1.2 V). The phase margin is 72.0 deg at tt and at least 67.6 deg at every corner.
+At 1.08 V the common mode sits 2 to 22 mV high, and at 1.2 V within 8 mV of VDD/2. M14 of 8 fingers would lower it, but it puts the common mode 10.9 mV below VDD/2 at tt (a trial of this loop bench before these results), outside the 10 mV that oprun allows, so M14 stays at 7 fingers.
 
-The common mode sits high at every corner but one, and by 8 to 43 mV at 1.08 V. M12 is 5 fingers on vbp and carries 25.8 uA at tt against 21.9 uA in M8, so M14 must take 3.75 uA (with 0.15 uA into the divider), while the OTA at balance gives 3.5 uA. The loop makes up the difference with an offset at its input. At tt, 0 C, 1.08 V, M14 carries 3.46 uA while the OTA at balance would give 3.03 uA (0.7 times its 4.33 uA tail).
+Output common mode with mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Limits of the CMFB amplifier
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The pair can stay saturated only while its gate voltage plus its threshold exceeds its drain voltage by the saturation voltage. The gate is at VDD/4 (0.27 V at 1.08 V) and the drain at vfb, which the port definition fixes at the gate voltage of a 5/1 nfet_01v8 at 0.5 uA (0.47 to 0.59 V in the operating-point run). In operating-point runs of an earlier sizing with the same pair, the threshold of the pair ran from 0.17 V (fs, 85 C, 1.08 V) to 0.65 V (sf, 0 C, 1.08 V), so at fs, 85 C no size saturates the pair. Raising the input common mode to lift the drain margin starves the tail at sf, 0 C, 1.08 V, where the tail has 27 mV of margin at VDD/4. The loop gain therefore falls to 5.6 dB at fs, 85 C, 1.08 V and the common mode to 43 mV high, inside the 50 mV of the bench requirement and of the Monte Carlo row, but with little margin at that corner.
-
-If more margin is needed, the smallest change we see is outside this block: M14 of 8 fingers in pga_core would raise the balance current to 4.0 uA at tt, nearer the 3.0 to 5.2 uA that M14 carries over the corners. We have not run it. Inside this block, a pMOS source follower between the pair's drain and vfb (about 1 uA) should let the pair's drains sit about 0.3 V below vfb, which is enough for saturation at every corner by the figures above, at the cost of a second low-impedance node in the loop. We have not run it either.
+Deck benches/bias_study/mc.sp, command ``python3 benches/bias_study/run.py mc``. The whole pga at tt_mm, 27 C, 1.08 V and code 7, 40 operating points with seeds 1 to 40 (``.option seed``), each a mismatch sample of every device. The output common mode runs from -26.0 to +46.8 mV against VDD/2, with a mean of +12.4 mV and a sigma of 18.0 mV. No sample is outside 50 mV, but the highest is within 3.2 mV of it, so the Monte Carlo row has little margin on the common mode. The loop gain of 12 to 14 dB at 1 kHz divides the current errors of the output stage, so a higher OTA gain would narrow the spread, and a trial with MN6, MN7 and MN5 of 15, 11 and 2 fingers (4 dB more loop gain) brought the phase margin at tt down to 48.6 deg in the loop bench, below the 60 deg we hold at tt, so that needs a compensated OTA.
 
 Tests
 -----
 
-tests/test_pga_bias.py netlists the filled schematic with xschem and compares it with pinsize's netlist device by device, checks the symbol pins against the port order, and runs the start-up deck at ss, 0 C, 1.08 V with a 1 us ramp (about 5 s).
+tests/test_pga_bias.py netlists the filled schematic with xschem and compares it with pinsize's netlist device by device, checks the symbol pins against the port order, runs the start-up deck at ss, 0 C, 1.08 V with a 1 us ramp (about 5 s), and runs the operating-point deck at fs, 85 C, 1.08 V and sf, 0 C, 1.08 V, where every device of the CMFB amplifier must keep 50 mV of saturation margin.

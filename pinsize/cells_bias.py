@@ -38,12 +38,22 @@ def pga_bias(sizing):
     # CMFB OTA
     instances += [
         Instance("MP4", "MPT", ("tail", "vbp_ota", "vdd", "vdd")),
-        Instance("MP6", "MPI", ("oa", "ctdiv", "tail", "tail")),
-        Instance("MP7", "MPI", ("vfb", "vq", "tail", "tail")),
-        Instance("MN5", "MNF", ("vfb", "vfb", "vss", "vss")),
-        Instance("MN6", "MND", ("oa", "oa", "vss", "vss")),
-        Instance("MN7", "MNM", ("vfb", "oa", "vss", "vss")),
+        Instance("MP6", "MPI", ("da", "ctdiv", "tail", "tail")),
+        Instance("MP7", "MPI", ("db", "vq", "tail", "tail")),
+        Instance("MN5", "MNF", ("db", "vfb", "vss", "vss")),
+        Instance("MN6", "MND", ("da", "oa", "vss", "vss")),
+        Instance("MN7", "MNM", ("db", "oa", "vss", "vss")),
     ]
+
+    # LEVEL SHIFT OF THE OTA LOADS
+    # A fixed current through each string holds the drains of the loads below their gates, so the pair stays saturated
+    shift_units = sizing.count("pga_bias", "shift_units", "count")
+    instances += [
+        Instance("MP9", "MPL", ("oa", "vbp_ota", "vdd", "vdd")),
+        Instance("MP10", "MPL", ("vfb", "vbp_ota", "vdd", "vdd")),
+    ]
+    instances += chain("RA", "RV", "oa", "da", shift_units, "ra")
+    instances += chain("RB", "RV", "vfb", "db", shift_units, "rb")
 
     # COMMON-MODE STRINGS AND SENSE DIVIDER
     instances += [

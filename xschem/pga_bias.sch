@@ -7,7 +7,7 @@ E {}
 T {pga_bias, reference, bias lines, common-mode references and CMFB amplifier of the PGA} -200 -700 0 0 0.6 0.6 {}
 T {W, L and nf are filled in by pinsize views from design/pga_bias/sizing.toml.} -200 -650 0 0 0.3 0.3 {}
 T {vbp: gates of pfet_01v8_lvt sources of L = 1 um, 5 uA per 5 um finger (M2, M12)} -200 -600 0 0 0.3 0.3 {}
-T {vbp_ota: gates of the pfet_01v8_lvt OTA tail, 1.25 uA per 5/1 finger} -200 -570 0 0 0.3 0.3 {}
+T {vbp_ota: gates of the pfet_01v8_lvt OTA tail and level-shift sources, 0.625 uA per 5/2 finger} -200 -570 0 0 0.3 0.3 {}
 T {vbn: gates of nfet_01v8 mirrors of L = 2 um, 5 uA per 5/2 finger (reference core)} -200 -540 0 0 0.3 0.3 {}
 T {vbi: DC gate bias of the nfet_01v8_lvt input devices M1, through 800 kOhm} -200 -510 0 0 0.3 0.3 {}
 T {vfb: gates of the nfet_01v8 trim sinks M14, 0.5 uA per 5/1 finger at VDD/2} -200 -480 0 0 0.3 0.3 {}
@@ -15,6 +15,7 @@ T {vcm_ref: VDD/2 for the channel filter; vq: VDD/4 for the OTA only} -200 -450 
 T {REFERENCE CORE AND START-UP} -200 -430 0 0 0.4 0.4 {}
 T {10 UA OUTPUT, OTA TAIL LINE AND VBI REPLICA} -200 290 0 0 0.4 0.4 {}
 T {CMFB OTA} -200 750 0 0 0.4 0.4 {}
+T {LEVEL SHIFT OF THE OTA LOADS} -200 980 0 0 0.4 0.4 {}
 T {COMMON-MODE STRINGS AND SENSE DIVIDER} -200 1210 0 0 0.4 0.4 {}
 N 20 -330 20 -360 {lab=vdd}
 N 20 -270 20 -240 {lab=vbp}
@@ -136,22 +137,22 @@ N 20 910 20 940 {lab=tail}
 N -20 880 -60 880 {lab=vbp_ota}
 N 20 880 60 880 {lab=vdd}
 N 260 850 260 820 {lab=tail}
-N 260 910 260 940 {lab=oa}
+N 260 910 260 940 {lab=da}
 N 220 880 180 880 {lab=ctdiv}
 N 260 880 300 880 {lab=tail}
 N 500 850 500 820 {lab=tail}
-N 500 910 500 940 {lab=vfb}
+N 500 910 500 940 {lab=db}
 N 460 880 420 880 {lab=vq}
 N 500 880 540 880 {lab=tail}
-N 740 850 740 820 {lab=vfb}
+N 740 850 740 820 {lab=db}
 N 740 910 740 940 {lab=vss}
 N 700 880 660 880 {lab=vfb}
 N 740 880 780 880 {lab=vss}
-N 980 850 980 820 {lab=oa}
+N 980 850 980 820 {lab=da}
 N 980 910 980 940 {lab=vss}
 N 940 880 900 880 {lab=oa}
 N 980 880 1020 880 {lab=vss}
-N 1220 850 1220 820 {lab=vfb}
+N 1220 850 1220 820 {lab=db}
 N 1220 910 1220 940 {lab=vss}
 N 1180 880 1140 880 {lab=oa}
 N 1220 880 1260 880 {lab=vss}
@@ -196,6 +197,68 @@ N -500 -60 -420 -60 {lab=ct}
 N -500 0 -420 0 {lab=vcm_ref}
 N -500 60 -420 60 {lab=vdd}
 N -500 120 -420 120 {lab=vss}
+N 1460 850 1460 820 {lab=vdd}
+N 1460 910 1460 940 {lab=oa}
+N 1420 880 1380 880 {lab=vbp_ota}
+N 1460 880 1500 880 {lab=vdd}
+N 1700 850 1700 820 {lab=vdd}
+N 1700 910 1700 940 {lab=vfb}
+N 1660 880 1620 880 {lab=vbp_ota}
+N 1700 880 1740 880 {lab=vdd}
+N 0 1070 0 1040 {lab=ra1}
+N 0 1130 0 1160 {lab=oa}
+N -20 1100 -60 1100 {lab=vss}
+N 240 1070 240 1040 {lab=ra2}
+N 240 1130 240 1160 {lab=ra1}
+N 220 1100 180 1100 {lab=vss}
+N 480 1070 480 1040 {lab=ra3}
+N 480 1130 480 1160 {lab=ra2}
+N 460 1100 420 1100 {lab=vss}
+N 720 1070 720 1040 {lab=ra4}
+N 720 1130 720 1160 {lab=ra3}
+N 700 1100 660 1100 {lab=vss}
+N 960 1070 960 1040 {lab=ra5}
+N 960 1130 960 1160 {lab=ra4}
+N 940 1100 900 1100 {lab=vss}
+N 1200 1070 1200 1040 {lab=ra6}
+N 1200 1130 1200 1160 {lab=ra5}
+N 1180 1100 1140 1100 {lab=vss}
+N 1440 1070 1440 1040 {lab=ra7}
+N 1440 1130 1440 1160 {lab=ra6}
+N 1420 1100 1380 1100 {lab=vss}
+N 1680 1070 1680 1040 {lab=ra8}
+N 1680 1130 1680 1160 {lab=ra7}
+N 1660 1100 1620 1100 {lab=vss}
+N 1920 1070 1920 1040 {lab=da}
+N 1920 1130 1920 1160 {lab=ra8}
+N 1900 1100 1860 1100 {lab=vss}
+N 2160 1070 2160 1040 {lab=rb1}
+N 2160 1130 2160 1160 {lab=vfb}
+N 2140 1100 2100 1100 {lab=vss}
+N 2400 1070 2400 1040 {lab=rb2}
+N 2400 1130 2400 1160 {lab=rb1}
+N 2380 1100 2340 1100 {lab=vss}
+N 2640 1070 2640 1040 {lab=rb3}
+N 2640 1130 2640 1160 {lab=rb2}
+N 2620 1100 2580 1100 {lab=vss}
+N 2880 1070 2880 1040 {lab=rb4}
+N 2880 1130 2880 1160 {lab=rb3}
+N 2860 1100 2820 1100 {lab=vss}
+N 3120 1070 3120 1040 {lab=rb5}
+N 3120 1130 3120 1160 {lab=rb4}
+N 3100 1100 3060 1100 {lab=vss}
+N 3360 1070 3360 1040 {lab=rb6}
+N 3360 1130 3360 1160 {lab=rb5}
+N 3340 1100 3300 1100 {lab=vss}
+N 3600 1070 3600 1040 {lab=rb7}
+N 3600 1130 3600 1160 {lab=rb6}
+N 3580 1100 3540 1100 {lab=vss}
+N 3840 1070 3840 1040 {lab=rb8}
+N 3840 1130 3840 1160 {lab=rb7}
+N 3820 1100 3780 1100 {lab=vss}
+N 4080 1070 4080 1040 {lab=db}
+N 4080 1130 4080 1160 {lab=rb8}
+N 4060 1100 4020 1100 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP1
 W=MPR_WF
 L=MPR_L
@@ -652,7 +715,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 260 820 0 0 {name=l120 sel=true lab=tail}
-C {devices/lab_pin.sym} 260 940 0 0 {name=l121 sel=true lab=oa}
+C {devices/lab_pin.sym} 260 940 0 0 {name=l121 sel=true lab=da}
 C {devices/lab_pin.sym} 180 880 0 0 {name=l122 sel=true lab=ctdiv}
 C {devices/lab_pin.sym} 300 880 0 1 {name=l123 sel=true lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 880 0 0 {name=MP7
@@ -670,7 +733,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 500 820 0 0 {name=l124 sel=true lab=tail}
-C {devices/lab_pin.sym} 500 940 0 0 {name=l125 sel=true lab=vfb}
+C {devices/lab_pin.sym} 500 940 0 0 {name=l125 sel=true lab=db}
 C {devices/lab_pin.sym} 420 880 0 0 {name=l126 sel=true lab=vq}
 C {devices/lab_pin.sym} 540 880 0 1 {name=l127 sel=true lab=tail}
 C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=MN5
@@ -687,7 +750,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 820 0 0 {name=l128 sel=true lab=vfb}
+C {devices/lab_pin.sym} 740 820 0 0 {name=l128 sel=true lab=db}
 C {devices/lab_pin.sym} 740 940 0 0 {name=l129 sel=true lab=vss}
 C {devices/lab_pin.sym} 660 880 0 0 {name=l130 sel=true lab=vfb}
 C {devices/lab_pin.sym} 780 880 0 1 {name=l131 sel=true lab=vss}
@@ -705,7 +768,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 980 820 0 0 {name=l132 sel=true lab=oa}
+C {devices/lab_pin.sym} 980 820 0 0 {name=l132 sel=true lab=da}
 C {devices/lab_pin.sym} 980 940 0 0 {name=l133 sel=true lab=vss}
 C {devices/lab_pin.sym} 900 880 0 0 {name=l134 sel=true lab=oa}
 C {devices/lab_pin.sym} 1020 880 0 1 {name=l135 sel=true lab=vss}
@@ -723,10 +786,208 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 820 0 0 {name=l136 sel=true lab=vfb}
+C {devices/lab_pin.sym} 1220 820 0 0 {name=l136 sel=true lab=db}
 C {devices/lab_pin.sym} 1220 940 0 0 {name=l137 sel=true lab=vss}
 C {devices/lab_pin.sym} 1140 880 0 0 {name=l138 sel=true lab=oa}
 C {devices/lab_pin.sym} 1260 880 0 1 {name=l139 sel=true lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 880 0 0 {name=MP9
+W=MPL_WF
+L=MPL_L
+nf=1
+mult=MPL_NF
+ad="'int((nf+1)/2)*W/nf*0.29'"
+as="'int((nf+2)/2)*W/nf*0.29'"
+pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
+ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1460 820 0 0 {name=l181 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1460 940 0 0 {name=l182 sel=true lab=oa}
+C {devices/lab_pin.sym} 1380 880 0 0 {name=l183 sel=true lab=vbp_ota}
+C {devices/lab_pin.sym} 1500 880 0 1 {name=l184 sel=true lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 880 0 0 {name=MP10
+W=MPL_WF
+L=MPL_L
+nf=1
+mult=MPL_NF
+ad="'int((nf+1)/2)*W/nf*0.29'"
+as="'int((nf+2)/2)*W/nf*0.29'"
+pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
+ps="'2*int((nf+2)/2)*(W/nf+0.29)'"
+nrd="'0.29/W'" nrs="'0.29/W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1700 820 0 0 {name=l185 sel=true lab=vdd}
+C {devices/lab_pin.sym} 1700 940 0 0 {name=l186 sel=true lab=vfb}
+C {devices/lab_pin.sym} 1620 880 0 0 {name=l187 sel=true lab=vbp_ota}
+C {devices/lab_pin.sym} 1740 880 0 1 {name=l188 sel=true lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=RA1
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 0 1040 0 0 {name=l189 sel=true lab=ra1}
+C {devices/lab_pin.sym} 0 1160 0 0 {name=l190 sel=true lab=oa}
+C {devices/lab_pin.sym} -60 1100 0 0 {name=l191 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 240 1100 0 0 {name=RA2
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 240 1040 0 0 {name=l192 sel=true lab=ra2}
+C {devices/lab_pin.sym} 240 1160 0 0 {name=l193 sel=true lab=ra1}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l194 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 480 1100 0 0 {name=RA3
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 480 1040 0 0 {name=l195 sel=true lab=ra3}
+C {devices/lab_pin.sym} 480 1160 0 0 {name=l196 sel=true lab=ra2}
+C {devices/lab_pin.sym} 420 1100 0 0 {name=l197 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 720 1100 0 0 {name=RA4
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 720 1040 0 0 {name=l198 sel=true lab=ra4}
+C {devices/lab_pin.sym} 720 1160 0 0 {name=l199 sel=true lab=ra3}
+C {devices/lab_pin.sym} 660 1100 0 0 {name=l200 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 960 1100 0 0 {name=RA5
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 960 1040 0 0 {name=l201 sel=true lab=ra5}
+C {devices/lab_pin.sym} 960 1160 0 0 {name=l202 sel=true lab=ra4}
+C {devices/lab_pin.sym} 900 1100 0 0 {name=l203 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=RA6
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1200 1040 0 0 {name=l204 sel=true lab=ra6}
+C {devices/lab_pin.sym} 1200 1160 0 0 {name=l205 sel=true lab=ra5}
+C {devices/lab_pin.sym} 1140 1100 0 0 {name=l206 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1440 1100 0 0 {name=RA7
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1440 1040 0 0 {name=l207 sel=true lab=ra7}
+C {devices/lab_pin.sym} 1440 1160 0 0 {name=l208 sel=true lab=ra6}
+C {devices/lab_pin.sym} 1380 1100 0 0 {name=l209 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1680 1100 0 0 {name=RA8
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1680 1040 0 0 {name=l210 sel=true lab=ra8}
+C {devices/lab_pin.sym} 1680 1160 0 0 {name=l211 sel=true lab=ra7}
+C {devices/lab_pin.sym} 1620 1100 0 0 {name=l212 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1920 1100 0 0 {name=RA9
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1920 1040 0 0 {name=l213 sel=true lab=da}
+C {devices/lab_pin.sym} 1920 1160 0 0 {name=l214 sel=true lab=ra8}
+C {devices/lab_pin.sym} 1860 1100 0 0 {name=l215 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2160 1100 0 0 {name=RB1
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2160 1040 0 0 {name=l216 sel=true lab=rb1}
+C {devices/lab_pin.sym} 2160 1160 0 0 {name=l217 sel=true lab=vfb}
+C {devices/lab_pin.sym} 2100 1100 0 0 {name=l218 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2400 1100 0 0 {name=RB2
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2400 1040 0 0 {name=l219 sel=true lab=rb2}
+C {devices/lab_pin.sym} 2400 1160 0 0 {name=l220 sel=true lab=rb1}
+C {devices/lab_pin.sym} 2340 1100 0 0 {name=l221 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2640 1100 0 0 {name=RB3
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2640 1040 0 0 {name=l222 sel=true lab=rb3}
+C {devices/lab_pin.sym} 2640 1160 0 0 {name=l223 sel=true lab=rb2}
+C {devices/lab_pin.sym} 2580 1100 0 0 {name=l224 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 2880 1100 0 0 {name=RB4
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2880 1040 0 0 {name=l225 sel=true lab=rb4}
+C {devices/lab_pin.sym} 2880 1160 0 0 {name=l226 sel=true lab=rb3}
+C {devices/lab_pin.sym} 2820 1100 0 0 {name=l227 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3120 1100 0 0 {name=RB5
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3120 1040 0 0 {name=l228 sel=true lab=rb5}
+C {devices/lab_pin.sym} 3120 1160 0 0 {name=l229 sel=true lab=rb4}
+C {devices/lab_pin.sym} 3060 1100 0 0 {name=l230 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3360 1100 0 0 {name=RB6
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3360 1040 0 0 {name=l231 sel=true lab=rb6}
+C {devices/lab_pin.sym} 3360 1160 0 0 {name=l232 sel=true lab=rb5}
+C {devices/lab_pin.sym} 3300 1100 0 0 {name=l233 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3600 1100 0 0 {name=RB7
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3600 1040 0 0 {name=l234 sel=true lab=rb7}
+C {devices/lab_pin.sym} 3600 1160 0 0 {name=l235 sel=true lab=rb6}
+C {devices/lab_pin.sym} 3540 1100 0 0 {name=l236 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 3840 1100 0 0 {name=RB8
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 3840 1040 0 0 {name=l237 sel=true lab=rb8}
+C {devices/lab_pin.sym} 3840 1160 0 0 {name=l238 sel=true lab=rb7}
+C {devices/lab_pin.sym} 3780 1100 0 0 {name=l239 sel=true lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 4080 1100 0 0 {name=RB9
+W=RV_W
+L=RV_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 4080 1040 0 0 {name=l240 sel=true lab=db}
+C {devices/lab_pin.sym} 4080 1160 0 0 {name=l241 sel=true lab=rb8}
+C {devices/lab_pin.sym} 4020 1100 0 0 {name=l242 sel=true lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 1340 0 0 {name=RC1
 W=RC_W
 L=RC_L

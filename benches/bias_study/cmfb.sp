@@ -1,34 +1,29 @@
-* CMFB loop of pga_bias with pga_gm, M12, M14 and the highest-gain load
+* CMFB loop of the whole pga, cut at the gates of M14
 .lib @LIB@ @CORNER@
 .include @ROOT@/design/pga_gm/pga_gm.spice
+.include @CORE@
 .include @NETLIST@
 .temp @TEMP@
 .param vsup=@VDD@ av=0 ai=0
 
-* SUPPLY AND CODE
+* SUPPLY, INPUTS AND CODE
 vdd vdd 0 {vsup}
 vss vss 0 0
-vrs rs 0 {vsup}
+vinp inp 0 {vsup/2}
+vinn inn 0 {vsup/2}
+vb3 b3 0 @B3@
+vb2 b2 0 @B2@
+vb1 b1 0 @B1@
+vb0 b0 0 @B0@
+vrs rs 0 @RS@
+cop outp 0 2p
+con outn 0 2p
 
-* BIAS BLOCK AND TRANSCONDUCTOR
-xb vbp vbi vfb ct vcm_ref vdd vss pga_bias
-rgp gp vbi 800k
-rgn gn vbi 800k
-xgm gp gn outp outn vbp rs vdd vss pga_gm
+* THE TWO CELLS OF PGA, WITH VFB OF PGA_CORE (THE M14 GATES) ON ITS OWN NET
+xcore inp inn outp outn b3 b2 b1 b0 rs vbp vbi vfbg ct vdd vss pga_core
+xbias vbp vbi vfb ct vcm_ref vdd vss pga_bias
 
-* OUTPUT STAGE OF PGA_CORE: M12 ON VBP, M14 ON VFB
-xm12p outp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=5 m=5
-xm12n outn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=5 m=5
-xm14p outp vfbg vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=7 m=7
-xm14n outn vfbg vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=7 m=7
-
-* LOAD: 27 KOHM DIFFERENTIAL WITH CENTRE TAP, 2 PF PER OUTPUT
-rlp outp ct 13.5k
-rln ct outn 13.5k
-clp outp 0 2p
-cln outn 0 2p
-
-* LOOP PROBE AT THE M14 GATES: VI FROM THE GATES (Y) TO THE OTA OUTPUT (X), II INTO X
+* LOOP PROBE: VI FROM THE OTA OUTPUT (X) TO THE GATES (Y), II INTO X
 vi vfbg vfb dc 0 ac {av}
 ii 0 vfb dc 0 ac {ai}
 
@@ -38,10 +33,10 @@ op
 let cm = (v(outp) + v(outn))/2
 print cm
 print v(ct) v(vfb) v(vbi) v(outp) v(outn)
-print @m.xm14p.msky130_fd_pr__nfet_01v8[id] @m.xm14n.msky130_fd_pr__nfet_01v8[id]
-print @m.xm14p.msky130_fd_pr__nfet_01v8[vds] @m.xm14p.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xm12p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xgm.xm8p.msky130_fd_pr__nfet_01v8[id]
-print @m.xb.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]
+print @m.xcore.xm14p.msky130_fd_pr__nfet_01v8[id] @m.xcore.xm14n.msky130_fd_pr__nfet_01v8[id]
+print @m.xcore.xm14p.msky130_fd_pr__nfet_01v8[vds] @m.xcore.xm14p.msky130_fd_pr__nfet_01v8[vdsat]
+print @m.xcore.xm12p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xcore.xgm.xm8p.msky130_fd_pr__nfet_01v8[id]
+print @m.xbias.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]
 print i(vdd)
 
 alterparam av=1
@@ -62,5 +57,12 @@ meas ac fu when vdb(loopgain)=0
 meas ac phase_fu find phase when vdb(loopgain)=0
 let pm = 180 + phase_fu
 print pm
+
+* A SECOND CROSSING AND THE GAIN MARGIN
+meas ac fu_last when vdb(loopgain)=0 fall=last
+meas ac f180 when phase=-180 fall=1
+meas ac g180 find vdb(loopgain) at=f180
+let gm = -g180
+print gm
 .endc
 .end

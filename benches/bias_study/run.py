@@ -16,6 +16,7 @@ from pinsize.spice import SpiceError, kit_lib, run_deck  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 SIZING = ROOT / "design" / "pga_bias" / "sizing.toml"
+CORE = ROOT / "design" / "pga_core" / "pga_core.spice"
 NETLIST = ROOT / "build" / "pga_bias" / "pga_bias.spice"
 OUT = ROOT / "build" / "pga_bias" / "study"
 LIMITS = ROOT / "signoff" / "pga.limits.toml"
@@ -25,8 +26,8 @@ WORKERS = 3  # ngspice processes at once
 NOT_SATURATED = {"MS1": "start-up kick, off", "MS2": "start-up pull-up, triode", "MS3": "start-up pull-down, triode",
                  "MP5A": "upper half of the vbi feed stack",
                  "MP8": "replica of the OTA input device, in triode where the tail has headroom"}
-NODES = ["vbp", "xb.vbn", "xb.rsrc", "xb.su", "xb.vbp_ota", "vbi", "xb.vbis", "vfb", "xb.oa", "xb.tail", "xb.trep",
-         "vcm_ref", "xb.vq", "xb.ctdiv"]
+NODES = ["vbp", "xb.vbn", "xb.rsrc", "xb.su", "xb.vbp_ota", "vbi", "xb.vbis", "vfb", "xb.oa", "xb.da", "xb.db",
+         "xb.tail", "xb.trep", "vcm_ref", "xb.vq", "xb.ctdiv"]
 
 
 def write_netlist():
@@ -116,6 +117,7 @@ def op_corner(corner, mos=None):
     row["vbis"] = values["v(xb.vbis)"]
     row["vcm_ref"] = values["v(vcm_ref)"]
     row["vfb"] = values["v(vfb)"]
+    row["shift_v"] = values["v(xb.oa)"] - values["v(xb.da)"]
     margins = {}
     for name, model in mos.items():
         if name in NOT_SATURATED:
@@ -216,47 +218,132 @@ def run_startup(names):
     return results
 
 
-# CMFB LOOP
-def cmfb_corner(corner):
-    values = run_deck(deck("cmfb.sp", corner), OUT / "cmfb" / corner["name"], "cmfb", count=16)
+# START-UP OF THE WHOLE PGA
+def startup_pga_case(case):
+    corner, ramp_name, ibias_op, cm_op = case
+    ramp = RAMPS[ramp_name]
+    fields = {"@CORE@": str(CORE), "@RAMP@": f"{ramp:g}", "@STOP@": f"{ramp + SETTLE:g}", "@STEP@": f"{ramp / 1000:g}",
+              "@MAXSTEP@": f"{min(ramp / 200, 0.5e-6):g}", "@HALF@": f"{ibias_op * 0.5e-6:g}"}
+    folder = OUT / "startup_pga" / f"{corner['name']}_{ramp_name}"
+    try:
+        values = run_deck(deck("startup_pga.sp", corner, fields), folder, "startup", count=4)
+    except SpiceError as error:
+        return {"corner": corner["name"], "ramp": ramp_name, "started": "no", "note": str(error)}
+    ibias, cm = values["ibias_end"] * 1e6, values["cm_end"] * 1e3
+    started = abs(ibias / ibias_op - 1) < 0.01 and abs(cm - cm_op) < 1.0 and "t_half" in values
+    return {
+        "corner": corner["name"], "ramp": ramp_name,
+        "started": "yes" if started else "no",
+        "ibias_op_ua": ibias_op, "ibias_end_ua": ibias,
+        "cm_op_mv": cm_op, "cm_end_mv": cm,
+        "t_half_us": values.get("t_half", math.nan) * 1e6,
+        "note": "",
+    }
+
+
+def run_startup_pga(names):
+    ibias = {r["corner"]: float(r["ibias_ua"]) for r in csv.DictReader((OUT / "op.csv").open())}
+    common = {r["corner"]: float(r["cm_error_mv"]) for r in csv.DictReader((OUT / "cmfb.csv").open())
+              if r["code"] == "7"}
+    cases = []
+    for corner in corners(names):
+        if corner["name"] not in ibias or corner["name"] not in common:
+            raise SystemExit(f"no operating point of {corner['name']}; run the op and cmfb studies first")
+        for ramp in RAMPS:
+            cases.append((corner, ramp, ibias[corner["name"]], common[corner["name"]]))
+    results = parallel(startup_pga_case, cases)
+    write_table("startup_pga", results)
+    show(results, [k for k in results[0] if k != "note"])
+    failed = [r for r in results if r["started"] != "yes"]
+    print(f"{len(results) - len(failed)} of {len(results)} ramps end within 1 % of the operating-point ibias"
+          f" and within 1 mV of the closed-loop output common mode")
+    return results
+
+
+# CMFB LOOP OF THE WHOLE PGA
+CODES = {7: ("0000", 1), 0: ("0111", 0)}  # load word b3..b0 and rs
+
+
+def cmfb_corner(case):
+    corner, code = case
     vdd = corner["vdd"]
-    m14 = "@m.xm14p.msky130_fd_pr__nfet_01v8"
+    word, rs = CODES[code]
+    fields = {"@CORE@": str(CORE), "@RS@": str(vdd if rs else 0)}
+    fields.update({f"@B{3 - i}@": str(vdd if bit == "1" else 0) for i, bit in enumerate(word)})
+    values = run_deck(deck("cmfb.sp", corner, fields), OUT / "cmfb" / f"{corner['name']}_code{code}", "cmfb", count=20)
+    m14 = "@m.xcore.xm14p.msky130_fd_pr__nfet_01v8"
     return {
         "corner": corner["name"],
+        "code": code,
         "cm_v": values["cm"],
         "cm_error_mv": (values["cm"] - vdd / 2) * 1e3,
         "ct_v": values["v(ct)"],
         "vfb_v": values["v(vfb)"],
-        "m14p_ua": values[m14 + "[id]"] * 1e6,
-        "m14n_ua": values["@m.xm14n.msky130_fd_pr__nfet_01v8[id]"] * 1e6,
+        "m14p_ua": abs(values[m14 + "[id]"]) * 1e6,
+        "m14n_ua": abs(values["@m.xcore.xm14n.msky130_fd_pr__nfet_01v8[id]"]) * 1e6,
         "m14_margin_mv": (values[m14 + "[vds]"] - values[m14 + "[vdsat]"]) * 1e3,
-        "m12_ua": -values["@m.xm12p.msky130_fd_pr__pfet_01v8_lvt[id]"] * 1e6,
-        "m8_ua": values["@m.xgm.xm8p.msky130_fd_pr__nfet_01v8[id]"] * 1e6,
-        "tail_ua": -values["@m.xb.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]"] * 1e6,
+        "m12_ua": abs(values["@m.xcore.xm12p.msky130_fd_pr__pfet_01v8_lvt[id]"]) * 1e6,
+        "m8_ua": abs(values["@m.xcore.xgm.xm8p.msky130_fd_pr__nfet_01v8[id]"]) * 1e6,
+        "tail_ua": abs(values["@m.xbias.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]"]) * 1e6,
         "idd_ua": -values["i(vdd)"] * 1e6,
         "t0_db": values["t0_db"],
         "fu_mhz": values["fu"] / 1e6,
         "pm_deg": values["pm"],
+        "fu_last_mhz": values["fu_last"] / 1e6,
+        "gm_db": values["gm"],
     }
 
 
 def run_cmfb(names):
-    rows = parallel(cmfb_corner, corners(names))
+    rows = parallel(cmfb_corner, [(corner, code) for code in CODES for corner in corners(names)])
     write_table("cmfb", rows)
     show(rows, list(rows[0]))
-    print(f"worst |cm error| {max(abs(r['cm_error_mv']) for r in rows):.1f} mV,"
-          f" least M14 {min(min(r['m14p_ua'], r['m14n_ua']) for r in rows):.2f} uA,"
-          f" least phase margin {min(r['pm_deg'] for r in rows):.1f} deg")
+    for code in CODES:
+        picked = [r for r in rows if r["code"] == code]
+        second = sum(r["fu_last_mhz"] > r["fu_mhz"] * 1.001 for r in picked)
+        print(f"code {code}: worst |cm error| {max(abs(r['cm_error_mv']) for r in picked):.1f} mV,"
+              f" least M14 {min(min(r['m14p_ua'], r['m14n_ua']) for r in picked):.2f} uA,"
+              f" least phase margin {min(r['pm_deg'] for r in picked):.1f} deg,"
+              f" least gain margin {min(r['gm_db'] for r in picked):.1f} dB,"
+              f" a second 0 dB crossing at {second} corners")
+    return rows
+
+
+# OUTPUT COMMON MODE WITH MISMATCH, TT, 27 C, 1.08 V
+SAMPLES = 40
+MISMATCH = {"name": "tt_mm_27c_1.08v", "process": "tt_mm", "vdd": 1.08, "temp": 27}
+
+
+def mc_sample(seed):
+    fields = {"@CORE@": str(CORE), "@SEED@": str(seed)}
+    values = run_deck(deck("mc.sp", MISMATCH, fields), OUT / "mc" / f"seed{seed}", "mc", count=4)
+    return {"seed": seed, "cm_error_mv": values["cm"] * 1e3, "vfb_v": values["v(vfb)"],
+            "m14p_ua": abs(values["@m.xcore.xm14p.msky130_fd_pr__nfet_01v8[id]"]) * 1e6,
+            "m14n_ua": abs(values["@m.xcore.xm14n.msky130_fd_pr__nfet_01v8[id]"]) * 1e6}
+
+
+def run_mc(names):
+    rows = parallel(mc_sample, range(1, SAMPLES + 1))
+    write_table("mc", rows)
+    errors = [r["cm_error_mv"] for r in rows]
+    mean = sum(errors) / len(errors)
+    sigma = math.sqrt(sum((e - mean) ** 2 for e in errors) / (len(errors) - 1))
+    outside = sum(abs(e) > 50 for e in errors)
+    print(f"{len(rows)} samples: output common mode minus VDD/2 from {min(errors):.1f} to {max(errors):.1f} mV,"
+          f" mean {mean:.1f} mV, sigma {sigma:.1f} mV, {outside} outside 50 mV;"
+          f" least M14 {min(min(r['m14p_ua'], r['m14n_ua']) for r in rows):.2f} uA")
     return rows
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["op", "tail", "ota", "startup", "cmfb"])
+    parser.add_argument("study", choices=["op", "tail", "ota", "startup", "cmfb", "startup_pga", "mc"])
     parser.add_argument("--corner", action="append")
     args = parser.parse_args()
     write_netlist()
-    {"op": run_op, "tail": run_tail, "ota": run_ota, "startup": run_startup, "cmfb": run_cmfb}[args.study](args.corner)
+    studies = {"op": run_op, "tail": run_tail, "ota": run_ota, "startup": run_startup, "cmfb": run_cmfb,
+               "startup_pga": run_startup_pga, "mc": run_mc}
+    studies[args.study](args.corner)
 
 
 if __name__ == "__main__":
