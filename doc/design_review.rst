@@ -20,7 +20,7 @@ First review
      - pfet_01v8 current sources need about 1.07 V of threshold at ss, 0 C (10/1 um), so M2, M12, the mirrors and the reference stop at 1.08 V.
      - high
      - Every pMOS source, mirror and reference device is pfet_01v8_lvt with L of at least 0.35 um, and every pMOS source leaves its diode branch its saturation voltage at ss, 0 C, 1.08 V. In pga_gm, M2 is a pfet_01v8_lvt of L = 1 um.
-     - The sizing reader refuses a pfet_01v8_lvt under 0.35 um (tests/test_rules.py). The amp and bias benches that print vds minus vdsat of M2, M12 and the reference devices do not exist yet.
+     - The sizing reader refuses a pfet_01v8_lvt under 0.35 um (tests/test_rules.py). `make oprun` holds vds minus vdsat of M2, M12, the reference devices and every other transistor that must be saturated to 50 mV at every corner and code, on the schematic (doc/pga_oprun.rst). The sign-off amp and bias benches do not exist yet.
      - pga:spec:*
    * - 2
      - The highest gain lands at 16 to 18 dB, because k RLd/Rs ignores the follower gain of M1, the output conductance across RLd/2 and the roll-off at 2 MHz.
@@ -32,14 +32,14 @@ First review
      - M8 at VDD/2 carries 6 to 15 % more than k times M6 at 0.18 V, which the CMFB trim cannot absorb at L = 0.5 um.
      - high
      - M12 is sized from the table current of M8 at VDD/2 plus the trim, and M6 and M8 have L of at least 1 um. In pga_gm, M6 and M8 have L = 1 um.
-     - Not yet. The operating-point runs of I(M14) and the output common mode at all 21 corners need pga_core.
+     - `make oprun` on the schematic: I(M14) of at least 3.0 uA at every corner and code, and the output common mode 0.2 mV from VDD/2 at tt (doc/pga_oprun.rst). The 40-sample mismatch study of doc/pga_bias.rst reaches +46.8 mV, close to the 50 mV window. The Monte Carlo sign-off bench does not exist yet.
      - pinsize:first_pass, pga:spec:mc_yield
    * - 4
      - The pMOS tail of the CMFB OTA was fed from an nMOS bias line, so its current collapses at 1.08 V.
      - high
      - The OTA tail is mirrored from a pMOS line (vbp_ota), and each bias line names the device type it drives.
-     - Not yet. pga_bias and its bias bench do not exist.
-     - pga_bias:sizing
+     - pga_bias mirrors the OTA tail from its pMOS line vbp_ota. `make oprun` gives 5.11 uA at tt and 0.500 to 0.521 of ibias at the other corners (doc/pga_oprun.rst). The sign-off bias bench does not exist yet.
+     - stretch:bias_spread
    * - 5
      - The lookup check is undefined on switches (VDS = 0, gm = 0), and interpolation across length bins misses gds by 6 to 78 %.
      - high
@@ -56,7 +56,7 @@ First review
      - The supply current passes 150 uA at the low resistor crossing (ss, 85 C), where a res_high_po beta multiplier gives +43 %.
      - high
      - The target at tt is at most 100 uA, and the reference runs two 5 uA branches mirrored up to 10 uA.
-     - Not yet. make crossings and the amp bench do not exist.
+     - `make oprun` on the schematic: at most 128.6 uA over the 21 corners, 104.6 uA at tt, over the 100 uA target (doc/pga_oprun.rst). make crossings and the amp bench do not exist yet.
      - study:crossings, pga:spec:supply_current
    * - 8
      - Cutting M1 to a quarter width raises noise only to about 31 nV/rtHz at tt and 35 at 85 C, under the 40 nV/rtHz limit, so the planted fault cannot fail the noise row.
@@ -94,7 +94,7 @@ A second reading of the plan and the specification found four more cases. Each w
    * - 1
      - No bench checks start-up. The DC solver can land on the running state of the self-biased reference even where the start-up branch is too weak, so a PGA that never powers up can pass every row.
      - pga_bias gets a transient start-up bench on the extracted pga: VDD ramps from 0 in 1 us and in 1 ms with every node at 0, at every corner, and the bench fails unless the bias current and the output common mode settle to their operating-point values.
-     - Not built. pga_bias does not exist yet.
+     - benches/bias_study (startup.sp and startup_pga.sp) ramp the block alone and the whole pga from 0 V in 1 us and in 1 ms at all 21 corners, and every run settles to its operating point (doc/pga_bias.rst). The sign-off transient bench on the extracted pga is not built yet.
      - misses:case_startup
    * - 2
      - No output level is stated. The output current of each half is bounded by k I1, so the low-load codes clip at less than half the output of code 7.
@@ -104,10 +104,10 @@ A second reading of the plan and the specification found four more cases. Each w
    * - 3
      - The output common mode is read only by the mc row, at tt, 27 C and 1.08 V, so a CMFB that misses VDD/2 at other corners passes every row.
      - The amp bench measures the output common mode of every code at all 21 corners and fails beyond 50 mV from VDD/2. The loop bench fails when the loop gain never crosses unity.
-     - Not built. The amp and loop benches and the CMFB do not exist yet.
+     - `make oprun` reads the output common mode of every code at all 21 corners on the schematic: -7.7 to +21.9 mV from VDD/2 (doc/pga_oprun.rst). The amp and loop benches with these rules are not built yet.
      - misses:case_output_cm
    * - 4
      - vcm_ref is a bare tap of the string that also gives VDD/4 to the CMFB. A 1 uA load on vcm_ref pulls the outputs about 75 mV low, and no bench loads the pin.
      - The CMFB gets its own VDD/4 string. The port table states the largest DC load on vcm_ref, the pin is buffered if the filter needs more than the string can give, and the benches run with that load.
-     - Not built. pga_bias does not exist yet.
+     - pga_bias gives the CMFB its own VDD/4 string, so a load on vcm_ref no longer moves the outputs. The port table does not yet state the largest DC load on vcm_ref, and no bench loads the pin.
      - misses:case_vcm_ref_load
