@@ -177,12 +177,15 @@ RAMPS = {"1us": 1e-6, "1ms": 1e-3}
 SETTLE = 50e-6  # run on after the ramp ends
 
 
+def ramp_fields(ramp, ibias_op):
+    """Deck fields of a supply ramp of RAMP seconds that settles for SETTLE more."""
+    return {"@RAMP@": f"{ramp:g}", "@STOP@": f"{ramp + SETTLE:g}", "@STEP@": f"{ramp / 1000:g}",
+            "@MAXSTEP@": f"{min(ramp / 200, 0.5e-6):g}", "@HALF@": f"{ibias_op * 0.5e-6:g}"}
+
+
 def startup_case(case):
     corner, ramp_name, ibias_op = case
-    ramp = RAMPS[ramp_name]
-    stop = ramp + SETTLE
-    fields = {"@RAMP@": f"{ramp:g}", "@STOP@": f"{stop:g}", "@STEP@": f"{ramp / 1000:g}",
-              "@MAXSTEP@": f"{min(ramp / 200, 0.5e-6):g}", "@HALF@": f"{ibias_op * 0.5e-6:g}"}
+    fields = ramp_fields(RAMPS[ramp_name], ibias_op)
     folder = OUT / "startup" / f"{corner['name']}_{ramp_name}"
     try:
         values = run_deck(deck("startup.sp", corner, fields), folder, "startup", count=6)
@@ -221,9 +224,7 @@ def run_startup(names):
 # START-UP OF THE WHOLE PGA
 def startup_pga_case(case):
     corner, ramp_name, ibias_op, cm_op = case
-    ramp = RAMPS[ramp_name]
-    fields = {"@CORE@": str(CORE), "@RAMP@": f"{ramp:g}", "@STOP@": f"{ramp + SETTLE:g}", "@STEP@": f"{ramp / 1000:g}",
-              "@MAXSTEP@": f"{min(ramp / 200, 0.5e-6):g}", "@HALF@": f"{ibias_op * 0.5e-6:g}"}
+    fields = dict(ramp_fields(RAMPS[ramp_name], ibias_op), **{"@CORE@": str(CORE)})
     folder = OUT / "startup_pga" / f"{corner['name']}_{ramp_name}"
     try:
         values = run_deck(deck("startup_pga.sp", corner, fields), folder, "startup", count=4)
