@@ -176,7 +176,7 @@ Each switch is a pfet_01v8_lvt of L = 0.35 um with its n-well on ct. Its gate is
      - 31.9 (32 units)
      - 4.85 %
 
-The rule is met at the corner it names, but ss is not the worst corner of these switches. `pinsize opcheck` weighs every load switch against its pair at all 21 corners, with its ends and well at the centre tap of the whole pga's operating point, and reports the other corners for information: the share peaks at sf, 0 C, 1.08 V, at 9.0 % (SW0 and SW2) and 8.8 % (SW1), against 4.2 to 4.3 % at ss, 0 C, 1.08 V in the same run. With twice the fingers (18, 24, 30 and 40) every switch stays under 5 % at every corner (4.5 % at sf, 0 C, 1.08 V), but the larger junctions behind the pair resistors take the lowest -3 dB bandwidth of corners.py from 4.74 to 4.40 MHz and code 7 down by 0.1 dB (a corners.py run on that sizing, which was not kept). The bandwidth row is binding after extraction, and the switch shares only move the pair loads by up to 9 % of one pair, so we keep the fingers that meet the rule at ss and carry the sf figure here.
+The rule is met at the corner it names, but ss is not the worst corner of these switches. `pinsize opcheck` weighs every load switch against its pair at all 21 corners, with its ends and well at the centre tap of the whole pga's operating point, and reports the other corners for information. In the CI run of commit b7e7496 the share peaks at sf, 0 C, 1.08 V, at 9.7 to 9.9 %, against 4.3 to 4.4 % at ss, 0 C, 1.08 V. With twice the fingers (18, 24, 30 and 40) every switch stayed under 5 % at every corner (4.5 % at sf, 0 C, 1.08 V, with the earlier CMFB amplifier), but the larger junctions behind the pair resistors take the lowest -3 dB bandwidth of corners.py from 4.74 to 4.40 MHz and code 7 down by 0.1 dB (a corners.py run on that sizing, which was not kept). The bandwidth row is binding after extraction, and the switch shares only move the pair loads by up to 9 % of one pair, so we keep the fingers that meet the rule at ss and carry the sf figure here (misses:load_switch_sf).
 
 Over the 21 corners of corners.py every load step lies between 2.29 and 2.50 dB (the smallest at sf, 0 C, 1.08 V), and the step from code 4 to code 3 between 2.29 and 3.03 dB.
 

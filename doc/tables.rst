@@ -41,85 +41,85 @@ A run takes 7.2 to 8.7 s, most of it reading the models. The 60 tables take 562 
 The lookup check
 ----------------
 
-`pinsize opcheck` (`make opcheck`) biases pga_gm in a bench at each of the 21 sign-off corners (M2 from I1 into a diode of M2, the gates from I1 into a replica of M1 whose source sits near 0.18 V, the outputs held at VDD/2, rs high), takes the terminal voltages of every transistor from the .op, and compares the lookup at those voltages with a direct .op of the same device (model, W, L, fingers and voltages). The rs switch is checked on its on-resistance from a direct .op instead, against 5 % of the inner units of Rs that it shorts. build/pga/opcheck.csv lists every comparison with the sizing fingerprint.
+`pinsize opcheck` (`make opcheck`) takes the operating point of the whole pga (pga_core with pga_gm and the real pga_bias, code 7, inputs at VDD/2, 2 pF on each output) at each of the 21 sign-off corners, reads the terminal voltages of every transistor, and compares the lookup at those voltages with a direct .op of the same device (model, W, L, fingers and voltages). Switches are checked on their on-resistance from a direct .op instead: MSW against 5 % of the inner units of Rs that it shorts at every corner, and each load switch against 5 % of its pair at ss, 0 C, 1.08 V, the corner of its sizing rule, with the other corners reported for information. The decoding inverters, the start-up devices and MP8 (sized as a copy of the OTA input device) are left out with their reason. build/pga/opcheck.csv lists every row with the fingerprints of both sizing files, and the run fails when a netlist was not written from the sizing as it is now.
 
-Worst figures at each corner, from the clean-clone .ci/run of commit e2a876c (doc/ci_times.rst):
+Worst figures at each corner, from the clean-clone .ci/run of commit b7e7496 (1243 comparisons, all passing):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - worst lookup error (gm or gds)
-     - MSW on-resistance (share of 10 inner units)
+     - largest switch share
    * - tt
-     - 0.33 % (M6P gds)
-     - 117 Ohm (1.2 %)
+     - 0.29 % (BIAS.MP5B gm)
+     - 1.1 % (CORE.GM.MSW)
    * - tt_cold_low
-     - 0.33 % (M6P gds)
-     - 207 Ohm (2.1 %)
+     - 0.64 % (BIAS.MP5A gm)
+     - 1.7 % (CORE.SW0 for information)
    * - tt_cold_nom
-     - 0.33 % (M6P gds)
-     - 112 Ohm (1.1 %)
+     - 0.52 % (BIAS.MP5A gm)
+     - 1.2 % (CORE.SW0 for information)
    * - tt_hot_low
-     - 0.37 % (M6P gds)
-     - 208 Ohm (2.0 %)
+     - 0.33 % (BIAS.MP5A gm)
+     - 2.4 % (CORE.GM.MSW)
    * - tt_hot_nom
-     - 0.37 % (M6P gds)
-     - 127 Ohm (1.2 %)
+     - 0.25 % (CORE.GM.M6P gds)
+     - 1.4 % (CORE.GM.MSW)
    * - ss_cold_low
-     - 0.32 % (M6P gds)
-     - 270 Ohm (2.7 %)
+     - 0.64 % (BIAS.MP5A gm)
+     - 4.4 % (CORE.SW0)
    * - ss_cold_nom
-     - 0.32 % (M6P gds)
-     - 134 Ohm (1.3 %)
+     - 0.67 % (BIAS.MP5A gm)
+     - 2.6 % (CORE.SW0 for information)
    * - ss_hot_low
-     - 0.42 % (M6P gds)
-     - 252 Ohm (2.4 %)
+     - 0.43 % (BIAS.MP5A gm)
+     - 2.8 % (CORE.GM.MSW)
    * - ss_hot_nom
-     - 0.39 % (M6P gds)
-     - 146 Ohm (1.4 %)
+     - 0.37 % (BIAS.MP5A gm)
+     - 1.6 % (CORE.GM.MSW)
    * - ff_cold_low
-     - 0.33 % (M6P gds)
-     - 149 Ohm (1.5 %)
+     - 0.44 % (CORE.GM.M6P gds)
+     - 1.3 % (CORE.GM.MSW)
    * - ff_cold_nom
-     - 0.31 % (M6P gds)
-     - 87 Ohm (0.9 %)
+     - 0.38 % (BIAS.MP5B gm)
+     - 0.8 % (CORE.GM.MSW)
    * - ff_hot_low
-     - 0.40 % (M6P gds)
-     - 213 Ohm (2.0 %)
+     - 0.22 % (BIAS.MP2 gds)
+     - 2.5 % (CORE.GM.MSW)
    * - ff_hot_nom
-     - 0.36 % (M6P gds)
-     - 134 Ohm (1.3 %)
+     - 0.20 % (BIAS.MP5A gm)
+     - 1.5 % (CORE.GM.MSW)
    * - sf_cold_low
-     - 0.32 % (M6P gds)
-     - 162 Ohm (1.6 %)
+     - 0.55 % (BIAS.MP5A gm)
+     - 9.9 % (CORE.SW0 for information)
    * - sf_cold_nom
-     - 0.33 % (M6P gds)
-     - 99 Ohm (1.0 %)
+     - 0.67 % (BIAS.MP5A gm)
+     - 4.8 % (CORE.SW0 for information)
    * - sf_hot_low
-     - 0.38 % (M6P gds)
-     - 171 Ohm (1.6 %)
+     - 0.42 % (BIAS.MP5A gm)
+     - 1.9 % (CORE.SW0 for information)
    * - sf_hot_nom
-     - 0.39 % (M6P gds)
-     - 113 Ohm (1.1 %)
+     - 0.43 % (BIAS.MP5A gm)
+     - 1.4 % (CORE.SW0 for information)
    * - fs_cold_low
-     - 0.33 % (M6P gds)
-     - 284 Ohm (2.8 %)
+     - 0.42 % (CORE.GM.M6P gds)
+     - 2.3 % (CORE.GM.MSW)
    * - fs_cold_nom
-     - 0.32 % (M6P gds)
-     - 131 Ohm (1.3 %)
+     - 0.34 % (CORE.GM.M6P gds)
+     - 1.2 % (CORE.GM.MSW)
    * - fs_hot_low
-     - 0.36 % (M6P gds)
-     - 266 Ohm (2.5 %)
+     - 0.21 % (CORE.GM.M2P gds)
+     - 3.4 % (CORE.GM.MSW)
    * - fs_hot_nom
-     - 0.33 % (M6P gds)
-     - 146 Ohm (1.4 %)
+     - 0.31 % (BIAS.MP5A gm)
+     - 1.8 % (CORE.GM.MSW)
 
-Every comparison passes with a 5 % limit. The largest errors are on gds of M6, which sits at VDS of about 0.18 V, nearest the saturation edge. The MSW on-resistance is highest at fs and ss with 1.08 V, at 2.8 % of what it shorts.
+The largest lookup errors are on gm of the vbi feed devices (MP5A and MP5B) and on gds of M6, which sits at VDS of about 0.18 V, nearest the saturation edge. The clean-clone CI run of commit e2a876c, before pga_core and pga_bias existed, checked pga_gm alone in a bench with ideal bias and found at most 0.42 % (M6 gds).
 
 Checks of the check
 -------------------
 
 - The weak-inversion gm/ID of the table equals the slope of ln(id) against VGS from the table's own currents (tests/test_lookup.py), which would catch a gm stored twice or halved.
 - A lookup at an off-grid point in saturation agrees with a direct ngspice .op within 5 % (tests/test_lookup.py).
-- The planted fault tests/faults/swapped_tables.patch answers ss queries from the ff tables and the reverse. In the sign-off run of doc/ci_times.rst it makes `make opcheck` fail on 128 of 357 comparisons. At ss, 0 C and 1.08 V the gm errors are 50 % (M6, M8), 89 % (M2) and 162 % (M1), and the gds errors reach 432 % (M2).
+- The planted fault tests/faults/swapped_tables.patch answers ss queries from the ff tables and the reverse. In the sign-off run of doc/ci_times.rst (commit b7e7496) it makes `make opcheck` fail on 464 of 1243 comparisons. At ss, 0 C and 1.08 V the gm errors reach 166 % (M1) and the gds errors 427 % (M2).
