@@ -81,7 +81,7 @@ def worst(rows):
 
 
 # BENCHES
-def pga_deck(corner, lib, netlists, code_bits, title, prints):
+def pga_deck(corner, lib, netlists, code_bits, title, control):
     """The whole pga at one corner: supply, inputs at VDD/2, a gain code, 2 pF on each output."""
     vdd = corner["vdd"]
     word, rs = code_bits
@@ -106,9 +106,7 @@ xdut vdd vss inp inn outp outn b3 b2 b1 b0 rs vcm_ref pga
 
 .control
 set num_threads=1
-op
-print i(vdd)
-{prints}
+{control}
 .endc
 .end
 """
@@ -165,8 +163,8 @@ def check_corner(sizings, netlists, corner, lookup, lib, run_dir):
                    if not leaf.instance.cell]
     transistors = [(leaf, device) for leaf, device in transistors if device.model in MOS_MODELS]
     nets = sorted({net for leaf, _ in transistors for net in leaf.nodes})
-    prints = "\n".join(f"print v({net})" for net in nets)
-    volts = run_deck(pga_deck(corner, lib, netlists, CODE_7, "pga bias bench for opcheck", prints), folder, "bias")
+    control = "\n".join(["op", "print i(vdd)"] + [f"print v({net})" for net in nets])
+    volts = run_deck(pga_deck(corner, lib, netlists, CODE_7, "pga bias bench for opcheck", control), folder, "bias")
     if -volts.get("i(vdd)", 0.0) < RUNNING_AMPS:
         raise OpcheckError(f"the reference did not start at {corner['name']}: {-volts.get('i(vdd)', 0) * 1e6:.2f} uA")
 

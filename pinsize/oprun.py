@@ -94,8 +94,7 @@ def corner_deck(corner, lib, netlists, sizings):
         alters = [f"alter vb{i} dc = {vdd if word[3 - i] == '1' else 0}" for i in range(4)]
         alters.append(f"alter vrs dc = {vdd if rs else 0}")
         blocks += alters + ["op", f"echo code {code}"] + body
-    deck = pga_deck(corner, lib, netlists, CODES[7], "pga operating points", "\n".join(blocks))
-    return deck.replace("op\nprint i(vdd)\n", "", 1)
+    return pga_deck(corner, lib, netlists, CODES[7], "pga operating points", "\n".join(blocks))
 
 
 def judge_corner(corner, values, sizings):
