@@ -112,6 +112,13 @@ set num_threads=1
 """
 
 
+def switch_status(share_pct, corner, everywhere):
+    """Judge a switch share at every corner, or only at the load switch rule's corner."""
+    if everywhere or (corner["process"], corner["temp"], corner["vdd"]) == LOAD_SWITCH_CORNER:
+        return judge(share_pct, SWITCH_LIMIT_PCT)
+    return "info"
+
+
 def tag(leaf):
     return leaf.name.lower().replace(".", "_")
 
@@ -202,9 +209,8 @@ def check_corner(sizings, netlists, corner, lookup, lib, run_dir):
             units, what, everywhere = references[leaf.name]
             ron = PROBE_VOLTS / abs(direct[f"i(vd_{name})"])
             share = ron / (units * unit_ohm) * 100.0
-            held = everywhere or (corner["process"], corner["temp"], corner["vdd"]) == LOAD_SWITCH_CORNER
             rows.append(Row(**base, quantity="ron_ohm", lookup=None, direct=ron, error_pct=share,
-                            limit_pct=SWITCH_LIMIT_PCT, status=judge(share, SWITCH_LIMIT_PCT) if held else "info",
+                            limit_pct=SWITCH_LIMIT_PCT, status=switch_status(share, corner, everywhere),
                             note=f"on-resistance as a share of {what} ({units * unit_ohm:.0f} Ohm)"))
             continue
 

@@ -154,3 +154,22 @@ def test_switch_rules():
     assert (units, everywhere) == (2 * pga.count("pga_core", "load_units", "pair0"), False)
     assert switch_reference(found["CORE.MPB0"], sizings) is None
     assert switch_reference(found["BIAS.MS1"], sizings) is None
+
+
+SS_COLD_LOW = {"name": "ss_cold_low", "process": "ss", "temp": 0, "vdd": 1.08}
+SF_COLD_LOW = {"name": "sf_cold_low", "process": "sf", "temp": 0, "vdd": 1.08}
+
+
+@pytest.mark.parametrize("share,status", [(4.9, "pass"), (5.1, "fail")])
+def test_switch_share_just_past_the_limit(share, status):
+    from pinsize.opcheck import switch_status
+
+    assert switch_status(share, SS_COLD_LOW, False) == status
+    assert switch_status(share, SF_COLD_LOW, True) == status
+
+
+def test_load_switch_reported_away_from_its_rule_corner():
+    from pinsize.opcheck import switch_status
+
+    assert switch_status(9.9, SF_COLD_LOW, False) == "info"
+    assert switch_status(9.9, SS_COLD_LOW, False) == "fail"
