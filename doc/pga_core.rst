@@ -327,7 +327,7 @@ The unit values behind the tables come from units_tt.sp at tt, 27 C: RU 1.015 kO
 The whole pga
 ~~~~~~~~~~~~~
 
-pga_tt.sp runs the whole pga (pga_core with the real pga_bias from design/pga_bias/pga_bias.spice, bias sizing fingerprint 1f5f9f62904df221) at tt, 27 C, 1.2 V with 2 pF on each output (``ngspice -b pga_tt.sp``).
+pga_tt.sp runs the whole pga (pga_core with the real pga_bias from design/pga_bias/pga_bias.spice, bias sizing fingerprint 3076e4f72d45dc45) at tt, 27 C, 1.2 V with 2 pF on each output (``ngspice -b pga_tt.sp``).
 
 .. list-table:: Whole pga, tt, 27 C, 1.2 V (pga_tt.sp)
    :header-rows: 1
@@ -351,23 +351,23 @@ pga_tt.sp runs the whole pga (pga_core with the real pga_bias from design/pga_bi
      - 10.13
      - +0.03
    * - 2
-     - 7.66
+     - 7.65
      - +0.03
    * - 1
      - 5.16
-     - +0.04
+     - +0.03
    * - 0
-     - 2.72
+     - 2.71
      - +0.04
    * - 8 (ninth)
      - 0.27
      - +0.04
 
-The output common mode is 605.3 mV at every code, 5.3 mV above VDD/2, with vcm_ref at 600.1 mV and ct at 603.0 mV. The whole pga draws 101.9 uA from the supply, of which pga_core takes 69.3 uA.
+The output common mode is 600.2 mV at every code, 0.2 mV above VDD/2, with vcm_ref at 600.1 mV and ct at 598.0 mV. The whole pga draws 104.6 uA from the supply (pga_core takes 69.3 uA of it in noise_tt.sp).
 
 Not met
 -------
 
 - pinsize architecture (section Bandwidth) puts the output pole at 5 MHz or more at tt, counting about 0.2 pF of the block's own per output. The block's own capacitance is 0.41 pF per output, mostly the body capacitance of the load units that hang on each output with their pairs off (99 units a side) and the drains of M8, M12, M14 and the switches. With 15 units in the fixed pair the pole is 4.81 MHz and the -3 dB bandwidth 4.92 MHz at tt. We keep 15 units because code 7 is aimed at 19.5 dB or more at the worst corner before extraction. With 14 units (and pairs of 33, 26, 20 and 15 units), gains_tt.sp and gains_ss.sp gave a bandwidth of 5.27 MHz at tt but code 7 at 19.24 dB at ss, 85 C, 1.08 V. Either choice keeps the sign-off rows of 18 dB and 4 MHz with margin at schematic level.
-- The whole pga draws 101.9 uA at tt, 1.2 V in pga_tt.sp, over the design target of 100 uA. pga_core takes 69.3 uA of it. M12 comes in whole 5 uA fingers, so each side carries 3.8 uA of trim where pinsize architecture (section Current budget) counts 2 uA, which is 3.6 uA over that budget for the two sides.
-- The load switches meet the 5 % rule with little to spare (4.79 to 4.92 %), because each has the smallest finger count that meets it.
+- The whole pga draws 104.6 uA at tt, 1.2 V in pga_tt.sp, over the design target of 100 uA. pga_core takes 69.3 uA of it. M12 comes in whole 5 uA fingers, so each side carries 3.8 uA of trim where pinsize architecture (section Current budget) counts 2 uA, which is 3.6 uA over that budget for the two sides.
+- The load switches meet the 5 % rule with little to spare (4.79 to 4.92 % in switch_ron.sp), because each has the smallest finger count that meets it, and they reach 9.9 % at sf, 0 C, 1.08 V (misses:load_switch_sf, see Load switches).

@@ -92,7 +92,7 @@ layout/pga_gm.tcl draws the cell from build/pga_gm/params.tcl with Magic's sky13
 
 Every dummy has drain, gate and source on its ring's rail. The generator stops with an error when a device's fingers or a set of resistor units do not have their centroid on the row centre. Nets run on metal2 along the rows and on metal3 between them, with the p-side nets on the left and the n-side nets mirrored on the right. The four vss rings are joined on metal2, so each stays a closed loop on every layer, which layout/check_guard_rings.py checks. doc/pga_gm_layout.png is a picture of the cell, written by `make pictures`.
 
-In the sign-off run of doc/ci_times.rst the cell is 34.98 um by 53.25 um (1862.7 um2), is clean in KLayout's and Magic's DRC, matches its schematic (23 devices, 8 ports) and extracts 154.3 fF and 6641 resistors of wiring.
+In the clean-clone CI run of commit eedcd7f the cell is 34.98 um by 52.25 um (1827.7 um2), is clean in KLayout's and Magic's DRC, matches its schematic (23 devices, 8 ports) and extracts 151.3 fF and 6704 resistors of wiring.
 
 After extraction
 ----------------
