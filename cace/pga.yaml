@@ -24,7 +24,7 @@
 #   and its minimum is taken with `calculation: average`: the mean of the 0/1 pass figure.
 #
 # The benches named by `template` (under paths.templates = benches/) DO NOT EXIST YET:
-# benches/amp, benches/loop and benches/mc are still to be written (signoff/pending,
+# benches/amp, noise, loop, mc, dist, startup and bias are still to be written (signoff/pending,
 # pga:spec:*). CACE reads a limit in its unit and compares it with the bench's value in SI units
 # (4 MHz as 4e6 Hz, 150 uA as 1.5e-4 A, 40 nV/rtHz as 4e-8); dB, deg, um2 and plain numbers stay
 # as written. A CACE template writes SI values, while the signoff deck prints the figure's unit.
@@ -178,13 +178,6 @@ parameters:
         unit: MHz
         minimum:
           value: 4
-      noise:
-        display: Input noise
-        description: input-referred noise at 2 MHz, highest-gain code
-        figure: amp.irn_nv
-        unit: nV/rtHz
-        maximum:
-          value: 40
       supply_current:
         display: Supply current
         description: total supply current, worst code
@@ -208,13 +201,20 @@ parameters:
         minimum:
           value: 40
           fail: false
+      output_cm:
+        display: Output common mode
+        description: distance of the output common mode from VDD/2, worst code
+        figure: amp.vocm_err_mv
+        unit: mV
+        maximum:
+          value: 50
     tool:
       ngspice:
         # benches/amp/tb_amp.sch does not exist yet
         template: amp/tb_amp.sch
         format: ascii
         suffix: .data
-        variables: [gain_max, gain_min, monotonic, bandwidth, noise, supply_current, cmrr, psrr]
+        variables: [gain_max, gain_min, monotonic, bandwidth, supply_current, cmrr, psrr, output_cm]
     conditions: &signoff_corners
       corner:
         enumerate: [tt, ss, ff, sf, fs]
@@ -224,6 +224,90 @@ parameters:
       temperature:
         minimum: 0
         maximum: 85
+
+  noise:
+    display: Noise
+    description: Input-referred noise at 2 MHz at the highest-gain code (bench benches/noise, not written yet)
+    spec:
+      noise:
+        display: Input noise
+        description: input-referred noise at 2 MHz, highest-gain code
+        figure: noise.irn_nv
+        unit: nV/rtHz
+        maximum:
+          value: 40
+    tool:
+      ngspice:
+        # benches/noise/tb_noise.sch does not exist yet
+        template: noise/tb_noise.sch
+        format: ascii
+        suffix: .data
+        variables: [noise]
+    conditions: *signoff_corners
+
+  dist:
+    display: Output level
+    description: THD of codes 7, 4 and 0 at 0.15 V peak differential output, 2 MHz (bench benches/dist, not written yet)
+    spec:
+      output_thd:
+        display: THD
+        description: THD of a 2 MHz tone at 0.15 V peak differential output, worst of codes 7, 4 and 0
+        figure: dist.thd_pct
+        unit: "%"
+        maximum:
+          value: 1
+    tool:
+      ngspice:
+        # benches/dist/tb_dist.sch does not exist yet
+        template: dist/tb_dist.sch
+        format: ascii
+        suffix: .data
+        variables: [output_thd]
+    conditions: *signoff_corners
+
+  startup:
+    display: Start-up
+    description: Bias current and output common mode after a supply ramp from 0 V (bench benches/startup, not written yet)
+    spec:
+      startup:
+        display: Settled
+        description: 1 when the bias current and the output common mode reach their operating point after a supply ramp from 0 V, every node starting at 0
+        figure: startup.settled
+        minimum:
+          value: 1
+    tool:
+      ngspice:
+        # benches/startup/tb_startup.sch does not exist yet
+        template: startup/tb_startup.sch
+        format: ascii
+        suffix: .data
+        variables: [startup]
+    conditions:
+      <<: *signoff_corners
+      ramp:
+        display: Ramp
+        description: Rise time of the supply from 0 V
+        enumerate: [1u, 1m]
+
+  bias:
+    display: vcm_ref
+    description: vcm_ref of the whole PGA with 100 nA drawn from and pushed into it (bench benches/bias, not written yet)
+    spec:
+      vcm_ref:
+        display: vcm_ref error
+        description: distance of vcm_ref from VDD/2 with a DC load of 100 nA either way
+        figure: bias.vcm_ref_err_mv
+        unit: mV
+        maximum:
+          value: 20
+    tool:
+      ngspice:
+        # benches/bias/tb_bias.sch does not exist yet
+        template: bias/tb_bias.sch
+        format: ascii
+        suffix: .data
+        variables: [vcm_ref]
+    conditions: *signoff_corners
 
   loop:
     display: CMFB loop

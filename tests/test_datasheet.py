@@ -179,7 +179,7 @@ def test_a_limit_one_unit_off_fails_the_comparison(tmp_path, cell, name, bound, 
 
 
 def test_bounds_cover_every_numeric_limit():
-    assert len(BOUNDS) == sum(("min" in s) + ("max" in s) for s in lock()["spec"]) == 11
+    assert len(BOUNDS) == sum(("min" in s) + ("max" in s) for s in lock()["spec"]) == 15
 
 
 @pytest.mark.parametrize("samples", [39, 41])
@@ -203,7 +203,7 @@ def test_a_dropped_row_and_an_extra_row_fail_the_comparison(tmp_path):
     def edit(data):
         spec = result(data, "noise")[0]["spec"]
         spec["noise_1mhz"] = copy.deepcopy(spec.pop("noise"))
-        data["parameters"]["amp"]["tool"]["ngspice"]["variables"].append("noise_1mhz")
+        data["parameters"]["noise"]["tool"]["ngspice"]["variables"].append("noise_1mhz")
 
     sheets = [read_datasheet(changed_copy(tmp_path, "pga", edit)), read_datasheet(sheet_path("pga_bias"))]
     found = differences(lock(), sheets)
@@ -274,7 +274,7 @@ def test_key_written_twice(tmp_path):
     ("a minimum above the maximum",
      lambda d: result(d, "gain_max")[1].update(maximum={"value": 17}), ("row gain_max", "above maximum")),
     ("a row no variable of its tool names",
-     lambda d: d["parameters"]["amp"]["tool"]["ngspice"]["variables"].remove("noise"), ("row noise", "not a result")),
+     lambda d: d["parameters"]["noise"]["tool"]["ngspice"]["variables"].remove("noise"), ("row noise", "not a result")),
     ("a row without a figure",
      lambda d: result(d, "psrr")[1].pop("figure"), ("row psrr", "no figure")),
     ("an average over the corners",
