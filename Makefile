@@ -14,9 +14,9 @@ BIAS_CELLS := pga_bias
 LAYOUT_CELLS := pga_gm
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup views tables opcheck oprun layout check-rings pictures gm-study test signoff clean
+.PHONY: all setup size sizing views tables opcheck oprun layout check-rings pictures gm-study test signoff clean
 
-all: setup views tables opcheck layout check-rings
+all: setup tables size views opcheck layout check-rings
 
 # SET-UP
 setup: build/.setup
@@ -24,6 +24,21 @@ setup: build/.setup
 build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e '.[test]'
 	mkdir -p build && touch $@
+
+# FIRST PASS
+# Written into build/ from the datasheets and the tables; sign-off holds the committed design/ copies to them
+size: build/pga/sizing.toml build/pga_bias/sizing.toml
+
+build/pga/sizing.toml: cace/pga.yaml $(wildcard pinsize/*.py) | tables
+	$(PINSIZE) size --first-pass --cell pga --workers $(WORKERS)
+
+build/pga_bias/sizing.toml: cace/pga_bias.yaml build/pga/sizing.toml $(wildcard pinsize/*.py)
+	$(PINSIZE) size --first-pass --cell pga_bias --pga-sizing build/pga/sizing.toml
+
+# Copies a new first pass into design/ for committing
+sizing: size
+	cp build/pga/sizing.toml $(SIZING)
+	cp build/pga_bias/sizing.toml $(BIAS_SIZING)
 
 # VIEWS
 view_files = $(foreach c,$(1),design/$(c)/$(c).spice design/$(c)/$(c).sch build/$(c)/params.tcl)
@@ -81,7 +96,7 @@ gm-study: views layout
 	done | tee build/pga_gm/gm_study.txt
 
 # TESTS AND SIGN-OFF
-test: setup
+test: setup tables
 	$(PYTHON) -m pytest -q
 
 signoff: all

@@ -145,6 +145,11 @@ default_conditions:
     description: Frequency at which gain, noise, CMRR and PSRR are measured
     unit: MHz
     typical: 2
+  vout_pk:
+    display: Vout
+    description: Output level of the THD row, peak differential, a 2 MHz tone
+    unit: V
+    typical: 0.15
 
 parameters:
   amp:

@@ -10,7 +10,8 @@ def pga_bias(sizing):
         Instance("MN1", "MNR", ("vbn", "vbn", "vss", "vss")),
         Instance("MN2", "MNK", ("vbp", "vbn", "rsrc", "vss")),
     ]
-    instances += chain("RR", "RU", "rsrc", "vss", sizing.count("pga_bias", "ref_units", "count"), "rr")
+    instances += chain("RR", "RU", "rsrc", "vss", sizing.count("pga_bias", "ref_units", "count"), "rr",
+                       vector=True)
 
     # START-UP
     instances += [
@@ -33,7 +34,8 @@ def pga_bias(sizing):
         Instance("MP5B", "MPV", ("vbi", "vbp", "vr", "vdd")),
         Instance("MN4", "MNV", ("vbi", "vbi", "vbis", "vss")),
     ]
-    instances += chain("RV", "RV", "vbis", "vss", sizing.count("pga_bias", "vbi_units", "count"), "rv")
+    instances += chain("RV", "RV", "vbis", "vss", sizing.count("pga_bias", "vbi_units", "count"), "rv",
+                       vector=True)
 
     # CMFB OTA
     instances += [
@@ -52,8 +54,8 @@ def pga_bias(sizing):
         Instance("MP9", "MPL", ("oa", "vbp_ota", "vdd", "vdd")),
         Instance("MP10", "MPL", ("vfb", "vbp_ota", "vdd", "vdd")),
     ]
-    instances += chain("RA", "RV", "oa", "da", shift_units, "ra")
-    instances += chain("RB", "RV", "vfb", "db", shift_units, "rb")
+    instances += chain("RA", "RV", "oa", "da", shift_units, "ra", vector=True)
+    instances += chain("RB", "RV", "vfb", "db", shift_units, "rb", vector=True)
 
     # COMMON-MODE STRINGS AND SENSE DIVIDER
     instances += [

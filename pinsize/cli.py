@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from pathlib import Path
 
 from .lookup import TableError
 from .opcheck import OpcheckError, opcheck, read_corners, summary, write_csv
@@ -97,6 +98,65 @@ def datasheet(args):
         print(line)
 
 
+def size(args):
+    import csv
+    import hashlib
+    from .datasheet import DatasheetError, read_datasheet
+    from .first_pass import FirstPassError, size_pga
+    from .first_pass_bias import size_pga_bias
+    from .lookup import Lookup
+    from .sizing import sizing_text
+    from .tables import model_hash, resolve_kit
+
+    if not args.first_pass:
+        raise SizingError("pinsize size: only --first-pass is written so far")
+    try:
+        sheet = read_datasheet(args.datasheet or f"cace/{args.cell}.yaml")
+    except DatasheetError as error:
+        raise SizingError(str(error)) from None
+    lookup = Lookup(args.tables)
+    runs = Path(args.runs or f"build/{args.cell}/first_pass")
+    try:
+        if args.cell == "pga":
+            entries, figures_origin, figures = size_pga(sheet, lookup, runs, workers=args.workers)
+        else:
+            entries, figures_origin = size_pga_bias(sheet, read_sizing(args.pga_sizing), lookup, runs)
+            figures = []
+    except FirstPassError as error:
+        raise SizingError(f"first pass of {args.cell}: {error}") from None
+
+    datasheet = Path(sheet.path)
+    digest = hashlib.sha256(datasheet.read_bytes()).hexdigest()[:16]
+    models = model_hash(resolve_kit())[:16]
+    origin = {"made_by": "pinsize size --first-pass", "datasheet": str(datasheet), "datasheet_sha256": digest,
+              "models": models, **figures_origin}
+    if args.cell == "pga_bias":
+        origin["pga_sizing"] = read_sizing(args.pga_sizing).fingerprint
+    header = [f"{args.cell} sizing, written by pinsize size --first-pass from {datasheet} and the gm/ID tables;"
+              " do not edit.", "Each entry sizes one half where the cell has two; w is the total width of nf"
+              " single fingers."]
+    out = Path(args.out or f"build/{args.cell}/sizing.toml")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizing_text(header, origin, entries))
+    read_sizing(out)
+    print(f"pinsize size: wrote {out}")
+    if figures:
+        table = out.with_name("first_pass.csv")
+        with open(table, "w", newline="") as handle:
+            writer = csv.writer(handle)
+            codes = sorted(figures[0].gains_db, reverse=True)
+            losses = list(figures[0].losses_db)
+            margins = list(figures[0].margins)
+            writer.writerow(["corner"] + [f"gain{c}_db" for c in codes] + ["pole_mhz", "trim_ua"]
+                            + [f"{name} (dB)" for name in losses] + [f"margin {name} (V)" for name in margins])
+            for f in figures:
+                writer.writerow([f.corner] + [f"{f.gains_db[c]:.3f}" for c in codes]
+                                + [f"{f.pole_mhz:.3f}", f"{f.trim_ua:.3f}"]
+                                + [f"{f.losses_db[name]:.3f}" for name in losses]
+                                + [f"{f.margins[name]:.4f}" for name in margins])
+        print(f"pinsize size: wrote {table}")
+
+
 def pga_runs(commands, name, help):
     """A subcommand that simulates the whole pga at the sign-off corners."""
     command = commands.add_parser(name, help=help)
@@ -136,6 +196,17 @@ def main(argv=None):
 
     command = pga_runs(commands, "oprun", "operating points of the pga for every code at every corner")
     command.set_defaults(run=operating_points)
+
+    command = commands.add_parser("size", help="size a block from its datasheet")
+    command.add_argument("--first-pass", action="store_true", help="the equation-based first pass")
+    command.add_argument("--cell", choices=("pga", "pga_bias"), default="pga")
+    command.add_argument("--datasheet", help="default cace/CELL.yaml")
+    command.add_argument("--pga-sizing", default="build/pga/sizing.toml", help="for pga_bias: the pga's sizing")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--runs", help="folder of the direct ngspice runs (default build/CELL/first_pass)")
+    command.add_argument("--out", help="default build/CELL/sizing.toml")
+    command.add_argument("--workers", type=int, default=os.cpu_count())
+    command.set_defaults(run=size)
 
     command = commands.add_parser("datasheet", help="read a CACE datasheet and print its rows")
     command.add_argument("path", help="the datasheet, for instance cace/pga.yaml")

@@ -5,6 +5,7 @@ from .netlist import number
 from .sizing import SizingError
 
 PLACEHOLDER = re.compile(r"\b([A-Z][A-Z0-9]*)_(WF|W|L|NF)\b")
+COUNT = re.compile(r"\b([A-Z][A-Z0-9]*(?:_[A-Z0-9]+)*)__([A-Z0-9]+)(__LESS1)?\b")   # GROUP__KEY of a count table
 SIZE_ATTRIBUTE = re.compile(r"(?:^|\s)(W|L|nf|mult)=(\"[^\"]*\"|\S*)")
 INSTANCE = re.compile(r"^C \{[^}]*\} [^{\n]*\{", re.M)
 POSITION = re.compile(r"^(?:N (-?[\d.]+) (-?[\d.]+)|C \{[^}\n]*\}) (-?[\d.]+) (-?[\d.]+)", re.M)
@@ -31,7 +32,8 @@ def escape(text):
 
 
 def fill_schematic(template, sizing, cell, source="template"):
-    """Schematic text with every NAME_W, NAME_WF, NAME_L and NAME_NF replaced by the size of entry NAME."""
+    """Schematic text with every NAME_W, NAME_WF, NAME_L and NAME_NF replaced by the size of entry NAME,
+    and every GROUP__KEY (GROUP__KEY__LESS1) by the count KEY of table GROUP (less one, for a bus)."""
     devices = sizing.cells.get(cell, {})
 
     def size(match):
@@ -43,7 +45,16 @@ def fill_schematic(template, sizing, cell, source="template"):
             return str(device.nf)
         return number({"W": device.w, "WF": device.finger_w, "L": device.l}[key])
 
-    filled = PLACEHOLDER.sub(size, template)
+    def count(match):
+        group, key, less = match.group(1).lower(), match.group(2).lower(), match.group(3)
+        try:
+            value = sizing.counts[cell][group][key]
+        except KeyError:
+            raise SizingError(f"{source}: placeholder {match.group(0)} has no count {cell}.{group}.{key}"
+                              f" in {sizing.path}") from None
+        return str(value - 1 if less else value)
+
+    filled = PLACEHOLDER.sub(size, COUNT.sub(count, template))
 
     # sizes that are still symbolic
     for properties in instance_properties(filled, source):

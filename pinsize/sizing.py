@@ -138,3 +138,39 @@ def read_sizing(path):
 
     fingerprint = hashlib.sha256(raw).hexdigest()[:16]
     return Sizing(path, fingerprint, origin, cells, counts)
+
+
+# WRITER
+@dataclass(frozen=True)
+class Entry:
+    cell: str
+    name: str
+    values: dict        # model, w, l and nf of a device, or the whole numbers of a count table
+    note: str = ""      # one comment line above the entry
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, float):
+        return f"{value:.6g}" if "e" in f"{value:.6g}" or "." in f"{value:.6g}" else f"{value:.6g}.0"
+    return str(value)
+
+
+def sizing_text(header, origin, entries):
+    """A sizing.toml that read_sizing reads back; header lines become comments at the top."""
+    lines = [f"# {line}" if line else "#" for line in header] + ["", "[origin]"]
+    lines += [f"{key} = {toml_value(value)}" for key, value in origin.items()]
+    cell = None
+    for entry in entries:
+        if entry.cell != cell:
+            lines += ["", f"# {entry.cell.upper().replace('_', ' ')}"]
+            cell = entry.cell
+        lines.append("")
+        if entry.note:
+            lines.append(f"# {entry.note}")
+        lines.append(f"[{entry.cell}.{entry.name}]")
+        lines += [f"{key} = {toml_value(value)}" for key, value in entry.values.items()]
+    return "\n".join(lines) + "\n"

@@ -21,6 +21,21 @@ def kit_lib(pdk_root=None, pdk=None):
     return lib
 
 
+def failed(log):
+    """True for an ngspice log with an error, an aborted run or a singular matrix that was not recovered.
+
+    ngspice warns of a singular matrix on the first Newton step at some corners and then solves by gmin or
+    source stepping; only a warning that no completed stepping follows within the same analysis voids the run.
+    """
+    if re.search(r"^\s*Error|simulation\(s\) aborted", log, re.M | re.I):
+        return True
+    for match in re.finditer(r"singular matrix", log, re.I):
+        analysis = log[match.end():].split("Doing analysis", 1)[0]
+        if not re.search(r"stepping completed", analysis, re.I):
+            return True
+    return False
+
+
 def run_deck(deck, folder, name="deck", count=None):
     """Run one deck with one thread in FOLDER; return the 'name = value' lines it printed."""
     folder = Path(folder)
@@ -32,7 +47,7 @@ def run_deck(deck, folder, name="deck", count=None):
                             capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.out").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|singular matrix", log, re.M | re.I):
+    if result.returncode != 0 or failed(log):
         raise SpiceError(f"ngspice failed on {path} (exit {result.returncode}); see {folder / (name + '.out')}")
 
     values = {}

@@ -48,12 +48,12 @@ def test_opened_load_unit_is_caught(tmp_path, sizing):
     # Drawing the b0 pair one unit short must show up as device differences.
     units = sizing.count("pga_core", "load_units", "pair0")
     template = (XSCHEM / "pga_core.sch").read_text()
-    drawn = f"name=RS0P[1:{units}]"
+    drawn = "name=RS0P[1:LOAD_UNITS__PAIR0]"
     assert template.count(drawn) == 1
     (tmp_path / "templates").mkdir()
     short = template.replace(drawn, f"name=RS0P[1:{units - 1}]")
-    for old, new in ((f"lab=outp,s0p[1:{units - 1}]", f"lab=outp,s0p[1:{units - 2}]"),
-                     (f"lab=s0p[1:{units - 1}],ap0", f"lab=s0p[1:{units - 2}],ap0")):
+    for old, new in (("lab=outp,s0p[1:LOAD_UNITS__PAIR0__LESS1]", f"lab=outp,s0p[1:{units - 2}]"),
+                     ("lab=s0p[1:LOAD_UNITS__PAIR0__LESS1],ap0", f"lab=s0p[1:{units - 2}],ap0")):
         assert old in short
         short = short.replace(old, new)
     (tmp_path / "templates" / "pga_core.sch").write_text(short)

@@ -120,3 +120,17 @@ def test_missing_schematic_fails(tmp_path, sizing):
     assert not (tmp_path / "design").exists()
     with pytest.raises(AssertionError, match="no schematic"):
         xschem_netlist(tmp_path / "pga_gm.sch", tmp_path)
+
+
+def test_count_placeholders_are_filled():
+    sizing = read_sizing(ROOT / "design" / "pga" / "sizing.toml")
+    fixed = sizing.count("pga_core", "load_units", "fixed")
+    text = "C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=RFP[1:LOAD_UNITS__FIXED] lab=fp[1:LOAD_UNITS__FIXED__LESS1]}\n"
+    filled = fill_schematic(text, sizing, "pga_core")
+    assert f"RFP[1:{fixed}]" in filled and f"fp[1:{fixed - 1}]" in filled
+
+
+def test_count_placeholder_without_its_table_fails():
+    sizing = read_sizing(ROOT / "design" / "pga" / "sizing.toml")
+    with pytest.raises(SizingError, match="NO_UNITS__COUNT"):
+        fill_schematic("C {x.sym} 0 0 0 0 {name=R[1:NO_UNITS__COUNT]}\n", sizing, "pga_core")

@@ -45,57 +45,9 @@ N 1460 -330 1460 -360 {lab=su}
 N 1460 -270 1460 -240 {lab=vss}
 N 1420 -300 1380 -300 {lab=vbn}
 N 1460 -300 1500 -300 {lab=vss}
-N 1680 -330 1680 -360 {lab=rr1}
-N 1680 -270 1680 -240 {lab=rsrc}
+N 1680 -330 1680 -360 {lab=rr[1:REF_UNITS__COUNT__LESS1],vss}
+N 1680 -270 1680 -240 {lab=rsrc,rr[1:REF_UNITS__COUNT__LESS1]}
 N 1660 -300 1620 -300 {lab=vss}
-N 1920 -330 1920 -360 {lab=rr2}
-N 1920 -270 1920 -240 {lab=rr1}
-N 1900 -300 1860 -300 {lab=vss}
-N 2160 -330 2160 -360 {lab=rr3}
-N 2160 -270 2160 -240 {lab=rr2}
-N 2140 -300 2100 -300 {lab=vss}
-N 2400 -330 2400 -360 {lab=rr4}
-N 2400 -270 2400 -240 {lab=rr3}
-N 2380 -300 2340 -300 {lab=vss}
-N 2640 -330 2640 -360 {lab=rr5}
-N 2640 -270 2640 -240 {lab=rr4}
-N 2620 -300 2580 -300 {lab=vss}
-N 0 -70 0 -100 {lab=rr6}
-N 0 -10 0 20 {lab=rr5}
-N -20 -40 -60 -40 {lab=vss}
-N 240 -70 240 -100 {lab=rr7}
-N 240 -10 240 20 {lab=rr6}
-N 220 -40 180 -40 {lab=vss}
-N 480 -70 480 -100 {lab=rr8}
-N 480 -10 480 20 {lab=rr7}
-N 460 -40 420 -40 {lab=vss}
-N 720 -70 720 -100 {lab=rr9}
-N 720 -10 720 20 {lab=rr8}
-N 700 -40 660 -40 {lab=vss}
-N 960 -70 960 -100 {lab=rr10}
-N 960 -10 960 20 {lab=rr9}
-N 940 -40 900 -40 {lab=vss}
-N 1200 -70 1200 -100 {lab=rr11}
-N 1200 -10 1200 20 {lab=rr10}
-N 1180 -40 1140 -40 {lab=vss}
-N 1440 -70 1440 -100 {lab=rr12}
-N 1440 -10 1440 20 {lab=rr11}
-N 1420 -40 1380 -40 {lab=vss}
-N 1680 -70 1680 -100 {lab=rr13}
-N 1680 -10 1680 20 {lab=rr12}
-N 1660 -40 1620 -40 {lab=vss}
-N 1920 -70 1920 -100 {lab=rr14}
-N 1920 -10 1920 20 {lab=rr13}
-N 1900 -40 1860 -40 {lab=vss}
-N 2160 -70 2160 -100 {lab=rr15}
-N 2160 -10 2160 20 {lab=rr14}
-N 2140 -40 2100 -40 {lab=vss}
-N 2400 -70 2400 -100 {lab=rr16}
-N 2400 -10 2400 20 {lab=rr15}
-N 2380 -40 2340 -40 {lab=vss}
-N 2640 -70 2640 -100 {lab=vss}
-N 2640 -10 2640 20 {lab=rr16}
-N 2620 -40 2580 -40 {lab=vss}
 N 20 390 20 360 {lab=vbp_ota}
 N 20 450 20 480 {lab=vss}
 N -20 420 -60 420 {lab=vbn}
@@ -120,18 +72,9 @@ N 1220 390 1220 360 {lab=vbi}
 N 1220 450 1220 480 {lab=vbis}
 N 1180 420 1140 420 {lab=vbi}
 N 1220 420 1260 420 {lab=vss}
-N 1440 390 1440 360 {lab=rv1}
-N 1440 450 1440 480 {lab=vbis}
+N 1440 390 1440 360 {lab=rv[1:VBI_UNITS__COUNT__LESS1],vss}
+N 1440 450 1440 480 {lab=vbis,rv[1:VBI_UNITS__COUNT__LESS1]}
 N 1420 420 1380 420 {lab=vss}
-N 1680 390 1680 360 {lab=rv2}
-N 1680 450 1680 480 {lab=rv1}
-N 1660 420 1620 420 {lab=vss}
-N 1920 390 1920 360 {lab=rv3}
-N 1920 450 1920 480 {lab=rv2}
-N 1900 420 1860 420 {lab=vss}
-N 2160 390 2160 360 {lab=vss}
-N 2160 450 2160 480 {lab=rv3}
-N 2140 420 2100 420 {lab=vss}
 N 20 850 20 820 {lab=vdd}
 N 20 910 20 940 {lab=tail}
 N -20 880 -60 880 {lab=vbp_ota}
@@ -205,60 +148,12 @@ N 1700 850 1700 820 {lab=vdd}
 N 1700 910 1700 940 {lab=vfb}
 N 1660 880 1620 880 {lab=vbp_ota}
 N 1700 880 1740 880 {lab=vdd}
-N 0 1070 0 1040 {lab=ra1}
-N 0 1130 0 1160 {lab=oa}
+N 0 1070 0 1040 {lab=ra[1:SHIFT_UNITS__COUNT__LESS1],da}
+N 0 1130 0 1160 {lab=oa,ra[1:SHIFT_UNITS__COUNT__LESS1]}
 N -20 1100 -60 1100 {lab=vss}
-N 240 1070 240 1040 {lab=ra2}
-N 240 1130 240 1160 {lab=ra1}
-N 220 1100 180 1100 {lab=vss}
-N 480 1070 480 1040 {lab=ra3}
-N 480 1130 480 1160 {lab=ra2}
-N 460 1100 420 1100 {lab=vss}
-N 720 1070 720 1040 {lab=ra4}
-N 720 1130 720 1160 {lab=ra3}
-N 700 1100 660 1100 {lab=vss}
-N 960 1070 960 1040 {lab=ra5}
-N 960 1130 960 1160 {lab=ra4}
-N 940 1100 900 1100 {lab=vss}
-N 1200 1070 1200 1040 {lab=ra6}
-N 1200 1130 1200 1160 {lab=ra5}
-N 1180 1100 1140 1100 {lab=vss}
-N 1440 1070 1440 1040 {lab=ra7}
-N 1440 1130 1440 1160 {lab=ra6}
-N 1420 1100 1380 1100 {lab=vss}
-N 1680 1070 1680 1040 {lab=ra8}
-N 1680 1130 1680 1160 {lab=ra7}
-N 1660 1100 1620 1100 {lab=vss}
-N 1920 1070 1920 1040 {lab=da}
-N 1920 1130 1920 1160 {lab=ra8}
-N 1900 1100 1860 1100 {lab=vss}
-N 2160 1070 2160 1040 {lab=rb1}
-N 2160 1130 2160 1160 {lab=vfb}
+N 2160 1070 2160 1040 {lab=rb[1:SHIFT_UNITS__COUNT__LESS1],db}
+N 2160 1130 2160 1160 {lab=vfb,rb[1:SHIFT_UNITS__COUNT__LESS1]}
 N 2140 1100 2100 1100 {lab=vss}
-N 2400 1070 2400 1040 {lab=rb2}
-N 2400 1130 2400 1160 {lab=rb1}
-N 2380 1100 2340 1100 {lab=vss}
-N 2640 1070 2640 1040 {lab=rb3}
-N 2640 1130 2640 1160 {lab=rb2}
-N 2620 1100 2580 1100 {lab=vss}
-N 2880 1070 2880 1040 {lab=rb4}
-N 2880 1130 2880 1160 {lab=rb3}
-N 2860 1100 2820 1100 {lab=vss}
-N 3120 1070 3120 1040 {lab=rb5}
-N 3120 1130 3120 1160 {lab=rb4}
-N 3100 1100 3060 1100 {lab=vss}
-N 3360 1070 3360 1040 {lab=rb6}
-N 3360 1130 3360 1160 {lab=rb5}
-N 3340 1100 3300 1100 {lab=vss}
-N 3600 1070 3600 1040 {lab=rb7}
-N 3600 1130 3600 1160 {lab=rb6}
-N 3580 1100 3540 1100 {lab=vss}
-N 3840 1070 3840 1040 {lab=rb8}
-N 3840 1130 3840 1160 {lab=rb7}
-N 3820 1100 3780 1100 {lab=vss}
-N 4080 1070 4080 1040 {lab=db}
-N 4080 1130 4080 1160 {lab=rb8}
-N 4060 1100 4020 1100 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP1
 W=MPR_WF
 L=MPR_L
@@ -385,159 +280,15 @@ C {devices/lab_pin.sym} 1460 -360 0 0 {name=l25 sel=true lab=su}
 C {devices/lab_pin.sym} 1460 -240 0 0 {name=l26 sel=true lab=vss}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=l27 sel=true lab=vbn}
 C {devices/lab_pin.sym} 1500 -300 0 1 {name=l28 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 -300 0 0 {name=RR1
+C {sky130_fd_pr/res_high_po.sym} 1680 -300 0 0 {name=RR[1:REF_UNITS__COUNT]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1680 -360 0 0 {name=l29 sel=true lab=rr1}
-C {devices/lab_pin.sym} 1680 -240 0 0 {name=l30 sel=true lab=rsrc}
+C {devices/lab_pin.sym} 1680 -360 0 0 {name=l29 sel=true lab=rr[1:REF_UNITS__COUNT__LESS1],vss}
+C {devices/lab_pin.sym} 1680 -240 0 0 {name=l30 sel=true lab=rsrc,rr[1:REF_UNITS__COUNT__LESS1]}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l31 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1920 -300 0 0 {name=RR2
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1920 -360 0 0 {name=l32 sel=true lab=rr2}
-C {devices/lab_pin.sym} 1920 -240 0 0 {name=l33 sel=true lab=rr1}
-C {devices/lab_pin.sym} 1860 -300 0 0 {name=l34 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 -300 0 0 {name=RR3
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2160 -360 0 0 {name=l35 sel=true lab=rr3}
-C {devices/lab_pin.sym} 2160 -240 0 0 {name=l36 sel=true lab=rr2}
-C {devices/lab_pin.sym} 2100 -300 0 0 {name=l37 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 -300 0 0 {name=RR4
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2400 -360 0 0 {name=l38 sel=true lab=rr4}
-C {devices/lab_pin.sym} 2400 -240 0 0 {name=l39 sel=true lab=rr3}
-C {devices/lab_pin.sym} 2340 -300 0 0 {name=l40 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2640 -300 0 0 {name=RR5
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2640 -360 0 0 {name=l41 sel=true lab=rr5}
-C {devices/lab_pin.sym} 2640 -240 0 0 {name=l42 sel=true lab=rr4}
-C {devices/lab_pin.sym} 2580 -300 0 0 {name=l43 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 -40 0 0 {name=RR6
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 0 -100 0 0 {name=l44 sel=true lab=rr6}
-C {devices/lab_pin.sym} 0 20 0 0 {name=l45 sel=true lab=rr5}
-C {devices/lab_pin.sym} -60 -40 0 0 {name=l46 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 -40 0 0 {name=RR7
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 240 -100 0 0 {name=l47 sel=true lab=rr7}
-C {devices/lab_pin.sym} 240 20 0 0 {name=l48 sel=true lab=rr6}
-C {devices/lab_pin.sym} 180 -40 0 0 {name=l49 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 -40 0 0 {name=RR8
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 480 -100 0 0 {name=l50 sel=true lab=rr8}
-C {devices/lab_pin.sym} 480 20 0 0 {name=l51 sel=true lab=rr7}
-C {devices/lab_pin.sym} 420 -40 0 0 {name=l52 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 -40 0 0 {name=RR9
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 720 -100 0 0 {name=l53 sel=true lab=rr9}
-C {devices/lab_pin.sym} 720 20 0 0 {name=l54 sel=true lab=rr8}
-C {devices/lab_pin.sym} 660 -40 0 0 {name=l55 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 -40 0 0 {name=RR10
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 960 -100 0 0 {name=l56 sel=true lab=rr10}
-C {devices/lab_pin.sym} 960 20 0 0 {name=l57 sel=true lab=rr9}
-C {devices/lab_pin.sym} 900 -40 0 0 {name=l58 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 -40 0 0 {name=RR11
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1200 -100 0 0 {name=l59 sel=true lab=rr11}
-C {devices/lab_pin.sym} 1200 20 0 0 {name=l60 sel=true lab=rr10}
-C {devices/lab_pin.sym} 1140 -40 0 0 {name=l61 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 -40 0 0 {name=RR12
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1440 -100 0 0 {name=l62 sel=true lab=rr12}
-C {devices/lab_pin.sym} 1440 20 0 0 {name=l63 sel=true lab=rr11}
-C {devices/lab_pin.sym} 1380 -40 0 0 {name=l64 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 -40 0 0 {name=RR13
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1680 -100 0 0 {name=l65 sel=true lab=rr13}
-C {devices/lab_pin.sym} 1680 20 0 0 {name=l66 sel=true lab=rr12}
-C {devices/lab_pin.sym} 1620 -40 0 0 {name=l67 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1920 -40 0 0 {name=RR14
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1920 -100 0 0 {name=l68 sel=true lab=rr14}
-C {devices/lab_pin.sym} 1920 20 0 0 {name=l69 sel=true lab=rr13}
-C {devices/lab_pin.sym} 1860 -40 0 0 {name=l70 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 -40 0 0 {name=RR15
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2160 -100 0 0 {name=l71 sel=true lab=rr15}
-C {devices/lab_pin.sym} 2160 20 0 0 {name=l72 sel=true lab=rr14}
-C {devices/lab_pin.sym} 2100 -40 0 0 {name=l73 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 -40 0 0 {name=RR16
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2400 -100 0 0 {name=l74 sel=true lab=rr16}
-C {devices/lab_pin.sym} 2400 20 0 0 {name=l75 sel=true lab=rr15}
-C {devices/lab_pin.sym} 2340 -40 0 0 {name=l76 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2640 -40 0 0 {name=RR17
-W=RU_W
-L=RU_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2640 -100 0 0 {name=l77 sel=true lab=vss}
-C {devices/lab_pin.sym} 2640 20 0 0 {name=l78 sel=true lab=rr16}
-C {devices/lab_pin.sym} 2580 -40 0 0 {name=l79 sel=true lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 420 0 0 {name=MN3
 W=MNO_WF
 L=MNO_L
@@ -646,42 +397,15 @@ C {devices/lab_pin.sym} 1220 360 0 0 {name=l100 sel=true lab=vbi}
 C {devices/lab_pin.sym} 1220 480 0 0 {name=l101 sel=true lab=vbis}
 C {devices/lab_pin.sym} 1140 420 0 0 {name=l102 sel=true lab=vbi}
 C {devices/lab_pin.sym} 1260 420 0 1 {name=l103 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 420 0 0 {name=RV1
+C {sky130_fd_pr/res_high_po.sym} 1440 420 0 0 {name=RV[1:VBI_UNITS__COUNT]
 W=RV_W
 L=RV_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1440 360 0 0 {name=l104 sel=true lab=rv1}
-C {devices/lab_pin.sym} 1440 480 0 0 {name=l105 sel=true lab=vbis}
+C {devices/lab_pin.sym} 1440 360 0 0 {name=l104 sel=true lab=rv[1:VBI_UNITS__COUNT__LESS1],vss}
+C {devices/lab_pin.sym} 1440 480 0 0 {name=l105 sel=true lab=vbis,rv[1:VBI_UNITS__COUNT__LESS1]}
 C {devices/lab_pin.sym} 1380 420 0 0 {name=l106 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 420 0 0 {name=RV2
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1680 360 0 0 {name=l107 sel=true lab=rv2}
-C {devices/lab_pin.sym} 1680 480 0 0 {name=l108 sel=true lab=rv1}
-C {devices/lab_pin.sym} 1620 420 0 0 {name=l109 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1920 420 0 0 {name=RV3
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1920 360 0 0 {name=l110 sel=true lab=rv3}
-C {devices/lab_pin.sym} 1920 480 0 0 {name=l111 sel=true lab=rv2}
-C {devices/lab_pin.sym} 1860 420 0 0 {name=l112 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 420 0 0 {name=RV4
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2160 360 0 0 {name=l113 sel=true lab=vss}
-C {devices/lab_pin.sym} 2160 480 0 0 {name=l114 sel=true lab=rv3}
-C {devices/lab_pin.sym} 2100 420 0 0 {name=l115 sel=true lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=MP4
 W=MPT_WF
 L=MPT_L
@@ -826,168 +550,24 @@ C {devices/lab_pin.sym} 1700 820 0 0 {name=l185 sel=true lab=vdd}
 C {devices/lab_pin.sym} 1700 940 0 0 {name=l186 sel=true lab=vfb}
 C {devices/lab_pin.sym} 1620 880 0 0 {name=l187 sel=true lab=vbp_ota}
 C {devices/lab_pin.sym} 1740 880 0 1 {name=l188 sel=true lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=RA1
+C {sky130_fd_pr/res_high_po.sym} 0 1100 0 0 {name=RA[1:SHIFT_UNITS__COUNT]
 W=RV_W
 L=RV_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 1040 0 0 {name=l189 sel=true lab=ra1}
-C {devices/lab_pin.sym} 0 1160 0 0 {name=l190 sel=true lab=oa}
+C {devices/lab_pin.sym} 0 1040 0 0 {name=l189 sel=true lab=ra[1:SHIFT_UNITS__COUNT__LESS1],da}
+C {devices/lab_pin.sym} 0 1160 0 0 {name=l190 sel=true lab=oa,ra[1:SHIFT_UNITS__COUNT__LESS1]}
 C {devices/lab_pin.sym} -60 1100 0 0 {name=l191 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 240 1100 0 0 {name=RA2
+C {sky130_fd_pr/res_high_po.sym} 2160 1100 0 0 {name=RB[1:SHIFT_UNITS__COUNT]
 W=RV_W
 L=RV_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 240 1040 0 0 {name=l192 sel=true lab=ra2}
-C {devices/lab_pin.sym} 240 1160 0 0 {name=l193 sel=true lab=ra1}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l194 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 480 1100 0 0 {name=RA3
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 480 1040 0 0 {name=l195 sel=true lab=ra3}
-C {devices/lab_pin.sym} 480 1160 0 0 {name=l196 sel=true lab=ra2}
-C {devices/lab_pin.sym} 420 1100 0 0 {name=l197 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 720 1100 0 0 {name=RA4
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 720 1040 0 0 {name=l198 sel=true lab=ra4}
-C {devices/lab_pin.sym} 720 1160 0 0 {name=l199 sel=true lab=ra3}
-C {devices/lab_pin.sym} 660 1100 0 0 {name=l200 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 1100 0 0 {name=RA5
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 960 1040 0 0 {name=l201 sel=true lab=ra5}
-C {devices/lab_pin.sym} 960 1160 0 0 {name=l202 sel=true lab=ra4}
-C {devices/lab_pin.sym} 900 1100 0 0 {name=l203 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=RA6
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1200 1040 0 0 {name=l204 sel=true lab=ra6}
-C {devices/lab_pin.sym} 1200 1160 0 0 {name=l205 sel=true lab=ra5}
-C {devices/lab_pin.sym} 1140 1100 0 0 {name=l206 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1440 1100 0 0 {name=RA7
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1440 1040 0 0 {name=l207 sel=true lab=ra7}
-C {devices/lab_pin.sym} 1440 1160 0 0 {name=l208 sel=true lab=ra6}
-C {devices/lab_pin.sym} 1380 1100 0 0 {name=l209 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1680 1100 0 0 {name=RA8
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1680 1040 0 0 {name=l210 sel=true lab=ra8}
-C {devices/lab_pin.sym} 1680 1160 0 0 {name=l211 sel=true lab=ra7}
-C {devices/lab_pin.sym} 1620 1100 0 0 {name=l212 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1920 1100 0 0 {name=RA9
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 1920 1040 0 0 {name=l213 sel=true lab=da}
-C {devices/lab_pin.sym} 1920 1160 0 0 {name=l214 sel=true lab=ra8}
-C {devices/lab_pin.sym} 1860 1100 0 0 {name=l215 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2160 1100 0 0 {name=RB1
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2160 1040 0 0 {name=l216 sel=true lab=rb1}
-C {devices/lab_pin.sym} 2160 1160 0 0 {name=l217 sel=true lab=vfb}
+C {devices/lab_pin.sym} 2160 1040 0 0 {name=l216 sel=true lab=rb[1:SHIFT_UNITS__COUNT__LESS1],db}
+C {devices/lab_pin.sym} 2160 1160 0 0 {name=l217 sel=true lab=vfb,rb[1:SHIFT_UNITS__COUNT__LESS1]}
 C {devices/lab_pin.sym} 2100 1100 0 0 {name=l218 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2400 1100 0 0 {name=RB2
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2400 1040 0 0 {name=l219 sel=true lab=rb2}
-C {devices/lab_pin.sym} 2400 1160 0 0 {name=l220 sel=true lab=rb1}
-C {devices/lab_pin.sym} 2340 1100 0 0 {name=l221 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2640 1100 0 0 {name=RB3
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2640 1040 0 0 {name=l222 sel=true lab=rb3}
-C {devices/lab_pin.sym} 2640 1160 0 0 {name=l223 sel=true lab=rb2}
-C {devices/lab_pin.sym} 2580 1100 0 0 {name=l224 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2880 1100 0 0 {name=RB4
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 2880 1040 0 0 {name=l225 sel=true lab=rb4}
-C {devices/lab_pin.sym} 2880 1160 0 0 {name=l226 sel=true lab=rb3}
-C {devices/lab_pin.sym} 2820 1100 0 0 {name=l227 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3120 1100 0 0 {name=RB5
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3120 1040 0 0 {name=l228 sel=true lab=rb5}
-C {devices/lab_pin.sym} 3120 1160 0 0 {name=l229 sel=true lab=rb4}
-C {devices/lab_pin.sym} 3060 1100 0 0 {name=l230 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3360 1100 0 0 {name=RB6
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3360 1040 0 0 {name=l231 sel=true lab=rb6}
-C {devices/lab_pin.sym} 3360 1160 0 0 {name=l232 sel=true lab=rb5}
-C {devices/lab_pin.sym} 3300 1100 0 0 {name=l233 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3600 1100 0 0 {name=RB7
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3600 1040 0 0 {name=l234 sel=true lab=rb7}
-C {devices/lab_pin.sym} 3600 1160 0 0 {name=l235 sel=true lab=rb6}
-C {devices/lab_pin.sym} 3540 1100 0 0 {name=l236 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 3840 1100 0 0 {name=RB8
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 3840 1040 0 0 {name=l237 sel=true lab=rb8}
-C {devices/lab_pin.sym} 3840 1160 0 0 {name=l238 sel=true lab=rb7}
-C {devices/lab_pin.sym} 3780 1100 0 0 {name=l239 sel=true lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 4080 1100 0 0 {name=RB9
-W=RV_W
-L=RV_L
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {devices/lab_pin.sym} 4080 1040 0 0 {name=l240 sel=true lab=db}
-C {devices/lab_pin.sym} 4080 1160 0 0 {name=l241 sel=true lab=rb8}
-C {devices/lab_pin.sym} 4020 1100 0 0 {name=l242 sel=true lab=vss}
 C {sky130_fd_pr/res_xhigh_po.sym} 0 1340 0 0 {name=RC1
 W=RC_W
 L=RC_L

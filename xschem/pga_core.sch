@@ -6,13 +6,13 @@ S {}
 E {}
 N -1100 -510 -1100 -530 {lab=gp}
 N -1100 -450 -1100 -430 {lab=inp}
-N -980 -450 -980 -430 {lab=vbi,bp[1:7]}
-N -980 -510 -980 -530 {lab=bp[1:7],gp}
+N -980 -450 -980 -430 {lab=vbi,bp[1:RB_UNITS__COUNT__LESS1]}
+N -980 -510 -980 -530 {lab=bp[1:RB_UNITS__COUNT__LESS1],gp}
 N -1000 -480 -1020 -480 {lab=vss}
 N -860 -510 -860 -530 {lab=gn}
 N -860 -450 -860 -430 {lab=inn}
-N -740 -450 -740 -430 {lab=vbi,bn[1:7]}
-N -740 -510 -740 -530 {lab=bn[1:7],gn}
+N -740 -450 -740 -430 {lab=vbi,bn[1:RB_UNITS__COUNT__LESS1]}
+N -740 -510 -740 -530 {lab=bn[1:RB_UNITS__COUNT__LESS1],gn}
 N -760 -480 -780 -480 {lab=vss}
 N -520 -520 -540 -520 {lab=gp}
 N -520 -480 -540 -480 {lab=gn}
@@ -38,51 +38,51 @@ N 300 -410 300 -430 {lab=outn}
 N 300 -350 300 -330 {lab=vss}
 N 260 -380 240 -380 {lab=vfb}
 N 300 -380 320 -380 {lab=vss}
-N -1100 -10 -1100 10 {lab=outp,fp[1:14]}
-N -1100 -70 -1100 -90 {lab=fp[1:14],ct}
+N -1100 -10 -1100 10 {lab=outp,fp[1:LOAD_UNITS__FIXED__LESS1]}
+N -1100 -70 -1100 -90 {lab=fp[1:LOAD_UNITS__FIXED__LESS1],ct}
 N -1120 -40 -1140 -40 {lab=vss}
-N -980 -10 -980 10 {lab=ct,fn[1:14]}
-N -980 -70 -980 -90 {lab=fn[1:14],outn}
+N -980 -10 -980 10 {lab=ct,fn[1:LOAD_UNITS__FIXED__LESS1]}
+N -980 -70 -980 -90 {lab=fn[1:LOAD_UNITS__FIXED__LESS1],outn}
 N -1000 -40 -1020 -40 {lab=vss}
-N -780 -10 -780 10 {lab=outp,s0p[1:34]}
-N -780 -70 -780 -90 {lab=s0p[1:34],ap0}
+N -780 -10 -780 10 {lab=outp,s0p[1:LOAD_UNITS__PAIR0__LESS1]}
+N -780 -70 -780 -90 {lab=s0p[1:LOAD_UNITS__PAIR0__LESS1],ap0}
 N -800 -40 -820 -40 {lab=vss}
 N -680 -70 -680 -90 {lab=an0}
 N -680 -10 -680 10 {lab=ap0}
 N -720 -40 -740 -40 {lab=gb0}
 N -680 -40 -660 -40 {lab=ct}
-N -540 -10 -540 10 {lab=an0,s0n[1:34]}
-N -540 -70 -540 -90 {lab=s0n[1:34],outn}
+N -540 -10 -540 10 {lab=an0,s0n[1:LOAD_UNITS__PAIR0__LESS1]}
+N -540 -70 -540 -90 {lab=s0n[1:LOAD_UNITS__PAIR0__LESS1],outn}
 N -560 -40 -580 -40 {lab=vss}
-N -420 -10 -420 10 {lab=outp,s1p[1:26]}
-N -420 -70 -420 -90 {lab=s1p[1:26],ap1}
+N -420 -10 -420 10 {lab=outp,s1p[1:LOAD_UNITS__PAIR1__LESS1]}
+N -420 -70 -420 -90 {lab=s1p[1:LOAD_UNITS__PAIR1__LESS1],ap1}
 N -440 -40 -460 -40 {lab=vss}
 N -320 -70 -320 -90 {lab=an1}
 N -320 -10 -320 10 {lab=ap1}
 N -360 -40 -380 -40 {lab=gb1}
 N -320 -40 -300 -40 {lab=ct}
-N -180 -10 -180 10 {lab=an1,s1n[1:26]}
-N -180 -70 -180 -90 {lab=s1n[1:26],outn}
+N -180 -10 -180 10 {lab=an1,s1n[1:LOAD_UNITS__PAIR1__LESS1]}
+N -180 -70 -180 -90 {lab=s1n[1:LOAD_UNITS__PAIR1__LESS1],outn}
 N -200 -40 -220 -40 {lab=vss}
-N -60 -10 -60 10 {lab=outp,s2p[1:20]}
-N -60 -70 -60 -90 {lab=s2p[1:20],ap2}
+N -60 -10 -60 10 {lab=outp,s2p[1:LOAD_UNITS__PAIR2__LESS1]}
+N -60 -70 -60 -90 {lab=s2p[1:LOAD_UNITS__PAIR2__LESS1],ap2}
 N -80 -40 -100 -40 {lab=vss}
 N 40 -70 40 -90 {lab=an2}
 N 40 -10 40 10 {lab=ap2}
 N 0 -40 -20 -40 {lab=gb2}
 N 40 -40 60 -40 {lab=ct}
-N 180 -10 180 10 {lab=an2,s2n[1:20]}
-N 180 -70 180 -90 {lab=s2n[1:20],outn}
+N 180 -10 180 10 {lab=an2,s2n[1:LOAD_UNITS__PAIR2__LESS1]}
+N 180 -70 180 -90 {lab=s2n[1:LOAD_UNITS__PAIR2__LESS1],outn}
 N 160 -40 140 -40 {lab=vss}
-N 300 -10 300 10 {lab=outp,s3p[1:15]}
-N 300 -70 300 -90 {lab=s3p[1:15],ap3}
+N 300 -10 300 10 {lab=outp,s3p[1:LOAD_UNITS__PAIR3__LESS1]}
+N 300 -70 300 -90 {lab=s3p[1:LOAD_UNITS__PAIR3__LESS1],ap3}
 N 280 -40 260 -40 {lab=vss}
 N 400 -70 400 -90 {lab=an3}
 N 400 -10 400 10 {lab=ap3}
 N 360 -40 340 -40 {lab=gb3}
 N 400 -40 420 -40 {lab=ct}
-N 540 -10 540 10 {lab=an3,s3n[1:15]}
-N 540 -70 540 -90 {lab=s3n[1:15],outn}
+N 540 -10 540 10 {lab=an3,s3n[1:LOAD_UNITS__PAIR3__LESS1]}
+N 540 -70 540 -90 {lab=s3n[1:LOAD_UNITS__PAIR3__LESS1],outn}
 N 520 -40 500 -40 {lab=vss}
 N -1060 250 -1060 230 {lab=vdd}
 N -1060 280 -1040 280 {lab=vdd}
@@ -162,7 +162,7 @@ C {devices/opin.sym} -1360 -80 0 0 {name=p13 lab=ct sim_pinnumber=13}
 C {devices/iopin.sym} -1360 -40 0 0 {name=p14 lab=vdd sim_pinnumber=14}
 C {devices/iopin.sym} -1360 0 0 0 {name=p15 lab=vss sim_pinnumber=15}
 T {coupling and gate bias} -1160 -640 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -480 0 0 {name=C1P[1:4]
+C {sky130_fd_pr/cap_mim_m3_1.sym} -1100 -480 0 0 {name=C1P[1:C1_UNITS__COUNT]
 model=cap_mim_m3_1
 W=C1_W
 L=C1_L
@@ -170,16 +170,16 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -1100 -530 1 0 {name=l1 lab=gp}
 C {devices/lab_pin.sym} -1100 -430 1 1 {name=l2 lab=inp}
-C {sky130_fd_pr/res_xhigh_po.sym} -980 -480 0 0 {name=RBP[1:8]
+C {sky130_fd_pr/res_xhigh_po.sym} -980 -480 0 0 {name=RBP[1:RB_UNITS__COUNT]
 W=RB_W
 L=RB_L
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -980 -430 1 1 {name=l3 lab=vbi,bp[1:7]}
-C {devices/lab_pin.sym} -980 -530 1 0 {name=l4 lab=bp[1:7],gp}
+C {devices/lab_pin.sym} -980 -430 1 1 {name=l3 lab=vbi,bp[1:RB_UNITS__COUNT__LESS1]}
+C {devices/lab_pin.sym} -980 -530 1 0 {name=l4 lab=bp[1:RB_UNITS__COUNT__LESS1],gp}
 C {devices/lab_pin.sym} -1020 -480 0 0 {name=l5 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -860 -480 0 0 {name=C1N[1:4]
+C {sky130_fd_pr/cap_mim_m3_1.sym} -860 -480 0 0 {name=C1N[1:C1_UNITS__COUNT]
 model=cap_mim_m3_1
 W=C1_W
 L=C1_L
@@ -187,14 +187,14 @@ MF=1
 spiceprefix=X}
 C {devices/lab_pin.sym} -860 -530 1 0 {name=l6 lab=gn}
 C {devices/lab_pin.sym} -860 -430 1 1 {name=l7 lab=inn}
-C {sky130_fd_pr/res_xhigh_po.sym} -740 -480 0 0 {name=RBN[1:8]
+C {sky130_fd_pr/res_xhigh_po.sym} -740 -480 0 0 {name=RBN[1:RB_UNITS__COUNT]
 W=RB_W
 L=RB_L
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -740 -430 1 1 {name=l8 lab=vbi,bn[1:7]}
-C {devices/lab_pin.sym} -740 -530 1 0 {name=l9 lab=bn[1:7],gn}
+C {devices/lab_pin.sym} -740 -430 1 1 {name=l8 lab=vbi,bn[1:RB_UNITS__COUNT__LESS1]}
+C {devices/lab_pin.sym} -740 -530 1 0 {name=l9 lab=bn[1:RB_UNITS__COUNT__LESS1],gn}
 C {devices/lab_pin.sym} -780 -480 0 0 {name=l10 lab=vss}
 T {transconductor} -520 -640 0 0 0.4 0.4 {}
 C {pga_gm.sym} -400 -460 0 0 {name=XGM}
@@ -280,32 +280,32 @@ C {devices/lab_pin.sym} 300 -330 1 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 240 -380 0 0 {name=l33 lab=vfb}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l34 lab=vss}
 T {load array, res_high_po units; each switch sits at the output common mode with its n-well on ct} -1160 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -1100 -40 0 0 {name=RFP[1:15]
+C {sky130_fd_pr/res_high_po.sym} -1100 -40 0 0 {name=RFP[1:LOAD_UNITS__FIXED]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -1100 10 1 1 {name=l35 lab=outp,fp[1:14]}
-C {devices/lab_pin.sym} -1100 -90 1 0 {name=l36 lab=fp[1:14],ct}
+C {devices/lab_pin.sym} -1100 10 1 1 {name=l35 lab=outp,fp[1:LOAD_UNITS__FIXED__LESS1]}
+C {devices/lab_pin.sym} -1100 -90 1 0 {name=l36 lab=fp[1:LOAD_UNITS__FIXED__LESS1],ct}
 C {devices/lab_pin.sym} -1140 -40 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -980 -40 0 0 {name=RFN[1:15]
+C {sky130_fd_pr/res_high_po.sym} -980 -40 0 0 {name=RFN[1:LOAD_UNITS__FIXED]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -980 10 1 1 {name=l38 lab=ct,fn[1:14]}
-C {devices/lab_pin.sym} -980 -90 1 0 {name=l39 lab=fn[1:14],outn}
+C {devices/lab_pin.sym} -980 10 1 1 {name=l38 lab=ct,fn[1:LOAD_UNITS__FIXED__LESS1]}
+C {devices/lab_pin.sym} -980 -90 1 0 {name=l39 lab=fn[1:LOAD_UNITS__FIXED__LESS1],outn}
 C {devices/lab_pin.sym} -1020 -40 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -780 -40 0 0 {name=RS0P[1:35]
+C {sky130_fd_pr/res_high_po.sym} -780 -40 0 0 {name=RS0P[1:LOAD_UNITS__PAIR0]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -780 10 1 1 {name=l41 lab=outp,s0p[1:34]}
-C {devices/lab_pin.sym} -780 -90 1 0 {name=l42 lab=s0p[1:34],ap0}
+C {devices/lab_pin.sym} -780 10 1 1 {name=l41 lab=outp,s0p[1:LOAD_UNITS__PAIR0__LESS1]}
+C {devices/lab_pin.sym} -780 -90 1 0 {name=l42 lab=s0p[1:LOAD_UNITS__PAIR0__LESS1],ap0}
 C {devices/lab_pin.sym} -820 -40 0 0 {name=l43 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -40 0 0 {name=SW0
 W=SW0_WF
@@ -325,23 +325,23 @@ C {devices/lab_pin.sym} -680 -90 1 0 {name=l44 lab=an0}
 C {devices/lab_pin.sym} -680 10 1 1 {name=l45 lab=ap0}
 C {devices/lab_pin.sym} -740 -40 0 0 {name=l46 lab=gb0}
 C {devices/lab_pin.sym} -660 -40 0 1 {name=l47 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} -540 -40 0 0 {name=RS0N[1:35]
+C {sky130_fd_pr/res_high_po.sym} -540 -40 0 0 {name=RS0N[1:LOAD_UNITS__PAIR0]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -540 10 1 1 {name=l48 lab=an0,s0n[1:34]}
-C {devices/lab_pin.sym} -540 -90 1 0 {name=l49 lab=s0n[1:34],outn}
+C {devices/lab_pin.sym} -540 10 1 1 {name=l48 lab=an0,s0n[1:LOAD_UNITS__PAIR0__LESS1]}
+C {devices/lab_pin.sym} -540 -90 1 0 {name=l49 lab=s0n[1:LOAD_UNITS__PAIR0__LESS1],outn}
 C {devices/lab_pin.sym} -580 -40 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -420 -40 0 0 {name=RS1P[1:27]
+C {sky130_fd_pr/res_high_po.sym} -420 -40 0 0 {name=RS1P[1:LOAD_UNITS__PAIR1]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -420 10 1 1 {name=l51 lab=outp,s1p[1:26]}
-C {devices/lab_pin.sym} -420 -90 1 0 {name=l52 lab=s1p[1:26],ap1}
+C {devices/lab_pin.sym} -420 10 1 1 {name=l51 lab=outp,s1p[1:LOAD_UNITS__PAIR1__LESS1]}
+C {devices/lab_pin.sym} -420 -90 1 0 {name=l52 lab=s1p[1:LOAD_UNITS__PAIR1__LESS1],ap1}
 C {devices/lab_pin.sym} -460 -40 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -340 -40 0 0 {name=SW1
 W=SW1_WF
@@ -361,23 +361,23 @@ C {devices/lab_pin.sym} -320 -90 1 0 {name=l54 lab=an1}
 C {devices/lab_pin.sym} -320 10 1 1 {name=l55 lab=ap1}
 C {devices/lab_pin.sym} -380 -40 0 0 {name=l56 lab=gb1}
 C {devices/lab_pin.sym} -300 -40 0 1 {name=l57 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} -180 -40 0 0 {name=RS1N[1:27]
+C {sky130_fd_pr/res_high_po.sym} -180 -40 0 0 {name=RS1N[1:LOAD_UNITS__PAIR1]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -180 10 1 1 {name=l58 lab=an1,s1n[1:26]}
-C {devices/lab_pin.sym} -180 -90 1 0 {name=l59 lab=s1n[1:26],outn}
+C {devices/lab_pin.sym} -180 10 1 1 {name=l58 lab=an1,s1n[1:LOAD_UNITS__PAIR1__LESS1]}
+C {devices/lab_pin.sym} -180 -90 1 0 {name=l59 lab=s1n[1:LOAD_UNITS__PAIR1__LESS1],outn}
 C {devices/lab_pin.sym} -220 -40 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -60 -40 0 0 {name=RS2P[1:21]
+C {sky130_fd_pr/res_high_po.sym} -60 -40 0 0 {name=RS2P[1:LOAD_UNITS__PAIR2]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -60 10 1 1 {name=l61 lab=outp,s2p[1:20]}
-C {devices/lab_pin.sym} -60 -90 1 0 {name=l62 lab=s2p[1:20],ap2}
+C {devices/lab_pin.sym} -60 10 1 1 {name=l61 lab=outp,s2p[1:LOAD_UNITS__PAIR2__LESS1]}
+C {devices/lab_pin.sym} -60 -90 1 0 {name=l62 lab=s2p[1:LOAD_UNITS__PAIR2__LESS1],ap2}
 C {devices/lab_pin.sym} -100 -40 0 0 {name=l63 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -40 0 0 {name=SW2
 W=SW2_WF
@@ -397,23 +397,23 @@ C {devices/lab_pin.sym} 40 -90 1 0 {name=l64 lab=an2}
 C {devices/lab_pin.sym} 40 10 1 1 {name=l65 lab=ap2}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l66 lab=gb2}
 C {devices/lab_pin.sym} 60 -40 0 1 {name=l67 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} 180 -40 0 0 {name=RS2N[1:21]
+C {sky130_fd_pr/res_high_po.sym} 180 -40 0 0 {name=RS2N[1:LOAD_UNITS__PAIR2]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 180 10 1 1 {name=l68 lab=an2,s2n[1:20]}
-C {devices/lab_pin.sym} 180 -90 1 0 {name=l69 lab=s2n[1:20],outn}
+C {devices/lab_pin.sym} 180 10 1 1 {name=l68 lab=an2,s2n[1:LOAD_UNITS__PAIR2__LESS1]}
+C {devices/lab_pin.sym} 180 -90 1 0 {name=l69 lab=s2n[1:LOAD_UNITS__PAIR2__LESS1],outn}
 C {devices/lab_pin.sym} 140 -40 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 -40 0 0 {name=RS3P[1:16]
+C {sky130_fd_pr/res_high_po.sym} 300 -40 0 0 {name=RS3P[1:LOAD_UNITS__PAIR3]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 10 1 1 {name=l71 lab=outp,s3p[1:15]}
-C {devices/lab_pin.sym} 300 -90 1 0 {name=l72 lab=s3p[1:15],ap3}
+C {devices/lab_pin.sym} 300 10 1 1 {name=l71 lab=outp,s3p[1:LOAD_UNITS__PAIR3__LESS1]}
+C {devices/lab_pin.sym} 300 -90 1 0 {name=l72 lab=s3p[1:LOAD_UNITS__PAIR3__LESS1],ap3}
 C {devices/lab_pin.sym} 260 -40 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -40 0 0 {name=SW3
 W=SW3_WF
@@ -433,14 +433,14 @@ C {devices/lab_pin.sym} 400 -90 1 0 {name=l74 lab=an3}
 C {devices/lab_pin.sym} 400 10 1 1 {name=l75 lab=ap3}
 C {devices/lab_pin.sym} 340 -40 0 0 {name=l76 lab=gb3}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l77 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} 540 -40 0 0 {name=RS3N[1:16]
+C {sky130_fd_pr/res_high_po.sym} 540 -40 0 0 {name=RS3N[1:LOAD_UNITS__PAIR3]
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 540 10 1 1 {name=l78 lab=an3,s3n[1:15]}
-C {devices/lab_pin.sym} 540 -90 1 0 {name=l79 lab=s3n[1:15],outn}
+C {devices/lab_pin.sym} 540 10 1 1 {name=l78 lab=an3,s3n[1:LOAD_UNITS__PAIR3__LESS1]}
+C {devices/lab_pin.sym} 540 -90 1 0 {name=l79 lab=s3n[1:LOAD_UNITS__PAIR3__LESS1],outn}
 C {devices/lab_pin.sym} 500 -40 0 0 {name=l80 lab=vss}
 T {decoding: bi high turns pair i on; rs is buffered to rsi} -1160 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1080 280 0 0 {name=MPB0

@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 320 -380 0 1 {name=l34 lab=vss}
 T {load array, res_high_po units; each switch sits at the output common mode with its n-well on ct} -1160 -180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/res_high_po.sym} -1100 -40 0 0 {name=RFP[1:15]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -291,7 +291,7 @@ C {devices/lab_pin.sym} -1100 -90 1 0 {name=l36 lab=fp[1:14],ct}
 C {devices/lab_pin.sym} -1140 -40 0 0 {name=l37 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -980 -40 0 0 {name=RFN[1:15]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -300,7 +300,7 @@ C {devices/lab_pin.sym} -980 -90 1 0 {name=l39 lab=fn[1:14],outn}
 C {devices/lab_pin.sym} -1020 -40 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -780 -40 0 0 {name=RS0P[1:35]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -311,7 +311,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -40 0 0 {name=SW0
 W=5
 L=0.35
 nf=1
-mult=9
+mult=10
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -327,7 +327,7 @@ C {devices/lab_pin.sym} -740 -40 0 0 {name=l46 lab=gb0}
 C {devices/lab_pin.sym} -660 -40 0 1 {name=l47 lab=ct}
 C {sky130_fd_pr/res_high_po.sym} -540 -40 0 0 {name=RS0N[1:35]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -336,7 +336,7 @@ C {devices/lab_pin.sym} -540 -90 1 0 {name=l49 lab=s0n[1:34],outn}
 C {devices/lab_pin.sym} -580 -40 0 0 {name=l50 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -420 -40 0 0 {name=RS1P[1:27]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -363,7 +363,7 @@ C {devices/lab_pin.sym} -380 -40 0 0 {name=l56 lab=gb1}
 C {devices/lab_pin.sym} -300 -40 0 1 {name=l57 lab=ct}
 C {sky130_fd_pr/res_high_po.sym} -180 -40 0 0 {name=RS1N[1:27]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -372,7 +372,7 @@ C {devices/lab_pin.sym} -180 -90 1 0 {name=l59 lab=s1n[1:26],outn}
 C {devices/lab_pin.sym} -220 -40 0 0 {name=l60 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -60 -40 0 0 {name=RS2P[1:21]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -383,7 +383,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -40 0 0 {name=SW2
 W=5
 L=0.35
 nf=1
-mult=15
+mult=16
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -399,7 +399,7 @@ C {devices/lab_pin.sym} -20 -40 0 0 {name=l66 lab=gb2}
 C {devices/lab_pin.sym} 60 -40 0 1 {name=l67 lab=ct}
 C {sky130_fd_pr/res_high_po.sym} 180 -40 0 0 {name=RS2N[1:21]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -408,7 +408,7 @@ C {devices/lab_pin.sym} 180 -90 1 0 {name=l69 lab=s2n[1:20],outn}
 C {devices/lab_pin.sym} 140 -40 0 0 {name=l70 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 300 -40 0 0 {name=RS3P[1:16]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -419,7 +419,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -40 0 0 {name=SW3
 W=5
 L=0.35
 nf=1
-mult=20
+mult=21
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -435,7 +435,7 @@ C {devices/lab_pin.sym} 340 -40 0 0 {name=l76 lab=gb3}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l77 lab=ct}
 C {sky130_fd_pr/res_high_po.sym} 540 -40 0 0 {name=RS3N[1:16]
 W=1.41
-L=3.2
+L=3.035
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -647,4 +647,4 @@ C {devices/lab_pin.sym} 140 450 1 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 160 400 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 200 340 0 1 {name=l115 lab=rsi}
 C {devices/lab_pin.sym} 60 340 0 0 {name=l116 lab=rsb}
-T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint beae492b3c646cec); do not edit} -1360 530 0 0 0.4 0.4 {}
+T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint 081bc706c01bcb5d); do not edit} -1360 530 0 0 0.4 0.4 {}

@@ -1,0 +1,117 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from pinsize.datasheet import read_datasheet
+from pinsize.first_pass import (CODES, FirstPassError, db, gain, length_for, predicted, targets, with_unit,
+                                worst)
+from pinsize.lookup import Lookup
+from pinsize.sizing import read_sizing
+from pinsize.spice import kit_lib, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZING = ROOT / "design" / "pga" / "sizing.toml"
+DESIGN = ROOT / "design"
+TABLES = ROOT / "build" / "tables"
+NETLISTS = [DESIGN / cell / f"{cell}.spice" for cell in ("pga_gm", "pga_core", "pga_bias", "pga")]
+
+
+def ac_deck(corner, code):
+    word_on, rs = CODES[code]
+    bits = "\n".join(f"vb{i} b{i} 0 {corner.vdd if i < word_on else 0}" for i in range(4))
+    includes = "\n".join(f".include {path}" for path in NETLISTS)
+    half = corner.vdd / 2
+    return f"""* code {code} gain of the whole pga at 2 MHz, {corner.name}
+.lib {kit_lib()} {corner.process}
+{includes}
+.temp {corner.temp:g}
+vdd vdd 0 {corner.vdd}
+vss vss 0 0
+vinp inp 0 dc {half} ac 0.5
+vinn inn 0 dc {half} ac 0.5 180
+{bits}
+vrs rs 0 {corner.vdd if rs else 0}
+cop outp 0 2p
+con outn 0 2p
+xdut vdd vss inp inn outp outn b3 b2 b1 b0 rs vcm_ref pga
+.control
+set num_threads=1
+ac lin 1 2e6 2e6
+let gain = vdb(outp, outn)
+print gain
+.endc
+.end
+"""
+
+
+# THE FIRST PASS AGAINST NGSPICE
+@pytest.mark.parametrize("corner_name", ["tt", "fs_hot_low"])
+def test_code_7_gain_agrees_with_an_ac_run(tmp_path, corner_name):
+    sheet = read_datasheet(ROOT / "cace" / "pga.yaml")
+    figures = predicted(sheet, read_sizing(SIZING), Lookup(TABLES), corner_name, tmp_path / "units")
+    corner = next(c for c in targets(sheet).corners if c.name == corner_name)
+    simulated = run_deck(ac_deck(corner, 7), tmp_path, "ac", count=1)["gain"]
+    assert abs(figures.gains_db[7] - simulated) <= 0.3, (figures.gains_db[7], simulated)
+
+
+# PICKS AND CHECKS
+def test_worst_in_both_orders():
+    assert worst({"tt": 20.2, "fs_hot_low": 19.6}) == ("fs_hot_low", 19.6)
+    assert worst({"fs_hot_low": 19.6, "tt": 20.2}) == ("fs_hot_low", 19.6)
+    assert worst({"a": 3.0, "b": 1.0}, key=lambda v: -v) == ("a", 3.0)
+    assert worst({"b": 1.0, "a": 3.0}, key=lambda v: -v) == ("a", 3.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(FirstPassError):
+        worst({})
+
+
+def test_unit_length_law():
+    values = {"L0": 738.5, "L1": 1200.0, "L0_c": 1.2e-15, "L1_c": 2.0e-15}
+    assert with_unit(values, 3.0)["RU"] == pytest.approx(969.25)
+    assert with_unit(values, 3.0)["RU_c"] == pytest.approx(1.6e-15)
+    assert length_for(values, 969.25) == pytest.approx(3.0)
+
+
+def test_gain_of_an_ideal_path():
+    # k RLd / Rs with no losses: 2 x 30 units over 4 units is 23.52 dB
+    from pinsize.first_pass import Design, Path1
+    design = Design(fixed=15, pairs=[35, 27, 21, 16], inner=10,
+                    fingers={"MSW": 1, **{f"SW{i}": 1 for i in range(4)}})
+    path = Path1(follower=1, mirror=2, source_r=0, divider=1, g_out=0, c_out=1e-30, i8=0, i12=0, margins={})
+    values = {"RU": 1000.0, "MSW": 1e-6, "SW": 1e-6}
+    assert db(gain(design, path, values, 7, 2e6)) == pytest.approx(20 * math.log10(15), abs=1e-3)
+
+
+def test_datasheet_without_the_output_level(tmp_path):
+    text = (ROOT / "cace" / "pga.yaml").read_text()
+    start = text.index("  vout_pk:")
+    end = text.index("\nparameters:")
+    garbled = tmp_path / "pga.yaml"
+    garbled.write_text(text[:start] + text[end + 1:])
+    with pytest.raises(FirstPassError, match="vout_pk"):
+        targets(read_datasheet(garbled))
+
+
+# THE COMMAND
+def run_size(tmp_path, *words):
+    from pinsize.cli import main
+    out = tmp_path / "sizing.toml"
+    return main(["size", *words, "--out", str(out), "--runs", str(tmp_path / "runs")]), out
+
+
+@pytest.mark.parametrize("text", [None, "name: pga\nparameters: [unclosed\n"])
+def test_missing_or_garbled_datasheet_writes_nothing(tmp_path, capsys, text):
+    sheet = tmp_path / "pga.yaml"
+    if text is not None:
+        sheet.write_text(text)
+    status, out = run_size(tmp_path, "--first-pass", "--datasheet", str(sheet))
+    assert status == 2 and not out.exists()
+    assert "pga.yaml" in capsys.readouterr().err
+
+
+def test_size_without_first_pass_is_refused(tmp_path):
+    status, out = run_size(tmp_path)
+    assert status == 2 and not out.exists()
