@@ -26,14 +26,14 @@ First review
      - The highest gain lands at 16 to 18 dB, because k RLd/Rs ignores the follower gain of M1, the output conductance across RLd/2 and the roll-off at 2 MHz.
      - high
      - The first pass carries the four loss terms and aims code 7 at 19.5 dB or more at the worst corner before extraction, with a lower Rs at rs = 1.
-     - Not yet. The first pass, its 0.3 dB test against an ngspice AC run and the amp bench do not exist.
-     - pinsize:first_pass, pga:spec:gain_max
+     - `pinsize size --first-pass` carries the follower, output-conductance, roll-off and M8-at-VDD/2 terms and the coupling divider at every corner (doc/first_pass.rst). Its code 7 agrees with an ngspice AC run of the whole pga within 0.05 dB at tt and 0.18 dB at fs, 85 C, 1.08 V (tests/test_first_pass.py); at ss, 0 C, 1.08 V it reads 0.32 dB low (misses:first_pass_gain_ss_cold_low). Code 7 is aimed at 20.0 dB at tt, so the worst corner lands at 19.22 dB in the AC run, 0.28 dB under the 19.5 dB aim and 1.22 dB over the row. The amp bench does not exist yet.
+     - pga:spec:gain_max, misses:first_pass_gain_ss_cold_low
    * - 3
      - M8 at VDD/2 carries 6 to 15 % more than k times M6 at 0.18 V, which the CMFB trim cannot absorb at L = 0.5 um.
      - high
      - M12 is sized from the table current of M8 at VDD/2 plus the trim, and M6 and M8 have L of at least 1 um. In pga_gm, M6 and M8 have L = 1 um.
-     - `make oprun` on the schematic: I(M14) of at least 3.0 uA at every corner and code, and the output common mode 0.2 mV from VDD/2 at tt (doc/pga_oprun.rst). The 40-sample mismatch study of doc/pga_bias.rst reaches +46.8 mV, close to the 50 mV window. The Monte Carlo sign-off bench does not exist yet.
-     - pinsize:first_pass, pga:spec:mc_yield
+     - The first pass sizes M12 from the table current of M8 at VDD/2 plus a 3 uA trim and M14 from the trim, and refuses a trim under 1 uA at any corner. `make oprun` on the first-pass sizing: I(M14) of at least 2.72 uA at every corner and code, and the output common mode 3.5 mV from VDD/2 at tt (doc/pga_oprun.rst). The 40-sample mismatch study of doc/pga_bias.rst (hand sizing) reaches +46.8 mV, close to the 50 mV window. Mismatch is not in the first pass. The Monte Carlo sign-off bench does not exist yet.
+     - pga:spec:mc_yield
    * - 4
      - The pMOS tail of the CMFB OTA was fed from an nMOS bias line, so its current collapses at 1.08 V.
      - high
@@ -45,7 +45,7 @@ First review
      - high
      - Length is chosen from the tabulated list, queries outside the grid raise, and switches are checked on their on-resistance from a direct .op. The tables are made at one 5 um finger and every device is netlisted and drawn as single fingers of that width, because a W = 20 um, nf = 4 device is not four 5 um fingers in these models.
      - tests/test_lookup.py (untabulated length, VDS = 0, garbled, truncated and missing tables, nokit), tests/test_opcheck.py (4.9 % passes and 5.1 % fails on gm and gds, worst picks in both orders, a whole run at tt), `pinsize opcheck` passing on pga_gm at all 21 corners, and the swapped_tables fault failing it inside the sign-off run (doc/tables.rst).
-     - none for pga_gm; the other cells come with pinsize:first_pass
+     - none
    * - 6
      - opcheck read the sizing of the previous landing, and the mc bench read extracted gains before anything was extracted.
      - high
@@ -56,7 +56,7 @@ First review
      - The supply current passes 150 uA at the low resistor crossing (ss, 85 C), where a res_high_po beta multiplier gives +43 %.
      - high
      - The target at tt is at most 100 uA, and the reference runs two 5 uA branches mirrored up to 10 uA.
-     - `make oprun` on the schematic: at most 128.6 uA over the 21 corners, 104.6 uA at tt, over the 100 uA target (doc/pga_oprun.rst). make crossings and the amp bench do not exist yet.
+     - `make oprun` on the first-pass sizing: at most 121.8 uA over the 21 corners and 99.2 uA at tt, under the 100 uA target (doc/pga_oprun.rst). make crossings and the amp bench do not exist yet.
      - study:crossings, pga:spec:supply_current
    * - 8
      - Cutting M1 to a quarter width raises noise only to about 31 nV/rtHz at tt and 35 at 85 C, under the 40 nV/rtHz limit, so the planted fault cannot fail the noise row.

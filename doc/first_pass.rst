@@ -3,6 +3,236 @@ First pass
 
 The first pass sizes a block from its design equations, with the gm/ID tables for the transistors and direct ngspice runs for the passive units. Its result is the starting point of the refinement.
 
+pga
+---
+
+``pinsize size --first-pass`` (pinsize/first_pass.py) sizes pga_gm and pga_core from cace/pga.yaml. From the datasheet it takes the limits of gain_max, gain_min and bandwidth, the load (cl), the signal frequency (f_gain), the lower band edge (f_band), the output level of the THD row (vout_pk) and the 21 corners. Transistors come from the gm/ID tables. Resistor units, the coupling capacitor unit, one finger of each switch and the drain junctions that the tables leave out (capbd and cgdo of M8, M12, M14 and an off load switch) come from one direct ngspice run per corner. The load unit is read at two lengths, because its resistance and its body capacitance are linear in its length.
+
+I1 and the source of M1 follow the reference of pga_bias over the corners. The pass takes the branch current of the beta multiplier at each corner from the same tables, with the resistor the pga_bias pass gives it, and scales I1 and the source voltage of M1 by it (and the source voltage also by the load unit's resistance against tt, since the vbi replica is res_high_po too).
+
+The choices the equations do not set are named constants: k = 2, two Rs units a side at rs = 1 (the fewest that the input pair's centroid takes), code 7 at 20.0 dB at tt (the top of the code table), the output pole at 1.25 times the bandwidth row at tt, a 10 dB rs step and 2.5 dB load steps, the peak signal current of M8 at most 0.75 of k I1, gm/ID of 21.5 S/A for M1 and 15 S/A for M6, 5 uA a 5/1 finger on vbp, 0.5 uA a 5/1 finger on vfb, a 3 uA trim, the switches at 5 % of what they switch, the high-pass corner at 1/15 of the lower band edge, 0.2 dB for the coupling divider and 6 nV/rtHz at each gate from its bias resistor.
+
+The equations are solved in this order, and the whole order is repeated six times because the later steps feed the earlier ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - equation
+     - result
+     - hand sizing
+   * - M1, M6, M8, M2
+     - fingers = I1 / (current of a finger at the gm/ID choice, tt); M8 = k M6; M2 = I1 / 5 uA
+     - 4, 2, 4, 2 fingers
+     - 4, 2, 4, 2
+   * - M12, M14
+     - M12 = (I(M8) at VDD/2 + 3 uA) / 5 uA, rounded up; M14 = (5 uA M12 - I(M8)) / 0.5 uA
+     - 5 and 7 fingers (I(M8) 21.4 uA at tt)
+     - 5 and 7
+   * - fixed pair
+     - units = units x 10^((20.0 dB - code 7 at tt) / 20), code 7 = 2 k' a_f d abs(Z) / (Rs + 2 r_s) with its loss terms
+     - 15 units
+     - 15
+   * - load unit
+     - R = 1 / (2 pi f_p C_out - g_out) / units, f_p = 5 MHz at tt, C_out with the load, the drain junctions, the switches and the units
+     - 3.035 um long (0.98 kOhm at tt)
+     - 3.2 um (1.015 kOhm)
+   * - pairs
+     - each pair's conductance for abs(Y) 2.5 dB above the setting before it, Y = G + g_out + j w C_out, less half its switch
+     - 35, 27, 21, 16 units
+     - 35, 27, 21, 16
+   * - load switches
+     - fingers = R(finger) / (5 % of the pair) at ss, 0 C, 1.08 V
+     - 10, 12, 16, 21
+     - 9, 12, 15, 20
+   * - MSW
+     - fingers = R(finger) / (5 % of the inner units), worst corner
+     - 3
+     - 4
+   * - inner Rs units
+     - (Rs at rs = 0 + 2 r_s) = 10^(10/20) (Rs at rs = 1 + 2 r_s)
+     - 10
+     - 10
+   * - I1
+     - k I1 at least the peak current of vout_pk / 2 across the lowest load over 0.75, in 5 uA steps
+     - 10 uA
+     - 10 uA
+   * - coupling capacitor
+     - the larger of the divider (C1 over the input of M1 for 0.2 dB) and the bias resistor noise (C1 of at least 8 pi k T f_hp / (w v_n)^2)
+     - 4 units (2.0 pF)
+     - 4
+   * - gate bias resistor
+     - R = 1 / (2 pi f_hp C1), f_hp = 1.5 MHz / 15
+     - 8 units (800 kOhm)
+     - 8
+
+The pass then refuses a sizing that leaves a device of the signal path under 50 mV of saturation margin at ss, 0 C, 1.08 V, an M14 under 1 uA at any corner, code 7 under the gain_max row or code 0 over the gain_min row at any corner, or codes out of order. It writes build/pga/sizing.toml, with the figures it found in [origin], and build/pga/first_pass.csv, the gain of every code, the output pole, the trim and the loss terms at every corner.
+
+Against ngspice
+~~~~~~~~~~~~~~~
+
+An AC run of the whole pga schematic (pga_core with the first-pass pga_bias, 2 pF on each output, deck ``ac_deck`` of tests/test_first_pass.py) against build/pga/first_pass.csv, both on the sizing of commit cb59ef4. tests/test_first_pass.py holds code 7 within 0.3 dB at tt and at fs, 85 C, 1.08 V, and carries ss, 0 C, 1.08 V as a listed miss.
+
+.. list-table:: Code 7 and code 0 at 2 MHz (dB), and the output pole of the pass (MHz)
+   :header-rows: 1
+
+   * - corner
+     - code 7, pass
+     - code 7, AC run
+     - difference
+     - code 0, pass
+     - code 0, AC run
+     - output pole, pass
+   * - tt
+     - 20.21
+     - 20.26
+     - -0.05
+     - 2.55
+     - 2.80
+     - 4.999
+   * - tt_cold_low
+     - 19.91
+     - 20.11
+     - -0.21
+     - 2.57
+     - 2.88
+     - 5.068
+   * - tt_cold_nom
+     - 20.30
+     - 20.39
+     - -0.09
+     - 2.62
+     - 2.91
+     - 5.045
+   * - tt_hot_low
+     - 19.60
+     - 19.56
+     - +0.04
+     - 2.32
+     - 2.51
+     - 4.936
+   * - tt_hot_nom
+     - 20.00
+     - 19.97
+     - +0.03
+     - 2.41
+     - 2.59
+     - 4.893
+   * - ss_cold_low
+     - 19.76
+     - 20.08
+     - -0.32
+     - 2.73
+     - 3.09
+     - 5.072
+   * - ss_cold_nom
+     - 20.25
+     - 20.40
+     - -0.15
+     - 2.70
+     - 3.05
+     - 5.050
+   * - ss_hot_low
+     - 19.50
+     - 19.51
+     - -0.01
+     - 2.37
+     - 2.59
+     - 4.935
+   * - ss_hot_nom
+     - 19.97
+     - 19.97
+     - -0.00
+     - 2.45
+     - 2.67
+     - 4.894
+   * - ff_cold_low
+     - 20.05
+     - 20.16
+     - -0.11
+     - 2.52
+     - 2.77
+     - 5.067
+   * - ff_cold_nom
+     - 20.36
+     - 20.41
+     - -0.04
+     - 2.59
+     - 2.82
+     - 5.042
+   * - ff_hot_low
+     - 19.58
+     - 19.48
+     - +0.10
+     - 2.29
+     - 2.44
+     - 4.942
+   * - ff_hot_nom
+     - 19.97
+     - 19.90
+     - +0.07
+     - 2.39
+     - 2.53
+     - 4.895
+   * - sf_cold_low
+     - 20.02
+     - 20.23
+     - -0.22
+     - 2.95
+     - 3.34
+     - 5.059
+   * - sf_cold_nom
+     - 20.31
+     - 20.43
+     - -0.13
+     - 2.76
+     - 3.14
+     - 5.038
+   * - sf_hot_low
+     - 19.71
+     - 19.74
+     - -0.03
+     - 2.38
+     - 2.61
+     - 4.918
+   * - sf_hot_nom
+     - 20.02
+     - 20.03
+     - -0.01
+     - 2.44
+     - 2.66
+     - 4.879
+   * - fs_cold_low
+     - 19.70
+     - 19.90
+     - -0.21
+     - 2.51
+     - 2.75
+     - 5.082
+   * - fs_cold_nom
+     - 20.27
+     - 20.33
+     - -0.05
+     - 2.60
+     - 2.83
+     - 5.055
+   * - fs_hot_low
+     - 19.39
+     - 19.22
+     - +0.18
+     - 2.28
+     - 2.39
+     - 4.963
+   * - fs_hot_nom
+     - 19.96
+     - 19.85
+     - +0.11
+     - 2.40
+     - 2.53
+     - 4.912
+
+The pass reads the cold corners low by up to 0.32 dB at code 7 and up to 0.39 dB at code 0, and the hot corners high by up to 0.18 dB. It picks the same worst corner for code 7 as the AC run (fs, 85 C, 1.08 V). The lowest code 7 of the AC run is 19.22 dB, 0.28 dB under the 19.5 dB aim of the architecture, because the pass puts code 7 at 20.0 dB at tt and its pole at 5 MHz. With 16 units and a shorter unit, code 7 reached 19.68 dB at its worst corner, but code 0 reached 3.87 dB at sf, 0 C, 1.08 V, 0.13 dB under the gain_min row (an earlier run of this pass, not kept).
+
 pga_bias
 --------
 

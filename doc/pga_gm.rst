@@ -25,7 +25,7 @@ Ports
 Sizes
 -----
 
-The sizes in design/pga/sizing.toml are a hand starting point (I1 about 10 uA, k = 2) until pinsize's first pass replaces them.
+The sizes in design/pga/sizing.toml are written by pinsize's first pass (doc/first_pass.rst). It keeps I1 = 10 uA and k = 2, gives M1 four fingers, MSW three and the resistor unit a length of 3.035 um. The figures below that name an earlier commit were measured on the hand sizing (MSW of four fingers, unit 3.2 um long).
 
 .. list-table::
    :header-rows: 1

@@ -27,7 +27,7 @@ Switches, the decoding inverters and the start-up devices are not held to satura
 Results
 -------
 
-From `make oprun` at commit d5503af, schematic level. Every check passes: 0 of 5712 points fail. The table gives, for each corner, the worst value over the eight codes.
+From `make oprun` on the first-pass sizing of commit cb59ef4 (``python3 -m pinsize.cli oprun --workers 4``), schematic level. Every check passes: 0 of 5712 points fail. The table gives, for each corner, the worst value over the eight codes.
 
 .. list-table::
    :header-rows: 1
@@ -38,156 +38,157 @@ From `make oprun` at commit d5503af, schematic level. Every check passes: 0 of 5
      - I(M14) least (uA)
      - OTA tail (uA)
      - ibias (uA)
-     - supply, worst code (uA)
+     - supply current, most (uA)
    * - tt
-     - 81 (CORE.GM.M6P)
-     - +0.2
-     - 3.78
-     - 5.11
-     - 10.20
-     - 104.6
-   * - tt_cold_low
-     - 68 (CORE.GM.M6P)
-     - +9.6
-     - 3.48
-     - 4.34
-     - 8.67
-     - 91.0
-   * - tt_cold_nom
-     - 73 (CORE.GM.M6P)
-     - -2.3
-     - 3.34
-     - 4.65
-     - 9.29
-     - 95.9
-   * - tt_hot_low
-     - 92 (CORE.GM.M6P)
-     - +16.6
-     - 4.88
-     - 5.75
-     - 11.43
-     - 117.5
-   * - tt_hot_nom
-     - 99 (CORE.GM.M6P)
-     - +3.8
-     - 4.74
-     - 6.13
-     - 12.12
-     - 123.0
-   * - ss_cold_low
-     - 61 (CORE.GM.M6P)
-     - +10.3
-     - 3.40
-     - 4.18
-     - 8.36
-     - 88.8
-   * - ss_cold_nom
-     - 67 (CORE.GM.M6P)
-     - -1.6
-     - 3.26
-     - 4.50
-     - 8.99
-     - 93.8
-   * - ss_hot_low
-     - 84 (CORE.GM.M6P)
-     - +18.6
-     - 4.80
-     - 5.57
-     - 11.13
-     - 115.4
-   * - ss_hot_nom
-     - 92 (CORE.GM.M6P)
-     - +6.0
-     - 4.66
-     - 5.93
-     - 11.84
-     - 121.0
-   * - ff_cold_low
-     - 75 (CORE.GM.M6P)
-     - +8.4
-     - 3.57
-     - 4.50
-     - 8.98
-     - 93.2
-   * - ff_cold_nom
-     - 80 (CORE.GM.M6P)
+     - 71.8, CORE.GM.M6P
      - -3.5
      - 3.42
-     - 4.81
-     - 9.58
-     - 98.0
+     - 4.78
+     - 9.53
+     - 99.2
+   * - tt_cold_low
+     - 59.6, CORE.GM.M6P
+     - +5.7
+     - 3.15
+     - 4.06
+     - 8.11
+     - 86.4
+   * - tt_cold_nom
+     - 64.5, CORE.GM.M6P
+     - -5.9
+     - 3.01
+     - 4.34
+     - 8.68
+     - 91.0
+   * - tt_hot_low
+     - 81.4, CORE.GM.M6P
+     - +12.4
+     - 4.45
+     - 5.39
+     - 10.71
+     - 111.3
+   * - tt_hot_nom
+     - 87.9, CORE.GM.M6P
+     - -0.2
+     - 4.32
+     - 5.74
+     - 11.34
+     - 116.5
+   * - ss_cold_low
+     - 53.5, CORE.GM.M6P
+     - +6.4
+     - 3.06
+     - 3.90
+     - 7.81
+     - 84.2
+   * - ss_cold_nom
+     - 58.5, CORE.GM.M6P
+     - -5.3
+     - 2.93
+     - 4.20
+     - 8.39
+     - 89.0
+   * - ss_hot_low
+     - 74.1, CORE.GM.M6P
+     - +14.4
+     - 4.37
+     - 5.21
+     - 10.42
+     - 109.2
+   * - ss_hot_nom
+     - 80.7, CORE.GM.M6P
+     - +2.0
+     - 4.23
+     - 5.55
+     - 11.06
+     - 114.5
+   * - ff_cold_low
+     - 65.9, CORE.GM.M6P
+     - +4.7
+     - 3.23
+     - 4.21
+     - 8.40
+     - 88.5
+   * - ff_cold_nom
+     - 70.8, CORE.GM.M6P
+     - -7.0
+     - 3.09
+     - 4.50
+     - 8.96
+     - 93.0
    * - ff_hot_low
-     - 100 (CORE.GM.M6P)
-     - +13.4
-     - 4.99
-     - 6.01
-     - 11.77
-     - 120.2
+     - 89.6, CORE.GM.M6P
+     - +9.2
+     - 4.56
+     - 5.64
+     - 11.03
+     - 113.9
    * - ff_hot_nom
-     - 108 (CORE.GM.M6P)
-     - +0.7
-     - 4.85
-     - 6.39
-     - 12.44
-     - 125.6
+     - 96.0, CORE.GM.M6P
+     - -3.4
+     - 4.43
+     - 5.99
+     - 11.65
+     - 119.0
    * - sf_cold_low
-     - 62 (CORE.GM.M6P)
-     - +2.3
-     - 3.16
-     - 4.11
-     - 8.21
-     - 87.0
+     - 53.9, CORE.GM.M6P
+     - -1.5
+     - 2.84
+     - 3.84
+     - 7.67
+     - 82.6
    * - sf_cold_nom
-     - 67 (CORE.GM.M6P)
-     - -7.7
-     - 3.04
-     - 4.42
-     - 8.82
-     - 91.8
+     - 58.7, CORE.GM.M6P
+     - -11.4
+     - 2.72
+     - 4.12
+     - 8.23
+     - 87.2
    * - sf_hot_low
-     - 87 (CORE.GM.M6P)
-     - +10.3
-     - 4.53
-     - 5.51
-     - 11.02
-     - 113.7
+     - 76.6, CORE.GM.M6P
+     - +6.3
+     - 4.12
+     - 5.16
+     - 10.30
+     - 107.6
    * - sf_hot_nom
-     - 94 (CORE.GM.M6P)
-     - -0.4
-     - 4.41
-     - 5.84
-     - 11.66
-     - 118.9
+     - 82.2, CORE.GM.M6P
+     - -4.4
+     - 4.00
+     - 5.46
+     - 10.90
+     - 112.5
    * - fs_cold_low
-     - 73 (CORE.GM.M6P)
-     - +16.2
-     - 3.83
-     - 4.57
-     - 9.08
-     - 94.7
+     - 65.1, CORE.GM.M6P
+     - +12.1
+     - 3.48
+     - 4.28
+     - 8.50
+     - 90.0
    * - fs_cold_nom
-     - 80 (CORE.GM.M6P)
-     - +1.6
-     - 3.65
-     - 4.93
-     - 9.74
-     - 100.0
+     - 70.7, CORE.GM.M6P
+     - -2.1
+     - 3.31
+     - 4.62
+     - 9.11
+     - 94.9
    * - fs_hot_low
-     - 55 (BIAS.MP5B)
-     - +21.9
-     - 5.35
-     - 6.16
-     - 11.88
-     - 122.2
+     - 79.5, BIAS.MP5B
+     - +17.2
+     - 4.90
+     - 5.79
+     - 11.15
+     - 115.9
    * - fs_hot_nom
-     - 107 (CORE.GM.M6P)
-     - +6.2
-     - 5.17
-     - 6.61
-     - 12.68
-     - 128.6
+     - 95.5, CORE.GM.M6P
+     - +2.0
+     - 4.72
+     - 6.20
+     - 11.88
+     - 121.8
 
-- The smallest saturation margin is 55 mV (MP5B of the vbi feed, fs, 85 C, 1.08 V). In the signal path it is M6 at 61 mV (ss, 0 C, 1.08 V), whose drain sits at the source of M1.
-- The output common mode lies between -7.7 and +21.9 mV from VDD/2 over the corners, and 0.2 mV at tt. doc/pga_bias.rst gives the mismatch spread (40 samples at 1.08 V), which reaches +46.8 mV, close to the 50 mV of the Monte Carlo row.
-- The OTA tail is 5.11 uA at tt and 0.500 to 0.521 of ibias elsewhere, so it follows the reference.
-- ibias runs from 8.21 to 12.68 uA over the corners, and the supply current from 87.0 to 128.6 uA (fs, 85 C, 1.2 V), under the 150 uA row at every corner before extraction. At tt it is 104.6 uA, over the 100 uA target of the current budget.
+- The smallest saturation margin is 53.5 mV, M6 at ss, 0 C, 1.08 V, whose drain sits at the source of M1. The hand sizing of commit d5503af left it 61 mV there. The first pass of pga_bias puts the source of the vbi replica at 0.175 V at tt instead of 0.18 V, and ibias is 9.53 uA at tt instead of 10.20 uA, so V(S) sits lower at the cold corners.
+- The output common mode lies between -11.4 and +17.2 mV from VDD/2 over the corners, and -3.5 mV at tt.
+- The OTA tail is 4.78 uA at tt, 4.4 % under its 5 uA design value, and follows ibias at the other corners.
+- ibias runs from 7.67 to 11.88 uA over the corners, and the supply current from 82.6 to 121.8 uA, under the 150 uA row at every corner before extraction. At tt it is 99.2 uA, under the 100 uA target of the current budget.
+- Each M14 carries 2.72 to 4.90 uA.

@@ -46,7 +46,9 @@ print gain
 
 
 # THE FIRST PASS AGAINST NGSPICE
-@pytest.mark.parametrize("corner_name", ["tt", "fs_hot_low"])
+# The pass reads code 7 0.32 dB low at ss, 0 C, 1.08 V: a listed miss (misses:first_pass_gain_ss_cold_low)
+@pytest.mark.parametrize("corner_name", ["tt", "fs_hot_low", pytest.param(
+    "ss_cold_low", marks=pytest.mark.xfail(strict=True, reason="listed miss: 0.32 dB at ss, 0 C, 1.08 V"))])
 def test_code_7_gain_agrees_with_an_ac_run(tmp_path, corner_name):
     sheet = read_datasheet(ROOT / "cace" / "pga.yaml")
     figures = predicted(sheet, read_sizing(SIZING), Lookup(TABLES), corner_name, tmp_path / "units")

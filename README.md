@@ -1,6 +1,6 @@
 # pinsize
 
-pinsize is a sizing tool for SKY130 analog blocks, proven on the programmable-gain amplifier (PGA) between the channel filter and the ADC of a 2 MHz low-IF receiver, at 1.2 V nominal and 1.08 V minimum on sky130_fd_pr 1.8 V devices, and on its neighbour block (10 uA bias, VDD/2 reference, CMFB OTA). It reads each block's CACE datasheet, builds gm/ID tables from ngspice sweeps, holds every lookup to a direct ngspice operating point, and writes the sized netlist, the filled xschem schematic and the Magic layout of a cell. The equation-based first pass and the seeded refinement with a Monte Carlo yield term are not written yet.
+pinsize is a sizing tool for SKY130 analog blocks, proven on the programmable-gain amplifier (PGA) between the channel filter and the ADC of a 2 MHz low-IF receiver, at 1.2 V nominal and 1.08 V minimum on sky130_fd_pr 1.8 V devices, and on its neighbour block (10 uA bias, VDD/2 reference, CMFB OTA). It reads each block's CACE datasheet, builds gm/ID tables from ngspice sweeps, holds every lookup to a direct ngspice operating point, and writes the sized netlist, the filled xschem schematic and the Magic layout of a cell. Its equation-based first pass sizes both blocks from their datasheets. The seeded refinement with a Monte Carlo yield term is not written yet.
 
 ## Commands
 
@@ -8,8 +8,8 @@ On a fresh machine of the project's kind, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: installs the Python package and its dependencies, writes the sized netlists and filled schematics of every cell, builds the gm/ID tables, holds every lookup-sized device to a direct ngspice operating point at the 21 sign-off corners (opcheck), builds every layout from source into build/gds/ and checks its guard rings |
-| `make test` | installs the same and runs the tests (pytest) |
+| `make` | the main job: installs the Python package and its dependencies, builds the gm/ID tables, sizes pga and pga_bias by the first pass, writes the sized netlists and filled schematics of every cell, holds every lookup-sized device to a direct ngspice operating point at the 21 sign-off corners (opcheck), builds every layout from source into build/gds/ and checks its guard rings |
+| `make test` | installs the same, builds the gm/ID tables the tests read, and runs the tests (pytest) |
 
 `make signoff` runs the sign-off after `make`. CI runs `.ci/run`, which installs, runs `make test`, runs `make`, runs `signoff run signoff/pga.toml` once and prints signoff/pending.
 
@@ -48,4 +48,4 @@ Generated files (GDS, extraction, logs, tables) go to build/ and are never commi
 
 ## State
 
-Every cell has its schematic and sized netlist: pga_gm, pga_core, pga_bias and the top cell pga. Only pga_gm has a layout so far. The sizes in design/pga/sizing.toml and design/pga_bias/sizing.toml are a hand starting point that pinsize's first pass will replace. doc/ holds the notes of each cell and their runs, and signoff/pending lists everything that is not built or not met.
+Every cell has its schematic and sized netlist: pga_gm, pga_core, pga_bias and the top cell pga. Only pga_gm has a layout so far. The sizes in design/pga/sizing.toml and design/pga_bias/sizing.toml are written by `pinsize size --first-pass` (doc/first_pass.rst); `make` writes them again into build/ and sign-off holds the committed copies to them. `make sizing` copies a new first pass into design/. doc/ holds the notes of each cell and their runs, and signoff/pending lists everything that is not built or not met.
