@@ -1,7 +1,7 @@
 """Operating points from the gm/ID tables, and passives and switches from direct ngspice runs."""
 
-from dataclasses import dataclass
 
+from .datasheet import Corner  # noqa: F401  (name, process, vdd, temp)
 from .lookup import TableError
 from .netlist import finger_parameters, number
 from .spice import SpiceError, kit_lib, run_deck
@@ -13,12 +13,6 @@ PROBE_VOLTS = 1e-3           # across a switch or a resistor unit to read its re
 PROBE_HZ = 1e6               # of the AC run that reads a capacitance
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
 
 
 def bisect(function, low, high, target, rising=True):
@@ -93,13 +87,19 @@ def unit_values(units, corner, folder, lib=None):
     A resistor also gives NAME_c, the capacitance of its body to the substrate with both ends together.
     """
     values = run_deck(unit_deck(units, corner, lib or kit_lib()), folder, f"units_{corner.name}")
+    names = [key for name, (model, _, _) in units.items()
+             for key in ((name, name + "_c") if model.startswith("res") else (name,))]
+    return positive(values, names, "value", corner, folder)
+
+
+def positive(values, names, what, corner, folder):
+    """The printed value of each name, refused unless every one is there and above zero."""
     found = {}
-    for name, (model, _, _) in units.items():
-        for key in (name, name + "_c") if model.startswith("res") else (name,):
-            value = values.get(key.lower())
-            if value is None or not value > 0:
-                raise SpiceError(f"{folder}: no value for unit {key} at {corner.name}")
-            found[key] = value
+    for name in names:
+        value = values.get(name.lower())
+        if value is None or not value > 0:
+            raise SpiceError(f"{folder}: no {what} for {name} at {corner.name}")
+        found[name] = value
     return found
 
 
@@ -121,13 +121,7 @@ def switch_deck(switches, corner, lib):
 def finger_on_resistance(switches, corner, folder, lib=None):
     """On-resistance in Ohm of one finger of each switch {name: (model, l, node, gate, well)}."""
     values = run_deck(switch_deck(switches, corner, lib or kit_lib()), folder, f"switches_{corner.name}")
-    found = {}
-    for name in switches:
-        value = values.get(name.lower())
-        if value is None or not value > 0:
-            raise SpiceError(f"{folder}: no on-resistance for switch {name} at {corner.name}")
-        found[name] = value
-    return found
+    return positive(values, switches, "on-resistance", corner, folder)
 
 
 def junction_deck(devices, corner, lib):
@@ -148,10 +142,4 @@ def drain_capacitance(devices, corner, folder, lib=None):
     """Drain junction and gate overlap capacitance in F of one finger of each device
     {name: (model, l, drain, gate, source, body)}, which the tables' cdd leaves out."""
     values = run_deck(junction_deck(devices, corner, lib or kit_lib()), folder, f"junctions_{corner.name}")
-    found = {}
-    for name in devices:
-        value = values.get(name.lower())
-        if value is None or not value > 0:
-            raise SpiceError(f"{folder}: no drain capacitance for {name} at {corner.name}")
-        found[name] = value
-    return found
+    return positive(values, devices, "drain capacitance", corner, folder)
