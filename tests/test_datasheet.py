@@ -1,6 +1,7 @@
 """The CACE datasheets of pga and pga_bias against the locked limits, and pinsize's reader of them."""
 
 import copy
+import logging
 import os
 import subprocess
 import sys
@@ -310,6 +311,15 @@ def test_bias_current_made_binding_is_refused(tmp_path):
             del result(data, "bias_current")[1][entry]["fail"]
 
     refused(changed_copy(tmp_path, "pga_bias", edit), "row bias_current", "no limit")
+
+
+# CACE'S LOG
+def test_a_cace_warning_lands_in_the_datasheet_and_not_in_the_root_log(tmp_path, caplog):
+    path = changed_copy(tmp_path, "pga", lambda data: data.pop("authorship"))
+    with caplog.at_level(logging.DEBUG):
+        sheet = read_datasheet(path)
+    assert sheet.warnings == ("Could not find authorship entry.",)
+    assert [r.getMessage() for r in caplog.records if r.name == "__cace__"] == []
 
 
 # THE COMMAND

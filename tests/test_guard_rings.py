@@ -163,6 +163,10 @@ def test_cell_not_listed(tmp_path):
     refused(check(case_gds(tmp_path, "good"), GROUPS), "cell rings is not listed")
 
 
+def test_named_cell_option(tmp_path):
+    passed(check(case_gds(tmp_path, "good"), CASE_GROUPS, "--cell", "rings"))
+
+
 def test_unknown_cell_option(tmp_path):
     refused(check(case_gds(tmp_path, "good"), CASE_GROUPS, "--cell", "nocell"), "has no cell nocell")
 
