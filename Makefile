@@ -14,9 +14,9 @@ BIAS_CELLS := pga_bias
 LAYOUT_CELLS := pga_gm
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup size sizing views tables opcheck oprun layout check-rings pictures gm-study test signoff clean
+.PHONY: all setup size sizing views tables opcheck oprun layout check-rings gains gain-table pictures gm-study test signoff clean
 
-all: setup tables size views opcheck layout check-rings
+all: setup tables size views opcheck layout check-rings gains
 
 # SET-UP
 setup: build/.setup
@@ -78,6 +78,21 @@ build/gds/%.gds: layout/%.tcl build/%/params.tcl
 
 check-rings: layout
 	$(KLAYOUT_PYTHON) layout/check_guard_rings.py $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
+
+# TYPICAL GAINS
+# The mc bench's reference: a nominal amp run at tt, 27 C, 1.08 V (on the schematic until the pga layout exists)
+GAIN_RUN := build/signoff/pga.sim.amp/spec/amp/tt_vdd_1.08/run.log
+
+gains: build/pga/gain_table.csv
+
+build/pga/gain_table.csv: $(PGA_VIEWS) $(BIAS_VIEWS) benches/amp/amp.sp pinsize/figures.py
+	mkdir -p build/pga
+	signoff sim signoff/pga.toml amp --schematic --corner tt --at vdd=1.08 > build/pga/gain_run.txt
+	$(PINSIZE) gains --log $(GAIN_RUN) --out $@
+
+# Copies a new gain table into doc/ for committing
+gain-table: gains
+	cp build/pga/gain_table.csv doc/pga_gain_table.csv
 
 # Pictures of the layouts for doc/, committed with this rule as their generator
 pictures: layout

@@ -150,6 +150,16 @@ default_conditions:
     description: Output level of the THD row, peak differential, a 2 MHz tone
     unit: V
     typical: 0.15
+  gain_window:
+    display: Gain window
+    description: Largest distance of a code's gain at 2 MHz from its typical gain in a Monte Carlo sample that passes
+    unit: dB
+    typical: 1
+  cm_window:
+    display: CM window
+    description: Largest distance of the output common mode from VDD/2 in a Monte Carlo sample that passes
+    unit: mV
+    typical: 50
 
 parameters:
   amp:

@@ -132,6 +132,8 @@ def test_default_conditions(sheets):
     assert conditions["cl"]["typical"] == 2 and conditions["cl"]["unit"] == "pF"
     assert (conditions["f_band"]["minimum"], conditions["f_band"]["maximum"]) == (1.5, 2.5)
     assert conditions["f_gain"]["typical"] == 2
+    assert conditions["gain_window"]["typical"] == 1 and conditions["gain_window"]["unit"] == "dB"
+    assert conditions["cm_window"]["typical"] == 50 and conditions["cm_window"]["unit"] == "mV"
 
 
 def test_the_monte_carlo_row(sheets):

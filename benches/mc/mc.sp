@@ -1,0 +1,42 @@
+* mc: gain of every code at 2 MHz and output common mode in one mismatch sample
+
+* SUPPLY, INPUTS AND CODE
+vdd vdd 0 {vdd}
+vss vss 0 0
+vic cm 0 {vdd/2}
+vid id 0 dc 0 ac 1
+einp inp cm id 0 0.5
+einn inn cm id 0 -0.5
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+vrs rs 0 {vdd}
+
+xdut vdd vss inp inn outp outn b3 b2 b1 b0 rs vcm_ref pga
+cop outp 0 2p
+con outn 0 2p
+
+.control
+set num_threads=1
+op
+let vs = v(vdd)
+set supply = "$&vs"
+
+* EVERY CODE: OUTPUT COMMON MODE, THEN GAIN AT 2 MHZ
+foreach code 7 6 5 4 3 2 1 0
+  let high = $code ge 4
+  let pairs = high * (7 - $code) + (1 - high) * (3 - $code)
+  alter vrs dc = high * $supply
+  alter vb0 dc = (pairs gt 0) * $supply
+  alter vb1 dc = (pairs gt 1) * $supply
+  alter vb2 dc = (pairs gt 2) * $supply
+  op
+  let vocm = 1e3 * ((v(outp) + v(outn)) / 2 - $supply / 2)
+  echo vocm_mv_code$code = $&vocm
+  ac lin 1 2e6 2e6
+  let gain = db(mag(v(outp) - v(outn)))
+  echo gain_db_code$code = $&gain
+end
+.endc
+.end

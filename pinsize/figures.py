@@ -1,0 +1,154 @@
+"""Figures that the amp and mc benches derive from the per-code values their decks print.
+
+signoff runs `python3 -m pinsize.figures BENCH` after each run of the bench's deck, from the project's root,
+with SIGNOFF_DIR set to the run's folder; the deck's output is SIGNOFF_DIR/run.log.
+"""
+
+import csv
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+from .datasheet import DatasheetError, read_datasheet
+
+CODES = (7, 6, 5, 4, 3, 2, 1, 0)
+PER_CODE = re.compile(r"^\s*([a-z_]+)_code(\d)\s*=\s*(\S+)\s*$", re.I)
+GAIN_TABLE = Path("doc/pga_gain_table.csv")
+DATASHEET = Path("cace/pga.yaml")
+
+
+class FiguresError(RuntimeError):
+    pass
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FiguresError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise FiguresError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def per_code(log, names):
+    """{name: {code: value}} of the 'NAME_codeN = value' lines, each name printed once for every code."""
+    found = {name: {} for name in names}
+    for line in log.splitlines():
+        match = PER_CODE.match(line)
+        if not match or match.group(1).lower() not in found:
+            continue
+        name, code = match.group(1).lower(), int(match.group(2))
+        if code in found[name]:
+            raise FiguresError(f"{name}_code{code} is printed twice")
+        found[name][code] = number(match.group(3), f"{name}_code{code}")
+    for name, values in found.items():
+        missing = [code for code in CODES if code not in values]
+        if missing:
+            raise FiguresError(f"no {name} for code{'s' if len(missing) > 1 else ''} "
+                               f"{', '.join(map(str, missing))}")
+    return found
+
+
+def monotonic(gains):
+    """1 when each code's gain is above the gain of the next lower code."""
+    return int(all(gains[code] > gains[code - 1] for code in CODES if code > 0))
+
+
+def amp(log):
+    values = per_code(log, ("gain_db", "idd_ua", "vocm_mv", "cmrr_db", "psrr_db"))
+    gains = values["gain_db"]
+    return {"gain_max_db": max(gains.values()),
+            "gain_min_db": min(gains.values()),
+            "monotonic": monotonic(gains),
+            "idd_ua": max(values["idd_ua"].values()),
+            "vocm_err_mv": max(abs(v) for v in values["vocm_mv"].values()),
+            "cmrr_db": min(values["cmrr_db"].values()),
+            "psrr_db": min(values["psrr_db"].values())}
+
+
+def read_gain_table(path):
+    """{code: typical gain in dB} of the committed table; every code once."""
+    path = Path(path)
+    try:
+        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise FiguresError(f"cannot read the gain table {path}: {error.strerror}") from None
+    rows = list(csv.reader(lines))
+    if not rows or [cell.strip() for cell in rows[0]] != ["code", "gain_db"]:
+        raise FiguresError(f"{path}: the first row must be 'code,gain_db'")
+    table = {}
+    for row in rows[1:]:
+        if len(row) != 2:
+            raise FiguresError(f"{path}: row {row} must hold a code and a gain")
+        code = number(row[0], f"{path}: code")
+        if code not in CODES or code in table:
+            raise FiguresError(f"{path}: code {row[0]} is unknown or listed twice")
+        table[int(code)] = number(row[1], f"{path}: gain of code {row[0]}")
+    if sorted(table) != sorted(CODES):
+        raise FiguresError(f"{path}: codes {sorted(set(CODES) - set(table))} are missing")
+    return table
+
+
+def windows(path=DATASHEET):
+    """The Monte Carlo pass windows of the datasheet: gain in dB, common mode in mV."""
+    try:
+        conditions = read_datasheet(path).conditions
+        gain, common = conditions["gain_window"]["typical"], conditions["cm_window"]["typical"]
+    except DatasheetError as error:
+        raise FiguresError(str(error)) from None
+    except KeyError as error:
+        raise FiguresError(f"{path}: no default condition {error}") from None
+    return number(str(gain), "gain_window"), number(str(common), "cm_window")
+
+
+def mc(log, typical, gain_window, cm_window):
+    """pass, the worst gain error in dB and the common-mode error in mV of one Monte Carlo sample."""
+    values = per_code(log, ("gain_db", "vocm_mv"))
+    gain_error = max(abs(values["gain_db"][code] - typical[code]) for code in CODES)
+    cm_error = max(abs(v) for v in values["vocm_mv"].values())
+    passed = gain_error <= gain_window and cm_error <= cm_window
+    return {"pass": int(passed), "gain_err_db": gain_error, "vocm_err_mv": cm_error}
+
+
+def write_gain_table(log, path, about):
+    """The typical gain table from the log of a nominal amp run."""
+    gains = per_code(log, ("gain_db",))["gain_db"]
+    lines = [f"# {line}" for line in about] + ["code,gain_db"]
+    lines += [f"{code},{gains[code]:.2f}" for code in CODES]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return gains
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("amp", "mc"):
+        print("usage: python3 -m pinsize.figures amp|mc   (SIGNOFF_DIR holds run.log)", file=sys.stderr)
+        return 2
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise FiguresError("SIGNOFF_DIR is not set")
+        log_path = Path(folder) / "run.log"
+        try:
+            log = log_path.read_text()
+        except OSError as error:
+            raise FiguresError(f"cannot read {log_path}: {error.strerror}") from None
+        if argv[0] == "amp":
+            figures = amp(log)
+        else:
+            figures = mc(log, read_gain_table(GAIN_TABLE), *windows())
+    except FiguresError as error:
+        print(f"figures {argv[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,221 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from pinsize.figures import CODES, FiguresError, amp, mc, monotonic, read_gain_table, windows, write_gain_table
+
+ROOT = Path(__file__).resolve().parents[1]
+GAINS = {7: 20.0, 6: 17.5, 5: 15.0, 4: 12.5, 3: 10.0, 2: 7.5, 1: 5.0, 0: 2.5}
+
+
+def log(**columns):
+    """A deck log with NAME_codeN lines; each column maps code to value, or is one value for every code."""
+    lines = ["Circuit: * amp", "No. of Data Rows : 1"]
+    for code in CODES:
+        for name, values in columns.items():
+            value = values[code] if isinstance(values, dict) else values
+            lines.append(f"{name}_code{code} = {value}")
+    return "\n".join(lines) + "\n"
+
+
+def amp_log(**changes):
+    columns = {"gain_db": GAINS, "idd_ua": 99.0, "vocm_mv": -3.5, "cmrr_db": 30.0, "psrr_db": 20.0}
+    columns.update(changes)
+    return log(**columns)
+
+
+def with_code(values, code, value):
+    values = dict(values) if isinstance(values, dict) else {c: values for c in CODES}
+    values[code] = value
+    return values
+
+
+# AMP
+def test_amp_figures():
+    figures = amp(amp_log())
+    assert figures == {"gain_max_db": 20.0, "gain_min_db": 2.5, "monotonic": 1, "idd_ua": 99.0,
+                       "vocm_err_mv": 3.5, "cmrr_db": 30.0, "psrr_db": 20.0}
+
+
+@pytest.mark.parametrize("first,second", [(0, 7), (7, 0)])
+def test_worst_code_picks_in_both_orders(first, second):
+    figures = amp(amp_log(idd_ua=with_code(with_code(99.0, first, 120.0), second, 80.0),
+                          vocm_mv=with_code(with_code(1.0, first, -30.0), second, 20.0),
+                          cmrr_db=with_code(with_code(30.0, first, 12.0), second, 45.0),
+                          psrr_db=with_code(with_code(20.0, first, 41.0), second, 6.0)))
+    assert figures["idd_ua"] == 120.0
+    assert figures["vocm_err_mv"] == 30.0
+    assert figures["cmrr_db"] == 12.0
+    assert figures["psrr_db"] == 6.0
+
+
+def test_gain_max_and_min_are_the_extremes_whatever_the_code():
+    gains = with_code(with_code(GAINS, 6, 21.0), 1, 1.0)
+    figures = amp(amp_log(gain_db=gains))
+    assert (figures["gain_max_db"], figures["gain_min_db"], figures["monotonic"]) == (21.0, 1.0, 0)
+
+
+@pytest.mark.parametrize("gain3,expected", [(12.499, 1), (12.5, 0), (12.501, 0)])
+def test_monotonic_just_either_side_of_codes_4_and_3(gain3, expected):
+    assert monotonic(with_code(GAINS, 3, gain3)) == expected
+
+
+@pytest.mark.parametrize("low,high", [(0, 1), (6, 7)])
+def test_monotonic_fails_at_either_end(low, high):
+    assert monotonic(with_code(GAINS, low, GAINS[high] + 0.01)) == 0
+
+
+def test_negative_gain_is_kept():
+    assert amp(amp_log(gain_db=with_code(GAINS, 0, -0.4)))["gain_min_db"] == -0.4
+
+
+@pytest.mark.parametrize("text,words", [
+    ("gain_db_code7 = 20\n", "no gain_db for codes 6, 5"),
+    (amp_log().replace("gain_db_code3 = 10.0\n", ""), "no gain_db for code 3"),
+    (amp_log().replace("psrr_db_code0 = 20.0", "psrr_db_code0 = nan"), "not a finite number"),
+    (amp_log().replace("idd_ua_code5 = 99.0", "idd_ua_code5 = 9x9"), "not a number"),
+    (amp_log() + "cmrr_db_code2 = 3\n", "printed twice"),
+    ("", "no gain_db"),
+])
+def test_missing_or_garbled_log_fails(text, words):
+    with pytest.raises(FiguresError, match=words):
+        amp(text)
+
+
+# MC
+def mc_log(gains=GAINS, vocm=-3.5):
+    return log(gain_db=gains, vocm_mv=vocm)
+
+
+@pytest.mark.parametrize("error,passed", [(0.999, 1), (-0.999, 1), (1.001, 0), (-1.001, 0)])
+def test_mc_gain_window_just_either_side(error, passed):
+    figures = mc(mc_log(with_code(GAINS, 6, GAINS[6] + error)), GAINS, 1.0, 50.0)
+    assert figures["pass"] == passed
+    assert figures["gain_err_db"] == pytest.approx(abs(error))
+
+
+@pytest.mark.parametrize("error,passed", [(49.9, 1), (-49.9, 1), (50.1, 0), (-50.1, 0)])
+def test_mc_common_mode_window_just_either_side(error, passed):
+    figures = mc(mc_log(vocm=with_code(1.0, 2, error)), GAINS, 1.0, 50.0)
+    assert (figures["pass"], figures["vocm_err_mv"]) == (passed, abs(error))
+
+
+@pytest.mark.parametrize("first,second", [(7, 0), (0, 7)])
+def test_mc_worst_gain_error_in_both_orders(first, second):
+    gains = with_code(with_code(GAINS, first, GAINS[first] - 0.6), second, GAINS[second] + 0.2)
+    assert mc(mc_log(gains), GAINS, 1.0, 50.0)["gain_err_db"] == pytest.approx(0.6)
+
+
+def test_mc_compares_each_code_with_its_own_typical_gain():
+    # code 6 landing on code 7's gain, as an opened b0 unit does, fails by 2.5 dB
+    figures = mc(mc_log(with_code(GAINS, 6, GAINS[7])), GAINS, 1.0, 50.0)
+    assert (figures["pass"], figures["gain_err_db"]) == (0, 2.5)
+
+
+# GAIN TABLE
+def write_table(tmp_path, text):
+    path = tmp_path / "gains.csv"
+    path.write_text(text)
+    return path
+
+
+def table_text(rows=None):
+    rows = rows if rows is not None else [f"{code},{GAINS[code]}" for code in CODES]
+    return "# schematic level\ncode,gain_db\n" + "\n".join(rows) + "\n"
+
+
+def test_gain_table_round_trip(tmp_path):
+    path = tmp_path / "out" / "gains.csv"
+    write_gain_table(mc_log(), path, ("nominal run", "schematic level"))
+    assert path.read_text().startswith("# nominal run\n# schematic level\ncode,gain_db\n7,20.00\n")
+    assert read_gain_table(path) == GAINS
+
+
+def test_committed_gain_table_reads():
+    table = read_gain_table(ROOT / "doc" / "pga_gain_table.csv")
+    assert sorted(table) == sorted(CODES)
+    assert "Schematic level" in (ROOT / "doc" / "pga_gain_table.csv").read_text()
+
+
+@pytest.mark.parametrize("text,words", [
+    (table_text()[len("# schematic level\n"):].replace("code,gain_db", "code,gain"), "first row"),
+    (table_text([f"{code},{GAINS[code]}" for code in CODES[:-1]]), "missing"),
+    (table_text([f"{code},{GAINS[code]}" for code in CODES] + ["7,20.0"]), "listed twice"),
+    (table_text([f"{code},{GAINS[code]}" for code in CODES[:-1]] + ["8,1.0"]), "unknown"),
+    (table_text([f"{code},{GAINS[code]}" for code in CODES[:-1]] + ["0,two"]), "not a number"),
+    (table_text([f"{code},{GAINS[code]}" for code in CODES[:-1]] + ["0"]), "must hold"),
+    ("", "first row"),
+])
+def test_garbled_gain_table_fails(tmp_path, text, words):
+    with pytest.raises(FiguresError, match=words):
+        read_gain_table(write_table(tmp_path, text))
+
+
+def test_missing_gain_table_fails(tmp_path):
+    with pytest.raises(FiguresError, match="cannot read the gain table"):
+        read_gain_table(tmp_path / "absent.csv")
+
+
+def test_windows_come_from_the_datasheet():
+    assert windows(ROOT / "cace" / "pga.yaml") == (1.0, 50.0)
+
+
+def test_windows_of_a_missing_datasheet_fail(tmp_path):
+    with pytest.raises(FiguresError):
+        windows(tmp_path / "absent.yaml")
+
+
+# THE COMMAND, AS THE BENCH'S POST RUNS IT
+def post(bench, folder, cwd=ROOT):
+    env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)}
+    if folder is not None:
+        env["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "pinsize.figures", bench], cwd=cwd, env=env,
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_post_prints_the_amp_figures(tmp_path):
+    (tmp_path / "run.log").write_text(amp_log())
+    result = post("amp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "gain_min_db = 2.5\n" in result.stdout and "monotonic = 1\n" in result.stdout
+
+
+def test_post_without_a_run_log_fails(tmp_path):
+    result = post("amp", tmp_path)
+    assert result.returncode == 1 and "cannot read" in result.stderr and result.stdout == ""
+    result = post("amp", None)
+    assert result.returncode == 1 and "SIGNOFF_DIR" in result.stderr
+
+
+def test_mc_post_without_the_gain_table_fails(tmp_path):
+    # run from a folder that holds the log and the datasheet but no doc/pga_gain_table.csv
+    (tmp_path / "cace").mkdir()
+    (tmp_path / "cace" / "pga.yaml").write_text((ROOT / "cace" / "pga.yaml").read_text())
+    (tmp_path / "run.log").write_text(mc_log())
+    result = post("mc", tmp_path, cwd=tmp_path)
+    assert result.returncode == 1 and "gain table" in result.stderr and "pass" not in result.stdout
+
+
+def test_mc_post_with_a_garbled_gain_table_fails(tmp_path):
+    (tmp_path / "cace").mkdir()
+    (tmp_path / "cace" / "pga.yaml").write_text((ROOT / "cace" / "pga.yaml").read_text())
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "pga_gain_table.csv").write_text("code,gain_db\n7,twenty\n")
+    (tmp_path / "run.log").write_text(mc_log())
+    result = post("mc", tmp_path, cwd=tmp_path)
+    assert result.returncode == 1 and "pass" not in result.stdout
+
+
+def test_mc_post_passes_on_the_committed_table(tmp_path):
+    table = read_gain_table(ROOT / "doc" / "pga_gain_table.csv")
+    (tmp_path / "run.log").write_text(mc_log(table))
+    result = post("mc", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "pass = 1\n" in result.stdout
+
+
+def test_unknown_bench_is_refused():
+    assert post("noise", ROOT).returncode == 2
