@@ -1,0 +1,304 @@
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import signal
+
+from pinsize import loop
+from pinsize.loop import GATE_NET, LoopError, cut_loop, phase_margin, read_data
+from pinsize.spice import kit_lib, run_deck
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+CELLS = ("pga_gm", "pga_core", "pga_bias", "pga")  # in the order of signoff/pga.toml
+STEP_DECK = ROOT / "benches" / "loop" / "step.sp"
+AGREEMENT = 10.0  # deg, between the probe and the PM that the step implies
+
+
+def hierarchical():
+    return "\n".join((ROOT / "design" / cell / f"{cell}.spice").read_text() for cell in CELLS)
+
+
+def flat_case():
+    return (CASES / "pga_flat.spice").read_text()
+
+
+def device_lines(text):
+    return {line.split()[0]: line.split() for line in text.splitlines()
+            if line and line[0].lower() in "xmrc" and not line.startswith(".")}
+
+
+# CUT
+def test_cut_of_the_design_netlists():
+    cut = cut_loop(hierarchical())
+    assert cut.cut == ["XCORE.XM14P", "XCORE.XM14N"]
+    assert cut.kept == ["XBIAS.XMN5"]
+
+    lines = device_lines(cut.text)
+    assert lines["XCORE.XM14P"][1:3] == ["outp", GATE_NET]
+    assert lines["XCORE.XM14N"][1:3] == ["outn", GATE_NET]
+    assert lines["XBIAS.XMN5"][2] == "vfb"
+    assert lines["XCORE.XGM.XM8P"][1:3] == ["outp", "XCORE.XGM.xp"]
+
+    heads = [line for line in cut.text.splitlines() if line.lower().startswith(".subckt")]
+    assert heads == [".subckt pga vdd vss inp inn outp outn b3 b2 b1 b0 rs vcm_ref"]
+    assert not re.search(r"\s(pga_gm|pga_core|pga_bias)\s*$", cut.text, re.M)
+    assert "Vloop_probe vfb_gate vfb dc 0 ac {av}" in cut.text
+    assert "Iloop_probe 0 vfb dc 0 ac {ai}" in cut.text
+
+
+def test_cut_keeps_every_leaf():
+    text = hierarchical()
+    kit_devices = re.findall(r"^X\S+ .* sky130_fd_pr__\S+", text, re.M)
+    assert len(device_lines(cut_loop(text).text)) == len(kit_devices) > 300
+
+
+def test_cut_of_a_flat_netlist():
+    cut = cut_loop(flat_case())
+    assert cut.cut == ["xcore_xm14p", "xcore_xm14p_2", "xcore_xm14n"]
+    assert cut.kept == ["xbias_xmn5"]
+    lines = device_lines(cut.text)
+    assert lines["xcore_xm14p_2"][1:4] == ["vss", GATE_NET, "outp"]
+    assert lines["xcore_xm14n"][:3] == ["xcore_xm14n", "outn", GATE_NET]
+    assert lines["xbias_xmn5"][2] == "vfb"
+    assert lines["C0"][1] == "vfb"
+
+
+def test_missing_top_cell_fails():
+    with pytest.raises(LoopError, match="no subcircuit pga"):
+        cut_loop((ROOT / "design" / "pga_bias" / "pga_bias.spice").read_text())
+
+
+def test_netlist_without_vfb_fails():
+    with pytest.raises(LoopError, match="no net vfb"):
+        cut_loop(re.sub(r"\bvfb\b", "vtrim", flat_case()))
+
+
+def test_vfb_on_no_gate_fails():
+    text = re.sub(r"^xcore_xm14.*\n(\+.*\n)?|^xbias_xmn5 .*\n", "", flat_case(), flags=re.M)
+    assert "vfb" in text
+    with pytest.raises(LoopError, match="drives no MOS gate"):
+        cut_loop(text)
+
+
+def test_vfb_on_no_output_device_fails():
+    text = re.sub(r"^xcore_xm14.*\n(\+.*\n)?", "", flat_case(), flags=re.M)
+    with pytest.raises(LoopError, match="no gate of a device with its drain on outp or outn"):
+        cut_loop(text)
+
+
+@pytest.mark.parametrize("line", [
+    "xcore_xm14p outp vfb vss sky130_fd_pr__nfet_01v8 l=1 w=5",
+    "xcore_xm14p outp vfb vss vss sky130_fd_pr__nfet_01v8 l=1 w 5",
+    "xcore_xm14p outp vfb vss vss sky130_fd_pr__nfet_01v8 l=1 w=",
+    "xcore_xm14p outp vfb vss vss sky130_fd_pr__nfet_01v8 l={1",
+    "this line is no card",
+])
+def test_garbled_line_fails(line):
+    text = flat_case().replace("C1 outp vss 3.1f", line)
+    with pytest.raises(LoopError, match="line 16"):
+        cut_loop(text)
+
+
+def test_parameters_on_an_own_subcircuit_fail():
+    text = hierarchical().replace("XGM gp gn outp outn vbp rsi vdd vss pga_gm",
+                                  "XGM gp gn outp outn vbp rsi vdd vss pga_gm k=2")
+    with pytest.raises(LoopError, match="passes parameters to pga_gm"):
+        cut_loop(text)
+
+
+# PHASE MARGIN
+def two_pole(frequency, gain, pole1, pole2):
+    s = 2j * np.pi * frequency
+    return gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+
+
+FREQUENCY = np.logspace(0, 9, 721)
+
+
+def test_two_pole_margin():
+    # fu sits at the second pole, 100 times the first, so PM = 180 - atan(100) - 45 = 45.573 deg
+    gain = math.sqrt(2 * (1 + 100 ** 2))
+    margin = phase_margin(FREQUENCY, two_pole(FREQUENCY, gain, 1e4, 1e6))
+    assert margin.pm_deg == pytest.approx(45.573, abs=1.0)
+    assert margin.fu_hz == pytest.approx(1e6, rel=0.02)
+    assert margin.t0_db == pytest.approx(20 * math.log10(gain), abs=0.01)
+
+
+def shaped(magnitude_db, phase_deg):
+    """T whose dB and phase run through the given (frequency, value) points, linear in log frequency."""
+    def curve(points):
+        return np.interp(np.log10(FREQUENCY), [math.log10(f) for f, _ in points], [value for _f, value in points])
+
+    return 10 ** (curve(magnitude_db) / 20) * np.exp(1j * np.radians(curve(phase_deg)))
+
+
+MAGNITUDE = [(1, 20), (1e4, 20), (1e5, -10), (1e6, 10), (1e7, -30), (1e9, -60)]
+
+
+@pytest.mark.parametrize("first, second", [(-150, -120), (-120, -150)])
+def test_least_of_two_crossings(first, second):
+    # Downward crossings at 10^4.667 and 10^6.25 Hz, each in a stretch of flat phase
+    crossings = (10 ** (4 + 2 / 3), 10 ** 6.25)
+    phase = [(1, 0), (1e4, first), (1e5, first), (1e6, second), (1e9, second)]
+    margin = phase_margin(FREQUENCY, shaped(MAGNITUDE, phase))
+    assert margin.pm_deg == pytest.approx(30, abs=0.5)
+    assert margin.fu_hz == pytest.approx(crossings[0] if first == -150 else crossings[1], rel=0.02)
+
+
+def test_no_crossing_fails():
+    with pytest.raises(LoopError, match="never crosses unity"):
+        phase_margin(FREQUENCY, shaped([(1, 20), (1e9, 0.1)], [(1, 0), (1e9, -170)]))
+    with pytest.raises(LoopError, match="never crosses unity"):
+        phase_margin(FREQUENCY, two_pole(FREQUENCY, 0.9, 1e4, 1e6))
+
+
+def test_just_past_unity_crosses():
+    peak = [(1, -3), (1e5, 0.1), (1e9, -60)]
+    assert phase_margin(FREQUENCY, shaped(peak, [(1, 0), (1e9, -90)])).fu_hz > 1e5
+    with pytest.raises(LoopError, match="never crosses unity"):
+        phase_margin(FREQUENCY, shaped([(1, -3), (1e5, -0.1), (1e9, -60)], [(1, 0), (1e9, -90)]))
+
+
+def test_swapped_sense_fails():
+    with pytest.raises(LoopError, match="sense is swapped"):
+        phase_margin(FREQUENCY, -two_pole(FREQUENCY, 100, 1e4, 1e6))
+
+
+@pytest.mark.parametrize("start, fails", [(-44, False), (-46, True), (44, False), (46, True)])
+def test_low_frequency_phase_limit(start, fails):
+    gain = shaped([(1, 20), (1e6, 0), (1e9, -60)], [(1, start), (1e9, -90)])
+    if fails:
+        with pytest.raises(LoopError, match="not near 0"):
+            phase_margin(FREQUENCY, gain)
+    else:
+        assert phase_margin(FREQUENCY, gain).fu_hz == pytest.approx(1e6, rel=0.02)
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    (FREQUENCY[:-1], two_pole(FREQUENCY, 100, 1e4, 1e6)),
+    (FREQUENCY, np.where(FREQUENCY > 1e5, np.nan, two_pole(FREQUENCY, 100, 1e4, 1e6))),
+    (FREQUENCY[::-1], two_pole(FREQUENCY, 100, 1e4, 1e6)),
+    (FREQUENCY[:1], two_pole(FREQUENCY[:1], 100, 1e4, 1e6)),
+])
+def test_garbled_data_fails(frequency, gain):
+    with pytest.raises(LoopError):
+        phase_margin(frequency, gain)
+
+
+def test_garbled_data_file_fails(tmp_path):
+    path = tmp_path / "loop_code7.txt"
+    path.write_text(" 1.0e+03 4.8 -0.01\n 1.1e+03 4.8\n")
+    with pytest.raises(LoopError, match="expected rows"):
+        read_data(path)
+    path.write_text(" 1.0e+03 4.8 -0.01\n 1.1e+03 4.8 nine\n")
+    with pytest.raises(LoopError):
+        read_data(path)
+    with pytest.raises(LoopError, match="no loop data"):
+        read_data(tmp_path / "missing.txt")
+
+
+# BENCH COMMAND
+def bench_environment(monkeypatch, tmp_path, netlist, header=None):
+    (tmp_path / "cells.spice").write_text(netlist)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    if header is not None:
+        (tmp_path / "header.spice").write_text(header)
+        monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    else:
+        monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+
+
+def test_bench_without_header_fails(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path, hierarchical())
+    assert loop.main() == 1
+    out, err = capsys.readouterr()
+    assert out == "" and err.strip() == "loop: SIGNOFF_HEADER is not set"
+
+
+def test_bench_on_a_netlist_without_vfb_fails(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path, re.sub(r"\bvfb\b", "vtrim", hierarchical()), "* empty\n")
+    assert loop.main() == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "no net vfb" in err and err.count("\n") == 1
+
+
+def test_bench_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys):
+    bench_environment(monkeypatch, tmp_path, hierarchical(), f".include {tmp_path / 'nokit.spice'}\n")
+    assert loop.main() == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "ngspice failed" in err
+
+
+# CROSS-CHECK AGAINST A CLOSED-LOOP STEP
+def two_pole_model(pm_deg, fu_hz, t0_db):
+    """Poles (Hz) of the two-pole loop with this PM, unity crossing and DC gain, or None if there is none."""
+    excess = math.radians(180 - pm_deg)                 # phase of T at fu, from both poles
+    spread = 2 / 10 ** (t0_db / 20) - math.cos(excess)  # cos of the difference of the two phases
+    if abs(spread) > 1:
+        return None
+    first = (excess + math.acos(spread)) / 2
+    second = excess - first
+    if not 0 < second <= first < math.pi / 2:
+        return None
+    return fu_hz / math.tan(first), fu_hz / math.tan(second)
+
+
+def disturbance_overshoot(pm_deg, fu_hz, t0_db):
+    """Overshoot of the output common mode after a current step at the outputs, for the two-pole loop.
+
+    The output node carries the first pole, so the step sees Zout/(1 + T) with a zero at the second pole.
+    """
+    poles = two_pole_model(pm_deg, fu_hz, t0_db)
+    if poles is None:
+        return None
+    w1, w2 = (2 * math.pi * pole for pole in poles)
+    t0 = 10 ** (t0_db / 20)
+    numerator = np.array([1 / w2, 1]) * (1 + t0)
+    denominator = np.polymul([1 / w1, 1], [1 / w2, 1]) + np.array([0, 0, t0])
+    time = np.linspace(0, 20 / w1, 20001)
+    _time, response = signal.step((numerator, denominator), T=time)
+    return response.max() / response[-1] - 1
+
+
+def implied_margin(overshoot, fu_hz, t0_db):
+    """The PM of the two-pole loop with this fu and T0 whose disturbance step has this overshoot."""
+    low = 180 - math.degrees(math.acos(2 / 10 ** (t0_db / 20) - 1)) + 1e-6
+    high = 90.0
+    if not disturbance_overshoot(high, fu_hz, t0_db) < overshoot < disturbance_overshoot(low, fu_hz, t0_db):
+        return None
+    for _ in range(40):
+        middle = (low + high) / 2
+        if disturbance_overshoot(middle, fu_hz, t0_db) > overshoot:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def test_model_overshoot_falls_with_margin():
+    overshoots = [disturbance_overshoot(pm, 2e6, 13.6) for pm in (60, 70, 80, 90)]
+    assert overshoots == sorted(overshoots, reverse=True)
+    assert overshoots[-1] < 0.001 < overshoots[0]
+    assert disturbance_overshoot(40, 2e6, 13.6) is None
+
+
+def test_probe_agrees_with_a_closed_loop_step(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {kit_lib()} tt\n.temp 27\n.param vdd=1.2\n")
+    probe = loop.run(tmp_path / "probe", header, hierarchical())[7]
+
+    deck = STEP_DECK.read_text().replace("@LIB@", str(kit_lib())).replace("@ROOT@", str(ROOT))
+    step = run_deck(deck, tmp_path / "step", "step")
+    assert 0 < step["rise_mv"] < 10  # 100 nA into each output stays small-signal
+
+    implied = implied_margin(step["overshoot"], probe.fu_hz, probe.t0_db)
+    assert implied is not None, f"overshoot {step['overshoot']:.3f} fits no two-pole loop"
+    assert abs(implied - probe.pm_deg) <= AGREEMENT, (probe, step, implied)
+
+    # The same tolerance would catch a probe off by a factor of 2 or with its sense swapped
+    for wrong in (probe.pm_deg / 2, probe.pm_deg * 2, probe.pm_deg - 180):
+        assert abs(implied - wrong) > AGREEMENT
