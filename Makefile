@@ -102,9 +102,11 @@ pictures: layout
 gm-study: views layout
 	mkdir -p build/pga_gm
 	signoff extract signoff/pga.toml pga_gm
+	lib=$$($(PYTHON) -c 'from pinsize.spice import kit_lib; print(kit_lib())') && \
 	for netlist in design/pga_gm/pga_gm.spice build/extracted/pga_gm.spice; do \
 	  for rs in '{vsup}' 0; do \
-	    sed -e "s#^.include .*#.include $$netlist#" -e "s#^vrs rs 0 .*#vrs rs 0 $$rs#" -e "s#^wrdata .*##" \
+	    sed -e "s#@LIB@#$$lib#" -e "s#@CORNER@#ss#" -e "s#@TEMP@#0#" -e "s#@VDD@#1.08#" \
+	      -e "s#^.include .*#.include $$netlist#" -e "s#^vrs rs 0 .*#vrs rs 0 $$rs#" -e "s#^wrdata .*##" \
 	      benches/gm_swing.sp > build/pga_gm/gm_study.sp; \
 	    printf '%s rs=%s ' $$netlist $$rs; ngspice -b build/pga_gm/gm_study.sp 2>&1 | grep '^gm0 ='; \
 	  done; \

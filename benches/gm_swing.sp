@@ -1,8 +1,8 @@
-* pga_gm large-signal transconductance at rs = 1, ss, 0 C, 1.08 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
+* pga_gm large-signal transconductance at rs = 1, @CORNER@, @TEMP@ C, @VDD@ V
+.lib @LIB@ @CORNER@
 .include design/pga_gm/pga_gm.spice
-.temp 0
-.param vsup=1.08 vbi=0.72
+.temp @TEMP@
+.param vsup=@VDD@ vbi=0.72
 
 * BIAS
 vdd vdd 0 {vsup}
@@ -21,6 +21,7 @@ von outn 0 {vsup/2}
 xdut gp gn outp outn vbp rs vdd vss pga_gm
 
 .control
+set num_threads=1
 dc vid -0.2 0.2 0.002
 let iout = i(vop) - i(von)
 let gm = deriv(iout)

@@ -20,3 +20,35 @@ CI step times
      - 657
 
 The run ended with SIGNOFF OPEN and exit 0. signoff runs each fault on one core and runs opcheck twice there (clean and faulted), so the fault entry costs about the same on a 2-core machine, where the tables take about four times as long (doc/tables.rst). Every later CI run prints the same step lines, so its log gives the times of that landing.
+
+Sign-off benches on two cores
+-----------------------------
+
+Each bench was timed when it landed with ``taskset -c 0,1 signoff sim signoff/pga.toml BENCH --schematic`` at commit f884eb8, on the schematic, while other simulations ran on the remaining cores of the machine (doc/pga_benches.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds
+   * - amp
+     - 21 corners
+     - 43
+   * - noise
+     - 21 corners
+     - 5
+   * - loop
+     - 21 corners
+     - 50
+   * - mc
+     - 40 samples
+     - 62
+   * - bias
+     - 21 corners
+     - 4
+   * - ``make gains`` (one amp run at tt, 1.08 V)
+     - 1
+     - 6
+
+Together they take about 2 minutes 45 seconds on two cores. While the layout of the whole pga is missing, ``signoff run`` does not simulate them: each row stops at the missing layout. ``make gains`` runs in ``make``. The times after extraction will be larger and are to be measured when the layout lands.

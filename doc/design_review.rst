@@ -20,25 +20,25 @@ First review
      - pfet_01v8 current sources need about 1.07 V of threshold at ss, 0 C (10/1 um), so M2, M12, the mirrors and the reference stop at 1.08 V.
      - high
      - Every pMOS source, mirror and reference device is pfet_01v8_lvt with L of at least 0.35 um, and every pMOS source leaves its diode branch its saturation voltage at ss, 0 C, 1.08 V. In pga_gm, M2 is a pfet_01v8_lvt of L = 1 um.
-     - The sizing reader refuses a pfet_01v8_lvt under 0.35 um (tests/test_rules.py). `make oprun` holds vds minus vdsat of M2, M12, the reference devices and every other transistor that must be saturated to 50 mV at every corner and code, on the schematic (doc/pga_oprun.rst). The sign-off amp and bias benches do not exist yet.
+     - The sizing reader refuses a pfet_01v8_lvt under 0.35 um (tests/test_rules.py). `make oprun` holds vds minus vdsat of M2, M12, the reference devices and every other transistor that must be saturated to 50 mV at every corner and code, on the schematic (doc/pga_oprun.rst). The sign-off amp and bias benches meet their rows on the schematic at all 21 corners (doc/pga_benches.rst); the extracted runs wait for the layout.
      - pga:spec:*
    * - 2
      - The highest gain lands at 16 to 18 dB, because k RLd/Rs ignores the follower gain of M1, the output conductance across RLd/2 and the roll-off at 2 MHz.
      - high
      - The first pass carries the four loss terms and aims code 7 at 19.5 dB or more at the worst corner before extraction, with a lower Rs at rs = 1.
-     - `pinsize size --first-pass` carries the follower, output-conductance, roll-off and M8-at-VDD/2 terms and the coupling divider at every corner (doc/first_pass.rst). Its code 7 agrees with an ngspice AC run of the whole pga within 0.05 dB at tt and 0.18 dB at fs, 85 C, 1.08 V (tests/test_first_pass.py); at ss, 0 C, 1.08 V it reads 0.32 dB low (misses:first_pass_gain_ss_cold_low). Code 7 is aimed at 20.0 dB at tt, so the worst corner lands at 19.22 dB in the AC run, 0.28 dB under the 19.5 dB aim and 1.22 dB over the row. The amp bench does not exist yet.
+     - `pinsize size --first-pass` carries the follower, output-conductance, roll-off and M8-at-VDD/2 terms and the coupling divider at every corner (doc/first_pass.rst). Its code 7 agrees with an ngspice AC run of the whole pga within 0.05 dB at tt and 0.18 dB at fs, 85 C, 1.08 V (tests/test_first_pass.py); at ss, 0 C, 1.08 V it reads 0.32 dB low (misses:first_pass_gain_ss_cold_low). Code 7 is aimed at 20.0 dB at tt, so the worst corner lands at 19.22 dB in the AC run, 0.28 dB under the 19.5 dB aim and 1.22 dB over the row. The amp bench gives 19.26 dB worst on the schematic (fs_hot_low; doc/pga_benches.rst).
      - pga:spec:gain_max, misses:first_pass_gain_ss_cold_low
    * - 3
      - M8 at VDD/2 carries 6 to 15 % more than k times M6 at 0.18 V, which the CMFB trim cannot absorb at L = 0.5 um.
      - high
      - M12 is sized from the table current of M8 at VDD/2 plus the trim, and M6 and M8 have L of at least 1 um. In pga_gm, M6 and M8 have L = 1 um.
-     - The first pass sizes M12 from the table current of M8 at VDD/2 plus a 3 uA trim and M14 from the trim, and refuses a trim under 1 uA at any corner. `make oprun` on the first-pass sizing: I(M14) of at least 2.72 uA at every corner and code, and the output common mode 3.5 mV from VDD/2 at tt (doc/pga_oprun.rst). The 40-sample mismatch study of doc/pga_bias.rst (hand sizing) reaches +46.8 mV, close to the 50 mV window. Mismatch is not in the first pass. The Monte Carlo sign-off bench does not exist yet.
+     - The first pass sizes M12 from the table current of M8 at VDD/2 plus a 3 uA trim and M14 from the trim, and refuses a trim under 1 uA at any corner. `make oprun` on the first-pass sizing: I(M14) of at least 2.72 uA at every corner and code, and the output common mode 3.5 mV from VDD/2 at tt (doc/pga_oprun.rst). The 40-sample mismatch study of doc/pga_bias.rst (hand sizing) reaches +46.8 mV, close to the 50 mV window. Mismatch is not in the first pass. The mc bench on the first-pass schematic passes 40 of 40 samples at tt, 1.08 V, with the output common mode from -10.6 to +39.7 mV (doc/pga_benches.rst).
      - pga:spec:mc_yield
    * - 4
      - The pMOS tail of the CMFB OTA was fed from an nMOS bias line, so its current collapses at 1.08 V.
      - high
      - The OTA tail is mirrored from a pMOS line (vbp_ota), and each bias line names the device type it drives.
-     - pga_bias mirrors the OTA tail from its pMOS line vbp_ota. `make oprun` gives 5.11 uA at tt and 0.500 to 0.521 of ibias at the other corners (doc/pga_oprun.rst). The sign-off bias bench does not exist yet.
+     - pga_bias mirrors the OTA tail from its pMOS line vbp_ota. `make oprun` gives 5.11 uA at tt and 0.500 to 0.521 of ibias at the other corners (doc/pga_oprun.rst). The bias bench gives a tail of 4.78 uA at tt, 27 C, 1.2 V on pga_bias alone (doc/pga_benches.rst).
      - stretch:bias_spread
    * - 5
      - The lookup check is undefined on switches (VDS = 0, gm = 0), and interpolation across length bins misses gds by 6 to 78 %.
@@ -50,25 +50,25 @@ First review
      - opcheck read the sizing of the previous landing, and the mc bench read extracted gains before anything was extracted.
      - high
      - The flow runs first pass, refinement, views, opcheck, layout, typical gains, sign-off in that order, and opcheck.csv carries the fingerprint of the sizing. Every view that pinsize writes names the fingerprint of the sizing it came from, and opcheck refuses a netlist whose fingerprint is not that of the sizing it is given.
-     - `make` runs views, tables and opcheck before the layout. tests/test_opcheck.py checks the fingerprint in opcheck.csv and the refusal of a stale netlist. The mc bench and the gain table do not exist yet.
+     - `make` runs views, tables and opcheck before the layout. tests/test_opcheck.py checks the fingerprint in opcheck.csv and the refusal of a stale netlist. `make gains` writes the typical gain table after the views, the mc bench reads the committed doc/pga_gain_table.csv, and signoff's rebuilt check holds it to the one just built. Until the layout exists the table is schematic-level and says so.
      - pga:rebuilt, pga:spec:mc_yield
    * - 7
      - The supply current passes 150 uA at the low resistor crossing (ss, 85 C), where a res_high_po beta multiplier gives +43 %.
      - high
      - The target at tt is at most 100 uA, and the reference runs two 5 uA branches mirrored up to 10 uA.
-     - `make oprun` on the first-pass sizing: at most 121.8 uA over the 21 corners and 99.2 uA at tt, under the 100 uA target (doc/pga_oprun.rst). make crossings and the amp bench do not exist yet.
+     - `make oprun` on the first-pass sizing: at most 121.8 uA over the 21 corners and 99.2 uA at tt, under the 100 uA target (doc/pga_oprun.rst). The amp bench gives the same 121.8 uA worst (fs_hot_nom). make crossings does not exist yet.
      - study:crossings, pga:spec:supply_current
    * - 8
      - Cutting M1 to a quarter width raises noise only to about 31 nV/rtHz at tt and 35 at 85 C, under the 40 nV/rtHz limit, so the planted fault cannot fail the noise row.
      - medium
      - None to the design. The fault stays as specified and is carried as a listed miss with its figure unless the built design shows otherwise.
-     - Not yet. The fault entry comes with the amp bench.
+     - Not yet. The noise bench exists (28.58 nV/rtHz worst on the schematic); the fault entry does not. The per-device noise of the first-pass schematic at tt puts M1 at 37 % of the noise power, not under a quarter (doc/pga_benches.rst).
      - pga_fault:input_pair_quarter
    * - 9
      - One opened unit of the b0 pair makes code 6 equal code 7 and fails no gain row.
      - medium
      - The mc bench takes its typical gains from the committed table, and the fault has an lvs entry and a spec:mc_yield entry.
-     - Not yet. pga_core's layout and the mc bench do not exist.
+     - Not yet. The mc bench compares every code with its own committed typical gain, and a test shows code 6 landing on code 7's gain failing it by 2.5 dB (tests/test_figures.py). pga_core's layout and the fault entry do not exist.
      - pga_fault:gain_resistor_open
    * - 10
      - CI ran sign-off twice and the datasheet runs, past 60 minutes on two cores.
@@ -104,8 +104,8 @@ A second reading of the plan and the specification found four more cases. Each w
    * - 3
      - The output common mode is read only by the mc row, at tt, 27 C and 1.08 V, so a CMFB that misses VDD/2 at other corners passes every row.
      - The amp bench measures the output common mode of every code at all 21 corners and fails beyond 50 mV from VDD/2. The loop bench fails when the loop gain never crosses unity.
-     - `make oprun` reads the output common mode of every code at all 21 corners on the schematic: -7.7 to +21.9 mV from VDD/2 (doc/pga_oprun.rst). The amp and loop benches with these rules are not built yet.
-     - misses:case_output_cm
+     - `make oprun` reads the output common mode of every code at all 21 corners on the schematic: -7.7 to +21.9 mV from VDD/2 (doc/pga_oprun.rst). The amp bench prints vocm_err_mv for the output_cm row (17.19 mV worst on the first-pass schematic) and the loop bench fails when the loop gain never crosses unity (tests/test_loop.py).
+     - pga:spec:output_cm, pga:spec:cmfb_phase_margin
    * - 4
      - vcm_ref is a bare tap of the string that also gives VDD/4 to the CMFB. A 1 uA load on vcm_ref pulls the outputs about 75 mV low, and no bench loads the pin.
      - The CMFB gets its own VDD/4 string. The port table states the largest DC load on vcm_ref, the pin is buffered if the filter needs more than the string can give, and the benches run with that load.

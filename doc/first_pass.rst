@@ -365,7 +365,7 @@ Changes against the hand sizing
 In circuit
 ~~~~~~~~~~
 
-We ran the operating-point, start-up and CMFB-loop studies of benches/bias_study/run.py on the first-pass sizing. The runs used a copy of run.py whose SIZING, NETLIST and OUT point to build/first_pass_try/ (commands ``python3 build/first_pass_try/bench/run.py op``, ``startup`` and ``cmfb``), because the script reads design/pga_bias/sizing.toml.
+We ran the operating-point, start-up and CMFB-loop studies of benches/bias_study/run.py on the first-pass sizing. The runs used a copy of run.py whose SIZING, NETLIST and OUT point to build/first_pass_try/ (commands ``python3 build/first_pass_try/bench/run.py op``, ``startup`` and ``cmfb``), because the script reads design/pga_bias/sizing.toml. The figures below came from those runs and were committed with cb59ef4. The cmfb study and its deck benches/bias_study/cmfb.sp have since been retired. The loop bench (``signoff sim signoff/pga.toml loop --schematic``) now measures the phase margin of the CMFB loop, and the amp bench the output common mode.
 
 .. list-table::
    :header-rows: 1

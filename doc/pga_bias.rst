@@ -728,7 +728,7 @@ Deck benches/bias_study/startup.sp, command ``python3 benches/bias_study/run.py 
 Start-up of the whole pga
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Deck benches/bias_study/startup_pga.sp, command ``python3 benches/bias_study/run.py startup_pga`` (after the op and cmfb studies). It holds pga_core and pga_bias at code 7 with the inputs following VDD/2, the same ramps and 50 us of settling. Every one of the 42 ramps ends with ibias within 1 % of its operating point and the output common mode within 1 mV of the closed-loop operating point of the loop run below, so the CMFB loop comes up with the reference.
+Deck benches/bias_study/startup_pga.sp, command ``python3 benches/bias_study/run.py startup_pga`` (after the op study). It holds pga_core and pga_bias at code 7 with the inputs following VDD/2, the same ramps and 50 us of settling. Every one of the 42 ramps ends with ibias within 1 % of its operating point and the output common mode within 1 mV of the closed-loop operating point of the loop run below, so the CMFB loop comes up with the reference. Since the cmfb study was retired, the startup_pga study takes that operating point from an operating-point run of the whole pga at code 7, which it makes at each corner in build/pga_bias/study/startup_pga/CORNER_op/.
 
 .. list-table::
    :header-rows: 1
@@ -869,7 +869,9 @@ Deck benches/bias_study/startup_pga.sp, command ``python3 benches/bias_study/run
 CMFB loop of the whole pga
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Deck benches/bias_study/cmfb.sp, command ``python3 benches/bias_study/run.py cmfb``. The bench holds the two cells of pga, pga_core and pga_bias, with 2 pF from each output to ground and the inputs at VDD/2, at code 7 (highest gain) and code 0 (lowest gain). The vfb port of pga_core, which reaches only the gates of M14, is on its own net, so the loop is cut at the gates of M14 and probed by double injection: a voltage source between vfb and the gates, and a current source into vfb, with the loop gain combined from the two runs as
+The figures of this section came from benches/bias_study/cmfb.sp (command ``python3 benches/bias_study/run.py cmfb``) at commit d5503af. That deck and its study have been retired. The loop bench (``signoff sim signoff/pga.toml loop --schematic``, pinsize/loop.py) now measures the phase margin, the unity-gain frequency and the low-frequency gain of the loop, and the amp bench the output common mode.
+
+The deck held the two cells of pga, pga_core and pga_bias, with 2 pF from each output to ground and the inputs at VDD/2, at code 7 (highest gain) and code 0 (lowest gain). The vfb port of pga_core, which reaches only the gates of M14, is on its own net, so the loop is cut at the gates of M14 and probed by double injection: a voltage source between vfb and the gates, and a current source into vfb, with the loop gain combined from the two runs as
 
 .. math::
 
@@ -1130,7 +1132,9 @@ At 1.08 V the common mode sits 2 to 22 mV high, and at 1.2 V within 8 mV of VDD/
 Output common mode with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Deck benches/bias_study/mc.sp, command ``python3 benches/bias_study/run.py mc``. The whole pga at tt_mm, 27 C, 1.08 V and code 7, 40 operating points with seeds 1 to 40 (``.option seed``), each a mismatch sample of every device. The output common mode runs from -26.0 to +46.8 mV against VDD/2, with a mean of +12.4 mV and a sigma of 18.0 mV. No sample is outside 50 mV, but the highest is within 3.2 mV of it, so the Monte Carlo row has little margin on the common mode. The loop gain of 12 to 14 dB at 1 kHz divides the current errors of the output stage, so a higher OTA gain would narrow the spread, and a trial with MN6, MN7 and MN5 of 15, 11 and 2 fingers (4 dB more loop gain) brought the phase margin at tt down to 48.6 deg in the loop bench, below the 60 deg we hold at tt, so that needs a compensated OTA.
+The figures of this section came from benches/bias_study/mc.sp (command ``python3 benches/bias_study/run.py mc``) at commit d5503af. That deck and its study have been retired. The mc bench (``signoff sim signoff/pga.toml mc --schematic``) now measures the output common mode and the gain of every code in 40 mismatch samples at tt and 1.08 V.
+
+The deck ran 40 operating points of the whole pga at tt_mm, 27 C, 1.08 V and code 7, with seeds 1 to 40 (``.option seed``), each a mismatch sample of every device. The output common mode runs from -26.0 to +46.8 mV against VDD/2, with a mean of +12.4 mV and a sigma of 18.0 mV. No sample is outside 50 mV, but the highest is within 3.2 mV of it, so the Monte Carlo row has little margin on the common mode. The loop gain of 12 to 14 dB at 1 kHz divides the current errors of the output stage, so a higher OTA gain would narrow the spread, and a trial with MN6, MN7 and MN5 of 15, 11 and 2 fingers (4 dB more loop gain) brought the phase margin at tt down to 48.6 deg in the loop bench, below the 60 deg we hold at tt, so that needs a compensated OTA.
 
 Tests
 -----

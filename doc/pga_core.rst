@@ -123,7 +123,7 @@ The unit counts live in the count tables [pga_core.c1_units], [pga_core.rb_units
 Coupling and gate bias
 ----------------------
 
-The two coupling capacitors are four matched 502 fF units each, meant to be placed side by side in one row. The top plate sits on the gate side, so the larger bottom-plate parasitic loads the driving filter and not the high-impedance gate. Each gate is biased from vbi through eight 100 kOhm res_xhigh_po units in series. vbi has no DC load, so the gates sit at vbi (0.717 V at tt with the stand-in replica, path_tt.sp). From the unit values (2.01 pF, 801 kOhm) the high-pass corner is 99 kHz. At 2 MHz the divider of C1 against the gate of M1 costs 0.16 dB and the follower M1 a further 1.89 dB (path_tt.sp, code 7, tt).
+The two coupling capacitors are four matched 502 fF units each, meant to be placed side by side in one row. The top plate sits on the gate side, so the larger bottom-plate parasitic loads the driving filter and not the high-impedance gate. Each gate is biased from vbi through eight 100 kOhm res_xhigh_po units in series. vbi has no DC load, so the gates sit at vbi (0.717 V at tt with the stand-in replica, path.sp). From the unit values (2.01 pF, 801 kOhm) the high-pass corner is 99 kHz. At 2 MHz the divider of C1 against the gate of M1 costs 0.16 dB and the follower M1 a further 1.89 dB (path.sp, code 7, tt).
 
 Output sources and trim
 -----------------------
@@ -138,7 +138,7 @@ Every resistor of the array is the pga_gm unit RU, about 1.015 kOhm at tt, in se
 The counts were chosen in two steps.
 
 - The fixed pair sets the highest gain. With 13 units a side (the 27 kOhm of pinsize architecture, section Bandwidth, and pairs of 40, 30, 23 and 17 units), gains_tt.sp and gains_ss.sp gave code 7 at 19.2 dB at tt and 18.7 dB at ss, 85 C, 1.08 V, under the 19.5 dB aim at the worst corner. pga_gm's Rs at rs = 1 is set by its outer units, which its layout needs at 2 a side, so the load is the only handle left. With 15 units the worst of the 21 corners is 19.62 dB.
-- The pairs then set the 2.5 dB steps. The output conductance of M8, M12 and M14 (about 280 kOhm differential in parallel, from zout_tt.sp and the unit value) and the output capacitance both flatten the steps, so a pair must be more conductive than a bare 2.5 dB ratio of resistors asks. We fitted the gain of codes 7 to 4 to a load of the form G + g0 + jwC at tt, solved for the conductance of each pair that gives 2.5 dB steps, and rounded to whole units. For example, the b0 pair alone takes the bare resistor load down by 3.1 dB and the gain down by 2.48 dB.
+- The pairs then set the 2.5 dB steps. The output conductance of M8, M12 and M14 (about 280 kOhm differential in parallel, from zout.sp and the unit value) and the output capacitance both flatten the steps, so a pair must be more conductive than a bare 2.5 dB ratio of resistors asks. We fitted the gain of codes 7 to 4 to a load of the form G + g0 + jwC at tt, solved for the conductance of each pair that gives 2.5 dB steps, and rounded to whole units. For example, the b0 pair alone takes the bare resistor load down by 3.1 dB and the gain down by 2.48 dB.
 
 The degeneration step (rs = 1 against rs = 0) is 10.1 dB at tt, larger than the 7.4 dB span of codes 7 to 4, so codes 4 and 3 stay in order with 2.29 dB or more between them at every sign-off corner. The ninth setting lies 2.4 dB below code 0.
 
@@ -147,7 +147,7 @@ Load switches
 
 Each switch is a pfet_01v8_lvt of L = 0.35 um with its n-well on ct. Its gate is at 0 V when on and at vdd when off. Both ends sit at the output common mode, so the switch carries no differential signal, and its on-resistance adds to the pair it switches. At ss, 0 C, 1.08 V with both ends and the well at VDD/2, one 5 um finger is worth about 30.9 kOhm (9 fingers read 3.44 kOhm), and the finger counts are the smallest that keep each switch at or under 5 % of its pair at that corner.
 
-.. list-table:: Switch on-resistance at ss, 0 C, 1.08 V, wells and both ends at VDD/2, gate at 0 V (benches/core_study/switch_ron.sp, ``ngspice -b switch_ron.sp``)
+.. list-table:: Switch on-resistance at ss, 0 C, 1.08 V, wells and both ends at VDD/2, gate at 0 V (benches/core_study/switch_ron.sp, ``python3 benches/core_study/run.py switch_ron``)
    :header-rows: 1
 
    * - switch
@@ -183,12 +183,38 @@ Over the 21 corners of corners.py every load step lies between 2.29 and 2.50 dB 
 Decoding
 --------
 
-Each load bit drives one inverter (pfet_01v8 of 2 / 0.15 um over nfet_01v8 of 1 / 0.15 um) whose output gbi is the gate of SWi, so bi = 1 gives gbi = 0 and pair i is on. rs passes two such inverters to rsi, the gate of MSW in pga_gm. At ss, 0 C and 1.08 V with every bit low, gb0, gb3 and rsi (rs high) all sit at 1.080 V in headroom_ss.sp.
+Each load bit drives one inverter (pfet_01v8 of 2 / 0.15 um over nfet_01v8 of 1 / 0.15 um) whose output gbi is the gate of SWi, so bi = 1 gives gbi = 0 and pair i is on. rs passes two such inverters to rsi, the gate of MSW in pga_gm. At ss, 0 C and 1.08 V with every bit low, gb0, gb3 and rsi (rs high) all sit at 1.080 V in headroom.sp.
 
 Testbenches
 -----------
 
-The benches are in benches/core_study and include the netlists that ``make views`` writes into design/ from the sizing. Every deck is run from that folder with ``ngspice -b DECK``. standins.inc holds pga_core with stand-ins for pga_bias, all from ideal sources and single devices:
+The study decks are in benches/core_study. Each deck takes the kit library, the process corner and the temperature as the placeholders @LIB@, @CORNER@ and @TEMP@, and the supply as @VDD@ where it has one. standins.inc takes the project root as @ROOT@, so that it includes the netlists that ``make views`` writes into design/ from the sizing. benches/core_study/run.py fills them from a corner of signoff/pga.limits.toml, with the kit library that pinsize.spice.kit_lib() finds under PDK_ROOT, and runs each deck with one thread in build/core_study/DECK/CORNER/. Without ``--corner`` each deck runs at the corner it was written for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - default corner
+     - figures
+   * - headroom.sp
+     - ss_cold_low (ss, 0 C, 1.08 V)
+     - saturation margin and current of M12 and M14 at code 7, decoder levels
+   * - path.sp
+     - tt (tt, 27 C, 1.2 V)
+     - gate bias and the gain of code 7 along the signal path at 2 MHz
+   * - switch_ron.sp
+     - ss_cold_low (ss, 0 C, 1.08 V)
+     - on-resistance of each load switch against its pair
+   * - units.sp
+     - tt (tt, 27 C, 1.2 V)
+     - values of the RU, RB and C1 units
+   * - zout.sp
+     - tt (tt, 27 C, 1.2 V)
+     - output resistance and capacitance of one side at code 7
+
+For example, ``python3 benches/core_study/run.py`` runs every deck at its own corner, and ``python3 benches/core_study/run.py zout --corner ss_hot_low`` runs zout.sp at ss, 85 C, 1.08 V.
+
+standins.inc holds pga_core with stand-ins for pga_bias, all from ideal sources and single devices:
 
 - vbp is the gate of one diode-connected pfet_01v8_lvt finger (5 / 1 um) fed with 5 uA;
 - vbi is the gate of one diode-connected M1 finger (nfet_01v8_lvt, 5 / 0.5 um) at 2.5 uA over 72 kOhm;
@@ -196,13 +222,22 @@ The benches are in benches/core_study and include the netlists that ``make views
 
 The input is a differential source around VDD/2 and each output has 2 pF to ground. The supply current of pga_core is read through its own 0 V source. A deck sets a code with its bits (b0 first, rs high for codes 7 to 4) and reads the differential gain at 2 MHz. "Code 8" in the tables is the ninth setting, all four pairs on with rs low.
 
+The first study also had gains_tt.sp, gains_ss.sp and gains_ff.sp (gain of every code and code-7 bandwidth at one corner each), corners.py (the same deck at the 21 sign-off corners), noise_tt.sp (noise and supply current of code 7) and pga_tt.sp (the whole pga at tt). These decks have been retired, because the sign-off benches now measure the same figures on the whole pga at every corner:
+
+- the amp bench (``signoff sim signoff/pga.toml amp --schematic``) measures the gain of every code at 2 MHz, the code-7 bandwidth, the supply current and the output common mode;
+- the noise bench (``signoff sim signoff/pga.toml noise --schematic``) measures the input-referred and output noise of code 7 at 2 MHz.
+
+Note that gains_*.sp, corners.py and noise_tt.sp ran pga_core with the stand-in bias above, where the sign-off benches run the whole pga with pga_bias.
+
 Results
 -------
+
+The figures of this section came from runs at commit 7d669da (pga_core sizing fingerprint beae492b3c646cec), except those of the whole pga, which came from commit adb839c. The figures of retired decks are kept as they were quoted.
 
 Gain at 2 MHz
 ~~~~~~~~~~~~~
 
-.. list-table:: Gain in dB with the stand-in bias (gains_tt.sp, gains_ss.sp, gains_ff.sp; ``ngspice -b gains_tt.sp`` and likewise)
+.. list-table:: Gain in dB with the stand-in bias (gains_tt.sp, gains_ss.sp and gains_ff.sp at commit 7d669da, now measured by the amp bench)
    :header-rows: 1
 
    * - code
@@ -268,10 +303,12 @@ Gain at 2 MHz
 
 The output common mode in these runs is 600.2 mV at tt and ff and 540.4 mV at ss, 1.08 V, held by the stand-in of vfb.
 
-The same bench at all 21 sign-off corners (``python3 benches/core_study/corners.py``, which writes its decks and logs to build/core_study/corners) gives code 7 between 19.62 dB (fs, 85 C, 1.08 V) and 20.26 dB (ff, 0 C, 1.2 V), code 0 at 2.93 dB or less, the gains in order at every corner, and at least 2.29 dB between codes 4 and 3.
+The same bench at all 21 sign-off corners (corners.py at commit 7d669da, now measured by the amp bench) gave code 7 between 19.62 dB (fs, 85 C, 1.08 V) and 20.26 dB (ff, 0 C, 1.2 V), code 0 at 2.93 dB or less, the gains in order at every corner, and at least 2.29 dB between codes 4 and 3.
 
 Bandwidth, noise, current and headroom
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows of gains_tt.sp, gains_ss.sp, gains_ff.sp and corners.py are now measured by the amp bench (bw_mhz, the code-7 bandwidth of the whole pga), the noise rows of noise_tt.sp by the noise bench (irn_nv and onoise_nv), and the supply-current row of noise_tt.sp by the amp bench (idd_ua, the supply current of the whole pga).
 
 .. list-table::
    :header-rows: 1
@@ -293,13 +330,13 @@ Bandwidth, noise, current and headroom
      - corners.py
    * - output resistance of one side at code 7, tt
      - 13.7 kOhm
-     - zout_tt.sp
+     - zout.sp
    * - capacitance of one output at code 7, tt, with the 2 pF load
      - 2.41 pF
-     - zout_tt.sp
+     - zout.sp
    * - output pole at code 7, tt
      - 4.81 MHz
-     - zout_tt.sp
+     - zout.sp
    * - input-referred noise at 2 MHz, code 7, tt
      - 25.4 nV/rtHz
      - noise_tt.sp
@@ -314,22 +351,22 @@ Bandwidth, noise, current and headroom
      - noise_tt.sp
    * - M12 at ss, 0 C, 1.08 V: vsd, vdsat, margin
      - 540, 160, 379 mV
-     - headroom_ss.sp
+     - headroom.sp
    * - M14 at ss, 0 C, 1.08 V: vds, vdsat, margin
      - 540, 47, 494 mV
-     - headroom_ss.sp
+     - headroom.sp
    * - current of M12 and M14 at ss, 0 C, 1.08 V
      - 24.1 and 4.3 uA
-     - headroom_ss.sp
+     - headroom.sp
 
-The unit values behind the tables come from units_tt.sp at tt, 27 C: RU 1.015 kOhm, RB 100.1 kOhm and C1 502.4 fF.
+The unit values behind the tables come from units.sp at tt, 27 C: RU 1.015 kOhm, RB 100.1 kOhm and C1 502.4 fF.
 
 The whole pga
 ~~~~~~~~~~~~~
 
-pga_tt.sp runs the whole pga (pga_core with the real pga_bias from design/pga_bias/pga_bias.spice, bias sizing fingerprint 3076e4f72d45dc45) at tt, 27 C, 1.2 V with 2 pF on each output (``ngspice -b pga_tt.sp``).
+pga_tt.sp ran the whole pga (pga_core with the real pga_bias from design/pga_bias/pga_bias.spice, bias sizing fingerprint 3076e4f72d45dc45) at tt, 27 C, 1.2 V with 2 pF on each output. The figures below came from ``ngspice -b pga_tt.sp`` at commit adb839c. The deck has been retired, and the amp bench now measures the gain of every code, the output common mode and the supply current of the whole pga at every corner.
 
-.. list-table:: Whole pga, tt, 27 C, 1.2 V (pga_tt.sp)
+.. list-table:: Whole pga, tt, 27 C, 1.2 V (pga_tt.sp at commit adb839c)
    :header-rows: 1
 
    * - code
@@ -369,5 +406,5 @@ Not met
 -------
 
 - pinsize architecture (section Bandwidth) puts the output pole at 5 MHz or more at tt, counting about 0.2 pF of the block's own per output. The block's own capacitance is 0.41 pF per output, mostly the body capacitance of the load units that hang on each output with their pairs off (99 units a side) and the drains of M8, M12, M14 and the switches. With 15 units in the fixed pair the pole is 4.81 MHz and the -3 dB bandwidth 4.92 MHz at tt. We keep 15 units because code 7 is aimed at 19.5 dB or more at the worst corner before extraction. With 14 units (and pairs of 33, 26, 20 and 15 units), gains_tt.sp and gains_ss.sp gave a bandwidth of 5.27 MHz at tt but code 7 at 19.24 dB at ss, 85 C, 1.08 V. Either choice keeps the sign-off rows of 18 dB and 4 MHz with margin at schematic level.
-- The whole pga draws 104.6 uA at tt, 1.2 V in pga_tt.sp, over the design target of 100 uA. pga_core takes 69.3 uA of it. M12 comes in whole 5 uA fingers, so each side carries 3.8 uA of trim where pinsize architecture (section Current budget) counts 2 uA, which is 3.6 uA over that budget for the two sides.
+- The whole pga drew 104.6 uA at tt, 1.2 V in pga_tt.sp at commit adb839c, over the design target of 100 uA. pga_core takes 69.3 uA of it. M12 comes in whole 5 uA fingers, so each side carries 3.8 uA of trim where pinsize architecture (section Current budget) counts 2 uA, which is 3.6 uA over that budget for the two sides.
 - The load switches meet the 5 % rule with little to spare (4.79 to 4.92 % in switch_ron.sp), because each has the smallest finger count that meets it, and they reach 9.9 % at sf, 0 C, 1.08 V (misses:load_switch_sf, see Load switches).

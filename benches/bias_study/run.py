@@ -10,13 +10,15 @@ sys.path.insert(0, str(ROOT))
 
 from pinsize.cells import CELLS  # noqa: E402
 from pinsize.netlist import parse_devices, subckt  # noqa: E402
-from pinsize.opcheck import read_corners  # noqa: E402
+from pinsize.opcheck import pga_deck, read_corners  # noqa: E402
 from pinsize.sizing import MOS_MODELS, read_sizing  # noqa: E402
 from pinsize.spice import SpiceError, kit_lib, run_deck  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 SIZING = ROOT / "design" / "pga_bias" / "sizing.toml"
+GM = ROOT / "design" / "pga_gm" / "pga_gm.spice"
 CORE = ROOT / "design" / "pga_core" / "pga_core.spice"
+PGA = ROOT / "design" / "pga" / "pga.spice"
 NETLIST = ROOT / "build" / "pga_bias" / "pga_bias.spice"
 OUT = ROOT / "build" / "pga_bias" / "study"
 LIMITS = ROOT / "signoff" / "pga.limits.toml"
@@ -242,16 +244,22 @@ def startup_pga_case(case):
     }
 
 
+def closed_loop_cm(corner):
+    """Output common mode of the whole pga at code 7 against VDD/2, in mV."""
+    control = f"op\nlet cm = (v(outp) + v(outn))/2 - {corner['vdd']}/2\nprint cm"
+    deck = pga_deck(corner, kit_lib(), [GM, CORE, NETLIST, PGA], ("0000", 1), "pga operating point", control)
+    values = run_deck(deck, OUT / "startup_pga" / f"{corner['name']}_op", "op", count=1)
+    return values["cm"] * 1e3
+
+
 def run_startup_pga(names):
     ibias = {r["corner"]: float(r["ibias_ua"]) for r in csv.DictReader((OUT / "op.csv").open())}
-    common = {r["corner"]: float(r["cm_error_mv"]) for r in csv.DictReader((OUT / "cmfb.csv").open())
-              if r["code"] == "7"}
-    cases = []
-    for corner in corners(names):
-        if corner["name"] not in ibias or corner["name"] not in common:
-            raise SystemExit(f"no operating point of {corner['name']}; run the op and cmfb studies first")
-        for ramp in RAMPS:
-            cases.append((corner, ramp, ibias[corner["name"]], common[corner["name"]]))
+    listed = corners(names)
+    for corner in listed:
+        if corner["name"] not in ibias:
+            raise SystemExit(f"no operating point of {corner['name']} in {OUT / 'op.csv'}; run the op study first")
+    common = dict(zip([c["name"] for c in listed], parallel(closed_loop_cm, listed)))
+    cases = [(corner, ramp, ibias[corner["name"]], common[corner["name"]]) for corner in listed for ramp in RAMPS]
     results = parallel(startup_pga_case, cases)
     write_table("startup_pga", results)
     show(results, [k for k in results[0] if k != "note"])
@@ -261,89 +269,14 @@ def run_startup_pga(names):
     return results
 
 
-# CMFB LOOP OF THE WHOLE PGA
-CODES = {7: ("0000", 1), 0: ("0111", 0)}  # load word b3..b0 and rs
-
-
-def cmfb_corner(case):
-    corner, code = case
-    vdd = corner["vdd"]
-    word, rs = CODES[code]
-    fields = {"@CORE@": str(CORE), "@RS@": str(vdd if rs else 0)}
-    fields.update({f"@B{3 - i}@": str(vdd if bit == "1" else 0) for i, bit in enumerate(word)})
-    values = run_deck(deck("cmfb.sp", corner, fields), OUT / "cmfb" / f"{corner['name']}_code{code}", "cmfb", count=20)
-    m14 = "@m.xcore.xm14p.msky130_fd_pr__nfet_01v8"
-    return {
-        "corner": corner["name"],
-        "code": code,
-        "cm_v": values["cm"],
-        "cm_error_mv": (values["cm"] - vdd / 2) * 1e3,
-        "ct_v": values["v(ct)"],
-        "vfb_v": values["v(vfb)"],
-        "m14p_ua": abs(values[m14 + "[id]"]) * 1e6,
-        "m14n_ua": abs(values["@m.xcore.xm14n.msky130_fd_pr__nfet_01v8[id]"]) * 1e6,
-        "m14_margin_mv": (values[m14 + "[vds]"] - values[m14 + "[vdsat]"]) * 1e3,
-        "m12_ua": abs(values["@m.xcore.xm12p.msky130_fd_pr__pfet_01v8_lvt[id]"]) * 1e6,
-        "m8_ua": abs(values["@m.xcore.xgm.xm8p.msky130_fd_pr__nfet_01v8[id]"]) * 1e6,
-        "tail_ua": abs(values["@m.xbias.xmp4.msky130_fd_pr__pfet_01v8_lvt[id]"]) * 1e6,
-        "idd_ua": -values["i(vdd)"] * 1e6,
-        "t0_db": values["t0_db"],
-        "fu_mhz": values["fu"] / 1e6,
-        "pm_deg": values["pm"],
-        "fu_last_mhz": values["fu_last"] / 1e6,
-        "gm_db": values["gm"],
-    }
-
-
-def run_cmfb(names):
-    rows = parallel(cmfb_corner, [(corner, code) for code in CODES for corner in corners(names)])
-    write_table("cmfb", rows)
-    show(rows, list(rows[0]))
-    for code in CODES:
-        picked = [r for r in rows if r["code"] == code]
-        second = sum(r["fu_last_mhz"] > r["fu_mhz"] * 1.001 for r in picked)
-        print(f"code {code}: worst |cm error| {max(abs(r['cm_error_mv']) for r in picked):.1f} mV,"
-              f" least M14 {min(min(r['m14p_ua'], r['m14n_ua']) for r in picked):.2f} uA,"
-              f" least phase margin {min(r['pm_deg'] for r in picked):.1f} deg,"
-              f" least gain margin {min(r['gm_db'] for r in picked):.1f} dB,"
-              f" a second 0 dB crossing at {second} corners")
-    return rows
-
-
-# OUTPUT COMMON MODE WITH MISMATCH, TT, 27 C, 1.08 V
-SAMPLES = 40
-MISMATCH = {"name": "tt_mm_27c_1.08v", "process": "tt_mm", "vdd": 1.08, "temp": 27}
-
-
-def mc_sample(seed):
-    fields = {"@CORE@": str(CORE), "@SEED@": str(seed)}
-    values = run_deck(deck("mc.sp", MISMATCH, fields), OUT / "mc" / f"seed{seed}", "mc", count=4)
-    return {"seed": seed, "cm_error_mv": values["cm"] * 1e3, "vfb_v": values["v(vfb)"],
-            "m14p_ua": abs(values["@m.xcore.xm14p.msky130_fd_pr__nfet_01v8[id]"]) * 1e6,
-            "m14n_ua": abs(values["@m.xcore.xm14n.msky130_fd_pr__nfet_01v8[id]"]) * 1e6}
-
-
-def run_mc(names):
-    rows = parallel(mc_sample, range(1, SAMPLES + 1))
-    write_table("mc", rows)
-    errors = [r["cm_error_mv"] for r in rows]
-    mean = sum(errors) / len(errors)
-    sigma = math.sqrt(sum((e - mean) ** 2 for e in errors) / (len(errors) - 1))
-    outside = sum(abs(e) > 50 for e in errors)
-    print(f"{len(rows)} samples: output common mode minus VDD/2 from {min(errors):.1f} to {max(errors):.1f} mV,"
-          f" mean {mean:.1f} mV, sigma {sigma:.1f} mV, {outside} outside 50 mV;"
-          f" least M14 {min(min(r['m14p_ua'], r['m14n_ua']) for r in rows):.2f} uA")
-    return rows
-
-
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["op", "tail", "ota", "startup", "cmfb", "startup_pga", "mc"])
+    parser.add_argument("study", choices=["op", "tail", "ota", "startup", "startup_pga"])
     parser.add_argument("--corner", action="append")
     args = parser.parse_args()
     write_netlist()
-    studies = {"op": run_op, "tail": run_tail, "ota": run_ota, "startup": run_startup, "cmfb": run_cmfb,
-               "startup_pga": run_startup_pga, "mc": run_mc}
+    studies = {"op": run_op, "tail": run_tail, "ota": run_ota, "startup": run_startup,
+               "startup_pga": run_startup_pga}
     studies[args.study](args.corner)
 
 

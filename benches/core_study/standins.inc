@@ -1,6 +1,6 @@
 * pga_core with stand-ins for pga_bias; needs vsup and the models
-.include ../../design/pga_gm/pga_gm.spice
-.include ../../design/pga_core/pga_core.spice
+.include @ROOT@/design/pga_gm/pga_gm.spice
+.include @ROOT@/design/pga_core/pga_core.spice
 
 * SUPPLY, pga_core drawn through vmeas
 vdd vdd 0 {vsup}

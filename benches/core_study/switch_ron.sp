@@ -1,7 +1,7 @@
-* Load switch on-resistance against its pair, ss, 0 C, 1.08 V, wells at the centre tap
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp 0
-.param vsup=1.08 dv=1m
+* Load switch on-resistance against its pair, @CORNER@, @TEMP@ C, @VDD@ V, wells at the centre tap
+.lib @LIB@ @CORNER@
+.temp @TEMP@
+.param vsup=@VDD@ dv=1m
 
 * BOTH ENDS AND THE WELL AT VDD/2, GATE AT 0 V
 vct ct 0 {vsup/2}
@@ -37,6 +37,9 @@ let ron[3] = 1m / i(v3)
 let pair = units * unit
 let share_pct = 100 * ron / pair
 print unit
-print ron pair share_pct
+print ron[0] pair[0] share_pct[0]
+print ron[1] pair[1] share_pct[1]
+print ron[2] pair[2] share_pct[2]
+print ron[3] pair[3] share_pct[3]
 .endc
 .end

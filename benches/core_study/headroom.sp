@@ -1,7 +1,7 @@
-* Saturation margin of M12 and M14 at code 7, ss, 0 C, 1.08 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss
-.temp 0
-.param vsup=1.08
+* Saturation margin of M12 and M14 at code 7, @CORNER@, @TEMP@ C, @VDD@ V
+.lib @LIB@ @CORNER@
+.temp @TEMP@
+.param vsup=@VDD@
 .include standins.inc
 
 .control

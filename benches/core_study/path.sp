@@ -1,7 +1,7 @@
-* Gain of code 7 along the signal path at 2 MHz, and the gate bias, tt, 27 C, 1.2 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.2
+* Gain of code 7 along the signal path at 2 MHz, and the gate bias, @CORNER@, @TEMP@ C, @VDD@ V
+.lib @LIB@ @CORNER@
+.temp @TEMP@
+.param vsup=@VDD@
 .include standins.inc
 
 .control

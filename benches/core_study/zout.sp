@@ -1,7 +1,7 @@
-* Output impedance of each side of code 7 against the centre tap, input at rest, tt, 27 C, 1.2 V
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vsup=1.2
+* Output impedance of each side of code 7 against the centre tap, input at rest, @CORNER@, @TEMP@ C, @VDD@ V
+.lib @LIB@ @CORNER@
+.temp @TEMP@
+.param vsup=@VDD@
 .include standins.inc
 iop 0 outp dc 0 ac 0.5
 ion 0 outn dc 0 ac -0.5

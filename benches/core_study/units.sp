@@ -1,6 +1,6 @@
-* Unit values of the load, bias and coupling units, tt, 27 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+* Unit values of the load, bias and coupling units, @CORNER@, @TEMP@ C
+.lib @LIB@ @CORNER@
+.temp @TEMP@
 
 vu u 0 1
 xru u 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2 mult=1 m=1

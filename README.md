@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: installs the Python package and its dependencies, builds the gm/ID tables, sizes pga and pga_bias by the first pass, writes the sized netlists and filled schematics of every cell, holds every lookup-sized device to a direct ngspice operating point at the 21 sign-off corners (opcheck), builds every layout from source into build/gds/ and checks its guard rings |
+| `make` | the main job: installs the Python package and its dependencies, builds the gm/ID tables, sizes pga and pga_bias by the first pass, writes the sized netlists and filled schematics of every cell, holds every lookup-sized device to a direct ngspice operating point at the 21 sign-off corners (opcheck), builds every layout from source into build/gds/ and checks its guard rings, and writes the typical gain table of the mc bench (`make gains`) |
 | `make test` | installs the same, builds the gm/ID tables the tests read, and runs the tests (pytest) |
 
 `make signoff` runs the sign-off after `make`. CI runs `.ci/run`, which installs, runs `make test`, runs `make`, runs `signoff run signoff/pga.toml` once and prints signoff/pending.
@@ -19,6 +19,8 @@ Studies outside `make`:
 |---|---|
 | `make oprun` | operating points of the whole pga for every gain code at the 21 corners (saturation margins, trim current, output common mode, OTA tail), into build/pga/oprun.csv |
 | `make gm-study` | pga_gm's transconductance on the schematic and on the extracted netlist |
+| `signoff sim signoff/pga.toml BENCH --schematic` | one sign-off bench (amp, noise, loop, mc, bias) at its corners on the schematic; doc/pga_benches.rst gives the benches and their schematic-level results |
+| `make gain-table` | copies a new typical gain table into doc/ for committing |
 | `make pictures` | pictures of the layouts for doc/ |
 | `pinsize datasheet cace/pga.yaml` | the rows of a CACE datasheet, read with CACE's own reader |
 
@@ -48,4 +50,4 @@ Generated files (GDS, extraction, logs, tables) go to build/ and are never commi
 
 ## State
 
-Every cell has its schematic and sized netlist: pga_gm, pga_core, pga_bias and the top cell pga. Only pga_gm has a layout so far. The sizes in design/pga/sizing.toml and design/pga_bias/sizing.toml are written by `pinsize size --first-pass` (doc/first_pass.rst); `make` writes them again into build/ and sign-off holds the committed copies to them. `make sizing` copies a new first pass into design/. doc/ holds the notes of each cell and their runs, and signoff/pending lists everything that is not built or not met.
+Every cell has its schematic and sized netlist: pga_gm, pga_core, pga_bias and the top cell pga. Only pga_gm has a layout so far. The sizes in design/pga/sizing.toml and design/pga_bias/sizing.toml are written by `pinsize size --first-pass` (doc/first_pass.rst); `make` writes them again into build/ and sign-off holds the committed copies to them. `make sizing` copies a new first pass into design/. The sign-off benches amp, noise, loop, mc and bias exist and every binding row they measure is met on the schematic at all 21 corners (doc/pga_benches.rst); the rows stay open until the whole pga is laid out and extracted. doc/ holds the notes of each cell and their runs, and signoff/pending lists everything that is not built or not met.
