@@ -31,6 +31,40 @@ Five benches measure the rows of the specification. Each is an entry of signoff/
      - pga_bias
      - ibias_ua, tail_ua, vcm_ref_err_mv
 
+The benches drive pga through its ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - meaning
+     - in the benches
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.2 V, ground and substrate
+     - the corner's supply ({vdd}), 0 V
+   * - inp, inn
+     - in
+     - differential input, AC-coupled inside pga
+     - VDD/2 plus half the differential signal each
+   * - outp, outn
+     - out
+     - differential output
+     - 2 pF to ground each
+   * - b3, b2, b1, b0
+     - in
+     - load word, CMOS levels
+     - 0 V or VDD per code
+   * - rs
+     - in
+     - degeneration bit, 1 for the high-gain half
+     - 0 V or VDD per code
+   * - vcm_ref
+     - out
+     - VDD/2 for the channel filter, unbuffered, for gate inputs; DC load at most 100 nA drawn or pushed
+     - open, and 100 nA either way in the bias bench
+
 Every bench loads each output with 2 pF, holds the inputs at VDD/2 and drives the code bits at 0 V or VDD. The code table is that of shared/architecture.md (code 7 is load word 0000 with rs = 1, code 0 is 0111 with rs = 0).
 
 amp

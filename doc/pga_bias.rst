@@ -26,7 +26,7 @@ Ports
      - centre tap of the fixed load pair, at the output common mode
    * - vcm_ref
      - out
-     - VDD/2 for the channel filter, from its own string
+     - VDD/2 for the channel filter, from its own string, unbuffered; DC load at most 100 nA drawn or pushed (gate inputs). The first pass taps the string at 100 kOhm, and the bias bench holds vcm_ref within 20 mV of VDD/2 under that load (doc/pga_benches.rst)
    * - vdd, vss
      - supply
      - 1.08 to 1.2 V; vss is also the substrate

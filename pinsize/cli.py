@@ -48,7 +48,13 @@ def check_operating_points(args):
             raise OpcheckError(f"{netlist} was not written from {sizing.path} as it is now; run pinsize views")
         netlists.append(netlist)
 
-    result = opcheck(sizings, netlists, read_corners(args.corners), args.tables, args.runs, workers=args.workers)
+    corners = read_corners(args.corners)
+    if args.process:
+        corners = [corner for corner in corners if corner["process"] in args.process]
+        missing = sorted(set(args.process) - {corner["process"] for corner in corners})
+        if missing:
+            raise OpcheckError(f"no corner of {args.corners} has process {', '.join(missing)}")
+    result = opcheck(sizings, netlists, corners, args.tables, args.runs, workers=args.workers)
     write_csv(result, args.out, sizings)
     for line in summary(result):
         print(f"opcheck: {line}")
@@ -213,6 +219,7 @@ def main(argv=None):
 
     command = pga_runs(commands, "opcheck", "hold lookups to direct ngspice operating points")
     command.add_argument("--tables", default="build/tables")
+    command.add_argument("--process", action="append", help="only the corners of this process (repeatable)")
     command.set_defaults(run=check_operating_points)
 
     command = pga_runs(commands, "oprun", "operating points of the pga for every code at every corner")

@@ -101,12 +101,12 @@ def write_design(folder):
     return design
 
 
-def run_opcheck(tmp_path, tables, design=None):
+def run_opcheck(tmp_path, tables, design=None, extra=()):
     design = design or write_design(tmp_path)
     out = tmp_path / "opcheck.csv"
     command = [sys.executable, "-m", "pinsize.cli", "opcheck", "--sizing", str(SIZING),
                "--bias-sizing", str(BIAS_SIZING), "--design", str(design), "--corners", str(CORNER),
-               "--tables", str(tables), "--runs", str(tmp_path / "runs"), "--out", str(out), "--workers", "1"]
+               "--tables", str(tables), "--runs", str(tmp_path / "runs"), "--out", str(out), "--workers", "1", *extra]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True), out
 
 
@@ -130,6 +130,13 @@ def test_opcheck_fails_without_tables(tmp_path):
     assert "opcheck: FAIL" in result.stdout + result.stderr
     rows = list(csv.DictReader(out.read_text().splitlines()[1:]))
     assert any(row["status"] == "not checked" and "no table" in row["note"] for row in rows)
+
+
+def test_opcheck_of_a_process_without_a_corner_fails(tmp_path):
+    result, out = run_opcheck(tmp_path, tmp_path / "no_tables", extra=("--process", "tt", "--process", "sf"))
+    assert result.returncode != 0
+    assert "has process sf" in result.stderr and "opcheck: FAIL" in result.stderr
+    assert not out.exists()
 
 
 def test_opcheck_refuses_a_stale_netlist(tmp_path, tables_dir):
