@@ -14,7 +14,7 @@ BIAS_CELLS := pga_bias
 LAYOUT_CELLS := pga_gm
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup size sizing views tables opcheck oprun layout check-rings gains gain-table pictures gm-study test signoff clean
+.PHONY: all setup size sizing views tables opcheck oprun layout check-rings gains gain-table pictures gm-study test signoff cace clean
 
 all: setup tables size views opcheck layout check-rings gains
 
@@ -118,6 +118,14 @@ test: setup tables
 
 signoff: all
 	signoff run signoff/pga.toml
+
+# CACE DATASHEETS
+# Both datasheets at schematic level on the committed design/ netlists, outside `make all`.
+# dist and startup have no bench yet and layout_area needs the pga layout, so they are skipped.
+cace:
+	OMP_NUM_THREADS=1 cace cace/pga_bias.yaml --source schematic --jobs 3 --no-progress-bar
+	OMP_NUM_THREADS=1 cace cace/pga.yaml --source schematic --jobs 3 --no-progress-bar \
+		--skip-parameter dist startup layout_area
 
 clean:
 	rm -rf build

@@ -23,9 +23,10 @@
 # - The Monte Carlo row runs `iterations` 1..40 (40 samples) collated by `collate: iterations`,
 #   and its minimum is taken with `calculation: average`: the mean of the 0/1 pass figure.
 #
-# The benches named by `template` (under paths.templates = benches/) DO NOT EXIST YET:
-# benches/amp, noise, loop, mc, dist, startup and bias are still to be written (signoff/pending,
-# pga:spec:*). CACE reads a limit in its unit and compares it with the bench's value in SI units
+# The templates named by `template` are xschem schematics directly under paths.templates =
+# benches/ (CACE 2.13 substitutes only .sch templates, and not in subfolders); each follows a
+# sign-off bench of benches/ (doc/cace_runs.rst). dist and startup have no template yet.
+# CACE reads a limit in its unit and compares it with the bench's value in SI units
 # (4 MHz as 4e6 Hz, 150 uA as 1.5e-4 A, 40 nV/rtHz as 4e-8); dB, deg, um2 and plain numbers stay
 # as written. A CACE template writes SI values, while the signoff deck prints the figure's unit.
 
@@ -164,7 +165,7 @@ default_conditions:
 parameters:
   amp:
     display: Amplifier
-    description: Gain of every code, bandwidth, noise, supply current, CMRR and PSRR of the whole PGA (bench benches/amp, not written yet)
+    description: Gain of every code, bandwidth, noise, supply current, CMRR and PSRR of the whole PGA (template benches/tb_amp.sch, sign-off bench benches/amp)
     spec:
       gain_max:
         display: Gain, highest code
@@ -225,8 +226,7 @@ parameters:
           value: 50
     tool:
       ngspice:
-        # benches/amp/tb_amp.sch does not exist yet
-        template: amp/tb_amp.sch
+        template: tb_amp.sch
         format: ascii
         suffix: .data
         variables: [gain_max, gain_min, monotonic, bandwidth, supply_current, cmrr, psrr, output_cm]
@@ -242,7 +242,7 @@ parameters:
 
   noise:
     display: Noise
-    description: Input-referred noise at 2 MHz at the highest-gain code (bench benches/noise, not written yet)
+    description: Input-referred noise at 2 MHz at the highest-gain code (template benches/tb_noise.sch, sign-off bench benches/noise)
     spec:
       noise:
         display: Input noise
@@ -253,8 +253,7 @@ parameters:
           value: 40
     tool:
       ngspice:
-        # benches/noise/tb_noise.sch does not exist yet
-        template: noise/tb_noise.sch
+        template: tb_noise.sch
         format: ascii
         suffix: .data
         variables: [noise]
@@ -262,7 +261,7 @@ parameters:
 
   dist:
     display: Output level
-    description: THD of codes 7, 4 and 0 at 0.15 V peak differential output, 2 MHz (bench benches/dist, not written yet)
+    description: THD of codes 7, 4 and 0 at 0.15 V peak differential output, 2 MHz (sign-off bench benches/dist; no CACE template yet)
     spec:
       output_thd:
         display: THD
@@ -273,7 +272,7 @@ parameters:
           value: 1
     tool:
       ngspice:
-        # benches/dist/tb_dist.sch does not exist yet
+        # no template yet: make cace skips this parameter
         template: dist/tb_dist.sch
         format: ascii
         suffix: .data
@@ -282,7 +281,7 @@ parameters:
 
   startup:
     display: Start-up
-    description: Bias current and output common mode after a supply ramp from 0 V (bench benches/startup, not written yet)
+    description: Bias current and output common mode after a supply ramp from 0 V (sign-off bench benches/startup; no CACE template yet)
     spec:
       startup:
         display: Settled
@@ -292,7 +291,7 @@ parameters:
           value: 1
     tool:
       ngspice:
-        # benches/startup/tb_startup.sch does not exist yet
+        # no template yet: make cace skips this parameter
         template: startup/tb_startup.sch
         format: ascii
         suffix: .data
@@ -306,7 +305,7 @@ parameters:
 
   bias:
     display: vcm_ref
-    description: vcm_ref of the whole PGA with 100 nA drawn from and pushed into it (bench benches/bias, not written yet)
+    description: vcm_ref of the whole PGA with 100 nA drawn from and pushed into it (template benches/tb_bias.sch, sign-off bench benches/bias)
     spec:
       vcm_ref:
         display: vcm_ref error
@@ -317,16 +316,15 @@ parameters:
           value: 20
     tool:
       ngspice:
-        # benches/bias/tb_bias.sch does not exist yet
-        template: bias/tb_bias.sch
+        template: tb_bias.sch
         format: ascii
         suffix: .data
-        variables: [vcm_ref]
+        variables: [null, vcm_ref]
     conditions: *signoff_corners
 
   loop:
     display: CMFB loop
-    description: Phase margin of the output common-mode feedback loop (bench benches/loop, not written yet)
+    description: Phase margin of the output common-mode feedback loop (template benches/tb_loop.sch, sign-off bench benches/loop)
     spec:
       cmfb_phase_margin:
         display: CMFB phase margin
@@ -337,8 +335,7 @@ parameters:
           value: 45
     tool:
       ngspice:
-        # benches/loop/tb_loop.sch does not exist yet
-        template: loop/tb_loop.sch
+        template: tb_loop.sch
         format: ascii
         suffix: .data
         variables: [cmfb_phase_margin]
@@ -346,7 +343,7 @@ parameters:
 
   mc:
     display: Monte Carlo yield
-    description: Mismatch Monte Carlo at 1.08 V on typical models, 40 samples (bench benches/mc, not written yet)
+    description: Mismatch Monte Carlo at 1.08 V on typical models, 40 samples (template benches/tb_mc.sch, sign-off bench benches/mc)
     spec:
       mc_yield:
         display: Yield
@@ -357,8 +354,8 @@ parameters:
           calculation: average
     tool:
       ngspice:
-        # benches/mc/tb_mc.sch does not exist yet; it turns on mismatch itself
-        template: mc/tb_mc.sch
+        # tb_mc.sch turns on mismatch itself
+        template: tb_mc.sch
         collate: iterations
         format: ascii
         suffix: .data

@@ -13,8 +13,8 @@
 # on its minimum, typical and maximum: CACE measures and prints all three over the corners and
 # judges nothing, and the spread is read from them, (maximum - minimum) / typical.
 #
-# The bench named by `template` (benches/bias) DOES NOT EXIST YET. CACE compares in SI units:
-# the template writes the current in A.
+# The template benches/tb_bias.sch follows the sign-off bench benches/bias (doc/cace_runs.rst). CACE
+# compares in SI units: the template writes the current in A.
 
 name: pga_bias
 description: Bias of the PGA, 10 uA bias current reference, VDD/2 reference, CMFB OTA and input bias replica
@@ -90,7 +90,7 @@ default_conditions:
 parameters:
   bias:
     display: Bias current
-    description: The 10 uA bias current over the corners (bench benches/bias, not written yet)
+    description: The 10 uA bias current over the corners (template benches/tb_bias.sch, sign-off bench benches/bias)
     spec:
       bias_current:
         display: Bias current
@@ -108,11 +108,10 @@ parameters:
           fail: false
     tool:
       ngspice:
-        # benches/bias/tb_bias.sch does not exist yet
-        template: bias/tb_bias.sch
+        template: tb_bias.sch
         format: ascii
         suffix: .data
-        variables: [bias_current]
+        variables: [bias_current, null]
     conditions: &signoff_corners
       corner:
         enumerate: [tt, ss, ff, sf, fs]

@@ -219,3 +219,12 @@ def test_mc_post_passes_on_the_committed_table(tmp_path):
 
 def test_unknown_bench_is_refused():
     assert post("noise", ROOT).returncode == 2
+
+
+def test_cace_mc_template_carries_the_committed_gain_table():
+    # benches/tb_mc.sch holds its own copy of the typical gains, codes 0 to 7
+    line = next(line for line in (ROOT / "benches" / "tb_mc.sch").read_text().splitlines()
+                if line.startswith("compose typical values"))
+    copied = [float(value) for value in line.split()[3:]]
+    table = read_gain_table(ROOT / "doc" / "pga_gain_table.csv")
+    assert copied == [table[code] for code in range(8)]
