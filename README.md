@@ -20,6 +20,7 @@ Studies outside `make`:
 | `make oprun` | operating points of the whole pga for every gain code at the 21 corners (saturation margins, trim current, output common mode, OTA tail), into build/pga/oprun.csv |
 | `make gm-study` | pga_gm's transconductance on the schematic and on the extracted netlist |
 | `signoff sim signoff/pga.toml BENCH --schematic` | one sign-off bench (amp, noise, loop, mc, bias) at its corners on the schematic; doc/pga_benches.rst gives the benches and their schematic-level results |
+| `make cace` | both CACE datasheets at schematic level with the installed CACE 2.13 (doc/cace_runs.rst); not part of CI |
 | `make gain-table` | copies a new typical gain table into doc/ for committing |
 | `make pictures` | pictures of the layouts for doc/ |
 | `pinsize datasheet cace/pga.yaml` | the rows of a CACE datasheet, read with CACE's own reader |
