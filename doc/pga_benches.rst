@@ -30,6 +30,10 @@ Five benches measure the rows of the specification. Each is an entry of signoff/
      - benches/bias/bias.sp
      - pga_bias
      - ibias_ua, tail_ua, vcm_ref_err_mv
+   * - startup
+     - benches/startup/startup.sp
+     - pga
+     - settled, settle_us, idd_dev_pct, vocm_dev_mv
 
 The benches drive pga through its ports:
 
@@ -121,6 +125,13 @@ bias
 pga_bias alone, with ct held at VDD/2 by a source (it is the core's centre tap) and the other outputs unloaded, since their loads in the core are gates. ibias_ua is the drain current of MN3 (the 10 uA output) and tail_ua that of MP4 (the OTA tail), both read by device probes. vcm_ref_err_mv is printed twice, with 100 nA drawn from vcm_ref and with 100 nA pushed into it, so the row is judged on the worse of the two.
 
 Device names change in an extracted netlist, so the two device probes will not work there. Before the layout of pga_bias is signed off, the bench must read the same currents another way, for example with replicas of MN3 and MP4 in the bench on the labelled inner nets vbn, vbp_ota and tail. This is listed in signoff/pending.
+
+startup
+-------
+
+The supply ramps from 0 V over the row's parameter ramp (1 us and 1 ms, passed as ``.param ramp``) with every node at 0 (``uic``, no operating point first), at code 7 with the inputs at VDD/2 following the supply. The transient stops 20 us after the ramp ends, and an operating point at full supply in the same run gives the reference values. settled is 1 when, at the end, the supply current (averaged over the last 2 us, because the trapezoidal method makes i(vdd) alternate by up to 0.5 % from step to step) is within 1 % of its operating-point value and the output common mode within 1 mV. The supply current carries every bias branch, and the bench reads only i(vdd), v(outp) and v(outn), so it needs no device name and runs after extraction as it does on the schematic.
+
+On the schematic every corner settles, at most 11.2 us after a 1 us ramp (sf_cold_low) and by the end of every 1 ms ramp. tests/test_startup_bench.py removes the start-up branch (MS1 to MS3) from a copy of pga_bias with tests/faults/no_startup.patch and runs the bench at ss, 0 C, 1.08 V with the 1 us ramp: the copy prints settled = 0 (the supply current stays about 96 % low) and the clean design prints 1. Without the branch the block stays off at 15 of the 21 corners with the 1 us ramp and at 6 with the 1 ms ramp. At the six hot corners of tt, ff and fs it starts without the branch, so the bench cannot tell the branch is missing there.
 
 Schematic-level results
 -----------------------
@@ -505,3 +516,6 @@ Each bench on two cores (``taskset -c 0,1 signoff sim signoff/pga.toml BENCH --s
    * - bias
      - 21
      - 4
+   * - startup
+     - 21 corners x 2 ramps
+     - 42
