@@ -47,8 +47,14 @@ Each bench was timed when it landed with ``taskset -c 0,1 signoff sim signoff/pg
    * - bias
      - 21 corners
      - 4
+   * - startup
+     - 21 corners x 2 ramps
+     - 42
+   * - dist
+     - 21 corners
+     - 202
    * - ``make gains`` (one amp run at tt, 1.08 V)
      - 1
      - 6
 
-Together they take about 2 minutes 45 seconds on two cores. While the layout of the whole pga is missing, ``signoff run`` does not simulate them: each row stops at the missing layout. ``make gains`` runs in ``make``. The times after extraction will be larger and are to be measured when the layout lands.
+Together they take about 7 minutes on two cores; dist alone took 202 s with other workers loading the machine, and about 100 s is expected on two free cores (8.1 s for one run on an idle core). While the layout of the whole pga is missing, ``signoff run`` does not simulate them: each row stops at the missing layout. ``make gains`` runs in ``make``. The times after extraction will be larger and are to be measured when the layout lands.

@@ -94,13 +94,13 @@ A second reading of the plan and the specification found four more cases. Each w
    * - 1
      - No bench checks start-up. The DC solver can land on the running state of the self-biased reference even where the start-up branch is too weak, so a PGA that never powers up can pass every row.
      - pga_bias gets a transient start-up bench on the extracted pga: VDD ramps from 0 in 1 us and in 1 ms with every node at 0, at every corner, and the bench fails unless the bias current and the output common mode settle to their operating-point values.
-     - benches/bias_study (startup.sp and startup_pga.sp) ramp the block alone and the whole pga from 0 V in 1 us and in 1 ms at all 21 corners, and every run settles to its operating point (doc/pga_bias.rst). The sign-off transient bench on the extracted pga is not built yet.
-     - misses:case_startup
+     - The startup bench (benches/startup/startup.sp) ramps the whole pga from 0 V over 1 us and 1 ms with every node at 0 and prints settled against the operating point of the same run. On the schematic every one of the 42 runs settles, at most 11.2 us after the ramp. A copy without the start-up branch stays off at ss, 0 C, 1.08 V (tests/test_startup_bench.py). The extracted run waits for the layout.
+     - pga:spec:startup
    * - 2
      - No output level is stated. The output current of each half is bounded by k I1, so the low-load codes clip at less than half the output of code 7.
      - The peak differential output that every code must deliver is to be stated, and k I1 sized from it at load word 0111 before the current budget is fixed, with a transient distortion bench at codes 7, 4 and 0. No document gives that level yet, and a limit cannot be made up here.
-     - benches/gm_swing.sp on pga_gm (ss, 0 C, 1.08 V, rs = 1, outputs held at 0.54 V): the differential output current is linear to about 43 uA and compresses beyond. That is 0.58 V peak across 27 kOhm (code 7) and 0.25 V across 11.4 kOhm (codes 4 and 0), as the case says.
-     - misses:case_output_swing
+     - The specification now states the level (THD of at most 1 % at 0.15 V peak differential, codes 7, 4 and 0), and the dist bench measures it at every corner. On the first-pass schematic code 0 misses it at the eight cold corners (1.72 % worst, sf_cold_low), where M6P leaves saturation at its current peak; codes 7 and 4 meet it (doc/pga_benches.rst).
+     - pga:spec:output_thd
    * - 3
      - The output common mode is read only by the mc row, at tt, 27 C and 1.08 V, so a CMFB that misses VDD/2 at other corners passes every row.
      - The amp bench measures the output common mode of every code at all 21 corners and fails beyond 50 mV from VDD/2. The loop bench fails when the loop gain never crosses unity.
@@ -109,5 +109,40 @@ A second reading of the plan and the specification found four more cases. Each w
    * - 4
      - vcm_ref is a bare tap of the string that also gives VDD/4 to the CMFB. A 1 uA load on vcm_ref pulls the outputs about 75 mV low, and no bench loads the pin.
      - The CMFB gets its own VDD/4 string. The port table states the largest DC load on vcm_ref, the pin is buffered if the filter needs more than the string can give, and the benches run with that load.
-     - pga_bias gives the CMFB its own VDD/4 string, so a load on vcm_ref no longer moves the outputs. The port table does not yet state the largest DC load on vcm_ref, and no bench loads the pin.
-     - misses:case_vcm_ref_load
+     - pga_bias gives the CMFB its own VDD/4 string, so a load on vcm_ref no longer moves the outputs. The port tables (doc/pga_bias.rst, doc/pga_benches.rst) state the load, at most 100 nA either way, and the bias bench applies it: 10.10 mV worst on the schematic.
+     - pga:spec:vcm_ref
+
+Review of the second-review changes
+-----------------------------------
+
+A reading of the changed plan found four more faults, all fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 22 16
+
+   * - #
+     - failing case
+     - fix
+     - run or state
+     - open item
+   * - 11
+     - The output level row was set without its current: 0.2 V peak differential takes each M8 to 88 % of k I1 at load word 0111.
+     - The level is 0.15 V peak differential (66 % of k I1), code 0 is a headroom fix with no extra current, and any current added for a row names the line that pays for it.
+     - The dist bench at all 21 corners: code 0 misses at the cold corners on the first-pass schematic (doc/pga_benches.rst). The design attempts on code 0 are recorded in doc/output_level.rst.
+     - pga:spec:output_thd
+   * - 12
+     - A distortion bench that set its input from the small-signal gain drove code 0 to 0.226 to 0.230 V instead of the level.
+     - The bench rescales each code's input from its own measured fundamental and fails the run unless it ends within 2 % of the level.
+     - benches/dist/dist.sp rescales twice from the transient's fundamental; every fundamental of the 21 runs lands at 0.15003 to 0.15027 V. tests/test_thd.py fails a fundamental 2.1 % and 3 % off and passes one 1.9 % off.
+     - none
+   * - 13
+     - The CI budget could not hold the faults and transients: the swapped-tables fault alone took 430 s on one core.
+     - The noise row reads its own bench, the swapped-tables fault checks only the corners whose tables it swaps, the start-up bench ends at a fixed time after the ramp, and every bench is timed on two cores when it lands.
+     - The swapped_tables fault runs opcheck at the 8 ss and ff corners (``--process ss --process ff``). Bench times and the two-core .ci/run are in doc/ci_times.rst. The bench times on the extracted pga wait for its layout.
+     - none
+   * - 14
+     - The vcm_ref string tapped at 184 kOhm, so 100 nA moved vcm_ref by 18.3 to 18.5 mV, and 21.1 mV with high resistors.
+     - At most 100 kOhm seen from the tap.
+     - The first pass taps the string at 100 kOhm (doc/first_pass.rst), and the bias bench gives 9.90 to 10.10 mV under 100 nA either way at the 21 corners on the schematic. The crossing study does not exist yet.
+     - pga:spec:vcm_ref, study:crossings

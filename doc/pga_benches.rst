@@ -30,6 +30,10 @@ Five benches measure the rows of the specification. Each is an entry of signoff/
      - benches/bias/bias.sp
      - pga_bias
      - ibias_ua, tail_ua, vcm_ref_err_mv
+   * - dist
+     - benches/dist/dist.sp, then ``python3 -m pinsize.thd``
+     - pga
+     - fund_v_codeN, thd_pct_codeN (codes 7, 4 and 0), thd_pct
    * - startup
      - benches/startup/startup.sp
      - pga
@@ -126,6 +130,15 @@ pga_bias alone, with ct held at VDD/2 by a source (it is the core's centre tap) 
 
 Device names change in an extracted netlist, so the two device probes will not work there. Before the layout of pga_bias is signed off, the bench must read the same currents another way, for example with replicas of MN3 and MP4 in the bench on the labelled inner nets vbn, vbp_ota and tail. This is listed in signoff/pending.
 
+dist
+----
+
+One run per corner drives codes 7, 4 and 0 in turn with a differential 2 MHz sine. The first input comes from the small-signal gain, and two short transients (two periods each, the second one measured) rescale it from their own fundamental toward 0.15 V peak differential. A third transient of four periods is written out, and pinsize.thd takes its last two periods. The sine starts at the phase where the input coupling (2 pF into 800 kOhm) is already in its steady state, so its 1.6 us time constant needs no settling time.
+
+pinsize.thd reads the output level vout_pk and the tone frequency from cace/pga.yaml, takes the harmonics from a Hann-weighted DFT over whole periods, and prints each code's fundamental, each code's THD over harmonics 2 to 10 and the worst of the three as thd_pct. If any fundamental ends more than 2 % from vout_pk, it prints no THD and exits non-zero, so the run fails. tests/test_thd.py holds it to synthetic tones (a second harmonic of 0.99 % and 1.01 %, a third harmonic, a fundamental 1.9 %, 2.1 % and 3 % off, missing and garbled waveforms, the worst pick in both orders) and to ngspice's own ``fourier`` on the same waveform (0.99985 % against 0.999846 %). On the sf_cold_low run, ``fourier`` of the bench's own waveforms gave 0.0628, 0.7744 and 1.7178 % against 0.0613, 0.7732 and 1.7182 % from pinsize.thd (codes 7, 4 and 0). An 8 us settling time and 500 points a period instead of 200 moved the THD by at most 0.2 % of its value.
+
+The row is missed at code 0 at the eight cold corners (1.72 % worst, sf_cold_low). At that corner and code, node sp (the source of M1 and the drain of M6P) swings from 0.095 to 0.174 V, and M6P's vds minus vdsat reaches -7.3 mV at its current peak (vdsat 102 mV), so M6P enters triode there. M8P stays saturated (331 mV least) but copies M6P's gate voltage, so it expands. Code 4 keeps 20.6 mV and code 7 38.6 mV at the same corner. These device figures come from a scratch copy of the bench with device probes, whose THD equals the bench's.
+
 startup
 -------
 
@@ -136,7 +149,7 @@ On the schematic every corner settles, at most 11.2 us after a 1 us ramp (sf_col
 Schematic-level results
 -----------------------
 
-From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit f884eb8 (first-pass sizing), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
+From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit f884eb8 (first-pass sizing; dist and startup with the files of 762b4bb and 2377576 on the same sizing), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row but output_thd is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
 
 .. list-table::
    :header-rows: 1
@@ -191,6 +204,16 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - 17.19
      - fs_hot_low
      - 0.21 to 17.19
+   * - output_thd (%)
+     - at most 1
+     - 1.72 (missed)
+     - sf_cold_low, code 0
+     - code 0 0.40 to 1.72, over 1 % at the 8 cold corners; code 4 at most 0.78, code 7 at most 0.06
+   * - startup
+     - 1
+     - 1
+     - every corner and ramp
+     - settled at most 11.2 us after a 1 us ramp (sf_cold_low), by the end of every 1 ms ramp
    * - vcm_ref (mV)
      - at most 20
      - 10.10
@@ -519,3 +542,6 @@ Each bench on two cores (``taskset -c 0,1 signoff sim signoff/pga.toml BENCH --s
    * - startup
      - 21 corners x 2 ramps
      - 42
+   * - dist
+     - 21 corners
+     - 202
