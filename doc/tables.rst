@@ -4,7 +4,7 @@ gm/ID tables and the lookup check
 Tables
 ------
 
-`pinsize tables` (`make tables`) sweeps each of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss, ff, sf and fs and at 0, 27 and 85 C, one ngspice process a run, 60 runs in all. Every run puts all lengths of its device in parallel on one set of sources and sweeps VGS (0 to 1.2 V in 10 mV steps), VDS (25 mV to 1.2 V in 25 mV steps, with the midpoints from 37.5 to 387.5 mV near the saturation edge) and VSB (0 to 0.6 V in 0.1 V steps). The device is one 5 um finger with the diffusion geometry that pinsize writes into its netlists.
+`pinsize tables` (`make tables`) sweeps each of nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at tt, ss, ff, sf and fs and at 0, 27 and 85 C, 60 tables in all. One ngspice process serves each device and corner, 20 processes in all. It loads the models once and sweeps the temperatures in turn, with `option temp` set before the sweeps of each, and only the temperatures whose tables are missing or stale are swept. Every process puts all lengths of its device in parallel on one set of sources and sweeps VGS (0 to 1.2 V in 10 mV steps), VDS (25 mV to 1.2 V in 25 mV steps, with the midpoints from 37.5 to 387.5 mV near the saturation edge) and VSB (0 to 0.6 V in 0.1 V steps). The device is one 5 um finger with the diffusion geometry that pinsize writes into its netlists.
 
 .. list-table::
    :header-rows: 1
@@ -18,25 +18,25 @@ Tables
 
 A table is rebuilt when its fingerprint (the model files, the grid, the lengths, the finger width and the pinsize version) changes. The lookup interpolates linearly in VSB, VDS and VGS, on the logarithm of id, gm, gds and gmbs, at a tabulated length only, and raises an error that names the device and the axis outside the grid.
 
-Build time on this machine, for a fresh folder at commit e2a876c:
+Build time on two cores for an empty folder, from `taskset -c 0,1 python3 -m pinsize.cli tables --out build/tables_new --workers 2`. The same command with pinsize/tables.py of commit e2a876c (one process a table, unchanged up to commit 2377576) gives the first row. We ran the two builds back to back, old code first, twice. No other process was seen on cores 0 and 1 during either pair. The pairs differ by up to a fifth, so a new time compares only with the old time of its own pair.
 
 .. list-table::
    :header-rows: 1
 
-   * - workers
-     - runs
-     - wall time
-     - CPU time
-   * - 8 (8 cores)
+   * - code
+     - ngspice processes
+     - wall time (first pair, second pair)
+     - CPU time (first pair, second pair)
+   * - one process a table (e2a876c)
      - 60
-     - 1 min 03 s
-     - 7 min 37 s
-   * - 2
-     - 60
-     - 4 min 09 s
-     - 7 min 57 s
+     - 4 min 05 s, 4 min 56 s
+     - 8 min 06 s, 9 min 44 s
+   * - one process a device and corner
+     - 20
+     - 2 min 52 s, 2 min 59 s
+     - 5 min 35 s, 5 min 51 s
 
-A run takes 7.2 to 8.7 s, most of it reading the models. The 60 tables take 562 MB in build/tables, which is never committed.
+A process takes 14 to 22 s for its three temperatures, where a one-temperature process of the old code took 7 to 13 s, about half of it loading the models. In each pair the 60 tables of the new build are byte for byte the same as those of the old build, so a temperature set by `option temp` gives exactly what a deck of its own with `.temp` gives. The 60 tables take 562 MB in build/tables, which is never committed.
 
 The lookup check
 ----------------

@@ -97,20 +97,20 @@ def dc_command(vds_sweep):
     return f"dc vg {g0:g} {g1:g} {gs:g} vd {d0:g} {d1:g} {ds:g}"
 
 
-def raw_name(vsb_index, sweep_index):
-    return f"vsb{vsb_index}_sweep{sweep_index}.raw"
+def raw_name(temp, vsb_index, sweep_index):
+    return f"temp{temp}_vsb{vsb_index}_sweep{sweep_index}.raw"
 
 
 def instance_vector(index, device, quantity):
     return f"@m.x{index}.msky130_fd_pr__{device}[{quantity}]"
 
 
-def deck(device, corner, temp, kit):
+def deck(device, corner, temps, kit):
     pmos = device.startswith("pfet")
     lines = [
-        f"* gm/ID sweep of sky130_fd_pr__{device}, {corner}, {temp} C, W = {TABLE_FINGER_W:g} um, nf = 1",
+        f"* gm/ID sweep of sky130_fd_pr__{device}, {corner}, {', '.join(map(str, temps))} C,"
+        f" W = {TABLE_FINGER_W:g} um, nf = 1",
         f".lib \"{model_dir(kit) / 'sky130.lib.spice'}\" {corner}",
-        f".temp {temp}",
         source_line("vg", "g", 0, pmos, False),
         source_line("vd", "d", VDS[0], pmos, False),
         source_line("vb", "b", 0, pmos, True),
@@ -123,10 +123,14 @@ def deck(device, corner, temp, kit):
     vectors += [instance_vector(i, device, q) for i in range(len(LENGTHS[device])) for q in SAVED]
     # ngspice sets its OpenMP thread count from num_threads (2 if unset), overriding OMP_NUM_THREADS
     lines += [".control", "set num_threads=1", "set filetype=binary", "save " + " ".join(vectors)]
-    for vsb_index, vsb in enumerate(VSB):
-        lines.append(f"alter vb dc = {vsb:g}")
-        for sweep_index, sweep in enumerate(VDS_SWEEPS):
-            lines += [dc_command(sweep), f"write {raw_name(vsb_index, sweep_index)}", "destroy all"]
+
+    # The models are loaded once, and every analysis after "option temp" runs at the new temperature
+    for temp in temps:
+        lines.append(f"option temp={temp}")
+        for vsb_index, vsb in enumerate(VSB):
+            lines.append(f"alter vb dc = {vsb:g}")
+            for sweep_index, sweep in enumerate(VDS_SWEEPS):
+                lines += [dc_command(sweep), f"write {raw_name(temp, vsb_index, sweep_index)}", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -188,8 +192,8 @@ def check_axis(values, expected, what, path):
         raise TableError(f"{path}: {what} does not follow the table grid")
 
 
-def collect(device, folder):
-    """Tables of one run as {quantity: array[length, vsb, vds, vgs]} from its raw files."""
+def collect(device, temp, folder):
+    """Tables of one temperature as {quantity: array[length, vsb, vds, vgs]} from its raw files."""
     pmos = device.startswith("pfet")
     sign = -1.0 if pmos else 1.0
     shape = (len(LENGTHS[device]), len(VSB), len(VDS), len(VGS))
@@ -197,7 +201,7 @@ def collect(device, folder):
 
     for vsb_index, vsb in enumerate(VSB):
         for sweep_index, sweep in enumerate(VDS_SWEEPS):
-            path = folder / raw_name(vsb_index, sweep_index)
+            path = folder / raw_name(temp, vsb_index, sweep_index)
             vectors = read_raw(path)
             vds = np.array(sweep_values(*sweep)) * UNIT
             columns = np.searchsorted(VDS, vds)
@@ -242,13 +246,8 @@ def write_table(path, device, corner, temp, tables, stamp):
         lengths=np.array(LENGTHS[device]), vgs=VGS, vds=VDS, vsb=VSB,
         finger_w=np.array(TABLE_FINGER_W), fingerprint=np.array(stamp), version=np.array(__version__),
     )
-    partial = path.with_name(path.name + ".part")
-    try:
-        with open(partial, "wb") as stream:
-            np.savez_compressed(stream, **arrays)
-        os.replace(partial, path)
-    finally:
-        partial.unlink(missing_ok=True)
+    with open(path, "wb") as stream:
+        np.savez_compressed(stream, **arrays)
 
 
 def is_current(path, device, corner, temp, stamp):
@@ -274,42 +273,77 @@ class Run:
     def name(self):
         return f"{self.device}_{self.corner}_{self.temp}"
 
+
+@dataclass
+class Job:
+    """One ngspice process, which sweeps one device at one corner for every temperature of its runs."""
+    device: str
+    corner: str
+    runs: list
+    start: float = 0.0
+    end: float = 0.0
+
+    @property
+    def name(self):
+        return f"{self.device}_{self.corner}"
+
     @property
     def label(self):
-        return f"{self.device} {self.corner} {self.temp} C"
+        return f"{self.device} {self.corner} {', '.join(str(run.temp) for run in self.runs)} C"
+
+
+def group(runs):
+    """Jobs of the runs, one for each device and corner, temperatures in the order of the runs."""
+    jobs = {}
+    for run in runs:
+        jobs.setdefault((run.device, run.corner), Job(run.device, run.corner, [])).runs.append(run)
+    return list(jobs.values())
 
 
 LOG_ERROR = re.compile(r"\berror\b", re.IGNORECASE)
 
 
-def simulate(run, kit, runs_dir, stamp, ngspice):
-    folder = runs_dir / run.name
+def simulate(job, kit, runs_dir, stamp, ngspice):
+    folder = runs_dir / job.name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    (folder / "deck.spice").write_text(deck(run.device, run.corner, run.temp, kit))
+    (folder / "deck.spice").write_text(deck(job.device, job.corner, [run.temp for run in job.runs], kit))
 
-    run.start = time.monotonic()
+    job.start = time.monotonic()
     env = dict(os.environ, OMP_NUM_THREADS="1")
     log = folder / "ngspice.log"
     with open(log, "w") as stream:
         result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=folder, env=env,
                                 stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode:
-        raise TableError(f"run {run.name}: ngspice exited with {result.returncode} (see {log})")
+        raise TableError(f"run {job.name}: ngspice exited with {result.returncode} (see {log})")
     for line in log.read_text(errors="replace").splitlines():
         if LOG_ERROR.search(line):
-            raise TableError(f"run {run.name}: ngspice reported {line.strip()!r} (see {log})")
+            raise TableError(f"run {job.name}: ngspice reported {line.strip()!r} (see {log})")
 
+    # Every table is written aside first and none replaces its file until all temperatures are read
+    partials = []
     try:
-        tables = collect(run.device, folder)
-    except TableError as error:
-        raise TableError(f"run {run.name}: {error}") from None
-    write_table(run.path, run.device, run.corner, run.temp, tables, stamp)
+        for run in job.runs:
+            try:
+                tables = collect(run.device, run.temp, folder)
+            except TableError as error:
+                raise TableError(f"run {run.name}: {error}") from None
+            partial = run.path.with_name(run.path.name + ".part")
+            partials.append(partial)
+            write_table(partial, run.device, run.corner, run.temp, tables, stamp)
+        for run, partial in zip(job.runs, partials):
+            os.replace(partial, run.path)
+    finally:
+        for partial in partials:
+            partial.unlink(missing_ok=True)
+
     for path in folder.glob("*.raw"):
         path.unlink()
-    run.end = time.monotonic()
-    run.built = True
-    return run
+    job.end = time.monotonic()
+    for run in job.runs:
+        run.start, run.end, run.built = job.start, job.end, True
+    return job
 
 
 def build_tables(tables_dir="build/tables", devices=DEVICES, corners=CORNERS, temps=TEMPS,
@@ -342,13 +376,13 @@ def build_tables(tables_dir="build/tables", devices=DEVICES, corners=CORNERS, te
 
     done = 0
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, run, kit, tables_dir / "runs", prints[run.device], ngspice)
-                   for run in todo]
+        futures = [pool.submit(simulate, job, kit, tables_dir / "runs", prints[job.device], ngspice)
+                   for job in group(todo)]
         try:
             for future in as_completed(futures):
-                run = future.result()
-                done += 1
-                report(f"tables: {done} of {len(todo)} built ({run.label}, {run.end - run.start:.1f} s)")
+                job = future.result()
+                done += len(job.runs)
+                report(f"tables: {done} of {len(todo)} built ({job.label}, {job.end - job.start:.1f} s)")
         except BaseException:
             for future in futures:
                 future.cancel()
