@@ -1,7 +1,7 @@
 CI step times
 =============
 
-.ci/run prints a line at the start of each step with the time of the step before it. The figures below are from one run of .ci/run on a clean clone of commit b7e7496, with a copy of the shared folder beside it, an empty HOME and CI=true, on this machine (8 cores).
+.ci/run prints a line at the start of each step with the time of the step before it. The figures below are from one run of .ci/run on a clean clone of commit 2317c86, with a copy of the shared folder beside it, an empty HOME and CI=true, pinned to two cores (``taskset -c 0,1``) while other simulations ran on the remaining cores of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -10,16 +10,16 @@ CI step times
      - seconds
    * - install (apt-get, pip)
      - 9
-   * - make test (251 tests; they build reduced gm/ID tables and the pga_gm layout on the way)
-     - 101
-   * - make (views of the four cells, 60 gm/ID tables, opcheck of the whole pga at 21 corners, layout, guard rings)
-     - 112
-   * - signoff run signoff/pga.toml (drc, lvs and pex of pga_gm, the swapped_tables fault in 430 s, the rest open)
-     - 435
+   * - make test (427 tests, 1 expected failure; the tests take 357 s, the rest is the 60 gm/ID tables in 20 ngspice processes)
+     - 532
+   * - make (views, first pass of pga and pga_bias, opcheck of the whole pga at 21 corners, pga_gm layout, guard rings, typical gain table)
+     - 384
+   * - signoff run signoff/pga.toml (drc, lvs and pex of pga_gm, rebuilt, the swapped_tables fault at the 8 ss and ff corners in 108 s, the rest open)
+     - 113
    * - total
-     - 657
+     - 1038
 
-The run ended with SIGNOFF OPEN and exit 0. signoff runs each fault on one core and runs opcheck twice there (clean and faulted), so the fault entry costs about the same on a 2-core machine, where the tables take about four times as long (doc/tables.rst). Every later CI run prints the same step lines, so its log gives the times of that landing.
+The run ended with SIGNOFF OPEN and exit 0. The earlier run of commit b7e7496 on 8 cores took 657 s, 430 s of it the swapped_tables fault at all 21 corners. While the layout of the whole pga is missing, ``signoff run`` simulates none of the benches, so the time after extraction must be measured again when the layout lands. Every later CI run prints the same step lines, so its log gives the times of that landing.
 
 Sign-off benches on two cores
 -----------------------------
