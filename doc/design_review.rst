@@ -129,7 +129,7 @@ A reading of the changed plan found four more faults, all fixed in the plan.
    * - 11
      - The output level row was set without its current: 0.2 V peak differential takes each M8 to 88 % of k I1 at load word 0111.
      - The level is 0.15 V peak differential (66 % of k I1), code 0 is a headroom fix with no extra current, and any current added for a row names the line that pays for it.
-     - The dist bench at all 21 corners: code 0 misses at the cold corners on the first-pass schematic (doc/pga_benches.rst). The design attempts on code 0 are recorded in doc/output_level.rst.
+     - The dist bench at all 21 corners: code 0 misses at the cold corners on the first-pass schematic (doc/pga_benches.rst). The design attempts on code 0 are not recorded yet.
      - pga:spec:output_thd
    * - 12
      - A distortion bench that set its input from the small-signal gain drove code 0 to 0.226 to 0.230 V instead of the level.
