@@ -72,6 +72,7 @@ layout: $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
 
 build/gds/%.gds: layout/%.tcl build/%/params.tcl
 	mkdir -p build/gds build/magic
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/magic/$*.log 2>&1 \
 		|| { tail -30 build/magic/$*.log; exit 1; }
 	test -s $@

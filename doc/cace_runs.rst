@@ -78,7 +78,7 @@ Three parameters of pga do not run. dist and startup have no bench, and CACE sto
 Results
 -------
 
-The runs are build/cace/pga_bias/runs/RUN_2026-12-23_16-04-19 (33 s) and build/cace/pga/runs/RUN_2026-12-23_16-04-53 (4 min 24 s), both from ``make cace`` on 8 cores with 3 jobs. The worst values below come from the .data files of the run folders (six significant digits). The corner names are those of signoff/pga.toml. Every row passes in CACE. The two stretch rows (``fail: false``) miss their limit, and CACE reports them without failing.
+The runs are build/cace/pga_bias/runs/RUN_2026-12-23_23-29-33 and build/cace/pga/runs/RUN_2026-12-23_23-30-04 (4 min 32 s for both), from ``make cace`` on 8 cores with 3 jobs, on the sizing with the swing rule of doc/output_level.rst. The worst values below come from CACE's summary.md of each run (three decimals). The corner names are those of signoff/pga.toml. Every row passes in CACE. The two stretch rows (``fail: false``) miss their limit, and CACE reports them without failing.
 
 .. list-table::
    :header-rows: 1
@@ -91,12 +91,12 @@ The runs are build/cace/pga_bias/runs/RUN_2026-12-23_16-04-19 (33 s) and build/c
    * - amp
      - gain_max
      - at least 18 dB
-     - 19.263 dB
+     - 19.133 dB
      - fs_hot_low
    * - amp
      - gain_min
      - at most 4 dB
-     - 3.35232 dB
+     - 3.336 dB
      - sf_cold_low
    * - amp
      - monotonic
@@ -106,42 +106,42 @@ The runs are build/cace/pga_bias/runs/RUN_2026-12-23_16-04-19 (33 s) and build/c
    * - amp
      - bandwidth
      - at least 4 MHz
-     - 5.09771 MHz
+     - 5.129 MHz
      - sf_hot_nom
    * - amp
      - supply_current
      - at most 150 uA
-     - 121.782 uA
+     - 121.800 uA
      - fs_hot_nom
    * - amp
      - cmrr (stretch)
      - at least 40 dB
-     - 13.9974 dB, missed
-     - ss_cold_low
+     - 15.164 dB, missed
+     - sf_cold_nom
    * - amp
      - psrr (stretch)
      - at least 40 dB
-     - 0.529618 dB, missed
+     - 1.580 dB, missed
      - ff_hot_nom
    * - amp
      - output_cm
      - at most 50 mV
-     - 17.1855 mV
+     - 22.154 mV
      - fs_hot_low
    * - noise
      - noise
      - at most 40 nV/rtHz
-     - 28.5808 nV/rtHz
-     - ss_hot_low
+     - 30.496 nV/rtHz
+     - ff_hot_low
    * - bias
      - vcm_ref
      - at most 20 mV
-     - 10.0955 mV
+     - 10.095 mV
      - the five cold_nom corners (equal to six digits)
    * - loop
      - cmfb_phase_margin
      - at least 45 deg
-     - 70.8644 deg
+     - 80.498 deg
      - sf_hot_nom
    * - mc
      - mc_yield
@@ -149,11 +149,11 @@ The runs are build/cace/pga_bias/runs/RUN_2026-12-23_16-04-19 (33 s) and build/c
      - 1 (40 of 40 samples pass)
      - tt, 1.08 V, 27 C
 
-pga_bias has one row, bias_current (stretch, no limit). CACE gives 7.66476 uA at sf_cold_low as the minimum, 9.708 uA as the median of the 20 corners and 11.8802 uA at fs_hot_nom as the maximum. The spread (maximum - minimum) / median is 43 %, far above the 10 % aim.
+pga_bias has one row, bias_current (stretch, no limit). CACE gives 7.665 uA at sf_cold_low as the minimum, 9.708 uA as the median of the 20 corners and 11.880 uA at fs_hot_nom as the maximum. The spread (maximum - minimum) / median is 43 %, far above the 10 % aim.
 
 Comparison with signoff
 -----------------------
 
-We ran ``signoff sim signoff/pga.toml amp --schematic --corner ss_cold_low`` (run in build/signoff/pga.sim.amp/spec/amp/ss_cold_low, 9 s). Its gain_max is 20.1103 dB. CACE's run_01 of the amp parameter (ss, 0 C, 1.08 V) in RUN_2026-12-23_16-04-53 wrote 20.1103 dB, so the two agree to the six digits CACE keeps. The other seven amp figures agree to the printed digits as well. The largest difference is in bandwidth, 5.24794 MHz in CACE against 5.247937 MHz in signoff, a difference of 3 Hz that comes from rounding CACE's data line.
+Every worst value of these runs equals the worst value of ``signoff sim signoff/pga.toml BENCH --schematic`` on the same sizing to the three decimals CACE prints (doc/pga_benches.rst), and the corners of the worst are those of signoff. On the earlier sizing (f884eb8) we also compared single runs. We ran ``signoff sim signoff/pga.toml amp --schematic --corner ss_cold_low`` (run in build/signoff/pga.sim.amp/spec/amp/ss_cold_low, 9 s). Its gain_max is 20.1103 dB. CACE's run_01 of the amp parameter (ss, 0 C, 1.08 V) in RUN_2026-12-23_16-04-53 wrote 20.1103 dB, so the two agree to the six digits CACE keeps. The other seven amp figures agree to the printed digits as well. The largest difference is in bandwidth, 5.24794 MHz in CACE against 5.247937 MHz in signoff, a difference of 3 Hz that comes from rounding CACE's data line.
 
 The Monte Carlo samples match too. CACE sample N uses seed N, as signoff's sample N does. Every one of the 40 per-sample gain errors printed by tb_mc.sch is within 5e-5 dB of the gain_err_db of the same sample in build/signoff/pga.sim.mc/spec/mc/tt_vdd_1.08_sample_N/post.log. Those signoff runs were already in build/ and were not made for this note.

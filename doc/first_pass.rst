@@ -8,9 +8,9 @@ pga
 
 ``pinsize size --first-pass`` (pinsize/first_pass.py) sizes pga_gm and pga_core from cace/pga.yaml. From the datasheet it takes the limits of gain_max, gain_min and bandwidth, the load (cl), the signal frequency (f_gain), the lower band edge (f_band), the output level of the THD row (vout_pk) and the 21 corners. Transistors come from the gm/ID tables. Resistor units, the coupling capacitor unit, one finger of each switch and the drain junctions that the tables leave out (capbd and cgdo of M8, M12, M14 and an off load switch) come from one direct ngspice run per corner. The load unit is read at two lengths, because its resistance and its body capacitance are linear in its length.
 
-I1 and the source of M1 follow the reference of pga_bias over the corners. The pass takes the branch current of the beta multiplier at each corner from the same tables, with the resistor the pga_bias pass gives it, and scales I1 and the source voltage of M1 by it (and the source voltage also by the load unit's resistance against tt, since the vbi replica is res_high_po too).
+I1 follows the reference of pga_bias over the corners. The pass takes the branch current of the beta multiplier at each corner from the same tables, with the resistor the pga_bias pass gives it, and scales I1 by it. The source of M1, V(S), comes from the vbi replica of pga_bias: MP5A over MP5B on vbp into the diode MN4 (one finger of M1), whose source sits on RV. RV puts the replica's source at 0.18 V at tt and follows the load unit's resistance elsewhere, since both are res_high_po. V(S) is the replica's gate less the gate voltage of M1 at I1, so a lower current per finger in M1 than in MN4 lifts V(S). The rs switch is measured at sources from 0.10 to 0.40 V and read at each corner's V(S), because its on-resistance nearly doubles from 0.18 to 0.24 V at fs, 85 C, 1.08 V.
 
-The choices the equations do not set are named constants: k = 2, two Rs units a side at rs = 1 (the fewest that the input pair's centroid takes), code 7 at 20.0 dB at tt (the top of the code table), the output pole at 1.25 times the bandwidth row at tt, a 10 dB rs step and 2.5 dB load steps, the peak signal current of M8 at most 0.75 of k I1, gm/ID of 21.5 S/A for M1 and 15 S/A for M6, 5 uA a 5/1 finger on vbp, 0.5 uA a 5/1 finger on vfb, a 3 uA trim, the switches at 5 % of what they switch, the high-pass corner at 1/15 of the lower band edge, 0.2 dB for the coupling divider and 6 nV/rtHz at each gate from its bias resistor.
+The choices the equations do not set are named constants: k = 2, two Rs units a side at rs = 1 (the fewest that the input pair's centroid takes), code 7 at 20.0 dB at tt (the top of the code table), the output pole at 1.25 times the bandwidth row at tt, a 10 dB rs step and 2.5 dB load steps, the peak signal current of M8 at most 0.75 of k I1, gm/ID of 15 S/A for M6 with M6 and M8 at L = 0.5 um (doc/output_level.rst), an even finger count for each half of M1, M2, M6 and M8 (their rows are common-centroid), 5 uA a 5/1 finger on vbp, 0.5 uA a 5/1 finger on vfb, a 3 uA trim, the load switches at 5 % of their pair and the rs switch at 2.5 % of the inner units, the high-pass corner at 1/15 of the lower band edge, 0.2 dB for the coupling divider and 6 nV/rtHz at each gate from its bias resistor.
 
 The equations are solved in this order, and the whole order is repeated six times because the later steps feed the earlier ones:
 
@@ -22,32 +22,32 @@ The equations are solved in this order, and the whole order is repeated six time
      - result
      - hand sizing
    * - M1, M6, M8, M2
-     - fingers = I1 / (current of a finger at the gm/ID choice, tt); M8 = k M6; M2 = I1 / 5 uA
-     - 4, 2, 4, 2 fingers
+     - fingers = I1 / (current of a finger at the gm/ID choice, tt), rounded up to even; M8 = k M6; M2 = I1 / 5 uA
+     - 6, 2, 4, 2 fingers (M1 at 22.5 S/A from the swing rule)
      - 4, 2, 4, 2
    * - M12, M14
      - M12 = (I(M8) at VDD/2 + 3 uA) / 5 uA, rounded up; M14 = (5 uA M12 - I(M8)) / 0.5 uA
-     - 5 and 7 fingers (I(M8) 21.4 uA at tt)
+     - 5 and 6 fingers
      - 5 and 7
    * - fixed pair
      - units = units x 10^((20.0 dB - code 7 at tt) / 20), code 7 = 2 k' a_f d abs(Z) / (Rs + 2 r_s) with its loss terms
-     - 15 units
+     - 14 units
      - 15
    * - load unit
      - R = 1 / (2 pi f_p C_out - g_out) / units, f_p = 5 MHz at tt, C_out with the load, the drain junctions, the switches and the units
-     - 3.035 um long (0.98 kOhm at tt)
+     - 3.435 um long
      - 3.2 um (1.015 kOhm)
    * - pairs
      - each pair's conductance for abs(Y) 2.5 dB above the setting before it, Y = G + g_out + j w C_out, less half its switch
-     - 35, 27, 21, 16 units
+     - 32, 25, 19, 14 units
      - 35, 27, 21, 16
    * - load switches
      - fingers = R(finger) / (5 % of the pair) at ss, 0 C, 1.08 V
-     - 10, 12, 16, 21
+     - 10, 12, 16, 22
      - 9, 12, 15, 20
    * - MSW
-     - fingers = R(finger) / (5 % of the inner units), worst corner
-     - 3
+     - fingers = R(finger at V(S)) / (2.5 % of the inner units), worst corner
+     - 7
      - 4
    * - inner Rs units
      - (Rs at rs = 0 + 2 r_s) = 10^(10/20) (Rs at rs = 1 + 2 r_s)
@@ -66,12 +66,40 @@ The equations are solved in this order, and the whole order is repeated six time
      - 8 units (800 kOhm)
      - 8
 
-The pass then refuses a sizing that leaves a device of the signal path under 50 mV of saturation margin at ss, 0 C, 1.08 V, an M14 under 1 uA at any corner, code 7 under the gain_max row or code 0 over the gain_min row at any corner, or codes out of order. It writes build/pga/sizing.toml, with the figures it found in [origin], and build/pga/first_pass.csv, the gain of every code, the output pole, the trim and the loss terms at every corner.
+After the coupling capacitor, each round applies the swing rule of doc/output_level.rst. It takes codes 0 and 4 at the output level of the THD row at every corner and steps M1's gm/ID up from 21.5 S/A, 1 S/A at a time, while M6 keeps under 20 mV of vds minus vdsat at its signal peak.
+
+The pass then refuses a sizing that leaves a device of the signal path under 50 mV of saturation margin at ss, 0 C, 1.08 V, any device of the signal path under 20 mV at the signal peaks of codes 0 and 4 at any corner, an M14 under 1 uA at any corner, code 7 under the gain_max row or code 0 over the gain_min row at any corner, or codes out of order. It writes build/pga/sizing.toml, with the figures it found in [origin], and build/pga/first_pass.csv, the gain of every code, the output pole, the trim and the loss terms at every corner.
 
 Against ngspice
 ~~~~~~~~~~~~~~~
 
 An AC run of the whole pga schematic (pga_core with the first-pass pga_bias, 2 pF on each output, deck ``ac_deck`` of tests/test_first_pass.py) against build/pga/first_pass.csv, both on the sizing of commit cb59ef4. tests/test_first_pass.py holds code 7 within 0.3 dB at tt and at fs, 85 C, 1.08 V, and carries ss, 0 C, 1.08 V as a listed miss.
+
+That table predates the swing rule. On the current sizing, with V(S) from the replica and MSW read at V(S), the same comparison gives the figures below (``ac_deck`` of tests/test_first_pass.py against ``predicted``). The test now holds code 7 within 0.3 dB at all three corners. Before MSW was read at V(S), the pass read code 7 0.61 dB high at fs, 85 C, 1.08 V.
+
+.. list-table:: Code 7 and code 0 at 2 MHz (dB), current sizing
+   :header-rows: 1
+
+   * - corner
+     - code 7, pass
+     - code 7, AC run
+     - code 0, pass
+     - code 0, AC run
+   * - tt
+     - 19.93
+     - 19.93
+     - 2.63
+     - 2.83
+   * - fs_hot_low
+     - 19.12
+     - 19.09
+     - 2.27
+     - 2.41
+   * - ss_cold_low
+     - 19.78
+     - 19.82
+     - 2.82
+     - 3.05
 
 .. list-table:: Code 7 and code 0 at 2 MHz (dB), and the output pole of the pass (MHz)
    :header-rows: 1

@@ -135,9 +135,9 @@ dist
 
 One run per corner drives codes 7, 4 and 0 in turn with a differential 2 MHz sine. The first input comes from the small-signal gain, and two short transients (two periods each, the second one measured) rescale it from their own fundamental toward 0.15 V peak differential. A third transient of four periods is written out, and pinsize.thd takes its last two periods. The sine starts at the phase where the input coupling (2 pF into 800 kOhm) is already in its steady state, so its 1.6 us time constant needs no settling time.
 
-pinsize.thd reads the output level vout_pk and the tone frequency from cace/pga.yaml, takes the harmonics from a Hann-weighted DFT over whole periods, and prints each code's fundamental, each code's THD over harmonics 2 to 10 and the worst of the three as thd_pct. If any fundamental ends more than 2 % from vout_pk, it prints no THD and exits non-zero, so the run fails. tests/test_thd.py holds it to synthetic tones (a second harmonic of 0.99 % and 1.01 %, a third harmonic, a fundamental 1.9 %, 2.1 % and 3 % off, missing and garbled waveforms, the worst pick in both orders) and to ngspice's own ``fourier`` on the same waveform (0.99985 % against 0.999846 %). On the sf_cold_low run, ``fourier`` of the bench's own waveforms gave 0.0628, 0.7744 and 1.7178 % against 0.0613, 0.7732 and 1.7182 % from pinsize.thd (codes 7, 4 and 0). An 8 us settling time and 500 points a period instead of 200 moved the THD by at most 0.2 % of its value.
+pinsize.thd reads the output level vout_pk and the tone frequency from cace/pga.yaml, takes the harmonics from a Hann-weighted DFT over whole periods, and prints each code's fundamental, each code's THD over harmonics 2 to 10 and the worst of the three as thd_pct. If any fundamental ends more than 2 % from vout_pk, it prints no THD and exits non-zero, so the run fails. tests/test_thd.py holds it to synthetic tones (a second harmonic of 0.99 % and 1.01 %, a third harmonic, a fundamental 1.9 %, 2.1 % and 3 % off, missing and garbled waveforms, the worst pick in both orders) and to ngspice's own ``fourier`` on the same waveform (0.99985 % against 0.999846 %). On the sf_cold_low run of the earlier sizing (f884eb8), ``fourier`` of the bench's own waveforms gave 0.0628, 0.7744 and 1.7178 % against 0.0613, 0.7732 and 1.7182 % from pinsize.thd (codes 7, 4 and 0). An 8 us settling time and 500 points a period instead of 200 moved the THD by at most 0.2 % of its value.
 
-The row is missed at code 0 at the eight cold corners (1.72 % worst, sf_cold_low). At that corner and code, node sp (the source of M1 and the drain of M6P) swings from 0.095 to 0.174 V, and M6P's vds minus vdsat reaches -7.3 mV at its current peak (vdsat 102 mV), so M6P enters triode there. M8P stays saturated (331 mV least) but copies M6P's gate voltage, so it expands. Code 4 keeps 20.6 mV and code 7 38.6 mV at the same corner. These device figures come from a scratch copy of the bench with device probes, whose THD equals the bench's.
+The row is met at every corner (0.60 % worst, ss_cold_low, code 4). Code 0 had missed it at the eight cold corners with the earlier sizing (1.72 %, sf_cold_low), where M6P left saturation at its current peak. doc/output_level.rst gives the analysis of both codes, the attempts and the swing rule that the first pass now applies.
 
 startup
 -------
@@ -149,7 +149,7 @@ On the schematic every corner settles, at most 11.2 us after a 1 us ramp (sf_col
 Schematic-level results
 -----------------------
 
-From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit f884eb8 (first-pass sizing; dist and startup with the files of 762b4bb and 2377576 on the same sizing), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row but output_thd is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
+From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit @DESIGN@ (first-pass sizing with the swing rule of doc/output_level.rst), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
 
 .. list-table::
    :header-rows: 1
@@ -161,14 +161,14 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - range over the corners
    * - gain_max (dB)
      - at least 18
-     - 19.26
+     - 19.13
      - fs_hot_low
-     - 19.26 to 20.48
+     - 19.13 to 20.13
    * - gain_min (dB)
      - at most 4
-     - 3.35
+     - 3.34
      - sf_cold_low
-     - 2.40 to 3.35
+     - 2.42 to 3.34
    * - monotonic
      - 1
      - 1
@@ -176,44 +176,44 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - 1
    * - bandwidth (MHz)
      - at least 4
-     - 5.10
+     - 5.13
      - sf_hot_nom
-     - 5.10 to 5.30
+     - 5.13 to 5.34
    * - noise (nV/rtHz)
      - at most 40
-     - 28.58
-     - ss_hot_low
-     - 23.38 to 28.58
+     - 30.50
+     - ff_hot_low
+     - 25.59 to 30.50
    * - supply_current (uA)
      - at most 150
-     - 121.78
+     - 121.80
      - fs_hot_nom
-     - 82.56 to 121.78
+     - 82.59 to 121.80
    * - cmfb_phase_margin (deg)
      - at least 45
-     - 70.86
+     - 80.50
      - sf_hot_nom
-     - 70.86 to 88.02
+     - 80.50 to 97.34
    * - mc_yield
      - at least 0.95
      - 1 (40 of 40)
      - tt, 1.08 V
-     - worst gain error 0.41 dB, common mode -10.6 to +39.7 mV
+     - worst gain error 0.61 dB, common-mode error at most 40.7 mV
    * - output_cm (mV)
      - at most 50
-     - 17.19
+     - 22.15
      - fs_hot_low
-     - 0.21 to 17.19
+     - 0.13 to 22.15
    * - output_thd (%)
      - at most 1
-     - 1.72 (missed)
-     - sf_cold_low, code 0
-     - code 0 0.40 to 1.72, over 1 % at the 8 cold corners; code 4 at most 0.78, code 7 at most 0.06
+     - 0.60
+     - ss_cold_low, code 4
+     - 0.17 to 0.60; code 0 at most 0.52, code 7 at most 0.05
    * - startup
      - 1
      - 1
      - every corner and ramp
-     - settled at most 11.2 us after a 1 us ramp (sf_cold_low), by the end of every 1 ms ramp
+     - settled at most 11.1 us after a 1 us ramp (sf_cold_low), by the end of every 1 ms ramp
    * - vcm_ref (mV)
      - at most 20
      - 10.10
@@ -221,21 +221,21 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - 9.90 to 10.10
    * - cmrr (dB, stretch)
      - at least 40
-     - 14.00
-     - ss_cold_low
-     - 14.00 to 19.58
+     - 15.16
+     - sf_cold_nom
+     - 15.16 to 18.45
    * - psrr (dB, stretch)
      - at least 40
-     - 0.53
+     - 1.58
      - ff_hot_nom
-     - 0.53 to 12.86
+     - 1.58 to 13.88
    * - bias_current (uA, stretch)
      - 10 within 10 %
      - 7.66 and 11.88
      - sf_cold_low, fs_hot_nom
      - -20 % to +25 % of 9.53 at tt
 
-By corner (worst code where the row picks one, and the worse vcm_ref load):
+By corner (worst code where the row picks one, and the worse vcm_ref load). The table is written by ``python3 doc/corner_table.py`` from the run folders of the runs above:
 
 .. list-table::
    :header-rows: 1
@@ -248,270 +248,292 @@ By corner (worst code where the row picks one, and the worse vcm_ref load):
      - idd uA
      - PM deg
      - vocm mV
+     - THD %
      - vcm_ref mV
      - ibias uA
      - CMRR dB
      - PSRR dB
    * - tt
-     - 20.31
-     - 2.81
-     - 5.22
-     - 25.01
-     - 99.15
-     - 76.78
-     - 3.46
+     - 19.97
+     - 2.84
+     - 5.25
+     - 27.14
+     - 99.19
+     - 85.10
+     - 4.91
+     - 0.31
      - 10.10
      - 9.53
-     - 16.33
-     - 6.28
+     - 16.21
+     - 7.36
    * - tt_cold_low
-     - 20.16
-     - 2.88
-     - 5.26
-     - 23.81
-     - 86.39
-     - 76.75
-     - 5.74
+     - 19.89
+     - 2.90
+     - 5.30
+     - 25.67
+     - 86.40
+     - 86.17
+     - 5.71
+     - 0.54
      - 10.08
      - 8.11
-     - 14.82
-     - 12.04
+     - 15.37
+     - 13.17
    * - tt_cold_nom
-     - 20.44
-     - 2.92
-     - 5.25
-     - 23.60
-     - 91.03
-     - 73.45
-     - 5.94
+     - 20.11
+     - 2.96
+     - 5.29
+     - 25.68
+     - 91.07
+     - 82.40
+     - 8.71
+     - 0.41
      - 10.10
      - 8.68
-     - 15.34
-     - 10.61
+     - 15.50
+     - 11.68
    * - tt_hot_low
-     - 19.60
-     - 2.52
-     - 5.16
-     - 28.42
-     - 111.31
-     - 85.84
-     - 12.38
+     - 19.36
+     - 2.51
+     - 5.20
+     - 30.39
+     - 111.33
+     - 94.61
+     - 16.38
+     - 0.24
      - 10.08
      - 10.71
-     - 18.02
-     - 2.10
+     - 17.70
+     - 3.11
    * - tt_hot_nom
-     - 20.02
-     - 2.60
-     - 5.13
-     - 28.09
-     - 116.47
-     - 83.06
-     - 0.21
+     - 19.67
+     - 2.62
+     - 5.16
+     - 30.31
+     - 116.50
+     - 91.64
+     - 1.60
+     - 0.20
      - 10.09
      - 11.34
-     - 18.81
-     - 0.92
+     - 18.09
+     - 1.88
    * - ss_cold_low
-     - 20.11
-     - 3.08
-     - 5.25
-     - 23.96
-     - 84.17
-     - 77.70
-     - 6.83
+     - 19.85
+     - 3.02
+     - 5.28
+     - 25.64
+     - 84.15
+     - 86.86
+     - 10.26
+     - 0.60
      - 10.08
      - 7.80
-     - 14.00
-     - 12.86
+     - 15.24
+     - 13.88
    * - ss_cold_nom
-     - 20.43
-     - 3.04
-     - 5.25
-     - 23.70
-     - 88.98
-     - 73.42
-     - 4.87
+     - 20.08
+     - 3.02
+     - 5.27
+     - 25.61
+     - 88.99
+     - 82.30
+     - 4.04
+     - 0.46
      - 10.10
      - 8.39
-     - 14.55
-     - 11.93
+     - 15.38
+     - 12.88
    * - ss_hot_low
-     - 19.54
-     - 2.58
-     - 5.15
-     - 28.58
-     - 109.16
-     - 76.78
-     - 14.75
+     - 19.33
+     - 2.53
+     - 5.18
+     - 30.38
+     - 109.15
+     - 86.23
+     - 21.42
+     - 0.26
      - 10.08
      - 10.41
-     - 16.54
-     - 8.81
+     - 16.95
+     - 9.75
    * - ss_hot_nom
-     - 20.01
-     - 2.66
-     - 5.12
-     - 28.18
+     - 19.67
+     - 2.63
+     - 5.14
+     - 30.25
      - 114.45
-     - 78.33
-     - 2.38
+     - 86.33
+     - 7.01
+     - 0.21
      - 10.09
      - 11.06
-     - 17.33
-     - 4.13
+     - 17.35
+     - 5.08
    * - ff_cold_low
-     - 20.23
-     - 2.80
-     - 5.27
-     - 23.64
-     - 88.52
-     - 79.28
-     - 4.20
+     - 19.93
+     - 2.88
+     - 5.33
+     - 25.68
+     - 88.57
+     - 88.50
+     - 0.13
+     - 0.48
      - 10.08
      - 8.40
-     - 15.71
-     - 7.61
+     - 15.52
+     - 8.86
    * - ff_cold_nom
-     - 20.47
-     - 2.85
-     - 5.26
-     - 23.49
-     - 93.05
-     - 81.94
-     - 7.51
+     - 20.13
+     - 2.96
+     - 5.32
+     - 25.74
+     - 93.12
+     - 90.05
+     - 14.59
+     - 0.36
      - 10.10
      - 8.96
-     - 16.67
-     - 2.81
+     - 16.06
+     - 4.00
    * - ff_hot_low
-     - 19.56
-     - 2.46
-     - 5.18
-     - 28.40
-     - 113.89
-     - 86.15
-     - 8.77
+     - 19.32
+     - 2.50
+     - 5.24
+     - 30.50
+     - 113.94
+     - 95.89
+     - 9.79
+     - 0.22
      - 10.08
      - 11.03
-     - 19.11
-     - 1.17
+     - 17.97
+     - 2.23
    * - ff_hot_nom
-     - 19.97
-     - 2.55
-     - 5.15
-     - 28.08
-     - 118.96
-     - 82.38
-     - 3.81
+     - 19.63
+     - 2.61
+     - 5.20
+     - 30.42
+     - 119.02
+     - 91.78
+     - 5.25
+     - 0.18
      - 10.09
      - 11.65
-     - 19.58
-     - 0.53
+     - 18.10
+     - 1.58
    * - sf_cold_low
-     - 20.28
-     - 3.35
-     - 5.22
-     - 24.00
-     - 82.56
-     - 77.44
-     - 1.51
+     - 19.95
+     - 3.34
+     - 5.26
+     - 25.73
+     - 82.59
+     - 86.93
+     - 2.11
+     - 0.54
      - 10.08
      - 7.66
-     - 14.26
-     - 12.68
+     - 15.25
+     - 13.70
    * - sf_cold_nom
-     - 20.48
-     - 3.14
-     - 5.22
-     - 23.81
-     - 87.18
-     - 72.97
-     - 11.40
+     - 20.12
+     - 3.17
+     - 5.26
+     - 25.75
+     - 87.23
+     - 82.19
+     - 14.74
+     - 0.45
      - 10.10
      - 8.23
-     - 14.60
-     - 11.82
+     - 15.16
+     - 12.83
    * - sf_hot_low
-     - 19.79
-     - 2.62
-     - 5.12
-     - 28.52
-     - 107.63
-     - 73.53
-     - 6.25
+     - 19.47
+     - 2.59
+     - 5.16
+     - 30.42
+     - 107.66
+     - 83.83
+     - 9.61
+     - 0.27
      - 10.08
      - 10.30
-     - 16.76
-     - 10.68
+     - 16.77
+     - 11.62
    * - sf_hot_nom
-     - 20.08
-     - 2.67
-     - 5.10
-     - 28.28
-     - 112.50
-     - 70.86
-     - 4.41
+     - 19.70
+     - 2.66
+     - 5.13
+     - 30.39
+     - 112.54
+     - 80.50
+     - 3.34
+     - 0.22
      - 10.09
      - 10.90
-     - 17.13
-     - 9.13
+     - 16.81
+     - 10.12
    * - fs_cold_low
-     - 19.95
-     - 2.75
-     - 5.30
-     - 23.68
+     - 19.76
+     - 2.80
+     - 5.34
+     - 25.63
      - 89.95
-     - 87.35
-     - 12.07
+     - 95.41
+     - 12.87
+     - 0.47
      - 10.08
      - 8.50
-     - 16.20
-     - 2.97
+     - 16.34
+     - 4.14
    * - fs_cold_nom
-     - 20.38
-     - 2.84
-     - 5.29
-     - 23.37
-     - 94.92
-     - 84.89
-     - 2.08
+     - 20.08
+     - 2.90
+     - 5.32
+     - 25.59
+     - 94.94
+     - 92.76
+     - 4.15
+     - 0.36
      - 10.10
      - 9.11
-     - 17.12
-     - 1.49
+     - 16.81
+     - 2.54
    * - fs_hot_low
-     - 19.26
-     - 2.40
-     - 5.23
-     - 28.44
-     - 115.91
-     - 88.02
-     - 17.19
+     - 19.13
+     - 2.42
+     - 5.27
+     - 30.47
+     - 115.92
+     - 97.34
+     - 22.15
+     - 0.22
      - 10.08
      - 11.15
-     - 18.76
-     - 1.65
+     - 18.11
+     - 2.68
    * - fs_hot_nom
-     - 19.90
-     - 2.54
-     - 5.18
-     - 27.90
-     - 121.78
-     - 83.83
-     - 2.03
+     - 19.59
+     - 2.57
+     - 5.21
+     - 30.26
+     - 121.80
+     - 92.61
+     - 4.89
+     - 0.17
      - 10.09
      - 11.88
-     - 19.55
-     - 0.69
+     - 18.45
+     - 1.67
 
 Cross-checks between runs:
 
-- The gain of code 7 at tt is 20.311 dB in the amp bench and 20.311 dB in the noise bench (onoise over inoise), two separate analyses.
-- The output common mode at tt is -3.46 mV in the amp bench and -3.5 mV in ``make oprun`` (doc/pga_oprun.rst), and the supply current 99.15 uA against 99.2 uA.
-- Code 7's bandwidth at tt is 5.22 MHz against the first pass's output pole of 5.0 MHz (doc/first_pass.rst).
+- The gain of code 7 at tt is 19.972 dB in the amp bench and 19.972 dB in the noise bench (onoise over inoise), two separate analyses.
+- The output common mode at tt is -4.91 mV in the amp bench and -4.91 mV in ``make oprun`` (doc/pga_oprun.rst), and the supply current 99.19 uA in both.
+- Code 7's bandwidth at tt is 5.25 MHz against the first pass's output pole of 4.99 MHz (doc/first_pass.rst).
 
-The stretch rows CMRR and PSRR are far from 40 dB. At 2 MHz the common-mode loop has little gain left (its unity-gain frequency is 1.9 to 2.1 MHz), so it does little to hold the output common mode against a common-mode or supply input there. We have not yet traced which devices carry the supply to the outputs. PSRR is least at the fast and hot corners and at code 0, where the differential gain is smallest. Both rows stay in signoff/pending with these figures.
+The stretch rows CMRR and PSRR are far from 40 dB. At 2 MHz the common-mode loop has little gain left (its unity-gain frequency is 1.5 to 1.9 MHz), so it does little to hold the output common mode against a common-mode or supply input there. We have not yet traced which devices carry the supply to the outputs. PSRR is least at the fast and hot corners and at code 0, where the differential gain is smallest. Both rows stay in signoff/pending with these figures.
 
 Bench times
 -----------

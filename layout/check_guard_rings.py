@@ -50,14 +50,6 @@ def read_groups(path, cell):
         if isinstance(gates, bool) or not isinstance(gates, int) or gates <= 0:
             raise CheckError(f"{where} gates must be a positive integer, not {gates!r}")
         groups[name] = (kind, float(length), gates)
-
-    # rings are told apart by kind and gate length only
-    seen = {}
-    for name, (kind, length, _) in groups.items():
-        if (kind, length) in seen:
-            raise CheckError(f"{path}: groups {seen[kind, length]} and {name} of cell {cell} "
-                             "have the same kind and length, so their rings cannot be told apart")
-        seen[kind, length] = name
     return groups
 
 
@@ -126,27 +118,38 @@ def check_cell(layout, cell, groups):
                        for g in (inside & by_kind[k]).each()}
             held.append((kind, inside, lengths))
 
-    # groups
-    failed = 0
+    # groups: rings are told apart by kind and gate length, and groups of one kind and length by gate count
+    verdicts = {}
     grouped = kdb.Region()
-    for name, (kind, length, count) in groups.items():
+    classes = {}
+    for name, (kind, length, _) in groups.items():
+        classes.setdefault((kind, length), []).append(name)
+    for (kind, length), names in classes.items():
         wanted = {(kind, round(length / dbu))}
         matches = []
         for ring_kind, inside, lengths in held:
             # concentric rings around the same gates count once
             if ring_kind == kind and lengths == wanted and all(not (inside ^ m).is_empty() for m in matches):
                 matches.append(inside)
-        found = sum(inside.count() for inside in matches)
-        if not matches:
-            verdict = f"FAIL: no {RING_NAME[kind]} holds only {DEVICE_NAME[kind]} gates of L {length:g} um"
-        elif len(matches) > 1:
-            verdict = f"FAIL: its gates are spread over {len(matches)} rings"
-        elif found != count:
-            verdict = f"FAIL: list says {count} gates"
-        else:
-            verdict = "pass"
+        free = list(matches)
+        for name in names:
+            count = groups[name][2]
+            if not matches:
+                verdicts[name] = (0, f"FAIL: no {RING_NAME[kind]} holds only {DEVICE_NAME[kind]} gates of L {length:g} um")
+            elif len(matches) > len(names):
+                verdicts[name] = (sum(m.count() for m in matches), f"FAIL: its gates are spread over {len(matches)} rings")
+            else:
+                pick = next((m for m in free if m.count() == count), None)
+                if pick is None:
+                    verdicts[name] = (free[0].count() if free else 0, f"FAIL: list says {count} gates")
+                else:
+                    free.remove(pick)
+                    verdicts[name] = (count, "pass")
         for inside in matches:
             grouped += inside
+    failed = 0
+    for name, (kind, _, _) in groups.items():
+        found, verdict = verdicts[name]
         failed += verdict != "pass"
         print(f"{cell.name} {name:<16} {RING_NAME[kind]:<8} {found:4d} gates  {verdict}")
 

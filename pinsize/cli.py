@@ -153,13 +153,16 @@ def size(args):
             codes = sorted(figures[0].gains_db, reverse=True)
             losses = list(figures[0].losses_db)
             margins = list(figures[0].margins)
+            swings = list(figures[0].swings)
             writer.writerow(["corner"] + [f"gain{c}_db" for c in codes] + ["pole_mhz", "trim_ua"]
-                            + [f"{name} (dB)" for name in losses] + [f"margin {name} (V)" for name in margins])
+                            + [f"{name} (dB)" for name in losses] + [f"margin {name} (V)" for name in margins]
+                            + ["source of M1 (V)"] + [f"swing {name} (V)" for name in swings])
             for f in figures:
                 writer.writerow([f.corner] + [f"{f.gains_db[c]:.3f}" for c in codes]
                                 + [f"{f.pole_mhz:.3f}", f"{f.trim_ua:.3f}"]
                                 + [f"{f.losses_db[name]:.3f}" for name in losses]
-                                + [f"{f.margins[name]:.4f}" for name in margins])
+                                + [f"{f.margins[name]:.4f}" for name in margins]
+                                + [f"{f.vs:.4f}"] + [f"{f.swings[name]:.4f}" for name in swings])
         print(f"pinsize size: wrote {table}")
 
 

@@ -6,8 +6,10 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .lookup import TableError
+from . import first_pass_bias as bias
 from .first_pass_bias import reference_ratios
-from .operating import Corner, density_for_gm_id, drain_capacitance, finger_on_resistance, point, unit_values
+from .operating import (Corner, density_for_gm_id, drain_capacitance, finger_on_resistance, point, unit_values,
+                        vgs_for_current)
 from .rules import snap_up
 from .sizing import Entry
 from .tables import TABLE_FINGER_W
@@ -24,20 +26,24 @@ PAIRS = 4
 SWING_SHARE = 0.75           # most of the bias k I1 of M8 that its peak signal current may take
 HIGHPASS_FRACTION = 1 / 15   # input high-pass corner against the lower band edge
 DIVIDER_LOSS_DB = 0.2        # coupling capacitor against the input of M1
+MSW_SOURCES = tuple(0.1 + 0.025 * i for i in range(13))   # V, sources at which MSW is measured
 SWITCH_SHARE = 0.05          # on-resistance of a switch against the units it switches
+MSW_SHARE = 0.025            # the rs switch against the inner units; its resistance rises with V(S) when hot
 SATURATION_MARGIN = 0.050    # V, vds minus vdsat
+SWING_MARGIN = 0.020         # V, vds minus vdsat at the signal peaks of codes 0 and 4, every corner
 TRIM_MINIMUM = 1e-6          # A through each M14 at every corner
 TRIM_TARGET = 3e-6           # A, nominal trim of each half at tt
 VBP_FINGER = 5e-6            # A through a 5/1 um pfet_01v8_lvt finger on vbp
+REPLICA_FINGER = 2.5e-6      # A, a first guess of MP5A over MP5B, two vbp fingers in series
 VFB_FINGER = 0.5e-6          # A through a 5/1 um nfet_01v8 finger on vfb, outputs at VDD/2
-GM_ID_M1 = 21.5              # S/A, near weak inversion for the follower gain and its noise
+GM_ID_M1 = (21.5, 22.5, 23.5, 24.5)   # S/A, the least that meets the swing rule; higher lowers V(M1 gate) - V(S)
 GM_ID_M6 = 15.0              # S/A, lower keeps the noise of M6 and M8 down
 BIAS_NOISE = 6e-9            # V/rtHz at each gate from its bias resistor, at 2 MHz
 ROUNDS = 6                   # fixed-point rounds of the coupled choices
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
-LENGTH = {"M1": 0.5, "M2": 1.0, "M6": 1.0, "M8": 1.0, "M12": 1.0, "M14": 1.0, "SW": 0.35, "MSW": 0.15,
+LENGTH = {"M1": 0.5, "M2": 1.0, "M6": 0.5, "M8": 0.5, "M12": 1.0, "M14": 1.0, "SW": 0.35, "MSW": 0.15,
           "INV": 0.15}
 MODEL = {"M1": "nfet_01v8_lvt", "M2": "pfet_01v8_lvt", "M6": "nfet_01v8", "M8": "nfet_01v8",
          "M12": "pfet_01v8_lvt", "M14": "nfet_01v8", "SW": "pfet_01v8_lvt", "MSW": "nfet_01v8"}
@@ -80,7 +86,9 @@ class Design:
     fingers: dict = field(default_factory=dict)
     c1_units: int = 4
     rb_units: int = 8
-    source_v: float = 0.18
+    source_v: float = 0.18   # V, source of the vbi replica at tt
+    gm_id_m1: float = GM_ID_M1[0]
+    replica_ohms: float = 0.0  # RV of the replica, from set_replica()
 
 
 # DATASHEET
@@ -127,8 +135,13 @@ def worst(values, key=None):
     return min(values.items(), key=lambda item: item[1] if key is None else key(item[1]))
 
 
+def even(fingers):
+    """Fingers rounded up to an even count: the halves of M1, M2, M6 and M8 share common-centroid rows."""
+    return 2 * math.ceil(fingers / 2 - 1e-9)
+
+
 # DIRECT RUNS
-def measure(corners, folder, source_v, workers):
+def measure(corners, folder, workers):
     """Passive units, switch fingers and drain junctions at every corner, one ngspice run each.
 
     The load unit is read at two lengths, and with_unit() takes it to any length from there,
@@ -139,7 +152,7 @@ def measure(corners, folder, source_v, workers):
         units.update({"RB": BIAS_UNIT, "C1": COUPLING_UNIT})
         values = unit_values(units, corner, folder)
         switches = {"SW": (MODEL["SW"], LENGTH["SW"], corner.vdd / 2, 0.0, corner.vdd / 2),
-                    "MSW": (MODEL["MSW"], LENGTH["MSW"], source_v, corner.vdd, 0.0)}
+                    **{f"MSW{i}": (MODEL["MSW"], LENGTH["MSW"], v, corner.vdd, 0.0) for i, v in enumerate(MSW_SOURCES)}}
         values.update(finger_on_resistance(switches, corner, folder))
         out = corner.vdd / 2
         junctions = {"M8": (MODEL["M8"], LENGTH["M8"], out, 0.7, 0.0, 0.0),
@@ -164,11 +177,31 @@ def with_unit(values, length, typical=None):
     return found
 
 
+def switch_at(values, source):
+    """On-resistance of one MSW finger with its source at source, between the measured points."""
+    first, last = MSW_SOURCES[0], MSW_SOURCES[-1]
+    if not first <= source <= last:
+        raise FirstPassError(f"the source of M1 is at {source:.3f} V, outside the {first:g} to {last:g} V"
+                             " over which the rs switch was measured")
+    step = MSW_SOURCES[1] - MSW_SOURCES[0]
+    index = min(int((source - first) / step), len(MSW_SOURCES) - 2)
+    share = (source - MSW_SOURCES[index]) / step
+    conductance = (1 - share) / values[f"MSW{index}"] + share / values[f"MSW{index + 1}"]
+    return 1 / conductance
+
+
 def length_for(values, resistance):
     """Load unit length of this resistance at the corner of values, on the grid."""
     (l0, l1) = LOAD_UNIT_L
     slope = (values["L1"] - values["L0"]) / (l1 - l0)
     return snap_up(l0 + (resistance - values["L0"]) / slope)
+
+
+def corner_values(lookup, design, t, measured, corner):
+    """Measured values at a corner with the load unit of the design and MSW at the corner's V(S)."""
+    values = with_unit(measured[corner.name], design.unit_l, measured[t.typical.name])
+    values["MSW"] = switch_at(values, source_voltage(lookup, design, corner, values))
+    return values
 
 
 # SIGNAL PATH AT ONE CORNER
@@ -183,20 +216,64 @@ class Path1:
     i8: float
     i12: float
     margins: dict            # device -> vds minus vdsat
+    vs: float                # V, source of M1
+    i1: float
 
 
 def currents(design, corner, values):
-    """I1 and the source voltage of M1 at a corner: both follow the reference, and the source also
-    follows the res_high_po of the replica, which tracks the load unit."""
+    """I1 and the source of the vbi replica at a corner: both follow the reference, and the replica's
+    source also follows its res_high_po, which tracks the load unit."""
     scale = design.scale.get(corner.name, 1.0)
     resistor = values["RU"] / values["RU_tt"] if "RU_tt" in values else 1.0
     return design.i1 * scale, design.source_v * scale * resistor, corner.vdd / 2
 
 
-def m8_current(lookup, design, corner):
+def replica_fingers(design):
+    """Stacks of the vbp line that feed the vbi replica: one M1 finger's current, at least one stack."""
+    return max(1, round(design.i1 / design.fingers["M1"] / REPLICA_FINGER))
+
+
+def replica(lookup, design, corner, source_v=None, ohms=None):
+    """Current, source and gate of the vbi replica of pga_bias: MP5A over MP5B on vbp into the diode
+    MN4, one finger of M1, whose source sits on RV or is held at source_v."""
+    scale = design.scale.get(corner.name, 1.0)
+    diode_fingers = round(bias.BRANCH_UA * 1e-6 / VBP_FINGER)
+    vsg = bias.diode(lookup, bias.PMOS_LVT, corner, bias.VBP_L, bias.BRANCH_UA * 1e-6 * scale, diode_fingers)
+    fingers = {"MPV": replica_fingers(design)}
+    current = REPLICA_FINGER * fingers["MPV"] * scale
+    for _ in range(bias.COUPLED_STEPS):
+        source = source_v if ohms is None else current * ohms
+        gate = source + bias.diode(lookup, MODEL["M1"], corner, LENGTH["M1"], current, vsb=source)
+        current, _ = bias.stack_current(lookup, corner, fingers, vsg, gate)
+    return current, source, gate
+
+
+def set_replica(lookup, design, typical):
+    """RV of the replica, the resistor that puts its source at source_v at tt."""
+    current, _, _ = replica(lookup, design, typical, source_v=design.source_v)
+    design.replica_ohms = design.source_v / current
+
+
+def source_voltage(lookup, design, corner, values):
+    """Source of M1: the gate of the vbi replica less the gate voltage of M1 at I1. RV gives the replica's
+    source source_v at tt and follows the load unit elsewhere. M1's lower current per finger than the
+    replica's is what lifts V(S) above the replica's source."""
+    i1, _, _ = currents(design, corner, values)
+    resistor = values["RU"] / values["RU_tt"] if "RU_tt" in values else 1.0
+    _, _, vbi = replica(lookup, design, corner, ohms=design.replica_ohms * resistor)
+    f = design.fingers
+    vs = design.source_v
+    for _ in range(4):   # M1's body sits at vss, so its gate voltage depends on its source
+        vx = point(lookup, MODEL["M6"], corner, LENGTH["M6"], i1, vs, 0.0, f["M6"])["vgs"]
+        vs = vbi - vgs_for_current(lookup, MODEL["M1"], corner, LENGTH["M1"], i1, vx - vs, vs, f["M1"])
+    return vs
+
+
+def m8_current(lookup, design, corner, values):
     """Current of M8 with its drain at VDD/2 and its gate at the gate voltage of M6."""
     f = design.fingers
-    vx = point(lookup, MODEL["M6"], corner, LENGTH["M6"], design.i1, design.source_v, 0.0, f["M6"])["vgs"]
+    vs = source_voltage(lookup, design, corner, values)
+    vx = point(lookup, MODEL["M6"], corner, LENGTH["M6"], design.i1, vs, 0.0, f["M6"])["vgs"]
     return lookup.query(MODEL["M8"], corner.process, corner.temp, LENGTH["M8"], vx, corner.vdd / 2, 0.0,
                         f["M8"])["id"]
 
@@ -204,7 +281,8 @@ def m8_current(lookup, design, corner):
 def path_at(lookup, design, corner, targets, values):
     """Small-signal figures of one half at one corner, from the tables."""
     f = design.fingers
-    i1, vs, out = currents(design, corner, values)
+    i1, _, out = currents(design, corner, values)
+    vs = source_voltage(lookup, design, corner, values)
     m6 = point(lookup, MODEL["M6"], corner, LENGTH["M6"], i1, vs, 0.0, f["M6"])
     vx = m6["vgs"]
     m1 = point(lookup, MODEL["M1"], corner, LENGTH["M1"], i1, vx - vs, vs, f["M1"])
@@ -232,7 +310,42 @@ def path_at(lookup, design, corner, targets, values):
                "M8": out - m8["vdsat"], "M12": corner.vdd - out - m12["vdsat"], "M14": out - m14["vdsat"]}
     return Path1(follower=follower, mirror=K * m8["gm"] / f["M8"] / (m6["gm"] / f["M6"]),
                  source_r=(m1["gds"] + m2["gds"]) / (m1["gm"] * m6["gm"]), divider=c1 / (c1 + c_in),
-                 g_out=m8["gds"] + m12["gds"] + m14["gds"], c_out=c_out, i8=m8["id"], i12=i12, margins=margins)
+                 g_out=m8["gds"] + m12["gds"] + m14["gds"], c_out=c_out, i8=m8["id"], i12=i12, margins=margins,
+                 vs=vs, i1=i1)
+
+
+SWING_CODES = (0, 4)         # the lowest load: code 0 has the largest input, code 4 the largest current
+
+
+def swing_margins(lookup, design, path, values, targets, corner):
+    """vds minus vdsat of each device of the signal path at the peaks of codes 0 and 4 at the output
+    level, the least of the two codes for each device.
+
+    On one side the source of M1 falls by the input swing just when M6 carries I1 plus the peak current
+    through Rs, X rises with it and the output falls; half a period later the source rises, X falls and
+    the output rises. M1, M2, M12 and M14 keep their DC currents."""
+    f, out = design.fingers, corner.vdd / 2
+    out_swing = targets.vout_pk / 2
+    found = {}
+    for code in SWING_CODES:
+        vin = targets.vout_pk / gain(design, path, values, code, targets.f_signal)
+        swing = vin / 2 * path.follower * path.divider
+        current = vin * path.follower * path.divider / (rs_value(design, values, CODES[code][1]) + 2 * path.source_r)
+        high = point(lookup, MODEL["M6"], corner, LENGTH["M6"], path.i1 + current, path.vs - swing, 0.0, f["M6"])
+        low = point(lookup, MODEL["M6"], corner, LENGTH["M6"], path.i1 - current, path.vs + swing, 0.0, f["M6"])
+        m1 = point(lookup, MODEL["M1"], corner, LENGTH["M1"], path.i1, low["vgs"] - path.vs - swing,
+                   path.vs + swing, f["M1"])
+        m2 = point(lookup, MODEL["M2"], corner, LENGTH["M2"], path.i1, corner.vdd - high["vgs"], 0.0, f["M2"])
+        m8 = point(lookup, MODEL["M8"], corner, LENGTH["M8"], path.i8 * (path.i1 + current) / path.i1,
+                   out - out_swing, 0.0, f["M8"])
+        m12 = point(lookup, MODEL["M12"], corner, LENGTH["M12"], path.i12, out - out_swing, 0.0, f["M12"])
+        m14 = point(lookup, MODEL["M14"], corner, LENGTH["M14"], path.i12 - path.i8, out - out_swing, 0.0, f["M14"])
+        margins = {"M1": low["vgs"] - path.vs - swing - m1["vdsat"], "M2": corner.vdd - high["vgs"] - m2["vdsat"],
+                   "M6": path.vs - swing - high["vdsat"], "M8": out - out_swing - m8["vdsat"],
+                   "M12": out - out_swing - m12["vdsat"], "M14": out - out_swing - m14["vdsat"]}
+        for name, margin in margins.items():
+            found[name] = min(found.get(name, margin), margin)
+    return found
 
 
 def pair_conductance(design, values, index):
@@ -292,7 +405,7 @@ def switch_fingers(design, rule_values):
 
 
 def msw_fingers(design, every):
-    needed = {name: values["MSW"] / (SWITCH_SHARE * design.inner * values["RU"]) for name, values in every.items()}
+    needed = {name: values["MSW"] / (MSW_SHARE * design.inner * values["RU"]) for name, values in every.items()}
     corner, value = worst(needed, key=lambda v: -v)
     return math.ceil(value), corner
 
@@ -301,7 +414,7 @@ def first_pass(sheet, lookup, folder, workers=1):
     """Sizes of the signal path from the datasheet of pga, by a fixed count of rounds."""
     t = targets(sheet)
     design = Design(fingers={"M12": 5, "M14": 7, "MSW": 4, **{f"SW{i}": 10 for i in range(PAIRS)}})
-    measured = measure(t.corners, Path(folder), design.source_v, workers)
+    measured = measure(t.corners, Path(folder), workers)
     design.scale = reference_ratios(lookup, t.corners, t.typical, Path(folder) / "reference", VBP_FINGER * 1e6)
     step = 10 ** (RS_STEP_DB / 20)
     keep = 10 ** (-DIVIDER_LOSS_DB / 20)
@@ -309,19 +422,21 @@ def first_pass(sheet, lookup, folder, workers=1):
 
     for _ in range(ROUNDS):
         f = design.fingers
-        every = {name: with_unit(values, design.unit_l, measured[t.typical.name]) for name, values in measured.items()}
-        typical, rule = every[t.typical.name], every[t.headroom.name]
 
         # devices from gm/ID and the vbp line
-        density1 = density_for_gm_id(lookup, MODEL["M1"], t.typical, LENGTH["M1"], GM_ID_M1, 0.4, design.source_v)
+        density1 = density_for_gm_id(lookup, MODEL["M1"], t.typical, LENGTH["M1"], design.gm_id_m1, 0.4,
+                                     design.source_v)
         density6 = density_for_gm_id(lookup, MODEL["M6"], t.typical, LENGTH["M6"], GM_ID_M6, design.source_v)
-        f["M1"] = math.ceil(design.i1 / density1)
-        f["M6"] = math.ceil(design.i1 / density6)
+        f["M1"] = even(design.i1 / density1)
+        f["M6"] = even(design.i1 / density6)
         f["M8"] = K * f["M6"]
         f["M2"] = round(design.i1 / VBP_FINGER)
+        set_replica(lookup, design, t.typical)
+        every = {c.name: corner_values(lookup, design, t, measured, c) for c in t.corners}
+        typical, rule = every[t.typical.name], every[t.headroom.name]
 
         # M12 from M8 at VDD/2 plus the trim, M14 from the trim it sinks
-        i8 = m8_current(lookup, design, t.typical)
+        i8 = m8_current(lookup, design, t.typical, typical)
         f["M12"] = math.ceil((i8 + TRIM_TARGET) / VBP_FINGER)
         f["M14"] = max(1, round((f["M12"] * VBP_FINGER - i8) / VFB_FINGER))
 
@@ -353,7 +468,23 @@ def first_pass(sheet, lookup, folder, workers=1):
         design.c1_units = math.ceil(max(c_in * keep / (1 - keep), c_noise) / typical["C1"])
         design.rb_units = math.ceil(1 / (2 * math.pi * highpass * design.c1_units * typical["C1"]) / typical["RB"])
 
+        # the swing rule: a less dense M1 lifts V(S), so step M1's gm/ID up until code 0 keeps M6 saturated
+        _, least = worst_swing(lookup, design, t, measured)
+        higher = [g for g in GM_ID_M1 if g > design.gm_id_m1]
+        if least < SWING_MARGIN and higher:
+            design.gm_id_m1 = higher[0]
+
     return design, t, measured
+
+
+def worst_swing(lookup, design, t, measured):
+    """Corner and value of the least swing margin of M6 over every corner."""
+    margins = {}
+    for corner in t.corners:
+        values = corner_values(lookup, design, t, measured, corner)
+        path = path_at(lookup, design, corner, t, values)
+        margins[corner.name] = swing_margins(lookup, design, path, values, t, corner)["M6"]
+    return worst(margins)
 
 
 # CHECKS AND FIGURES
@@ -365,6 +496,8 @@ class CornerFigures:
     trim_ua: float           # M12 minus M8, what each M14 sinks
     margins: dict            # device -> V
     losses_db: dict          # code 7: the four terms and the coupling divider
+    vs: float                # V, source of M1
+    swings: dict             # device -> V, vds minus vdsat at the peaks of codes 0 and 4
 
 
 def corner_figures(lookup, design, t, values, corner):
@@ -380,18 +513,31 @@ def corner_figures(lookup, design, t, values, corner):
         "coupling divider": db(path.divider),
     }
     return CornerFigures(corner.name, gains, pole(design, path, values) / 1e6, (path.i12 - path.i8) * 1e6,
-                         path.margins, losses)
+                         path.margins, losses, path.vs, swing_margins(lookup, design, path, values, t, corner))
+
+
+def least_swing(figures):
+    """(corner, device) and value of the least swing margin of every device at every corner."""
+    return worst({(f.corner, name): value for f in figures for name, value in f.swings.items()})
+
+
+def check_swing(figures, limit=SWING_MARGIN):
+    (corner, name), swing = least_swing(figures)
+    if swing < limit:
+        raise FirstPassError(f"{name} keeps {swing * 1e3:.1f} mV of vds minus vdsat at the signal peaks of codes"
+                             f" {' and '.join(map(str, SWING_CODES))} at {corner}, under {limit * 1e3:g} mV")
 
 
 def check(design, t, figures):
-    """Refuse a first pass that leaves a device out of saturation at the headroom corner, a trim under
-    its minimum anywhere, codes out of order or the rs step inside the span of the load settings."""
+    """Refuse a first pass that leaves a device out of saturation at the headroom corner, M6 under the
+    swing rule at any corner, a trim under its minimum anywhere, or codes out of order."""
     by_corner = {f.corner: f for f in figures}
     headroom = by_corner[t.headroom.name]
     name, margin = worst(headroom.margins)
     if margin < SATURATION_MARGIN:
         raise FirstPassError(f"{name} keeps {margin * 1e3:.1f} mV of vds minus vdsat at {t.headroom.name},"
                              f" under {SATURATION_MARGIN * 1e3:g} mV")
+    check_swing(figures)
     corner, trim = worst({f.corner: f.trim_ua for f in figures})
     if trim < TRIM_MINIMUM * 1e6:
         raise FirstPassError(f"M14 sinks {trim:.2f} uA at {corner}, under {TRIM_MINIMUM * 1e6:g} uA")
@@ -415,11 +561,11 @@ def entries(design):
 
     unit = {"model": "res_high_po", "w": LOAD_UNIT_W, "l": design.unit_l}
     found = [
-        Entry("pga_gm", "M1", mos("M1", f["M1"]), f"input device, gm/ID {GM_ID_M1:g} S/A at tt"),
+        Entry("pga_gm", "M1", mos("M1", f["M1"]), f"input device, gm/ID {design.gm_id_m1:g} S/A at tt, from the swing rule"),
         Entry("pga_gm", "M2", mos("M2", f["M2"]), "I1 on the vbp line"),
         Entry("pga_gm", "M6", mos("M6", f["M6"]), f"sink of M1, gm/ID {GM_ID_M6:g} S/A at tt"),
         Entry("pga_gm", "M8", mos("M8", f["M8"]), f"k = {K} times M6"),
-        Entry("pga_gm", "MSW", mos("MSW", f["MSW"]), f"rs switch, {SWITCH_SHARE:.0%} of the inner units"
+        Entry("pga_gm", "MSW", mos("MSW", f["MSW"]), f"rs switch, {MSW_SHARE:.1%} of the inner units"
               " at every corner"),
         Entry("pga_gm", "RU", unit, "resistor unit of Rs and the load, its length from the output pole at tt"),
         Entry("pga_gm", "rs_units", {"outer": RS_OUTER, "inner": design.inner},
@@ -445,7 +591,7 @@ def entries(design):
 def size_pga(sheet, lookup, folder, workers=1):
     """Entries and origin of the pga sizing, and the figures of every corner."""
     design, t, measured = first_pass(sheet, lookup, folder, workers)
-    figures = [corner_figures(lookup, design, t, with_unit(measured[c.name], design.unit_l, measured[t.typical.name]), c)
+    figures = [corner_figures(lookup, design, t, corner_values(lookup, design, t, measured, c), c)
                for c in t.corners]
     check(design, t, figures)
     worst_gain = worst({f.corner: f.gains_db[7] for f in figures})
@@ -455,6 +601,9 @@ def size_pga(sheet, lookup, folder, workers=1):
         "code7_worst_db": round(worst_gain[1], 2), "code7_worst_corner": worst_gain[0],
         "code7_aim_db": t.gain_db,
         "code0_worst_db": round(max(f.gains_db[0] for f in figures), 2),
+        "gm_id_m1": design.gm_id_m1,
+        "swing_worst_mv": round(least_swing(figures)[1] * 1e3, 1),
+        "swing_worst_at": " ".join(least_swing(figures)[0]),
         "pole_tt_mhz": round(next(f.pole_mhz for f in figures if f.corner == t.typical.name), 3),
     }
     return entries(design), origin, figures
@@ -480,6 +629,7 @@ def predicted(sheet, sizing, lookup, corner_name, folder):
     design = design_of(sizing)
     corners = [t.typical] + ([corner] if corner != t.typical else [])
     design.scale = reference_ratios(lookup, corners, t.typical, Path(folder) / "reference", VBP_FINGER * 1e6)
-    measured = measure(corners, Path(folder), design.source_v, 1)
-    values = with_unit(measured[corner.name], design.unit_l, measured[t.typical.name])
+    set_replica(lookup, design, t.typical)
+    measured = measure(corners, Path(folder), 1)
+    values = corner_values(lookup, design, t, measured, corner)
     return corner_figures(lookup, design, t, values, corner)

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from pinsize.datasheet import read_datasheet
-from pinsize.first_pass import (CODES, FirstPassError, db, gain, length_for, predicted, targets, with_unit,
-                                worst)
+from pinsize.first_pass import (CODES, SWING_MARGIN, CornerFigures, FirstPassError, check_swing, db, gain,
+                                least_swing, length_for, predicted, targets, with_unit, worst)
 from pinsize.lookup import Lookup
 from pinsize.sizing import read_sizing
 from pinsize.spice import kit_lib, run_deck
@@ -46,9 +46,7 @@ print gain
 
 
 # THE FIRST PASS AGAINST NGSPICE
-# The pass reads code 7 0.32 dB low at ss, 0 C, 1.08 V: a listed miss (misses:first_pass_gain_ss_cold_low)
-@pytest.mark.parametrize("corner_name", ["tt", "fs_hot_low", pytest.param(
-    "ss_cold_low", marks=pytest.mark.xfail(strict=True, reason="listed miss: 0.32 dB at ss, 0 C, 1.08 V"))])
+@pytest.mark.parametrize("corner_name", ["tt", "fs_hot_low", "ss_cold_low"])
 def test_code_7_gain_agrees_with_an_ac_run(tmp_path, corner_name):
     sheet = read_datasheet(ROOT / "cace" / "pga.yaml")
     figures = predicted(sheet, read_sizing(SIZING), Lookup(TABLES), corner_name, tmp_path / "units")
@@ -57,7 +55,64 @@ def test_code_7_gain_agrees_with_an_ac_run(tmp_path, corner_name):
     assert abs(figures.gains_db[7] - simulated) <= 0.3, (figures.gains_db[7], simulated)
 
 
+def swing_deck(corner, code):
+    """The pga at the output level of the THD row, with the drain of M6 and its vdsat saved."""
+    m6 = "@m.xdut.xcore.xgm.xm6p.msky130_fd_pr__nfet_01v8"
+    deck = ac_deck(corner, code).replace("vinp inp 0 dc {0} ac 0.5\nvinn inn 0 dc {0} ac 0.5 180".format(corner.vdd / 2),
+                                         f"vic cm 0 {corner.vdd / 2}\nvid id 0 dc 0 ac 1 sin(0 0 2e6)\n"
+                                         "einp inp cm id 0 0.5\neinn inn cm id 0 -0.5")
+    control = f"""set num_threads=1
+op
+print v(xdut.xcore.xgm.sp)
+ac lin 1 2e6 2e6
+let amplitude = 0.15 / mag(v(outp) - v(outn))
+set amplitude = "$&amplitude"
+let phase = -180 / pi * atan(1 / (2 * pi * 2e6 * 2e-12 * 800e3))
+set phase = "$&phase"
+alter @vid[sin] = [ 0 $amplitude 2e6 0 0 $phase ]
+save {m6}[vds] {m6}[vdsat]
+tran 2.5n 2u 1u
+let margin = {m6}[vds] - {m6}[vdsat]
+let least = minimum(margin)
+print least
+.endc"""
+    start = deck.index("set num_threads=1")
+    return deck[:start] + control + deck[deck.index(".endc") + len(".endc"):]
+
+
+def test_swing_margin_agrees_with_a_transient(tmp_path):
+    # ss, 0 C, 1.08 V, code 0: the corner and code that bind. The pass reads V(S) about 10 mV high
+    # (the replica's RV is a whole number of units), so 8 mV still tells a halved or a doubled margin.
+    sheet = read_datasheet(ROOT / "cace" / "pga.yaml")
+    figures = predicted(sheet, read_sizing(SIZING), Lookup(TABLES), "ss_cold_low", tmp_path / "units")
+    corner = next(c for c in targets(sheet).corners if c.name == "ss_cold_low")
+    simulated = run_deck(swing_deck(corner, 0), tmp_path, "swing", count=2)
+    assert abs(figures.vs - simulated["v(xdut.xcore.xgm.sp)"]) <= 0.015, (figures.vs, simulated)
+    assert abs(figures.swings["M6"] - simulated["least"]) <= 0.008, (figures.swings["M6"], simulated)
+
+
 # PICKS AND CHECKS
+def swing_figures(swings):
+    return [CornerFigures(corner, {}, 0.0, 0.0, {}, {}, 0.2, devices) for corner, devices in swings.items()]
+
+
+@pytest.mark.parametrize("step, passes", [(-1e-4, False), (1e-4, True)])
+def test_swing_rule_just_either_side(step, passes):
+    figures = swing_figures({"tt": {"M6": 0.08, "M8": 0.3}, "ss_cold_low": {"M6": SWING_MARGIN + step, "M8": 0.3}})
+    if passes:
+        check_swing(figures)
+    else:
+        with pytest.raises(FirstPassError, match="M6 keeps .* at ss_cold_low"):
+            check_swing(figures)
+
+
+def test_least_swing_in_both_orders():
+    one = {"tt": {"M6": 0.05, "M2": 0.03}, "fs_hot_low": {"M6": 0.04, "M2": 0.09}}
+    other = {"fs_hot_low": {"M2": 0.09, "M6": 0.04}, "tt": {"M2": 0.03, "M6": 0.05}}
+    assert least_swing(swing_figures(one)) == (("tt", "M2"), 0.03)
+    assert least_swing(swing_figures(other)) == (("tt", "M2"), 0.03)
+
+
 def test_worst_in_both_orders():
     assert worst({"tt": 20.2, "fs_hot_low": 19.6}) == ("fs_hot_low", 19.6)
     assert worst({"fs_hot_low": 19.6, "tt": 20.2}) == ("fs_hot_low", 19.6)
@@ -82,7 +137,8 @@ def test_gain_of_an_ideal_path():
     from pinsize.first_pass import Design, Path1
     design = Design(fixed=15, pairs=[35, 27, 21, 16], inner=10,
                     fingers={"MSW": 1, **{f"SW{i}": 1 for i in range(4)}})
-    path = Path1(follower=1, mirror=2, source_r=0, divider=1, g_out=0, c_out=1e-30, i8=0, i12=0, margins={})
+    path = Path1(follower=1, mirror=2, source_r=0, divider=1, g_out=0, c_out=1e-30, i8=0, i12=0, margins={},
+                 vs=0.2, i1=1e-5)
     values = {"RU": 1000.0, "MSW": 1e-6, "SW": 1e-6}
     assert db(gain(design, path, values, 7, 2e6)) == pytest.approx(20 * math.log10(15), abs=1e-3)
 

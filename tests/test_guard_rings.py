@@ -137,6 +137,41 @@ def test_case_wrong_count_fails(tmp_path, delta):
     assert failing_groups(result) == ["pair"]
 
 
+# GROUPS OF ONE KIND AND LENGTH, TOLD APART BY GATE COUNT
+SINK = {"kind": "n", "length": 0.5, "gates": 4}
+
+
+def shared_groups(path, first_sink, **counts):
+    with open(CASE_GROUPS, "rb") as handle:
+        groups = tomllib.load(handle)["rings"]
+    groups = {"sink": dict(SINK), **groups} if first_sink else {**groups, "sink": dict(SINK)}
+    for name, gates in counts.items():
+        groups[name]["gates"] = gates
+    return write_groups(path, "rings", groups)
+
+
+@pytest.mark.parametrize("first_sink", [True, False])
+def test_shared_kind_and_length_passes(tmp_path, first_sink):
+    result = check(case_gds(tmp_path, "shared"), shared_groups(tmp_path / "rings.toml", first_sink))
+    passed(result)
+    assert found_counts(result)["sink"] == 4 and found_counts(result)["pair"] == 2
+
+
+@pytest.mark.parametrize("first_sink", [True, False])
+@pytest.mark.parametrize("group, gates", [("sink", 5), ("sink", 3), ("pair", 3)])
+def test_shared_kind_and_length_wrong_count_fails(tmp_path, first_sink, group, gates):
+    groups = shared_groups(tmp_path / "rings.toml", first_sink, **{group: gates})
+    result = check(case_gds(tmp_path, "shared"), groups)
+    failed(result)
+    assert failing_groups(result) == [group]
+
+
+def test_shared_group_without_its_ring_fails(tmp_path):
+    result = check(case_gds(tmp_path, "good"), shared_groups(tmp_path / "rings.toml", False))
+    failed(result)
+    assert failing_groups(result) == ["sink"]
+
+
 # UNREADABLE INPUTS
 def test_missing_gds(tmp_path):
     refused(check(tmp_path / "absent.gds"), "does not exist")
@@ -180,7 +215,6 @@ def test_unknown_cell_option(tmp_path):
     ("length = 0.5", "length = -0.5", "length must be a positive number"),
     ("gates = 3", "gates = 3 3", "garbled"),
     ("[rings.tail]", "[rings.tail", "garbled"),
-    ("length = 0.5", "length = 1.0", "cannot be told apart"),
 ])
 def test_garbled_entry(tmp_path, old, new, message):
     text = CASE_GROUPS.read_text()

@@ -21,7 +21,8 @@ def test_pga_gm_devices(sizing):
     devices = parse_devices(subckt(pga_gm(sizing), sizing))
     units = 2 * sizing.count("pga_gm", "rs_units", "outer") + sizing.count("pga_gm", "rs_units", "inner")
     assert len(devices) == 8 + 1 + units
-    assert devices["XM1P"] == ("sky130_fd_pr__nfet_01v8_lvt", ("xp", "gp", "sp", "vss"), 5.0, 0.5, 1, 4)
+    m1 = sizing.device("pga_gm", "M1")
+    assert devices["XM1P"] == ("sky130_fd_pr__nfet_01v8_lvt", ("xp", "gp", "sp", "vss"), 5.0, m1.l, 1, m1.nf)
     assert devices["XM8N"][1] == ("outn", "xn", "vss", "vss")
     assert devices["XMSW"][1] == ("ta", "rs", "tb", "vss")
 

@@ -85,8 +85,7 @@ N 250 -40 350 -40 {lab=vss}
 N 280 0 320 0 {lab=ri8}
 N 350 -20 350 -40 {lab=vss}
 N 350 -40 450 -40 {lab=vss}
-N 380 0 420 0 {lab=ri9}
-N 450 -20 450 -40 {lab=vss}
+N 380 0 480 0 {lab=tb}
 N 450 -40 550 -40 {lab=vss}
 N 480 0 500 0 {lab=tb}
 N 500 0 520 0 {lab=tb}
@@ -115,7 +114,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -780 -100 0 0 {name=M1P
 W=5
 L=0.5
 nf=1
-mult=4
+mult=6
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -141,7 +140,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -780 90 0 0 {name=M6P
 W=5
-L=1
+L=0.5
 nf=1
 mult=2
 ad="'int((nf+1)/2)*W/nf*0.29'"
@@ -155,7 +154,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} -1060 90 0 1 {name=M8P
 W=5
-L=1
+L=0.5
 nf=1
 mult=4
 ad="'int((nf+1)/2)*W/nf*0.29'"
@@ -174,7 +173,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -100 0 1 {name=M1N
 W=5
 L=0.5
 nf=1
-mult=4
+mult=6
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -200,7 +199,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 780 90 0 1 {name=M6N
 W=5
-L=1
+L=0.5
 nf=1
 mult=2
 ad="'int((nf+1)/2)*W/nf*0.29'"
@@ -214,7 +213,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1060 90 0 0 {name=M8N
 W=5
-L=1
+L=0.5
 nf=1
 mult=4
 ad="'int((nf+1)/2)*W/nf*0.29'"
@@ -231,96 +230,89 @@ C {devices/lab_pin.sym} 940 -150 0 1 {name=l5 lab=xn}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l6 lab=sn}
 C {sky130_fd_pr/res_high_po.sym} -650 0 1 0 {name=R1
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -620 0 0 1 {name=l7 lab=rp1}
 C {sky130_fd_pr/res_high_po.sym} -550 0 1 0 {name=R2
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} -450 0 1 0 {name=R3
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -420 0 0 1 {name=l8 lab=ri1}
 C {sky130_fd_pr/res_high_po.sym} -350 0 1 0 {name=R4
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -320 0 0 1 {name=l9 lab=ri2}
 C {sky130_fd_pr/res_high_po.sym} -250 0 1 0 {name=R5
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -220 0 0 1 {name=l10 lab=ri3}
 C {sky130_fd_pr/res_high_po.sym} -150 0 1 0 {name=R6
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -120 0 0 1 {name=l11 lab=ri4}
 C {sky130_fd_pr/res_high_po.sym} -50 0 1 0 {name=R7
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l12 lab=ri5}
 C {sky130_fd_pr/res_high_po.sym} 50 0 1 0 {name=R8
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l13 lab=ri6}
 C {sky130_fd_pr/res_high_po.sym} 150 0 1 0 {name=R9
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l14 lab=ri7}
 C {sky130_fd_pr/res_high_po.sym} 250 0 1 0 {name=R10
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l15 lab=ri8}
 C {sky130_fd_pr/res_high_po.sym} 350 0 1 0 {name=R11
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 380 0 0 1 {name=l16 lab=ri9}
-C {sky130_fd_pr/res_high_po.sym} 450 0 1 0 {name=R12
+C {sky130_fd_pr/res_high_po.sym} 550 0 1 0 {name=R12
 W=1.41
-L=3.035
-model=res_high_po
-spiceprefix=X
-mult=1}
-C {sky130_fd_pr/res_high_po.sym} 550 0 1 0 {name=R13
-W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l17 lab=rn1}
-C {sky130_fd_pr/res_high_po.sym} 650 0 1 0 {name=R14
+C {sky130_fd_pr/res_high_po.sym} 650 0 1 0 {name=R13
 W=1.41
-L=3.035
+L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -329,7 +321,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 320 3 0 {name=MSW
 W=5
 L=0.15
 nf=1
-mult=3
+mult=7
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -342,4 +334,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} -500 300 0 1 {name=l19 lab=ta}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l20 lab=tb}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l21 lab=vss}
-T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint 2dfb410e06852cb7); do not edit} -1120 550 0 0 0.4 0.4 {}
+T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint dbc2eaffd4c1f3c3); do not edit} -1120 550 0 0 0.4 0.4 {}

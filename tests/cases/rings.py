@@ -3,7 +3,7 @@ import sys
 import klayout.db as kdb
 
 CASES = ("good", "missing_ring", "gap", "wrong_kind_n", "wrong_kind_p", "gate_out", "gate_in",
-         "outer", "double")
+         "outer", "double", "shared")
 
 layout = kdb.Layout()
 layout.dbu = 0.001
@@ -81,6 +81,11 @@ else:
     well = hole.enlarged(1.0, 1.0)
     ring(hole, "nsdm")
 draw("nwell", well.left, well.bottom, well.right, well.top)
+
+# SINK: nMOS, L 0.5 like the pair, 4 gates in a ring of its own
+if case == "shared":
+    _, box = row(30.0, 4, 0.5, "nsdm")
+    ring(box.enlarged(0.5, 0.5), "psdm")
 
 # OUTER: a substrate ring around every group
 if case == "outer":
