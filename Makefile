@@ -29,8 +29,15 @@ build/.setup: pyproject.toml
 # Written into build/ from the datasheets and the tables; sign-off holds the committed design/ copies to them
 size: build/pga/sizing.toml build/pga_bias/sizing.toml
 
-build/pga/sizing.toml: cace/pga.yaml $(wildcard pinsize/*.py) | tables
-	$(PINSIZE) size --first-pass --cell pga --workers $(WORKERS)
+build/pga/first_pass.toml: cace/pga.yaml $(wildcard pinsize/*.py) | tables
+	$(PINSIZE) size --first-pass --cell pga --workers $(WORKERS) --out $@
+
+build/pga_bias/first_pass.toml: cace/pga_bias.yaml build/pga/first_pass.toml $(wildcard pinsize/*.py)
+	$(PINSIZE) size --first-pass --cell pga_bias --pga-sizing build/pga/first_pass.toml --out $@
+
+# The refinement writes the pga's sizing; pga_bias is sized again from it, because its origin names it
+build/pga/sizing.toml: build/pga/first_pass.toml build/pga_bias/first_pass.toml $(wildcard benches/*/*.sp)
+	$(PINSIZE) refine --workers $(WORKERS)
 
 build/pga_bias/sizing.toml: cace/pga_bias.yaml build/pga/sizing.toml $(wildcard pinsize/*.py)
 	$(PINSIZE) size --first-pass --cell pga_bias --pga-sizing build/pga/sizing.toml

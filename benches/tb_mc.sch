@@ -36,7 +36,7 @@ con outn 0 CACE\{cl\}
 set num_threads=1
 
 * Typical gain in dB of codes 0 to 7, copied from doc/pga_gain_table.csv; copy it again after make gain-table
-compose typical values 2.76 5.26 7.75 10.28 12.22 14.71 17.20 19.73
+compose typical values 2.01 4.51 7.00 9.52 12.14 14.64 17.12 19.64
 
 op
 let vs = v(vdd)

@@ -78,7 +78,7 @@ Three parameters of pga do not run. dist and startup have no bench, and CACE sto
 Results
 -------
 
-The runs are build/cace/pga_bias/runs/RUN_2026-12-23_23-29-33 and build/cace/pga/runs/RUN_2026-12-23_23-30-04 (4 min 32 s for both), from ``make cace`` on 8 cores with 3 jobs, on the sizing with the swing rule of doc/output_level.rst. The worst values below come from CACE's summary.md of each run (three decimals). The corner names are those of signoff/pga.toml. Every row passes in CACE. The two stretch rows (``fail: false``) miss their limit, and CACE reports them without failing.
+The runs are build/cace/pga_bias/runs/RUN_2026-12-23_23-29-33 and build/cace/pga/runs/RUN_2026-12-23_23-30-04 (4 min 32 s for both), from ``make cace`` on 8 cores with 3 jobs, on the first-pass sizing of commit 30e7c76, before the refinement (doc/refinement.rst) was written. CACE has not run on the refined sizing yet. The worst values below come from CACE's summary.md of each run (three decimals). The corner names are those of signoff/pga.toml. Every row passes in CACE. The two stretch rows (``fail: false``) miss their limit, and CACE reports them without failing.
 
 .. list-table::
    :header-rows: 1
@@ -154,6 +154,6 @@ pga_bias has one row, bias_current (stretch, no limit). CACE gives 7.665 uA at s
 Comparison with signoff
 -----------------------
 
-Every worst value of these runs equals the worst value of ``signoff sim signoff/pga.toml BENCH --schematic`` on the same sizing to the three decimals CACE prints (doc/pga_benches.rst), and the corners of the worst are those of signoff. On the earlier sizing (f884eb8) we also compared single runs. We ran ``signoff sim signoff/pga.toml amp --schematic --corner ss_cold_low`` (run in build/signoff/pga.sim.amp/spec/amp/ss_cold_low, 9 s). Its gain_max is 20.1103 dB. CACE's run_01 of the amp parameter (ss, 0 C, 1.08 V) in RUN_2026-12-23_16-04-53 wrote 20.1103 dB, so the two agree to the six digits CACE keeps. The other seven amp figures agree to the printed digits as well. The largest difference is in bandwidth, 5.24794 MHz in CACE against 5.247937 MHz in signoff, a difference of 3 Hz that comes from rounding CACE's data line.
+Every worst value of these runs equals the worst value of ``signoff sim signoff/pga.toml BENCH --schematic`` on the same sizing to the three decimals CACE prints (doc/pga_benches.rst at commit 30e7c76), and the corners of the worst are those of signoff. On the earlier sizing (f884eb8) we also compared single runs. We ran ``signoff sim signoff/pga.toml amp --schematic --corner ss_cold_low`` (run in build/signoff/pga.sim.amp/spec/amp/ss_cold_low, 9 s). Its gain_max is 20.1103 dB. CACE's run_01 of the amp parameter (ss, 0 C, 1.08 V) in RUN_2026-12-23_16-04-53 wrote 20.1103 dB, so the two agree to the six digits CACE keeps. The other seven amp figures agree to the printed digits as well. The largest difference is in bandwidth, 5.24794 MHz in CACE against 5.247937 MHz in signoff, a difference of 3 Hz that comes from rounding CACE's data line.
 
 The Monte Carlo samples match too. CACE sample N uses seed N, as signoff's sample N does. Every one of the 40 per-sample gain errors printed by tb_mc.sch is within 5e-5 dB of the gain_err_db of the same sample in build/signoff/pga.sim.mc/spec/mc/tt_vdd_1.08_sample_N/post.log. Those signoff runs were already in build/ and were not made for this note.

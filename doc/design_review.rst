@@ -26,7 +26,7 @@ First review
      - The highest gain lands at 16 to 18 dB, because k RLd/Rs ignores the follower gain of M1, the output conductance across RLd/2 and the roll-off at 2 MHz.
      - high
      - The first pass carries the four loss terms and aims code 7 at 19.5 dB or more at the worst corner before extraction, with a lower Rs at rs = 1.
-     - `pinsize size --first-pass` carries the follower, output-conductance, roll-off and M8-at-VDD/2 terms and the coupling divider at every corner (doc/first_pass.rst). Its code 7 agrees with an ngspice AC run of the whole pga within 0.04 dB at tt, at fs, 85 C, 1.08 V and at ss, 0 C, 1.08 V (tests/test_first_pass.py, doc/first_pass.rst). Code 7 is aimed at 20.0 dB at tt, so the worst corner lands at 19.09 dB in the AC run, 0.41 dB under the 19.5 dB aim and 1.09 dB over the row. The amp bench gives 19.13 dB worst on the schematic (fs_hot_low; doc/pga_benches.rst).
+     - `pinsize size --first-pass` carries the follower, output-conductance, roll-off and M8-at-VDD/2 terms and the coupling divider at every corner (doc/first_pass.rst). Its code 7 agrees with an ngspice AC run of the whole pga within 0.07 dB at tt, at fs, 85 C, 1.08 V and at ss, 0 C, 1.08 V (tests/test_first_pass.py, doc/first_pass.rst). Code 7 is aimed at 20.0 dB at tt, and the refined design lands at 19.09 dB at its worst corner in the amp bench (fs_hot_low; doc/pga_benches.rst), 0.41 dB under the 19.5 dB aim and 1.09 dB over the row.
      - pga:spec:gain_max, misses:first_pass_gain_ss_cold_low
    * - 3
      - M8 at VDD/2 carries 6 to 15 % more than k times M6 at 0.18 V, which the CMFB trim cannot absorb at L = 0.5 um.
@@ -62,7 +62,7 @@ First review
      - Cutting M1 to a quarter width raises noise only to about 31 nV/rtHz at tt and 35 at 85 C, under the 40 nV/rtHz limit, so the planted fault cannot fail the noise row.
      - medium
      - None to the design. The fault stays as specified and is carried as a listed miss with its figure unless the built design shows otherwise.
-     - Not yet. The noise bench exists (30.50 nV/rtHz worst on the schematic); the fault entry does not. The per-device noise of the first-pass schematic at tt puts M1 at 37 % of the noise power, not under a quarter (doc/pga_benches.rst).
+     - Not yet. The noise bench exists (30.33 nV/rtHz worst on the schematic); the fault entry does not. The per-device noise of the first-pass schematic at tt puts M1 at 37 % of the noise power, not under a quarter (doc/pga_benches.rst).
      - pga_fault:input_pair_quarter
    * - 9
      - One opened unit of the b0 pair makes code 6 equal code 7 and fails no gain row.
@@ -99,12 +99,12 @@ A second reading of the plan and the specification found four more cases. Each w
    * - 2
      - No output level is stated. The output current of each half is bounded by k I1, so the low-load codes clip at less than half the output of code 7.
      - The peak differential output that every code must deliver is to be stated, and k I1 sized from it at load word 0111 before the current budget is fixed, with a transient distortion bench at codes 7, 4 and 0. No document gives that level yet, and a limit cannot be made up here.
-     - The specification now states the level (THD of at most 1 % at 0.15 V peak differential, codes 7, 4 and 0), and the dist bench measures it at every corner. The first pass sizes for it with a swing rule at codes 0 and 4, and the schematic meets it at every corner (0.60 % worst, ss_cold_low, code 4; doc/output_level.rst). The extracted run waits for the layout.
+     - The specification now states the level (THD of at most 1 % at 0.15 V peak differential, codes 7, 4 and 0), and the dist bench measures it at every corner. The first pass sizes for it with a swing rule at codes 0 and 4, and the schematic meets it at every corner (0.69 % worst, ss_cold_low, code 4; doc/output_level.rst). The extracted run waits for the layout.
      - pga:spec:output_thd
    * - 3
      - The output common mode is read only by the mc row, at tt, 27 C and 1.08 V, so a CMFB that misses VDD/2 at other corners passes every row.
      - The amp bench measures the output common mode of every code at all 21 corners and fails beyond 50 mV from VDD/2. The loop bench fails when the loop gain never crosses unity.
-     - `make oprun` reads the output common mode of every code at all 21 corners on the schematic: -7.7 to +21.9 mV from VDD/2 (doc/pga_oprun.rst). The amp bench prints vocm_err_mv for the output_cm row (22.15 mV worst on the first-pass schematic) and the loop bench fails when the loop gain never crosses unity (tests/test_loop.py).
+     - `make oprun` reads the output common mode of every code at all 21 corners on the schematic: -7.7 to +21.9 mV from VDD/2 (doc/pga_oprun.rst). The amp bench prints vocm_err_mv for the output_cm row (24.79 mV worst on the schematic) and the loop bench fails when the loop gain never crosses unity (tests/test_loop.py).
      - pga:spec:output_cm, pga:spec:cmfb_phase_margin
    * - 4
      - vcm_ref is a bare tap of the string that also gives VDD/4 to the CMFB. A 1 uA load on vcm_ref pulls the outputs about 75 mV low, and no bench loads the pin.
@@ -129,7 +129,7 @@ A reading of the changed plan found four more faults, all fixed in the plan.
    * - 11
      - The output level row was set without its current: 0.2 V peak differential takes each M8 to 88 % of k I1 at load word 0111.
      - The level is 0.15 V peak differential (66 % of k I1), code 0 is a headroom fix with no extra current, and any current added for a row names the line that pays for it.
-     - No current was added. Code 0 is fixed by headroom (M1 at a lower current per finger lifts V(S) at the same vbi) and code 4 by less capacitance on X (M6 and M8 at L = 0.5 um). The dist bench meets the row at all 21 corners on the schematic, 0.60 % worst. The seven recorded attempts are in doc/output_level.rst.
+     - No current was added. Code 0 is fixed by headroom (M1 at a lower current per finger lifts V(S) at the same vbi) and code 4 by less capacitance on X (M6 and M8 at L = 0.5 um). The dist bench meets the row at all 21 corners on the schematic, 0.69 % worst on the refined design. The seven recorded attempts are in doc/output_level.rst.
      - pga:spec:output_thd
    * - 12
      - A distortion bench that set its input from the small-signal gain drove code 0 to 0.226 to 0.230 V instead of the level.

@@ -47,10 +47,10 @@ The equations are solved in this order, and the whole order is repeated six time
      - 9, 12, 15, 20
    * - MSW
      - fingers = R(finger at V(S)) / (2.5 % of the inner units), worst corner
-     - 7
+     - 6
      - 4
    * - inner Rs units
-     - (Rs at rs = 0 + 2 r_s) = 10^(10/20) (Rs at rs = 1 + 2 r_s)
+     - (Rs at rs = 0 + 2 r_s) = 10^(10/20) (Rs at rs = 1 + 2 r_s), rounded to an even count for the layout's snake of units
      - 10
      - 10
    * - I1
@@ -75,7 +75,7 @@ Against ngspice
 
 An AC run of the whole pga schematic (pga_core with the first-pass pga_bias, 2 pF on each output, deck ``ac_deck`` of tests/test_first_pass.py) against build/pga/first_pass.csv, both on the sizing of commit cb59ef4. tests/test_first_pass.py holds code 7 within 0.3 dB at tt and at fs, 85 C, 1.08 V, and carries ss, 0 C, 1.08 V as a listed miss.
 
-That table predates the swing rule. On the current sizing, with V(S) from the replica and MSW read at V(S), the same comparison gives the figures below (``ac_deck`` of tests/test_first_pass.py against ``predicted``). The test now holds code 7 within 0.3 dB at all three corners. Before MSW was read at V(S), the pass read code 7 0.61 dB high at fs, 85 C, 1.08 V.
+That table predates the swing rule. On the committed sizing (written by ``pinsize refine``, doc/refinement.rst), with V(S) from the replica and MSW read at V(S), the same comparison gives the figures below (``ac_deck`` of tests/test_first_pass.py against ``predicted``). These AC runs use ngspice's default settings, like the tables, and read code 7 about 0.05 dB under the sign-off benches, which run with the kit's ``ngbehavior=hsa``. The test holds code 7 within 0.3 dB at all three corners. Before MSW was read at V(S), the pass read code 7 0.61 dB high at fs, 85 C, 1.08 V.
 
 .. list-table:: Code 7 and code 0 at 2 MHz (dB), current sizing
    :header-rows: 1
@@ -86,20 +86,20 @@ That table predates the swing rule. On the current sizing, with V(S) from the re
      - code 0, pass
      - code 0, AC run
    * - tt
-     - 19.93
-     - 19.93
-     - 2.63
-     - 2.83
+     - 19.86
+     - 19.82
+     - 1.89
+     - 2.09
    * - fs_hot_low
      - 19.12
-     - 19.09
-     - 2.27
-     - 2.41
+     - 19.05
+     - 1.55
+     - 1.68
    * - ss_cold_low
-     - 19.78
-     - 19.82
-     - 2.82
-     - 3.05
+     - 19.73
+     - 19.73
+     - 2.04
+     - 2.25
 
 .. list-table:: Code 7 and code 0 at 2 MHz (dB), and the output pole of the pass (MHz)
    :header-rows: 1

@@ -65,7 +65,7 @@ Attempts
 
 The adopted design takes the two fixes that each address one mechanism. M6 and M8 at L = 0.5 um have a quarter of the gate area on X at the same gm/ID. M1 at a lower current per finger than its replica MN4 lifts V(S) at the same vbi, so MP5B keeps its margin.
 
-The higher V(S) costs gain at the hot corners, because the rs switch MSW has its source on V(S) and its on-resistance nearly doubles from 0.18 to 0.24 V at fs, 85 C, 1.08 V. With MSW at 5 % of the inner units, code 7 fell to 18.68 dB there. At 2.5 % (7 fingers) it is 19.13 dB, and code 4 rose from 0.47 to 0.60 %. The figures of the adopted sizing at the other rows are in doc/pga_benches.rst.
+The higher V(S) costs gain at the hot corners, because the rs switch MSW has its source on V(S) and its on-resistance nearly doubles from 0.18 to 0.24 V at fs, 85 C, 1.08 V. With MSW at 5 % of the inner units, code 7 fell to 18.68 dB there. At 2.5 % (7 fingers) it is 19.13 dB, and code 4 rose from 0.47 to 0.60 %. The refinement (doc/refinement.rst) then moved M1 to 23.16 S/A (8 fingers), MSW to 1.6 % and the load switches to 3.8 %. The committed design gives 0.69 % worst (ss, 0 C, 1.08 V, code 4), and its figures at every row are in doc/pga_benches.rst.
 
 The swing rule of the first pass
 --------------------------------
@@ -79,7 +79,7 @@ The limit of 20 mV is set against ngspice. At ss, 0 C, 1.08 V and code 0 the pas
 Costs
 -----
 
-Against cb784d8 on the schematic, the adopted sizing moves these rows (worst corner each):
+Against cb784d8 on the schematic, the adopted first pass (commit 30e7c76) moves these rows (worst corner each). The refined design's figures are in doc/refinement.rst.
 
 .. list-table::
    :header-rows: 1
@@ -106,4 +106,4 @@ Against cb784d8 on the schematic, the adopted sizing moves these rows (worst cor
      - 40 of 40
      - 40 of 40
 
-Noise rose by 1.9 nV/rtHz at its worst corner, which is now ff, 85 C, 1.08 V. We have not split the rise by device. The first pass reads MSW at each corner's V(S), so its code 7 now agrees with an AC run within 0.04 dB at tt, fs, 85 C, 1.08 V and ss, 0 C, 1.08 V (doc/first_pass.rst).
+Noise rose by 1.9 nV/rtHz at its worst corner, which is now ff, 85 C, 1.08 V. We have not split the rise by device. The first pass reads MSW at each corner's V(S), so its code 7 now agrees with an AC run within 0.07 dB at tt, fs, 85 C, 1.08 V and ss, 0 C, 1.08 V (doc/first_pass.rst).

@@ -137,7 +137,7 @@ One run per corner drives codes 7, 4 and 0 in turn with a differential 2 MHz sin
 
 pinsize.thd reads the output level vout_pk and the tone frequency from cace/pga.yaml, takes the harmonics from a Hann-weighted DFT over whole periods, and prints each code's fundamental, each code's THD over harmonics 2 to 10 and the worst of the three as thd_pct. If any fundamental ends more than 2 % from vout_pk, it prints no THD and exits non-zero, so the run fails. tests/test_thd.py holds it to synthetic tones (a second harmonic of 0.99 % and 1.01 %, a third harmonic, a fundamental 1.9 %, 2.1 % and 3 % off, missing and garbled waveforms, the worst pick in both orders) and to ngspice's own ``fourier`` on the same waveform (0.99985 % against 0.999846 %). On the sf_cold_low run of the earlier sizing (f884eb8), ``fourier`` of the bench's own waveforms gave 0.0628, 0.7744 and 1.7178 % against 0.0613, 0.7732 and 1.7182 % from pinsize.thd (codes 7, 4 and 0). An 8 us settling time and 500 points a period instead of 200 moved the THD by at most 0.2 % of its value.
 
-The row is met at every corner (0.60 % worst, ss_cold_low, code 4). Code 0 had missed it at the eight cold corners with the earlier sizing (1.72 %, sf_cold_low), where M6P left saturation at its current peak. doc/output_level.rst gives the analysis of both codes, the attempts and the swing rule that the first pass now applies.
+The row is met at every corner (0.69 % worst, ss_cold_low, code 4). Code 0 had missed it at the eight cold corners with the earlier sizing (1.72 %, sf_cold_low), where M6P left saturation at its current peak. doc/output_level.rst gives the analysis of both codes, the attempts and the swing rule that the first pass now applies.
 
 startup
 -------
@@ -149,7 +149,7 @@ On the schematic every corner settles, at most 11.2 us after a 1 us ramp (sf_col
 Schematic-level results
 -----------------------
 
-From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit 30e7c76 (first-pass sizing with the swing rule of doc/output_level.rst), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
+From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit @REFINE@ (the sizing of ``pinsize refine``, doc/refinement.rst), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
 
 .. list-table::
    :header-rows: 1
@@ -161,14 +161,14 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - range over the corners
    * - gain_max (dB)
      - at least 18
-     - 19.13
+     - 19.09
      - fs_hot_low
-     - 19.13 to 20.13
+     - 19.09 to 20.02
    * - gain_min (dB)
      - at most 4
-     - 3.34
+     - 2.47
      - sf_cold_low
-     - 2.42 to 3.34
+     - 1.69 to 2.47
    * - monotonic
      - 1
      - 1
@@ -176,44 +176,44 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - 1
    * - bandwidth (MHz)
      - at least 4
-     - 5.13
+     - 5.00
      - sf_hot_nom
-     - 5.13 to 5.34
+     - 5.00 to 5.23
    * - noise (nV/rtHz)
      - at most 40
-     - 30.50
+     - 30.33
      - ff_hot_low
-     - 25.59 to 30.50
+     - 25.51 to 30.33
    * - supply_current (uA)
      - at most 150
-     - 121.80
+     - 121.78
      - fs_hot_nom
-     - 82.59 to 121.80
+     - 82.56 to 121.78
    * - cmfb_phase_margin (deg)
      - at least 45
-     - 80.50
+     - 80.82
      - sf_hot_nom
-     - 80.50 to 97.34
+     - 80.82 to 97.47
    * - mc_yield
      - at least 0.95
-     - 1 (40 of 40)
+     - 0.975 (39 of 40)
      - tt, 1.08 V
-     - worst gain error 0.61 dB, common-mode error at most 40.7 mV
+     - sample 18 leaves the common-mode window (58.6 mV); worst gain error 0.69 dB
    * - output_cm (mV)
      - at most 50
-     - 22.15
+     - 24.79
      - fs_hot_low
-     - 0.13 to 22.15
+     - 0.67 to 24.79
    * - output_thd (%)
      - at most 1
-     - 0.60
+     - 0.69
      - ss_cold_low, code 4
-     - 0.17 to 0.60; code 0 at most 0.52, code 7 at most 0.05
+     - 0.19 to 0.69; code 0 at most 0.45, code 7 at most 0.06
    * - startup
      - 1
      - 1
      - every corner and ramp
-     - settled at most 11.1 us after a 1 us ramp (sf_cold_low), by the end of every 1 ms ramp
+     - settled at most 10.9 us after a 1 us ramp (sf_cold_low), by the end of every 1 ms ramp
    * - vcm_ref (mV)
      - at most 20
      - 10.10
@@ -221,14 +221,14 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - 9.90 to 10.10
    * - cmrr (dB, stretch)
      - at least 40
-     - 15.16
+     - 15.41
      - sf_cold_nom
-     - 15.16 to 18.45
+     - 15.41 to 18.42
    * - psrr (dB, stretch)
      - at least 40
-     - 1.58
+     - 0.98
      - ff_hot_nom
-     - 1.58 to 13.88
+     - 0.98 to 13.13
    * - bias_current (uA, stretch)
      - 10 within 10 %
      - 7.66 and 11.88
@@ -254,284 +254,284 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - CMRR dB
      - PSRR dB
    * - tt
-     - 19.97
-     - 2.84
-     - 5.25
-     - 27.14
-     - 99.19
-     - 85.10
-     - 4.91
-     - 0.31
+     - 19.87
+     - 2.10
+     - 5.13
+     - 27.05
+     - 99.16
+     - 85.30
+     - 2.25
+     - 0.34
      - 10.10
      - 9.53
-     - 16.21
-     - 7.36
+     - 16.39
+     - 6.73
    * - tt_cold_low
-     - 19.89
-     - 2.90
-     - 5.30
-     - 25.67
-     - 86.40
-     - 86.17
-     - 5.71
-     - 0.54
+     - 19.79
+     - 2.14
+     - 5.18
+     - 25.57
+     - 86.38
+     - 86.56
+     - 8.52
+     - 0.61
      - 10.08
      - 8.11
-     - 15.37
-     - 13.17
+     - 15.64
+     - 12.51
    * - tt_cold_nom
-     - 20.11
-     - 2.96
-     - 5.29
-     - 25.68
-     - 91.07
-     - 82.40
-     - 8.71
-     - 0.41
-     - 10.10
-     - 8.68
-     - 15.50
-     - 11.68
-   * - tt_hot_low
-     - 19.36
-     - 2.51
-     - 5.20
-     - 30.39
-     - 111.33
-     - 94.61
-     - 16.38
-     - 0.24
-     - 10.08
-     - 10.71
-     - 17.70
-     - 3.11
-   * - tt_hot_nom
-     - 19.67
-     - 2.62
-     - 5.16
-     - 30.31
-     - 116.50
-     - 91.64
-     - 1.60
-     - 0.20
-     - 10.09
-     - 11.34
-     - 18.09
-     - 1.88
-   * - ss_cold_low
-     - 19.85
-     - 3.02
-     - 5.28
-     - 25.64
-     - 84.15
-     - 86.86
-     - 10.26
-     - 0.60
-     - 10.08
-     - 7.80
-     - 15.24
-     - 13.88
-   * - ss_cold_nom
-     - 20.08
-     - 3.02
-     - 5.27
+     - 20.00
+     - 2.21
+     - 5.17
      - 25.61
-     - 88.99
-     - 82.30
-     - 4.04
+     - 91.05
+     - 82.77
+     - 5.99
      - 0.46
      - 10.10
-     - 8.39
-     - 15.38
-     - 12.88
-   * - ss_hot_low
-     - 19.33
-     - 2.53
-     - 5.18
-     - 30.38
-     - 109.15
-     - 86.23
-     - 21.42
-     - 0.26
-     - 10.08
-     - 10.41
-     - 16.95
-     - 9.75
-   * - ss_hot_nom
-     - 19.67
-     - 2.63
-     - 5.14
-     - 30.25
-     - 114.45
-     - 86.33
-     - 7.01
-     - 0.21
-     - 10.09
-     - 11.06
-     - 17.35
+     - 8.68
+     - 15.74
+     - 11.05
+   * - tt_hot_low
+     - 19.29
+     - 1.77
      - 5.08
-   * - ff_cold_low
-     - 19.93
-     - 2.88
-     - 5.33
-     - 25.68
-     - 88.57
-     - 88.50
-     - 0.13
-     - 0.48
-     - 10.08
-     - 8.40
-     - 15.52
-     - 8.86
-   * - ff_cold_nom
-     - 20.13
-     - 2.96
-     - 5.32
-     - 25.74
-     - 93.12
-     - 90.05
-     - 14.59
-     - 0.36
-     - 10.10
-     - 8.96
-     - 16.06
-     - 4.00
-   * - ff_hot_low
-     - 19.32
-     - 2.50
-     - 5.24
-     - 30.50
-     - 113.94
-     - 95.89
-     - 9.79
-     - 0.22
-     - 10.08
-     - 11.03
-     - 17.97
-     - 2.23
-   * - ff_hot_nom
-     - 19.63
-     - 2.61
-     - 5.20
-     - 30.42
-     - 119.02
-     - 91.78
-     - 5.25
-     - 0.18
-     - 10.09
-     - 11.65
-     - 18.10
-     - 1.58
-   * - sf_cold_low
-     - 19.95
-     - 3.34
-     - 5.26
-     - 25.73
-     - 82.59
-     - 86.93
-     - 2.11
-     - 0.54
-     - 10.08
-     - 7.66
-     - 15.25
-     - 13.70
-   * - sf_cold_nom
-     - 20.12
-     - 3.17
-     - 5.26
-     - 25.75
-     - 87.23
-     - 82.19
-     - 14.74
-     - 0.45
-     - 10.10
-     - 8.23
-     - 15.16
-     - 12.83
-   * - sf_hot_low
-     - 19.47
-     - 2.59
-     - 5.16
-     - 30.42
-     - 107.66
-     - 83.83
-     - 9.61
+     - 30.22
+     - 111.30
+     - 94.71
+     - 19.04
      - 0.27
      - 10.08
-     - 10.30
-     - 16.77
-     - 11.62
-   * - sf_hot_nom
-     - 19.70
-     - 2.66
-     - 5.13
-     - 30.39
-     - 112.54
-     - 80.50
-     - 3.34
+     - 10.71
+     - 17.81
+     - 2.49
+   * - tt_hot_nom
+     - 19.57
+     - 1.88
+     - 5.04
+     - 30.18
+     - 116.48
+     - 91.75
+     - 4.20
      - 0.22
+     - 10.09
+     - 11.34
+     - 18.16
+     - 1.28
+   * - ss_cold_low
+     - 19.76
+     - 2.22
+     - 5.15
+     - 25.52
+     - 84.13
+     - 87.30
+     - 13.17
+     - 0.69
+     - 10.08
+     - 7.80
+     - 15.52
+     - 13.13
+   * - ss_cold_nom
+     - 19.98
+     - 2.25
+     - 5.14
+     - 25.53
+     - 88.97
+     - 82.75
+     - 1.27
+     - 0.52
+     - 10.10
+     - 8.39
+     - 15.63
+     - 12.20
+   * - ss_hot_low
+     - 19.26
+     - 1.78
+     - 5.05
+     - 30.19
+     - 109.12
+     - 86.53
+     - 24.11
+     - 0.29
+     - 10.08
+     - 10.41
+     - 17.10
+     - 9.09
+   * - ss_hot_nom
+     - 19.57
+     - 1.89
+     - 5.01
+     - 30.11
+     - 114.42
+     - 86.45
+     - 9.62
+     - 0.23
+     - 10.09
+     - 11.06
+     - 17.45
+     - 4.46
+   * - ff_cold_low
+     - 19.83
+     - 2.13
+     - 5.22
+     - 25.61
+     - 88.55
+     - 88.74
+     - 2.91
+     - 0.53
+     - 10.08
+     - 8.40
+     - 15.76
+     - 8.24
+   * - ff_cold_nom
+     - 20.02
+     - 2.22
+     - 5.21
+     - 25.68
+     - 93.10
+     - 90.18
+     - 11.89
+     - 0.40
+     - 10.10
+     - 8.96
+     - 16.26
+     - 3.40
+   * - ff_hot_low
+     - 19.26
+     - 1.76
+     - 5.13
+     - 30.33
+     - 113.92
+     - 96.02
+     - 12.45
+     - 0.25
+     - 10.08
+     - 11.03
+     - 18.04
+     - 1.63
+   * - ff_hot_nom
+     - 19.55
+     - 1.88
+     - 5.09
+     - 30.31
+     - 119.00
+     - 91.90
+     - 2.62
+     - 0.20
+     - 10.09
+     - 11.65
+     - 18.13
+     - 0.98
+   * - sf_cold_low
+     - 19.84
+     - 2.47
+     - 5.13
+     - 25.64
+     - 82.56
+     - 87.42
+     - 0.86
+     - 0.63
+     - 10.08
+     - 7.66
+     - 15.49
+     - 12.88
+   * - sf_cold_nom
+     - 20.00
+     - 2.37
+     - 5.13
+     - 25.68
+     - 87.20
+     - 82.70
+     - 11.91
+     - 0.51
+     - 10.10
+     - 8.23
+     - 15.41
+     - 12.11
+   * - sf_hot_low
+     - 19.37
+     - 1.84
+     - 5.03
+     - 30.28
+     - 107.63
+     - 84.20
+     - 12.33
+     - 0.30
+     - 10.08
+     - 10.30
+     - 16.93
+     - 10.95
+   * - sf_hot_nom
+     - 19.59
+     - 1.92
+     - 5.00
+     - 30.28
+     - 112.52
+     - 80.82
+     - 0.67
+     - 0.24
      - 10.09
      - 10.90
-     - 16.81
-     - 10.12
+     - 16.94
+     - 9.47
    * - fs_cold_low
-     - 19.76
-     - 2.80
-     - 5.34
-     - 25.63
-     - 89.95
-     - 95.41
-     - 12.87
-     - 0.47
+     - 19.69
+     - 2.06
+     - 5.23
+     - 25.51
+     - 89.93
+     - 95.50
+     - 15.62
+     - 0.53
      - 10.08
      - 8.50
-     - 16.34
-     - 4.14
+     - 16.55
+     - 3.55
    * - fs_cold_nom
-     - 20.08
-     - 2.90
-     - 5.32
-     - 25.59
-     - 94.94
-     - 92.76
-     - 4.15
-     - 0.36
+     - 19.98
+     - 2.17
+     - 5.21
+     - 25.51
+     - 94.92
+     - 92.87
+     - 1.51
+     - 0.40
      - 10.10
      - 9.11
-     - 16.81
-     - 2.54
+     - 16.96
+     - 1.96
    * - fs_hot_low
-     - 19.13
-     - 2.42
-     - 5.27
-     - 30.47
-     - 115.92
-     - 97.34
-     - 22.15
-     - 0.22
+     - 19.09
+     - 1.69
+     - 5.15
+     - 30.26
+     - 115.90
+     - 97.47
+     - 24.79
+     - 0.24
      - 10.08
      - 11.15
-     - 18.11
-     - 2.68
+     - 18.15
+     - 2.09
    * - fs_hot_nom
-     - 19.59
-     - 2.57
-     - 5.21
-     - 30.26
-     - 121.80
-     - 92.61
-     - 4.89
-     - 0.17
+     - 19.52
+     - 1.84
+     - 5.10
+     - 30.12
+     - 121.78
+     - 92.71
+     - 7.44
+     - 0.19
      - 10.09
      - 11.88
-     - 18.45
-     - 1.67
+     - 18.42
+     - 1.08
 
 Cross-checks between runs:
 
-- The gain of code 7 at tt is 19.972 dB in the amp bench and 19.972 dB in the noise bench (onoise over inoise), two separate analyses.
-- The output common mode at tt is -4.91 mV in the amp bench and -4.91 mV in ``make oprun`` (doc/pga_oprun.rst), and the supply current 99.19 uA in both.
-- Code 7's bandwidth at tt is 5.25 MHz against the first pass's output pole of 4.99 MHz (doc/first_pass.rst).
+- The gain of code 7 at tt is 19.868 dB in the amp bench and 19.868 dB in the noise bench (onoise over inoise), two separate analyses.
+- The output common mode at tt is -2.25 mV in the amp bench and -2.25 mV in ``make oprun`` (doc/pga_oprun.rst), and the supply current 99.16 uA in both.
+- Code 7's bandwidth at tt is 5.13 MHz against the model's output pole of 4.89 MHz (doc/first_pass.rst).
 
 The stretch rows CMRR and PSRR are far from 40 dB. At 2 MHz the common-mode loop has little gain left (its unity-gain frequency is 1.5 to 1.9 MHz), so it does little to hold the output common mode against a common-mode or supply input there. We have not yet traced which devices carry the supply to the outputs. PSRR is least at the fast and hot corners and at code 0, where the differential gain is smallest. Both rows stay in signoff/pending with these figures.
 

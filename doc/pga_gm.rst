@@ -25,7 +25,7 @@ Ports
 Sizes
 -----
 
-The sizes in design/pga/sizing.toml are written by pinsize's first pass (doc/first_pass.rst). It keeps I1 = 10 uA and k = 2, gives M1 six fingers (its gm/ID from the swing rule of doc/output_level.rst), M6 and M8 a length of 0.5 um, MSW seven fingers and the resistor unit a length of 3.435 um. The figures below that name an earlier commit were measured on the hand sizing (M1 of four fingers, M6 and M8 at 1 um, MSW of four fingers, unit 3.2 um long).
+The sizes in design/pga/sizing.toml are written by pinsize's first pass (doc/first_pass.rst). It keeps I1 = 10 uA and k = 2, and the refinement (doc/refinement.rst) gives M1 eight fingers, M6 and M8 a length of 0.5 um (doc/output_level.rst), MSW eleven fingers and the resistor unit a length of 3.435 um. The figures below that name an earlier commit were measured on the hand sizing (M1 of four fingers, M6 and M8 at 1 um, MSW of four fingers, unit 3.2 um long).
 
 .. list-table::
    :header-rows: 1
@@ -36,8 +36,8 @@ The sizes in design/pga/sizing.toml are written by pinsize's first pass (doc/fir
      - fingers
    * - M1
      - nfet_01v8_lvt
-     - 30 / 0.5
-     - 6
+     - 40 / 0.5
+     - 8
    * - M2
      - pfet_01v8_lvt
      - 10 / 1
@@ -52,12 +52,12 @@ The sizes in design/pga/sizing.toml are written by pinsize's first pass (doc/fir
      - 4
    * - MSW
      - nfet_01v8
-     - 35 / 0.15
-     - 7
+     - 55 / 0.15
+     - 11
    * - Rs unit
      - res_high_po
      - 1.41 / 3.435
-     - 2 outer units on each side, 9 inner units
+     - 2 outer units on each side, 10 inner units
 
 Every finger is 5 um wide, the width at which the gm/ID tables are made, and is drawn and netlisted as its own single-finger device (W = 5 um, nf = 1, m = the finger count). In the sky130 models an nfet_01v8_lvt of W = 20 um, nf = 4 is not four 5 um fingers: at tt, 27 C and L = 0.5 um its gm is 9 % higher, because the model bins and the threshold terms follow the total width. The single-finger netlist is what the layout extracts to, and what the tables scale exactly.
 
@@ -78,16 +78,16 @@ layout/pga_gm.tcl draws the cell from build/pga_gm/params.tcl with Magic's sky13
      - D M2P M2N M2N M2P D
      - n-well ring, vdd
    * - M1
-     - D P N N P P N N P P N N P D
+     - D P N N P P N N P P N N P P N N P D
      - p+ ring, vss
    * - M6, M8
      - D 8P 8N 6P 6N 8P 8N 8N 8P 6N 6P 8N 8P D
      - p+ ring, vss
    * - Rs
-     - D R1 R12 R11 ... R3 R13 R2 D
+     - D R1 R13 R12 ... R3 R14 R2 D
      - p+ ring, vss
    * - MSW
-     - D S S S S S S S D
+     - D S (11 fingers) D
      - p+ ring, vss
 
 Every dummy has drain, gate and source on its ring's rail. The generator stops with an error when a device's fingers or a set of resistor units do not have their centroid on the row centre. Nets run on metal2 along the rows and on metal3 between them, with the p-side nets on the left and the n-side nets mirrored on the right. The four vss rings are joined on metal2, so each stays a closed loop on every layer, which layout/check_guard_rings.py checks. doc/pga_gm_layout.png is a picture of the cell, written by `make pictures`.

@@ -1,6 +1,7 @@
 """Command line of pinsize."""
 
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -9,6 +10,7 @@ from .lookup import TableError
 from .opcheck import OpcheckError, opcheck, read_corners, summary, write_csv
 from .sizing import SizingError, read_sizing
 from .spice import SpiceError
+from .refine import FINALISTS, SAMPLES, SEED, TRIALS
 from .tables import CORNERS, DEVICES, TEMPS, build_tables
 from .views import write_views
 
@@ -124,7 +126,7 @@ def size(args):
     runs = Path(args.runs or f"build/{args.cell}/first_pass")
     try:
         if args.cell == "pga":
-            entries, figures_origin, figures = size_pga(sheet, lookup, runs, workers=args.workers)
+            entries, figures_origin, figures, units = size_pga(sheet, lookup, runs, workers=args.workers)
         else:
             entries, figures_origin = size_pga_bias(sheet, read_sizing(args.pga_sizing), lookup, runs)
             figures = []
@@ -164,6 +166,9 @@ def size(args):
                                 + [f"{f.margins[name]:.4f}" for name in margins]
                                 + [f"{f.vs:.4f}"] + [f"{f.swings[name]:.4f}" for name in swings])
         print(f"pinsize size: wrote {table}")
+        values = out.with_name("first_pass.json")
+        values.write_text(json.dumps(units, indent=1, sort_keys=True))
+        print(f"pinsize size: wrote {values}")
 
 
 def gains(args):
@@ -198,6 +203,68 @@ def pga_runs(commands, name, help):
     command.add_argument("--out", default=f"build/pga/{name}.csv")
     command.add_argument("--workers", type=int, default=os.cpu_count())
     return command
+
+
+def refine_command(args):
+    import csv
+    import hashlib
+
+    from .datasheet import DatasheetError, read_datasheet
+    from .first_pass import origin_of, entries as pga_entries
+    from .lookup import Lookup
+    from .refine import SPACE, RefineError, refine
+    from .sizing import sizing_text
+    from .tables import model_hash, resolve_kit
+
+    try:
+        sheet = read_datasheet(args.datasheet)
+    except DatasheetError as error:
+        raise SizingError(str(error)) from None
+    first = read_sizing(args.first_pass)
+    units_path = Path(args.first_pass).with_name("first_pass.json")
+    try:
+        units = json.loads(units_path.read_text())
+        units["measured"], units["scale"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SizingError(f"pinsize refine: cannot read {units_path}: {error}") from None
+    try:
+        best, results, chosen = refine(sheet, Lookup(args.tables), first, units, args.bias_sizing, Path(args.runs),
+                                       args.trials, args.finalists, args.samples, args.seed, args.workers)
+    except RefineError as error:
+        raise SizingError(f"pinsize refine: {error}") from None
+
+    from .first_pass import targets
+    datasheet = Path(sheet.path)
+    origin = {"made_by": "pinsize refine", "datasheet": str(datasheet),
+              "datasheet_sha256": hashlib.sha256(datasheet.read_bytes()).hexdigest()[:16],
+              "models": model_hash(resolve_kit())[:16], "first_pass": first.fingerprint, "seed": args.seed,
+              "trials": args.trials, "finalists": args.finalists, "samples": args.samples, "trial": best["trial"],
+              "score": round(best["final_score"], 4), "score_row": best["final_row"],
+              "mc_passes": best["passes"] if best["passes"] is not None else "not run",
+              **{key: value for key, value in first.origin.items()
+                 if key in ("i1_ua", "k", "source_v", "vbp_finger_ua", "vfb_finger_ua")},
+              **origin_of(best["design"], targets(sheet), best["figures"])}
+    header = [f"pga sizing, written by pinsize refine from {args.first_pass}, the gm/ID tables and ngspice runs"
+              " of its finalists; do not edit.",
+              "Each entry sizes one half where the cell has two; w is the total width of nf single fingers."]
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(sizing_text(header, origin, pga_entries(best["design"])))
+    read_sizing(out)
+    print(f"pinsize refine: wrote {out} (trial {best['trial']}, score {best['final_score']:.4f} at {best['final_row']})")
+
+    table = out.with_name("refine.csv")
+    with open(table, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["trial", "state", "score", "row", *SPACE, "final_state", "final_score", "final_row",
+                         "mc_passes", "reason"])
+        for entry in results:
+            writer.writerow([entry["trial"], entry["state"], f"{entry.get('score', float('nan')):.4f}",
+                             entry.get("row", ""), *(f"{entry['choices'][name]:.4g}" for name in SPACE),
+                             entry.get("final_state", ""),
+                             f"{entry['final_score']:.4f}" if "final_score" in entry else "",
+                             entry.get("final_row", ""), entry.get("passes", ""), entry.get("reason", "")])
+    print(f"pinsize refine: wrote {table}")
 
 
 def main(argv=None):
@@ -238,6 +305,21 @@ def main(argv=None):
     command.add_argument("--out", help="default build/CELL/sizing.toml")
     command.add_argument("--workers", type=int, default=os.cpu_count())
     command.set_defaults(run=size)
+
+    command = commands.add_parser("refine", help="refine the pga's first pass, with a Monte Carlo yield term")
+    command.add_argument("--first-pass", default="build/pga/first_pass.toml")
+    command.add_argument("--bias-sizing", default="build/pga_bias/first_pass.toml",
+                         help="pga_bias sized from the first pass, for the finalists' netlists")
+    command.add_argument("--datasheet", default="cace/pga.yaml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--runs", default="build/pga/refine")
+    command.add_argument("--out", default="build/pga/sizing.toml")
+    command.add_argument("--trials", type=int, default=TRIALS)
+    command.add_argument("--finalists", type=int, default=FINALISTS)
+    command.add_argument("--samples", type=int, default=SAMPLES)
+    command.add_argument("--seed", type=int, default=SEED)
+    command.add_argument("--workers", type=int, default=os.cpu_count())
+    command.set_defaults(run=refine_command)
 
     command = commands.add_parser("gains", help="write the typical gain table from a nominal amp run")
     command.add_argument("--log", required=True, help="run.log of the amp bench at tt, 27 C, 1.08 V")

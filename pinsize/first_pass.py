@@ -88,6 +88,11 @@ class Design:
     rb_units: int = 8
     source_v: float = 0.18   # V, source of the vbi replica at tt
     gm_id_m1: float = GM_ID_M1[0]
+    gm_id_m6: float = GM_ID_M6
+    trim: float = TRIM_TARGET
+    msw_share: float = MSW_SHARE
+    load_share: float = SWITCH_SHARE
+    lengths: dict = field(default_factory=lambda: dict(LENGTH))
     replica_ohms: float = 0.0  # RV of the replica, from set_replica()
 
 
@@ -243,7 +248,7 @@ def replica(lookup, design, corner, source_v=None, ohms=None):
     current = REPLICA_FINGER * fingers["MPV"] * scale
     for _ in range(bias.COUPLED_STEPS):
         source = source_v if ohms is None else current * ohms
-        gate = source + bias.diode(lookup, MODEL["M1"], corner, LENGTH["M1"], current, vsb=source)
+        gate = source + bias.diode(lookup, MODEL["M1"], corner, design.lengths["M1"], current, vsb=source)
         current, _ = bias.stack_current(lookup, corner, fingers, vsg, gate)
     return current, source, gate
 
@@ -264,8 +269,8 @@ def source_voltage(lookup, design, corner, values):
     f = design.fingers
     vs = design.source_v
     for _ in range(4):   # M1's body sits at vss, so its gate voltage depends on its source
-        vx = point(lookup, MODEL["M6"], corner, LENGTH["M6"], i1, vs, 0.0, f["M6"])["vgs"]
-        vs = vbi - vgs_for_current(lookup, MODEL["M1"], corner, LENGTH["M1"], i1, vx - vs, vs, f["M1"])
+        vx = point(lookup, MODEL["M6"], corner, design.lengths["M6"], i1, vs, 0.0, f["M6"])["vgs"]
+        vs = vbi - vgs_for_current(lookup, MODEL["M1"], corner, design.lengths["M1"], i1, vx - vs, vs, f["M1"])
     return vs
 
 
@@ -273,8 +278,8 @@ def m8_current(lookup, design, corner, values):
     """Current of M8 with its drain at VDD/2 and its gate at the gate voltage of M6."""
     f = design.fingers
     vs = source_voltage(lookup, design, corner, values)
-    vx = point(lookup, MODEL["M6"], corner, LENGTH["M6"], design.i1, vs, 0.0, f["M6"])["vgs"]
-    return lookup.query(MODEL["M8"], corner.process, corner.temp, LENGTH["M8"], vx, corner.vdd / 2, 0.0,
+    vx = point(lookup, MODEL["M6"], corner, design.lengths["M6"], design.i1, vs, 0.0, f["M6"])["vgs"]
+    return lookup.query(MODEL["M8"], corner.process, corner.temp, design.lengths["M8"], vx, corner.vdd / 2, 0.0,
                         f["M8"])["id"]
 
 
@@ -283,18 +288,18 @@ def path_at(lookup, design, corner, targets, values):
     f = design.fingers
     i1, _, out = currents(design, corner, values)
     vs = source_voltage(lookup, design, corner, values)
-    m6 = point(lookup, MODEL["M6"], corner, LENGTH["M6"], i1, vs, 0.0, f["M6"])
+    m6 = point(lookup, MODEL["M6"], corner, design.lengths["M6"], i1, vs, 0.0, f["M6"])
     vx = m6["vgs"]
-    m1 = point(lookup, MODEL["M1"], corner, LENGTH["M1"], i1, vx - vs, vs, f["M1"])
-    m2 = point(lookup, MODEL["M2"], corner, LENGTH["M2"], i1, corner.vdd - vx, 0.0, f["M2"])
-    m8 = lookup.query(MODEL["M8"], corner.process, corner.temp, LENGTH["M8"], vx, out, 0.0, f["M8"])
+    m1 = point(lookup, MODEL["M1"], corner, design.lengths["M1"], i1, vx - vs, vs, f["M1"])
+    m2 = point(lookup, MODEL["M2"], corner, design.lengths["M2"], i1, corner.vdd - vx, 0.0, f["M2"])
+    m8 = lookup.query(MODEL["M8"], corner.process, corner.temp, design.lengths["M8"], vx, out, 0.0, f["M8"])
     i12 = f["M12"] * i1 / f["M2"]
-    m12 = point(lookup, MODEL["M12"], corner, LENGTH["M12"], i12, corner.vdd - out, 0.0, f["M12"])
+    m12 = point(lookup, MODEL["M12"], corner, design.lengths["M12"], i12, corner.vdd - out, 0.0, f["M12"])
     trim = i12 - m8["id"]
     if trim <= 0:
         raise FirstPassError(f"{corner.name}: M12 carries {i12 * 1e6:.2f} uA, no more than M8's"
                              f" {m8['id'] * 1e6:.2f} uA, so M14 has no trim to sink")
-    m14 = point(lookup, MODEL["M14"], corner, LENGTH["M14"], trim, out, 0.0, f["M14"])
+    m14 = point(lookup, MODEL["M14"], corner, design.lengths["M14"], trim, out, 0.0, f["M14"])
 
     follower = m1["gm"] / (m1["gm"] + m1["gmbs"] + m1["gds"])
     cgb = max(m1["cgg"] - m1["cgs"] - m1["cgd"], 0.0)
@@ -331,15 +336,15 @@ def swing_margins(lookup, design, path, values, targets, corner):
         vin = targets.vout_pk / gain(design, path, values, code, targets.f_signal)
         swing = vin / 2 * path.follower * path.divider
         current = vin * path.follower * path.divider / (rs_value(design, values, CODES[code][1]) + 2 * path.source_r)
-        high = point(lookup, MODEL["M6"], corner, LENGTH["M6"], path.i1 + current, path.vs - swing, 0.0, f["M6"])
-        low = point(lookup, MODEL["M6"], corner, LENGTH["M6"], path.i1 - current, path.vs + swing, 0.0, f["M6"])
-        m1 = point(lookup, MODEL["M1"], corner, LENGTH["M1"], path.i1, low["vgs"] - path.vs - swing,
+        high = point(lookup, MODEL["M6"], corner, design.lengths["M6"], path.i1 + current, path.vs - swing, 0.0, f["M6"])
+        low = point(lookup, MODEL["M6"], corner, design.lengths["M6"], path.i1 - current, path.vs + swing, 0.0, f["M6"])
+        m1 = point(lookup, MODEL["M1"], corner, design.lengths["M1"], path.i1, low["vgs"] - path.vs - swing,
                    path.vs + swing, f["M1"])
-        m2 = point(lookup, MODEL["M2"], corner, LENGTH["M2"], path.i1, corner.vdd - high["vgs"], 0.0, f["M2"])
-        m8 = point(lookup, MODEL["M8"], corner, LENGTH["M8"], path.i8 * (path.i1 + current) / path.i1,
+        m2 = point(lookup, MODEL["M2"], corner, design.lengths["M2"], path.i1, corner.vdd - high["vgs"], 0.0, f["M2"])
+        m8 = point(lookup, MODEL["M8"], corner, design.lengths["M8"], path.i8 * (path.i1 + current) / path.i1,
                    out - out_swing, 0.0, f["M8"])
-        m12 = point(lookup, MODEL["M12"], corner, LENGTH["M12"], path.i12, out - out_swing, 0.0, f["M12"])
-        m14 = point(lookup, MODEL["M14"], corner, LENGTH["M14"], path.i12 - path.i8, out - out_swing, 0.0, f["M14"])
+        m12 = point(lookup, MODEL["M12"], corner, design.lengths["M12"], path.i12, out - out_swing, 0.0, f["M12"])
+        m14 = point(lookup, MODEL["M14"], corner, design.lengths["M14"], path.i12 - path.i8, out - out_swing, 0.0, f["M14"])
         margins = {"M1": low["vgs"] - path.vs - swing - m1["vdsat"], "M2": corner.vdd - high["vgs"] - m2["vdsat"],
                    "M6": path.vs - swing - high["vdsat"], "M8": out - out_swing - m8["vdsat"],
                    "M12": out - out_swing - m12["vdsat"], "M14": out - out_swing - m14["vdsat"]}
@@ -400,14 +405,41 @@ def switch_fingers(design, rule_values):
     """Load switches at their share of the pair at the rule corner, MSW against the inner units it shorts."""
     fingers = {}
     for index, units in enumerate(design.pairs):
-        fingers[f"SW{index}"] = math.ceil(rule_values["SW"] / (SWITCH_SHARE * 2 * units * rule_values["RU"]))
+        fingers[f"SW{index}"] = math.ceil(rule_values["SW"] / (design.load_share * 2 * units * rule_values["RU"]))
     return fingers
 
 
 def msw_fingers(design, every):
-    needed = {name: values["MSW"] / (MSW_SHARE * design.inner * values["RU"]) for name, values in every.items()}
+    needed = {name: values["MSW"] / (design.msw_share * design.inner * values["RU"]) for name, values in every.items()}
     corner, value = worst(needed, key=lambda v: -v)
     return math.ceil(value), corner
+
+
+def size_devices(lookup, design, t, measured):
+    """Transistors of the signal path from their gm/ID, the vbp line and the trim, at the design's units;
+    returns the measured values of every corner with the design's unit and MSW at V(S)."""
+    f = design.fingers
+    density1 = density_for_gm_id(lookup, MODEL["M1"], t.typical, design.lengths["M1"], design.gm_id_m1, 0.4,
+                                 design.source_v)
+    density6 = density_for_gm_id(lookup, MODEL["M6"], t.typical, design.lengths["M6"], design.gm_id_m6,
+                                 design.source_v)
+    f["M1"] = even(design.i1 / density1)
+    f["M6"] = even(design.i1 / density6)
+    f["M8"] = K * f["M6"]
+    f["M2"] = round(design.i1 / VBP_FINGER)
+    set_replica(lookup, design, t.typical)
+    every = {c.name: corner_values(lookup, design, t, measured, c) for c in t.corners}
+
+    # M12 from M8 at VDD/2 plus the trim, M14 from the trim it sinks
+    i8 = m8_current(lookup, design, t.typical, every[t.typical.name])
+    f["M12"] = math.ceil((i8 + design.trim) / VBP_FINGER)
+    f["M14"] = max(1, round((f["M12"] * VBP_FINGER - i8) / VFB_FINGER))
+    return every
+
+
+def size_switches(design, every, rule):
+    design.fingers.update(switch_fingers(design, rule))
+    design.fingers["MSW"], _ = msw_fingers(design, every)
 
 
 def first_pass(sheet, lookup, folder, workers=1):
@@ -421,24 +453,8 @@ def first_pass(sheet, lookup, folder, workers=1):
     highpass = t.f_low * HIGHPASS_FRACTION
 
     for _ in range(ROUNDS):
-        f = design.fingers
-
-        # devices from gm/ID and the vbp line
-        density1 = density_for_gm_id(lookup, MODEL["M1"], t.typical, LENGTH["M1"], design.gm_id_m1, 0.4,
-                                     design.source_v)
-        density6 = density_for_gm_id(lookup, MODEL["M6"], t.typical, LENGTH["M6"], GM_ID_M6, design.source_v)
-        f["M1"] = even(design.i1 / density1)
-        f["M6"] = even(design.i1 / density6)
-        f["M8"] = K * f["M6"]
-        f["M2"] = round(design.i1 / VBP_FINGER)
-        set_replica(lookup, design, t.typical)
-        every = {c.name: corner_values(lookup, design, t, measured, c) for c in t.corners}
+        every = size_devices(lookup, design, t, measured)
         typical, rule = every[t.typical.name], every[t.headroom.name]
-
-        # M12 from M8 at VDD/2 plus the trim, M14 from the trim it sinks
-        i8 = m8_current(lookup, design, t.typical, typical)
-        f["M12"] = math.ceil((i8 + TRIM_TARGET) / VBP_FINGER)
-        f["M14"] = max(1, round((f["M12"] * VBP_FINGER - i8) / VFB_FINGER))
 
         # fixed pair: its count from code 7 at tt, the unit from the output pole at tt
         path = path_at(lookup, design, t.typical, t, typical)
@@ -451,10 +467,11 @@ def first_pass(sheet, lookup, folder, workers=1):
 
         # pairs, switches and Rs at rs = 0
         design.pairs = load_counts(design, path, typical, t.f_signal)
-        f.update(switch_fingers(design, rule))
-        f["MSW"], _ = msw_fingers(design, every)
+        size_switches(design, every, rule)
         rs1 = rs_value(design, typical, 1) + 2 * path.source_r
-        design.inner = max(1, round((step * rs1 - 2 * path.source_r) / typical["RU"]) - 2 * RS_OUTER)
+        # an even count, so that the snake of inner units in the Rs row of the layout ends beside ta
+        units = (step * rs1 - 2 * path.source_r) / typical["RU"] - 2 * RS_OUTER
+        design.inner = max(2, 2 * round(units / 2))
 
         # I1 from the output level at the lowest load
         low = complex(1 / (design.fixed * typical["RU"]) + path.g_out, 2 * math.pi * t.f_signal * path.c_out)
@@ -557,15 +574,15 @@ def entries(design):
     f = design.fingers
 
     def mos(part, fingers):
-        return {"model": MODEL[part], "w": fingers * TABLE_FINGER_W, "l": LENGTH[part], "nf": fingers}
+        return {"model": MODEL[part], "w": fingers * TABLE_FINGER_W, "l": design.lengths[part], "nf": fingers}
 
     unit = {"model": "res_high_po", "w": LOAD_UNIT_W, "l": design.unit_l}
     found = [
         Entry("pga_gm", "M1", mos("M1", f["M1"]), f"input device, gm/ID {design.gm_id_m1:g} S/A at tt, from the swing rule"),
         Entry("pga_gm", "M2", mos("M2", f["M2"]), "I1 on the vbp line"),
-        Entry("pga_gm", "M6", mos("M6", f["M6"]), f"sink of M1, gm/ID {GM_ID_M6:g} S/A at tt"),
+        Entry("pga_gm", "M6", mos("M6", f["M6"]), f"sink of M1, gm/ID {design.gm_id_m6:g} S/A at tt"),
         Entry("pga_gm", "M8", mos("M8", f["M8"]), f"k = {K} times M6"),
-        Entry("pga_gm", "MSW", mos("MSW", f["MSW"]), f"rs switch, {MSW_SHARE:.1%} of the inner units"
+        Entry("pga_gm", "MSW", mos("MSW", f["MSW"]), f"rs switch, {design.msw_share:.1%} of the inner units"
               " at every corner"),
         Entry("pga_gm", "RU", unit, "resistor unit of Rs and the load, its length from the output pole at tt"),
         Entry("pga_gm", "rs_units", {"outer": RS_OUTER, "inner": design.inner},
@@ -582,7 +599,7 @@ def entries(design):
               f"fixed pair from code 7, each pair for a {LOAD_STEP_DB:g} dB step"),
     ]
     found += [Entry("pga_core", f"SW{i}", mos("SW", f[f"SW{i}"]),
-                    f"{SWITCH_SHARE:.0%} of pair {i} at ss, 0 C, lowest supply") for i in range(PAIRS)]
+                    f"{design.load_share:.1%} of pair {i} at ss, 0 C, lowest supply") for i in range(PAIRS)]
     found += [Entry("pga_core", "INVP", dict(INVERTER_P), "decoding inverters, logic sizes"),
               Entry("pga_core", "INVN", dict(INVERTER_N))]
     return found
@@ -594,30 +611,41 @@ def size_pga(sheet, lookup, folder, workers=1):
     figures = [corner_figures(lookup, design, t, corner_values(lookup, design, t, measured, c), c)
                for c in t.corners]
     check(design, t, figures)
+    return entries(design), origin_of(design, t, figures), figures, {"measured": measured, "scale": design.scale}
+
+
+def origin_of(design, t, figures):
+    """[origin] figures of a sizing: the choices, and the model's figures at every corner."""
     worst_gain = worst({f.corner: f.gains_db[7] for f in figures})
-    origin = {
+    return {
         "i1_ua": round(design.i1 * 1e6, 6), "k": K, "source_v": design.source_v,
         "vbp_finger_ua": VBP_FINGER * 1e6, "vfb_finger_ua": VFB_FINGER * 1e6,
         "code7_worst_db": round(worst_gain[1], 2), "code7_worst_corner": worst_gain[0],
         "code7_aim_db": t.gain_db,
         "code0_worst_db": round(max(f.gains_db[0] for f in figures), 2),
-        "gm_id_m1": design.gm_id_m1,
+        "gm_id_m1": design.gm_id_m1, "gm_id_m6": design.gm_id_m6, "trim_ua": round(design.trim * 1e6, 6),
+        "msw_share": design.msw_share, "load_share": design.load_share,
         "swing_worst_mv": round(least_swing(figures)[1] * 1e3, 1),
         "swing_worst_at": " ".join(least_swing(figures)[0]),
         "pole_tt_mhz": round(next(f.pole_mhz for f in figures if f.corner == t.typical.name), 3),
     }
-    return entries(design), origin, figures
 
 
 def design_of(sizing):
     """The Design held in a written pga sizing, for figures of a committed file."""
     f = {name: sizing.device("pga_gm", name).nf for name in ("M1", "M2", "M6", "M8", "MSW")}
+    lengths = dict(LENGTH)
+    lengths.update({name: sizing.device("pga_gm", name).l for name in ("M1", "M2", "M6", "M8", "MSW")})
+    lengths.update({name: sizing.device("pga_core", name).l for name in ("M12", "M14")})
     f.update({name: sizing.device("pga_core", name).nf for name in ["M12", "M14"] + [f"SW{i}" for i in range(PAIRS)]})
     load = sizing.counts["pga_core"]["load_units"]
     return Design(i1=sizing.origin["i1_ua"] * 1e-6, unit_l=sizing.device("pga_gm", "RU").l, fixed=load["fixed"],
                   pairs=[load[f"pair{i}"] for i in range(PAIRS)], inner=sizing.count("pga_gm", "rs_units", "inner"),
                   fingers=f, c1_units=sizing.count("pga_core", "c1_units", "count"),
-                  rb_units=sizing.count("pga_core", "rb_units", "count"), source_v=sizing.origin["source_v"])
+                  rb_units=sizing.count("pga_core", "rb_units", "count"), source_v=sizing.origin["source_v"],
+                  lengths=lengths, gm_id_m1=sizing.origin["gm_id_m1"], gm_id_m6=sizing.origin["gm_id_m6"],
+                  trim=sizing.origin["trim_ua"] * 1e-6, msw_share=sizing.origin["msw_share"],
+                  load_share=sizing.origin["load_share"])
 
 
 def predicted(sheet, sizing, lookup, corner_name, folder):

@@ -1,59 +1,12 @@
-import zipfile
-import zlib
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
-LOGARITHMIC = ("id", "gm", "gds", "gmbs")              # interpolated on their logarithm
+from .devices import (AXES, DEVICES, LOGARITHMIC, QUANTITIES, TableError, fingerprint, model_hash, read_table,
+                      resolve_kit, table_path)
+
 PER_FINGER = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd")
-AXES = ("vsb", "vds", "vgs")
-TOLERANCE = 1e-9                                        # V and um
-
-
-class TableError(ValueError):
-    pass
-
-
-def table_path(tables_dir, device, corner, temp):
-    return Path(tables_dir) / f"{device}_{corner}_{temp:g}.npz"
-
-
-def read_table(path, device, corner, temp, stamp):
-    """Arrays of one table file, refused unless it is whole, current and for this device, corner and temperature."""
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"{path}: no table (run make tables)")
-    try:
-        with np.load(path, allow_pickle=False) as archive:
-            table = {name: archive[name] for name in archive.files}
-    except (OSError, ValueError, EOFError, zipfile.BadZipFile, zlib.error) as error:
-        raise TableError(f"{path}: unreadable table ({error})") from None
-
-    missing = [name for name in QUANTITIES + AXES + ("lengths", "device", "corner", "temp", "fingerprint")
-               if name not in table]
-    if missing:
-        raise TableError(f"{path}: garbled table, no {', '.join(missing)}")
-    try:
-        held_stamp = str(table["fingerprint"])
-        held = (str(table["device"]), str(table["corner"]), float(table["temp"]))
-        shape = tuple(len(table[axis]) for axis in ("lengths",) + AXES)
-    except (TypeError, ValueError) as error:
-        raise TableError(f"{path}: garbled table ({error})") from None
-
-    if held_stamp != stamp:
-        raise TableError(f"{path}: stale table (fingerprint {held_stamp}, current {stamp}); run make tables")
-    if held != (device, corner, float(temp)):
-        raise TableError(f"{path}: holds {held[0]} at {held[1]}, {held[2]:g} C, "
-                         f"not {device} at {corner}, {temp:g} C")
-    for quantity in QUANTITIES:
-        values = table[quantity]
-        if values.shape != shape or not np.all(np.isfinite(values)):
-            raise TableError(f"{path}: garbled table, {quantity} is not a finite {shape} array")
-        if quantity in LOGARITHMIC and not np.all(values > 0):
-            raise TableError(f"{path}: garbled table, {quantity} is not positive everywhere")
-    return table
+TOLERANCE = 1e-9  # V and um
 
 
 class Lookup:
@@ -67,16 +20,14 @@ class Lookup:
         self.interpolators = {}
 
     def table(self, device, corner, temp):
-        from . import tables  # tables imports this module
-
         key = (device, corner, float(temp))
         if key not in self.tables:
-            if device not in tables.DEVICES:
-                raise TableError(f"unknown device {device!r}; tabulated: {', '.join(tables.DEVICES)}")
+            if device not in DEVICES:
+                raise TableError(f"unknown device {device!r}; tabulated: {', '.join(DEVICES)}")
             if self.models is None:
-                self.models = tables.model_hash(tables.resolve_kit(self.pdk))
+                self.models = model_hash(resolve_kit(self.pdk))
             path = table_path(self.tables_dir, device, corner, temp)
-            self.tables[key] = read_table(path, device, corner, temp, tables.fingerprint(device, self.models))
+            self.tables[key] = read_table(path, device, corner, temp, fingerprint(device, self.models))
         return self.tables[key]
 
     def interpolator(self, device, corner, temp, index):
@@ -86,7 +37,7 @@ class Lookup:
             values = np.stack([np.log(table[q][index].astype(float)) if q in LOGARITHMIC
                                else table[q][index].astype(float) for q in QUANTITIES], axis=-1)
             grid = tuple(table[axis].astype(float) for axis in AXES)
-            self.interpolators[key] = RegularGridInterpolator(grid, values, method="linear")
+            self.interpolators[key] = (grid, values)
         return self.interpolators[key]
 
     def query(self, device, corner, temp, l, vgs, vds, vsb, nf=1):
@@ -109,9 +60,22 @@ class Lookup:
                 raise TableError(f"{where}: {axis} = {value:g} V is outside the table ({low:g} to {high:g} V)")
             point.append(min(max(value, low), high))
 
-        values = self.interpolator(device, corner, temp, int(matches[0]))(point)[0]
+        values = trilinear(*self.interpolator(device, corner, temp, int(matches[0])), point)
         result = {}
         for quantity, value in zip(QUANTITIES, values):
             value = float(np.exp(value)) if quantity in LOGARITHMIC else float(value)
             result[quantity] = value * nf if quantity in PER_FINGER else value
         return result
+
+
+def trilinear(grid, values, point):
+    """Linear interpolation on the grid of the three axes, every quantity at once."""
+    starts, weights = [], []
+    for axis, x in zip(grid, point):
+        j = min(max(int(np.searchsorted(axis, x, side="right")) - 1, 0), len(axis) - 2)
+        w = (x - axis[j]) / (axis[j + 1] - axis[j])
+        starts.append(j)
+        weights.append(np.array([1 - w, w]))
+    i, j, k = starts
+    block = values[i:i + 2, j:j + 2, k:k + 2]
+    return np.einsum("i,j,k,ijkq->q", *weights, block)

@@ -1,5 +1,3 @@
-import hashlib
-import json
 import os
 import re
 import shutil
@@ -12,75 +10,13 @@ from pathlib import Path
 import numpy as np
 
 from . import __version__
-from .lookup import TableError, read_table, table_path
+from .devices import (CORNERS, DEVICES, LENGTHS, QUANTITIES, TABLE_FINGER_W, TEMPS, UNIT, VDS, VDS_SWEEPS, VGS,
+                      VGS_SWEEP, VSB, TableError, fingerprint, model_dir, model_hash, read_table, resolve_kit,
+                      sweep_values, table_path)
 from .netlist import finger_parameters
-
-TABLE_FINGER_W = 5.0  # um; every device is a whole number of single fingers of this width
-
-DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-TEMPS = (0, 27, 85)
-LENGTHS = {
-    "nfet_01v8": (0.15, 0.25, 0.5, 1.0, 2.0, 4.0),
-    "nfet_01v8_lvt": (0.15, 0.25, 0.5, 1.0, 2.0, 4.0),
-    "pfet_01v8": (0.15, 0.25, 0.5, 1.0, 2.0, 4.0),
-    "pfet_01v8_lvt": (0.35, 0.5, 1.0, 2.0, 4.0),
-}
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat")
-
-# GRID, IN UNITS OF 0.1 MV
-# Each axis is a (start, stop, step) range from which both the dc sweeps and the table axes are made
-VGS_SWEEP = (0, 12000, 100)
-VDS_SWEEPS = ((250, 12000, 250), (375, 3875, 250))  # 25 mV steps, then the midpoints near the saturation edge
-VSB_SWEEP = (0, 6000, 1000)
-UNIT = 1e-4
-
-
-def sweep_values(start, stop, step):
-    return list(range(start, stop + 1, step))
-
-
-VGS = np.array(sweep_values(*VGS_SWEEP)) * UNIT
-VDS = np.array(sorted({v for sweep in VDS_SWEEPS for v in sweep_values(*sweep)})) * UNIT
-VSB = np.array(sweep_values(*VSB_SWEEP)) * UNIT
 
 # BSIM4 instance quantities saved from ngspice; the overlap capacitances are added to the intrinsic ones
 SAVED = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdd", "vth", "vdsat", "cgso", "cgdo", "cgbo")
-
-
-def model_dir(kit):
-    return kit / "libs.tech" / "combined"
-
-
-def resolve_kit(pdk=None):
-    """Path of the kit $PDK_ROOT/PDK, refused unless its combined models are there."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    name = pdk or os.environ.get("PDK") or "sky130A"
-    kit = root / name
-    library = model_dir(kit) / "sky130.lib.spice"
-    if not library.is_file() or not (model_dir(kit) / "continuous").is_dir():
-        raise TableError(f"kit {name} not found: {library} does not exist (PDK_ROOT={root})")
-    return kit
-
-
-def model_hash(kit):
-    digest = hashlib.sha256()
-    files = [model_dir(kit) / "sky130.lib.spice"]
-    files += sorted(path for path in (model_dir(kit) / "continuous").rglob("*") if path.is_file())
-    for path in files:
-        digest.update(str(path.relative_to(model_dir(kit))).encode() + b"\0")
-        digest.update(path.read_bytes())
-    return digest.hexdigest()
-
-
-def fingerprint(device, models):
-    """Fingerprint of one device's tables from the model hash, the grid, its lengths and the code version."""
-    setup = {
-        "vgs": VGS_SWEEP, "vds": VDS_SWEEPS, "vsb": VSB_SWEEP,
-        "lengths": LENGTHS[device], "finger_w": TABLE_FINGER_W, "version": __version__,
-    }
-    text = models + json.dumps(setup, sort_keys=True)
-    return hashlib.sha256(text.encode()).hexdigest()[:16]
 
 
 # DECK

@@ -32,7 +32,7 @@ def sized(tmp_path, w="2.0", l="0.5", nf="2"):
 def test_committed_sizing_reads():
     sizing = read_sizing(SIZING)
     assert sizing.device("pga_gm", "M1").model == "nfet_01v8_lvt"
-    assert sizing.count("pga_gm", "rs_units", "inner") == 9
+    assert sizing.count("pga_gm", "rs_units", "inner") == 10
     assert len(sizing.fingerprint) == 16
 
 

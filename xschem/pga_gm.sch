@@ -85,7 +85,8 @@ N 250 -40 350 -40 {lab=vss}
 N 280 0 320 0 {lab=ri8}
 N 350 -20 350 -40 {lab=vss}
 N 350 -40 450 -40 {lab=vss}
-N 380 0 480 0 {lab=tb}
+N 380 0 420 0 {lab=ri9}
+N 450 -20 450 -40 {lab=vss}
 N 450 -40 550 -40 {lab=vss}
 N 480 0 500 0 {lab=tb}
 N 500 0 520 0 {lab=tb}
@@ -303,14 +304,21 @@ L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 550 0 1 0 {name=R12
+C {devices/lab_pin.sym} 380 0 0 1 {name=l16 lab=ri9}
+C {sky130_fd_pr/res_high_po.sym} 450 0 1 0 {name=R12
+W=RU_W
+L=RU_L
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 0 1 0 {name=R13
 W=RU_W
 L=RU_L
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l17 lab=rn1}
-C {sky130_fd_pr/res_high_po.sym} 650 0 1 0 {name=R13
+C {sky130_fd_pr/res_high_po.sym} 650 0 1 0 {name=R14
 W=RU_W
 L=RU_L
 model=res_high_po

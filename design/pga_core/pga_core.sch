@@ -311,7 +311,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -40 0 0 {name=SW0
 W=5
 L=0.35
 nf=1
-mult=10
+mult=13
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -347,7 +347,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -340 -40 0 0 {name=SW1
 W=5
 L=0.35
 nf=1
-mult=12
+mult=16
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -383,7 +383,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -40 0 0 {name=SW2
 W=5
 L=0.35
 nf=1
-mult=16
+mult=21
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -419,7 +419,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -40 0 0 {name=SW3
 W=5
 L=0.35
 nf=1
-mult=22
+mult=28
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -647,4 +647,4 @@ C {devices/lab_pin.sym} 140 450 1 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 160 400 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 200 340 0 1 {name=l115 lab=rsi}
 C {devices/lab_pin.sym} 60 340 0 0 {name=l116 lab=rsb}
-T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint dbc2eaffd4c1f3c3); do not edit} -1360 530 0 0 0.4 0.4 {}
+T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint 6751fcab185db26e); do not edit} -1360 530 0 0 0.4 0.4 {}

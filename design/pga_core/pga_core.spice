@@ -1,4 +1,4 @@
-* pga_core, written by pinsize views from sizing.toml (sizing fingerprint dbc2eaffd4c1f3c3); do not edit
+* pga_core, written by pinsize views from sizing.toml (sizing fingerprint 6751fcab185db26e); do not edit
 .subckt pga_core inp inn outp outn b3 b2 b1 b0 rs vbp vbi vfb ct vdd vss
 XGM gp gn outp outn vbp rsi vdd vss pga_gm
 XC1P[1] gp inp sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1
@@ -89,7 +89,7 @@ XRS0P[29] s0p[28] s0p[29] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=
 XRS0P[30] s0p[29] s0p[30] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS0P[31] s0p[30] s0p[31] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS0P[32] s0p[31] ap0 vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
-XSW0 ap0 gb0 an0 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=10 m=10
+XSW0 ap0 gb0 an0 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=13 m=13
 XRS0N[1] an0 s0n[1] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS0N[2] s0n[1] s0n[2] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS0N[3] s0n[2] s0n[3] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
@@ -147,7 +147,7 @@ XRS1P[22] s1p[21] s1p[22] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=
 XRS1P[23] s1p[22] s1p[23] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS1P[24] s1p[23] s1p[24] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS1P[25] s1p[24] ap1 vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
-XSW1 ap1 gb1 an1 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=12 m=12
+XSW1 ap1 gb1 an1 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=16 m=16
 XRS1N[1] an1 s1n[1] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS1N[2] s1n[1] s1n[2] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS1N[3] s1n[2] s1n[3] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
@@ -192,7 +192,7 @@ XRS2P[16] s2p[15] s2p[16] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=
 XRS2P[17] s2p[16] s2p[17] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS2P[18] s2p[17] s2p[18] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS2P[19] s2p[18] ap2 vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
-XSW2 ap2 gb2 an2 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=16 m=16
+XSW2 ap2 gb2 an2 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=21 m=21
 XRS2N[1] an2 s2n[1] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS2N[2] s2n[1] s2n[2] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS2N[3] s2n[2] s2n[3] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
@@ -226,7 +226,7 @@ XRS3P[11] s3p[10] s3p[11] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=
 XRS3P[12] s3p[11] s3p[12] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS3P[13] s3p[12] s3p[13] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS3P[14] s3p[13] ap3 vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
-XSW3 ap3 gb3 an3 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=22 m=22
+XSW3 ap3 gb3 an3 ct sky130_fd_pr__pfet_01v8_lvt L=0.35 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=28 m=28
 XRS3N[1] an3 s3n[1] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS3N[2] s3n[1] s3n[2] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1
 XRS3N[3] s3n[2] s3n[3] vss sky130_fd_pr__res_high_po W=1.41 L=3.435 mult=1 m=1

@@ -85,7 +85,8 @@ N 250 -40 350 -40 {lab=vss}
 N 280 0 320 0 {lab=ri8}
 N 350 -20 350 -40 {lab=vss}
 N 350 -40 450 -40 {lab=vss}
-N 380 0 480 0 {lab=tb}
+N 380 0 420 0 {lab=ri9}
+N 450 -20 450 -40 {lab=vss}
 N 450 -40 550 -40 {lab=vss}
 N 480 0 500 0 {lab=tb}
 N 500 0 520 0 {lab=tb}
@@ -114,7 +115,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -780 -100 0 0 {name=M1P
 W=5
 L=0.5
 nf=1
-mult=6
+mult=8
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -173,7 +174,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -100 0 1 {name=M1N
 W=5
 L=0.5
 nf=1
-mult=6
+mult=8
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -303,14 +304,21 @@ L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {sky130_fd_pr/res_high_po.sym} 550 0 1 0 {name=R12
+C {devices/lab_pin.sym} 380 0 0 1 {name=l16 lab=ri9}
+C {sky130_fd_pr/res_high_po.sym} 450 0 1 0 {name=R12
+W=1.41
+L=3.435
+model=res_high_po
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po.sym} 550 0 1 0 {name=R13
 W=1.41
 L=3.435
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l17 lab=rn1}
-C {sky130_fd_pr/res_high_po.sym} 650 0 1 0 {name=R13
+C {sky130_fd_pr/res_high_po.sym} 650 0 1 0 {name=R14
 W=1.41
 L=3.435
 model=res_high_po
@@ -321,7 +329,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 320 3 0 {name=MSW
 W=5
 L=0.15
 nf=1
-mult=7
+mult=11
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -334,4 +342,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} -500 300 0 1 {name=l19 lab=ta}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l20 lab=tb}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l21 lab=vss}
-T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint dbc2eaffd4c1f3c3); do not edit} -1120 550 0 0 0.4 0.4 {}
+T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint 6751fcab185db26e); do not edit} -1120 550 0 0 0.4 0.4 {}

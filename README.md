@@ -1,6 +1,6 @@
 # pinsize
 
-pinsize is a sizing tool for SKY130 analog blocks, proven on the programmable-gain amplifier (PGA) between the channel filter and the ADC of a 2 MHz low-IF receiver, at 1.2 V nominal and 1.08 V minimum on sky130_fd_pr 1.8 V devices, and on its neighbour block (10 uA bias, VDD/2 reference, CMFB OTA). It reads each block's CACE datasheet, builds gm/ID tables from ngspice sweeps, holds every lookup to a direct ngspice operating point, and writes the sized netlist, the filled xschem schematic and the Magic layout of a cell. Its equation-based first pass sizes both blocks from their datasheets. The seeded refinement with a Monte Carlo yield term is not written yet.
+pinsize is a sizing tool for SKY130 analog blocks, proven on the programmable-gain amplifier (PGA) between the channel filter and the ADC of a 2 MHz low-IF receiver, at 1.2 V nominal and 1.08 V minimum on sky130_fd_pr 1.8 V devices, and on its neighbour block (10 uA bias, VDD/2 reference, CMFB OTA). It reads each block's CACE datasheet, builds gm/ID tables from ngspice sweeps, holds every lookup to a direct ngspice operating point, and writes the sized netlist, the filled xschem schematic and the Magic layout of a cell. Its equation-based first pass sizes both blocks from their datasheets, and a seeded refinement (`pinsize refine`, Optuna TPE) moves what the first pass leaves free, scoring its finalists in ngspice with a Monte Carlo yield term (doc/refinement.rst).
 
 ## Commands
 
@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: installs the Python package and its dependencies, builds the gm/ID tables, sizes pga and pga_bias by the first pass, writes the sized netlists and filled schematics of every cell, holds every lookup-sized device to a direct ngspice operating point at the 21 sign-off corners (opcheck), builds every layout from source into build/gds/ and checks its guard rings, and writes the typical gain table of the mc bench (`make gains`) |
+| `make` | the main job: installs the Python package and its dependencies, builds the gm/ID tables, sizes pga and pga_bias by the first pass and refines the pga, writes the sized netlists and filled schematics of every cell, holds every lookup-sized device to a direct ngspice operating point at the 21 sign-off corners (opcheck), builds every layout from source into build/gds/ and checks its guard rings, and writes the typical gain table of the mc bench (`make gains`) |
 | `make test` | installs the same, builds the gm/ID tables the tests read, and runs the tests (pytest) |
 
 `make signoff` runs the sign-off after `make`. CI runs `.ci/run`, which installs, runs `make test`, runs `make`, runs `signoff run signoff/pga.toml` once and prints signoff/pending.
@@ -51,4 +51,4 @@ Generated files (GDS, extraction, logs, tables) go to build/ and are never commi
 
 ## State
 
-Every cell has its schematic and sized netlist: pga_gm, pga_core, pga_bias and the top cell pga. Only pga_gm has a layout so far. The sizes in design/pga/sizing.toml and design/pga_bias/sizing.toml are written by `pinsize size --first-pass` (doc/first_pass.rst); `make` writes them again into build/ and sign-off holds the committed copies to them. `make sizing` copies a new first pass into design/. The sign-off benches amp, noise, loop, mc and bias exist and every binding row they measure is met on the schematic at all 21 corners (doc/pga_benches.rst); the rows stay open until the whole pga is laid out and extracted. doc/ holds the notes of each cell and their runs, and signoff/pending lists everything that is not built or not met.
+Every cell has its schematic and sized netlist: pga_gm, pga_core, pga_bias and the top cell pga. Only pga_gm has a layout so far. design/pga/sizing.toml is written by `pinsize refine` from the first pass in build/pga/first_pass.toml (doc/first_pass.rst, doc/refinement.rst), and design/pga_bias/sizing.toml by `pinsize size --first-pass` from it; `make` writes both again into build/ and sign-off holds the committed copies to them. `make sizing` copies new ones into design/. The sign-off benches amp, noise, loop, mc and bias exist and every binding row they measure is met on the schematic at all 21 corners (doc/pga_benches.rst); the rows stay open until the whole pga is laid out and extracted. doc/ holds the notes of each cell and their runs, and signoff/pending lists everything that is not built or not met.
