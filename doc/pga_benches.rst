@@ -149,7 +149,7 @@ On the schematic every corner settles, at most 11.2 us after a 1 us ramp (sf_col
 Schematic-level results
 -----------------------
 
-From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit @REFINE@ (the sizing of ``pinsize refine``, doc/refinement.rst), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
+From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit afd49c2 (the sizing of ``pinsize refine``, doc/refinement.rst), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
 
 .. list-table::
    :header-rows: 1

@@ -58,7 +58,7 @@ The finalists run with the kit's own ngspice settings (libs.tech/ngspice/spinit,
 Run
 ---
 
-``make`` at commit @REFINE@ (seed 1, 24 trials, up to 2 finalists, 40 samples). Every trial completed. Trial 0 is the first pass itself. Trials 1, 3 and 20 broke the swing rule (M1 at 21.6 to 22.96 S/A with M6 at 16 to 17 S/A). Every other trial was limited by gain_max at fs, 85 C, 1.08 V.
+``make`` at commit afd49c2 (seed 1, 24 trials, up to 2 finalists, 40 samples). Every trial completed. Trial 0 is the first pass itself. Trials 1, 3 and 20 broke the swing rule (M1 at 21.6 to 22.96 S/A with M6 at 16 to 17 S/A). Every other trial was limited by gain_max at fs, 85 C, 1.08 V.
 
 .. list-table:: The best trials by the model
    :header-rows: 1
@@ -98,7 +98,7 @@ The yield term against the mc bench
 Against the hand sizing
 -----------------------
 
-Worst corner of each row on the schematic. The hand sizing figures are those of the first landing (doc/pga_core.rst, doc/pga_bias.rst, the output level probe of shared/architecture.md). The refined figures come from ``signoff sim signoff/pga.toml BENCH --schematic`` at commit @REFINE@ (doc/pga_benches.rst).
+Worst corner of each row on the schematic. The hand sizing figures are those of the first landing (doc/pga_core.rst, doc/pga_bias.rst, the output level probe of shared/architecture.md). The refined figures come from ``signoff sim signoff/pga.toml BENCH --schematic`` at commit afd49c2 (doc/pga_benches.rst).
 
 .. list-table::
    :header-rows: 1
