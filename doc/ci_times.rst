@@ -1,7 +1,7 @@
 CI step times
 =============
 
-.ci/run prints a line at the start of each step with the time of the step before it. The figures below are from one run of .ci/run on a clean clone of commit 2317c86, with a copy of the shared folder beside it, an empty HOME and CI=true, pinned to two cores (``taskset -c 0,1``) while other simulations ran on the remaining cores of the machine.
+.ci/run prints a line at the start of each step with the time of the step before it. The figures below are from one run of .ci/run on a clean clone of commit ef8be71, with a copy of the shared folder beside it, an empty HOME and CI=true, pinned to two cores (``taskset -c 0,1``) while another clean-clone run used the remaining six cores of the machine.
 
 .. list-table::
    :header-rows: 1
@@ -10,16 +10,16 @@ CI step times
      - seconds
    * - install (apt-get, pip)
      - 9
-   * - make test (427 tests, 1 expected failure; the tests take 357 s, the rest is the 60 gm/ID tables in 20 ngspice processes)
-     - 532
-   * - make (views, first pass of pga and pga_bias, opcheck of the whole pga at 21 corners, pga_gm layout, guard rings, typical gain table)
-     - 384
-   * - signoff run signoff/pga.toml (drc, lvs and pex of pga_gm, rebuilt, the swapped_tables fault at the 8 ss and ff corners in 108 s, the rest open)
-     - 113
+   * - make test (454 tests; the rest is the 60 gm/ID tables in 20 ngspice processes)
+     - 548
+   * - make (first pass of pga, ``pinsize refine``, pga_bias from the refined sizing, views, opcheck of the whole pga at 21 corners, pga_gm layout, guard rings, typical gain table)
+     - 695
+   * - signoff run signoff/pga.toml (drc, lvs and pex of pga_gm, rebuilt, the swapped_tables fault at the 8 ss and ff corners in 84 s, the rest open)
+     - 90
    * - total
-     - 1038
+     - 1342
 
-The run ended with SIGNOFF OPEN and exit 0. The earlier run of commit b7e7496 on 8 cores took 657 s, 430 s of it the swapped_tables fault at all 21 corners. While the layout of the whole pga is missing, ``signoff run`` simulates none of the benches, so the time after extraction must be measured again when the layout lands. Every later CI run prints the same step lines, so its log gives the times of that landing.
+The run ended with SIGNOFF OPEN and exit 0. The run on the other six cores took 852 s. In a separate timing on two cores, the first pass of the pga took 177 s and ``pinsize refine`` 283 s (doc/refinement.rst). The refinement added about 5 minutes to make against the run of commit 2317c86 (384 s), and the tests about 3 minutes. While the layout of the whole pga is missing, ``signoff run`` simulates none of the benches, so the time after extraction must be measured again when the layout lands.
 
 Sign-off benches on two cores
 -----------------------------
