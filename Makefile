@@ -36,7 +36,8 @@ build/pga_bias/first_pass.toml: cace/pga_bias.yaml build/pga/first_pass.toml $(w
 	$(PINSIZE) size --first-pass --cell pga_bias --pga-sizing build/pga/first_pass.toml --out $@
 
 # The refinement writes the pga's sizing; pga_bias is sized again from it, because its origin names it
-build/pga/sizing.toml: build/pga/first_pass.toml build/pga_bias/first_pass.toml $(wildcard benches/*/*.sp)
+build/pga/sizing.toml: build/pga/first_pass.toml build/pga_bias/first_pass.toml $(wildcard benches/*/*.sp) \
+		$(wildcard pinsize/*.py)
 	$(PINSIZE) refine --workers $(WORKERS)
 
 build/pga_bias/sizing.toml: cace/pga_bias.yaml build/pga/sizing.toml $(wildcard pinsize/*.py)

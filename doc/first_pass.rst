@@ -75,7 +75,7 @@ Against ngspice
 
 An AC run of the whole pga schematic (pga_core with the first-pass pga_bias, 2 pF on each output, deck ``ac_deck`` of tests/test_first_pass.py) against build/pga/first_pass.csv, both on the sizing of commit cb59ef4. tests/test_first_pass.py holds code 7 within 0.3 dB at tt and at fs, 85 C, 1.08 V, and carries ss, 0 C, 1.08 V as a listed miss.
 
-That table predates the swing rule. On the committed sizing (written by ``pinsize refine``, doc/refinement.rst), with V(S) from the replica and MSW read at V(S), the same comparison gives the figures below (``ac_deck`` of tests/test_first_pass.py against ``predicted``). These AC runs use ngspice's default settings, like the tables, and read code 7 about 0.05 dB under the sign-off benches, which run with the kit's ``ngbehavior=hsa``. The test holds code 7 within 0.3 dB at all three corners. Before MSW was read at V(S), the pass read code 7 0.61 dB high at fs, 85 C, 1.08 V.
+That table predates the swing rule. On the sizing of commit afd49c2 (written by ``pinsize refine``, doc/refinement.rst), with V(S) from the replica and MSW read at V(S), the same comparison gives the figures below (``ac_deck`` of tests/test_first_pass.py against ``predicted``). These AC runs use ngspice's default settings, like the tables, and read code 7 about 0.05 dB under the sign-off benches, which run with the kit's ``ngbehavior=hsa``. The test holds code 7 within 0.3 dB at all three corners. Before MSW was read at V(S), the pass read code 7 0.61 dB high at fs, 85 C, 1.08 V.
 
 .. list-table:: Code 7 and code 0 at 2 MHz (dB), current sizing
    :header-rows: 1

@@ -74,7 +74,7 @@ The first pass now computes V(S) from the vbi replica instead of taking the repl
 
 At each corner the pass then takes codes 0 and 4 at the output level of the THD row. For each code it takes the input that gives 0.15 V peak differential, the swing of V(S) and the peak current through Rs. From these it finds vds minus vdsat of M1, M2, M6, M8, M12 and M14 on both half-periods (``swing_margins`` in pinsize/first_pass.py). The pass raises M1's gm/ID in steps of 1 S/A from 21.5 S/A while M6 keeps less than 20 mV at any corner, and refuses a sizing that leaves any of these devices under 20 mV. The adopted sizing keeps 33.7 mV, with M6 at ss, 0 C, 1.08 V binding.
 
-The limit of 20 mV is set against ngspice. At ss, 0 C, 1.08 V and code 0 the pass reads V(S) about 11 mV above the operating point and the swing margin about 5 mV above a transient. The bias pass rounds RV to whole units, which accounts for most of this. tests/test_first_pass.py holds the margin within 8 mV of the transient on the committed sizing, and a pass that halves the swing or adds it instead of subtracting it fails that test. For the cb784d8 sizing the pass gives -8.4 mV (the transient -13.6 mV), where the row failed with 1.62 % at that corner. For the adopted sizing it gives 33.7 mV, where the row is met.
+The limit of 20 mV is set against ngspice. For the cb784d8 sizing at ss, 0 C, 1.08 V and code 0, the pass reads V(S) at 0.146 V against 0.135 V in an operating point of the cb784d8 netlists, and the swing margin at -8.4 mV against -13.6 mV in ``swing_deck`` on the same netlists. The row failed there with 1.62 %. Two things lower V(S) in ngspice: the bias pass rounds RV to whole units (0.175 V instead of 0.18 V at tt), and the replica draws less current than the pass assumes (2.08 uA against about 2.5 uA at tt). tests/test_first_pass.py holds the margin within 8 mV of the transient on the committed sizing, and a pass that halves the swing or adds it instead of subtracting it fails that test. For the adopted first pass (30e7c76) the pass gives 33.7 mV, where the row is met.
 
 Costs
 -----

@@ -40,7 +40,7 @@ The first pass fixes the gain equations: k, I1, the load and Rs unit counts of e
      - SW0 to SW3 fingers
      - 5 %
 
-The lengths of M1, M2, M12 and M14 stay at the first pass's values. M2 and M12 are fingers of the vbp line, whose length pga_bias defines. M1 at 1 um raised the THD of code 4 (doc/output_level.rst).
+The drain junctions of M8 that the first pass measures in ngspice stay those of its 0.5 um length, also for a trial at 1 um. The lengths of M1, M2, M12 and M14 stay at the first pass's values. M2 and M12 are fingers of the vbp line, whose length pga_bias defines. M1 at 1 um raised the THD of code 4 (doc/output_level.rst).
 
 Score
 -----
@@ -49,7 +49,7 @@ Every margin is normalised to its limit: (value - limit) / limit for a lower lim
 
 - Trials are scored from the tables. The first pass's model gives code 7, code 0 and the output pole at all 21 corners, which stand for gain_max, gain_min and bandwidth. Its rules stand for the rows it cannot compute: the swing rule (20 mV at the signal peaks of codes 0 and 4) for output_thd, 50 mV of saturation at ss, 0 C, 1.08 V, and 1 uA of trim.
 - A trial whose lookups fail (a gm/ID outside the tables, a current the tables cannot give) is recorded as failed and never ranked.
-- The finalists are the best trials by the model, taken in turn. Each is written as a sizing with its netlists and run in ngspice: the amp bench at all 21 corners (gain_max, gain_min, bandwidth, supply_current, output_cm), the noise bench at the five hot corners of the low supply, which hold the highest noise of the schematic runs (the hot corners at 1.2 V come within 0.06 nV/rtHz of them), and the dist bench at the three corners of the least swing margin. When those rows and the rules hold, the mc bench runs a nominal sample and 40 samples with seeds 1 to 40 at tt, 27 C, 1.08 V. The yield term is the share of samples whose gains stay within 1 dB of the nominal run's and whose output common mode stays within 50 mV of VDD/2.
+- The finalists are the best trials by the model, taken in turn. Each is written as a sizing with its netlists and run in ngspice: the amp bench at all 21 corners (gain_max, gain_min, bandwidth, supply_current, output_cm), the noise bench at the five hot corners of the low supply, which hold the highest noise of the schematic runs of doc/pga_benches.rst (the hot corners at 1.2 V come within 0.06 nV/rtHz of them), and the dist bench at the three corners of the least swing margin. When those rows and the rules hold, the mc bench runs a nominal sample and 40 samples with seeds 1 to 40 at tt, 27 C, 1.08 V. The yield term is the share of samples whose gains stay within 1 dB of the nominal run's and whose output common mode stays within 50 mV of VDD/2.
 - A finalist whose ngspice run fails is marked failed. A finalist whose least margin is negative gives way to the next, up to two finalists. The chosen design is the best finalist by its margins from ngspice and the rules.
 - The cmfb phase margin is not in the score, because its probe needs the flattened netlist of the loop bench. It is measured by sign-off on the committed design (80.8 deg worst on the schematic against 45 deg).
 
@@ -149,7 +149,7 @@ The refinement gains little over the first pass by the model (0.062 against 0.05
 Cost
 ----
 
-.. list-table:: On two cores (taskset -c 0,1)
+.. list-table:: On two cores: ``taskset -c 0,1 pinsize size --first-pass --cell pga --workers 2`` and ``taskset -c 0,1 pinsize refine --workers 2`` at commit afd49c2, with other runs on the remaining cores
    :header-rows: 1
 
    * - step

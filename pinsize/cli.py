@@ -210,7 +210,7 @@ def refine_command(args):
     import hashlib
 
     from .datasheet import DatasheetError, read_datasheet
-    from .first_pass import origin_of, entries as pga_entries
+    from .first_pass import entries as pga_entries, origin_of, targets
     from .lookup import Lookup
     from .refine import SPACE, RefineError, refine
     from .sizing import sizing_text
@@ -233,7 +233,6 @@ def refine_command(args):
     except RefineError as error:
         raise SizingError(f"pinsize refine: {error}") from None
 
-    from .first_pass import targets
     datasheet = Path(sheet.path)
     origin = {"made_by": "pinsize refine", "datasheet": str(datasheet),
               "datasheet_sha256": hashlib.sha256(datasheet.read_bytes()).hexdigest()[:16],

@@ -4,12 +4,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .devices import TableError
-from .figures import FiguresError, amp, mc
-from .first_pass import (SATURATION_MARGIN, SWING_MARGIN, TRIM_MINIMUM, FirstPassError, corner_figures, design_of,
-                         entries, least_swing, size_devices, size_switches, targets, worst)
+from .cells import CELLS
+from .figures import FiguresError, amp, mc, per_code, windows
+from .first_pass import (BANDWIDTH_FACTOR, SATURATION_MARGIN, SWING_MARGIN, TRIM_MINIMUM, FirstPassError,
+                         corner_figures, design_of, entries, least_swing, size_devices, size_switches, targets, worst)
+from .netlist import subckt
 from .operating import Corner
+from .sizing import read_sizing, sizing_text
 from .spice import SpiceError, kit_lib, run_deck
-from .thd import ThdError, analyse
+from .thd import ThdError, analyse, tone
 
 SEED = 1
 TRIALS = 24
@@ -68,16 +71,16 @@ def model_figures(lookup, design, t, measured):
 def model_margins(figures, t):
     """Rows the model gives (code 7, code 0, the output pole against the bandwidth row) and the rules that
     stand for the rows it cannot give (the swing rule for THD, saturation at the headroom corner, trim)."""
-    bandwidth = t.pole_hz / 1.25 / 1e6
     headroom = next(f for f in figures if f.corner == t.headroom.name)
     return {
-        "gain_max": (worst({f.corner: f.gains_db[7] for f in figures})[1] - t.gain_limits[0]) / t.gain_limits[0],
-        "gain_min": (t.gain_limits[1] - worst({f.corner: f.gains_db[0] for f in figures}, key=lambda v: -v)[1])
-                    / t.gain_limits[1],
-        "bandwidth": (worst({f.corner: f.pole_mhz for f in figures})[1] - bandwidth) / bandwidth,
-        "swing": (least_swing(figures)[1] - SWING_MARGIN) / SWING_MARGIN,
-        "saturation": (worst(headroom.margins)[1] - SATURATION_MARGIN) / SATURATION_MARGIN,
-        "trim": (worst({f.corner: f.trim_ua for f in figures})[1] - TRIM_MINIMUM * 1e6) / (TRIM_MINIMUM * 1e6),
+        "gain_max": normalised(worst({f.corner: f.gains_db[7] for f in figures})[1], t.gain_limits[0], "minimum"),
+        "gain_min": normalised(worst({f.corner: f.gains_db[0] for f in figures}, key=lambda v: -v)[1],
+                               t.gain_limits[1], "maximum"),
+        "bandwidth": normalised(worst({f.corner: f.pole_mhz for f in figures})[1],
+                                t.pole_hz / BANDWIDTH_FACTOR / 1e6, "minimum"),
+        "swing": normalised(least_swing(figures)[1], SWING_MARGIN, "minimum"),
+        "saturation": normalised(worst(headroom.margins)[1], SATURATION_MARGIN, "minimum"),
+        "trim": normalised(worst({f.corner: f.trim_ua for f in figures})[1], TRIM_MINIMUM * 1e6, "minimum"),
     }
 
 
@@ -146,7 +149,7 @@ def simulate(run, netlists, folder):
         if run.bench == "noise":
             return {"irn_nv": values["irn_nv"]}
         if run.bench == "dist":
-            figures, misses = analyse(where, *tone_of())
+            figures, misses = analyse(where, *tone())
             if misses:
                 raise RefineError(f"{name}: {'; '.join(misses)}")
             return {"thd_pct": figures["thd_pct"]}
@@ -169,16 +172,8 @@ def kit_spinit(folder):
     (folder / ".spiceinit").write_text("\n".join(settings + ["set num_threads=1"]) + "\n")
 
 
-def tone_of():
-    from .thd import tone
-    return tone()
-
-
 def write_candidate(design, base_origin, bias_sizing, folder):
     """The candidate's sizing and the netlists of pga with it, in folder."""
-    from .cells import CELLS
-    from .netlist import subckt
-    from .sizing import read_sizing, sizing_text
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "sizing.toml"
@@ -220,7 +215,7 @@ def finalist_margins(design, t, limits, figures, base_origin, bias_sizing, folde
     mc_corner = Corner("tt", "tt", MC_VDD, 27)
     found = run_all([Run("mc", mc_corner)] + [Run("mc", mc_corner, seed) for seed in range(1, samples + 1)],
                     netlists, folder, workers)
-    typical = _gains(found[0][1]["log"])
+    typical = per_code(found[0][1]["log"], ("gain_db",))["gain_db"]
     passes = sum(mc(v["log"], typical, *windows)["pass"] for _, v in found[1:])
     margins["mc_yield"] = normalised(passes / samples, limits["mc_yield"], ROWS["mc_yield"])
     return margins, passes
@@ -229,11 +224,6 @@ def finalist_margins(design, t, limits, figures, base_origin, bias_sizing, folde
 def run_all(runs, netlists, folder, workers):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(zip(runs, pool.map(lambda run: simulate(run, netlists, folder), runs)))
-
-
-def _gains(log):
-    from .figures import per_code
-    return per_code(log, ("gain_db",))["gain_db"]
 
 
 # THE SEARCH
@@ -280,7 +270,6 @@ def refine(sheet, lookup, first, units, bias_sizing, folder, trials=TRIALS, fina
            seed=SEED, workers=1):
     """The best of the finalists by the least margin over the rows their runs give and the model's rules.
     Finalists are run in the order of the model's ranking until one holds every row and rule."""
-    from .figures import windows
     t = targets(sheet)
     limits = row_limits(sheet)
     base = design_of(first)

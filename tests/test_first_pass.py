@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from pinsize.datasheet import read_datasheet
-from pinsize.first_pass import (CODES, SWING_MARGIN, CornerFigures, FirstPassError, check_swing, db, gain,
-                                least_swing, length_for, predicted, targets, with_unit, worst)
+from pinsize.first_pass import (CODES, MSW_SOURCES, SWING_MARGIN, CornerFigures, FirstPassError, check_swing, db,
+                                gain, least_swing, length_for, predicted, switch_at, targets, with_unit, worst)
 from pinsize.lookup import Lookup
 from pinsize.sizing import read_sizing
 from pinsize.spice import kit_lib, run_deck
@@ -123,6 +123,24 @@ def test_worst_in_both_orders():
 def test_worst_of_nothing_fails():
     with pytest.raises(FirstPassError):
         worst({})
+
+
+def msw_values():
+    return {f"MSW{i}": 1000.0 + 400.0 * i for i in range(len(MSW_SOURCES))}
+
+
+def test_switch_between_its_measured_sources():
+    values = msw_values()
+    assert switch_at(values, MSW_SOURCES[2]) == pytest.approx(values["MSW2"])
+    halfway = (MSW_SOURCES[2] + MSW_SOURCES[3]) / 2
+    assert switch_at(values, halfway) == pytest.approx(1 / (0.5 / values["MSW2"] + 0.5 / values["MSW3"]))
+    assert switch_at(values, MSW_SOURCES[-1]) == pytest.approx(values[f"MSW{len(MSW_SOURCES) - 1}"])
+
+
+@pytest.mark.parametrize("source", [MSW_SOURCES[0] - 1e-3, MSW_SOURCES[-1] + 1e-3])
+def test_switch_outside_its_measured_sources_fails(source):
+    with pytest.raises(FirstPassError, match="outside"):
+        switch_at(msw_values(), source)
 
 
 def test_unit_length_law():

@@ -219,3 +219,26 @@ def test_table_of_another_corner(tables_dir, tmp_path):
 def test_kit_nokit(tables_dir):
     with pytest.raises(TableError, match="kit nokit not found"):
         Lookup(tables_dir, pdk="nokit").query("nfet_01v8", "tt", 27, 0.5, 0.7, 0.6, 0)
+
+
+# INTERPOLATION
+def test_trilinear_agrees_with_scipy(lookup):
+    from scipy.interpolate import RegularGridInterpolator
+
+    from pinsize.lookup import trilinear
+    grid, values = lookup.interpolator("nfet_01v8", "tt", 27, 2)
+    reference = RegularGridInterpolator(grid, values, method="linear")
+    rng = np.random.default_rng(3)
+    points = [[rng.uniform(axis[0], axis[-1]) for axis in grid] for _ in range(200)]
+    points += [[axis[0] for axis in grid], [axis[-1] for axis in grid], [axis[1] for axis in grid]]
+    for point in points:
+        assert np.allclose(trilinear(grid, values, point), reference(point)[0], rtol=0, atol=1e-12)
+
+
+def test_trilinear_halfway_is_the_mean():
+    from pinsize.lookup import trilinear
+    grid = (np.array([0.0, 1.0]), np.array([0.0, 2.0]), np.array([0.0, 4.0]))
+    values = np.zeros((2, 2, 2, 1))
+    values[1, 1, 1, 0] = 8.0
+    assert trilinear(grid, values, [0.5, 1.0, 2.0])[0] == pytest.approx(1.0)
+    assert trilinear(grid, values, [1.0, 2.0, 4.0])[0] == pytest.approx(8.0)

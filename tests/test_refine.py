@@ -110,3 +110,15 @@ def test_missing_or_garbled_datasheet_fails_before_any_run(tmp_path, capsys, tex
                    "--out", str(out)])
     assert status == 2 and not out.exists() and not runs.exists()
     assert "pga.yaml" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", [None, "{\"measured\": {}", "{\"scale\": {}}"])
+def test_missing_or_garbled_first_pass_values_fail_before_any_run(tmp_path, capsys, text):
+    first = tmp_path / "first_pass.toml"
+    first.write_text(FIRST.read_text())
+    if text is not None:
+        (tmp_path / "first_pass.json").write_text(text)
+    runs, out = tmp_path / "runs", tmp_path / "sizing.toml"
+    status = main(["refine", "--first-pass", str(first), "--runs", str(runs), "--out", str(out)])
+    assert status == 2 and not out.exists() and not runs.exists()
+    assert "first_pass.json" in capsys.readouterr().err
