@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CACE testbench amp, its whole netlist in the code block below} 0 -80 0 0 0.6 0.6 {}
-C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="* amp: gain of every code, code-7 bandwidth, supply current, output common mode, CMRR and PSRR, in SI units for CACE
+C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="* amp: gain of every code, code-7 bandwidth, supply current, output common mode and its response to common-mode and supply inputs, in SI units for CACE
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}
 .include CACE\{root\}/design/pga_gm/pga_gm.spice
 .include CACE\{root\}/design/pga_core/pga_core.spice
@@ -53,8 +53,8 @@ set monotonic = 1
 set higher = 1e3
 set idd_max = 0
 set vocm_max = 0
-set cmrr_min = 1e3
-set psrr_min = 1e3
+set cm_to_cm_min = 1e3
+set supply_to_cm_min = 1e3
 foreach code 7 6 5 4 3 2 1 0
   let high = $code ge 4
   let pairs = high * (7 - $code) + (1 - high) * (3 - $code)
@@ -88,19 +88,19 @@ foreach code 7 6 5 4 3 2 1 0
   alter @vid[acmag] = 0
   alter @vic[acmag] = 1
   ac lin 1 CACE\{f_gain\} CACE\{f_gain\}
-  let cmrr = db($differential / mag((v(outp) + v(outn)) / 2))
-  let cmrr_min = (cmrr lt $cmrr_min) * cmrr + (cmrr ge $cmrr_min) * $cmrr_min
-  set cmrr_min = \"$&cmrr_min\"
+  let cm_to_cm = db($differential / mag((v(outp) + v(outn)) / 2))
+  let cm_to_cm_min = (cm_to_cm lt $cm_to_cm_min) * cm_to_cm + (cm_to_cm ge $cm_to_cm_min) * $cm_to_cm_min
+  set cm_to_cm_min = \"$&cm_to_cm_min\"
 
   alter @vic[acmag] = 0
   alter @vdd[acmag] = 1
   ac lin 1 CACE\{f_gain\} CACE\{f_gain\}
-  let psrr = db($differential / mag((v(outp) + v(outn)) / 2))
-  let psrr_min = (psrr lt $psrr_min) * psrr + (psrr ge $psrr_min) * $psrr_min
-  set psrr_min = \"$&psrr_min\"
+  let supply_to_cm = db($differential / mag((v(outp) + v(outn)) / 2))
+  let supply_to_cm_min = (supply_to_cm lt $supply_to_cm_min) * supply_to_cm + (supply_to_cm ge $supply_to_cm_min) * $supply_to_cm_min
+  set supply_to_cm_min = \"$&supply_to_cm_min\"
   alter @vdd[acmag] = 0
 end
 
-echo $gain_max $gain_min $monotonic $bandwidth $idd_max $cmrr_min $psrr_min $vocm_max > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $gain_max $gain_min $monotonic $bandwidth $idd_max $cm_to_cm_min $supply_to_cm_min $vocm_max > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 .end"}

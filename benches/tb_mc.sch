@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {CACE testbench mc, its whole netlist in the code block below} 0 -80 0 0 0.6 0.6 {}
-C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="* mc: pass of one mismatch sample, every code's gain at 2 MHz and the output common mode, for CACE
+C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="* mc: pass, CMRR and PSRR of one mismatch sample from every code's gain, output common mode and rejection at 2 MHz, for CACE
 .lib CACE\{PDK_ROOT\}/CACE\{PDK\}/libs.tech/combined/sky130.lib.spice CACE\{corner\}_mm
 .include CACE\{root\}/design/pga_gm/pga_gm.spice
 .include CACE\{root\}/design/pga_core/pga_core.spice
@@ -15,11 +15,14 @@ C {devices/code_shown.sym} 0 0 0 0 {name=bench only_toplevel=false value="* mc: 
 .temp CACE\{temperature\}
 .param vdd=CACE\{vdd\}
 
+* As in benches/mc/mc.sp: gmin stepping first, and the output common mode read from each AC run's operating point
+.option noopiter keepopinfo
+
 * SUPPLY, INPUTS AND CODE
-vdd vdd 0 \{vdd\}
+vdd vdd 0 dc \{vdd\} ac 0
 vss vss 0 0
-vic cm 0 \{vdd/2\}
-vid id 0 dc 0 ac 1
+vic cm 0 dc \{vdd/2\} ac 0
+vid id 0 dc 0 ac 0
 einp inp cm id 0 0.5
 einn inn cm id 0 -0.5
 vb3 b3 0 0
@@ -42,9 +45,11 @@ op
 let vs = v(vdd)
 set supply = \"$&vs\"
 
-* EVERY CODE: OUTPUT COMMON MODE, THEN GAIN AT 2 MHZ
+* EVERY CODE: GAIN AND OUTPUT COMMON MODE, THEN DIFFERENTIAL OUTPUT FROM COMMON-MODE AND SUPPLY INPUTS
 set gain_error = 0
 set vocm_error = 0
+set cmrr_min = 1e3
+set psrr_min = 1e3
 foreach code 7 6 5 4 3 2 1 0
   let high = $code ge 4
   let pairs = high * (7 - $code) + (1 - high) * (3 - $code)
@@ -52,18 +57,37 @@ foreach code 7 6 5 4 3 2 1 0
   alter vb0 dc = (pairs gt 0) * $supply
   alter vb1 dc = (pairs gt 1) * $supply
   alter vb2 dc = (pairs gt 2) * $supply
-  op
+
+  alter @vid[acmag] = 1
+  ac lin 1 CACE\{f_gain\} CACE\{f_gain\}
+  let gain = db(mag(v(outp) - v(outn)))
+  let error = abs(gain - typical[$code])
+  let gain_error = (error gt $gain_error) * error + (error le $gain_error) * $gain_error
+  set gain_error = \"$&gain_error\"
+  set gain = \"$&gain\"
+  setplot previous
   let vocm = abs((v(outp) + v(outn)) / 2 - $supply / 2)
   let vocm_error = (vocm gt $vocm_error) * vocm + (vocm le $vocm_error) * $vocm_error
   set vocm_error = \"$&vocm_error\"
+
+  alter @vid[acmag] = 0
+  alter @vic[acmag] = 1
   ac lin 1 CACE\{f_gain\} CACE\{f_gain\}
-  let error = abs(db(mag(v(outp) - v(outn))) - typical[$code])
-  let gain_error = (error gt $gain_error) * error + (error le $gain_error) * $gain_error
-  set gain_error = \"$&gain_error\"
+  let cmrr = $gain - db(mag(v(outp) - v(outn)))
+  let cmrr_min = (cmrr lt $cmrr_min) * cmrr + (cmrr ge $cmrr_min) * $cmrr_min
+  set cmrr_min = \"$&cmrr_min\"
+
+  alter @vic[acmag] = 0
+  alter @vdd[acmag] = 1
+  ac lin 1 CACE\{f_gain\} CACE\{f_gain\}
+  let psrr = $gain - db(mag(v(outp) - v(outn)))
+  let psrr_min = (psrr lt $psrr_min) * psrr + (psrr ge $psrr_min) * $psrr_min
+  set psrr_min = \"$&psrr_min\"
+  alter @vdd[acmag] = 0
 end
 
 let pass = ($gain_error le CACE\{gain_window\}) * ($vocm_error le CACE\{cm_window\})
-echo $&pass > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+echo $&pass $cmrr_min $psrr_min > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 echo gain error $gain_error dB and common-mode error $vocm_error V
 .endc
 .end"}

@@ -165,7 +165,7 @@ default_conditions:
 parameters:
   amp:
     display: Amplifier
-    description: Gain of every code, bandwidth, noise, supply current, CMRR and PSRR of the whole PGA (template benches/tb_amp.sch, sign-off bench benches/amp)
+    description: Gain of every code, bandwidth, supply current and output common mode of the whole PGA (template benches/tb_amp.sch, sign-off bench benches/amp)
     spec:
       gain_max:
         display: Gain, highest code
@@ -201,22 +201,6 @@ parameters:
         unit: uA
         maximum:
           value: 150
-      cmrr:
-        display: CMRR
-        description: CMRR at 2 MHz, worst code (stretch)
-        figure: amp.cmrr_db
-        unit: dB
-        minimum:
-          value: 40
-          fail: false
-      psrr:
-        display: PSRR
-        description: PSRR at 2 MHz, worst code (stretch)
-        figure: amp.psrr_db
-        unit: dB
-        minimum:
-          value: 40
-          fail: false
       output_cm:
         display: Output common mode
         description: distance of the output common mode from VDD/2, worst code
@@ -229,7 +213,7 @@ parameters:
         template: tb_amp.sch
         format: ascii
         suffix: .data
-        variables: [gain_max, gain_min, monotonic, bandwidth, supply_current, cmrr, psrr, output_cm]
+        variables: [gain_max, gain_min, monotonic, bandwidth, supply_current, cm_to_cm, supply_to_cm, output_cm]
     conditions: &signoff_corners
       corner:
         enumerate: [tt, ss, ff, sf, fs]
@@ -343,7 +327,7 @@ parameters:
 
   mc:
     display: Monte Carlo yield
-    description: Mismatch Monte Carlo at 1.08 V on typical models, 40 samples (template benches/tb_mc.sch, sign-off bench benches/mc)
+    description: Mismatch Monte Carlo at 1.08 V on typical models, 40 samples, for the yield, CMRR and PSRR (template benches/tb_mc.sch, sign-off bench benches/mc)
     spec:
       mc_yield:
         display: Yield
@@ -352,6 +336,22 @@ parameters:
         minimum:
           value: 0.95
           calculation: average
+      cmrr:
+        display: CMRR
+        description: differential gain over common-mode-to-differential gain at 2 MHz, worst code, in every sample (stretch)
+        figure: mc.cmrr_db
+        unit: dB
+        minimum:
+          value: 40
+          fail: false
+      psrr:
+        display: PSRR
+        description: differential gain over supply-to-differential gain at 2 MHz, worst code, in every sample (stretch)
+        figure: mc.psrr_db
+        unit: dB
+        minimum:
+          value: 40
+          fail: false
     tool:
       ngspice:
         # tb_mc.sch turns on mismatch itself
@@ -359,7 +359,7 @@ parameters:
         collate: iterations
         format: ascii
         suffix: .data
-        variables: [mc_yield]
+        variables: [mc_yield, cmrr, psrr]
     # the specification gives the Monte Carlo row at 1.08 V on typical models
     conditions:
       corner:

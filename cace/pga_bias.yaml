@@ -6,12 +6,8 @@
 # does not read it), a stretch row has `fail: false` on its limits, and the 21 sign-off corners
 # are the typical point of default_conditions plus the 20-point sweep &signoff_corners.
 #
-# Its one row, bias_current, is locked in signoff/pga.limits.toml with cell = "pga_bias", no
-# min, no max and stretch = true: its rule is that the spread of the bias current over the
-# corners stays under 10 %. CACE has no spread statistic over corners (a limit is taken on the
-# minimum, median, average or maximum of the runs), so the row is written with the value `any`
-# on its minimum, typical and maximum: CACE measures and prints all three over the corners and
-# judges nothing, and the spread is read from them, (maximum - minimum) / typical.
+# Its one row, bias_current, is locked in signoff/pga.limits.toml with cell = "pga_bias", min 9.5,
+# max 10.5 and stretch = true (10 uA within 0.5 uA at every corner), so both limits have fail: false.
 #
 # The template benches/tb_bias.sch follows the sign-off bench benches/bias (doc/cace_runs.rst). CACE
 # compares in SI units: the template writes the current in A.
@@ -94,17 +90,17 @@ parameters:
     spec:
       bias_current:
         display: Bias current
-        description: 10 uA bias current; its spread over corners is to stay under 10 % (stretch, no limit)
+        description: 10 uA bias current within 0.5 uA at every corner, so that its spread over corners stays under 10 % (stretch)
         figure: bias.ibias_ua
         unit: uA
         minimum:
-          value: any
+          value: 9.5
           fail: false
         typical:
           value: any
           fail: false
         maximum:
-          value: any
+          value: 10.5
           fail: false
     tool:
       ngspice:

@@ -24,7 +24,7 @@ The templates are xschem schematics under benches/, one per sign-off bench. Each
    * - benches/tb_amp.sch
      - benches/amp/amp.sp and pinsize.figures amp
      - pga amp
-     - gain_max (dB), gain_min (dB), monotonic, bandwidth (Hz), supply_current (A), cmrr (dB), psrr (dB), output_cm (V)
+     - gain_max (dB), gain_min (dB), monotonic, bandwidth (Hz), supply_current (A), cm_to_cm (dB), supply_to_cm (dB), output_cm (V)
    * - benches/tb_noise.sch
      - benches/noise/noise.sp
      - pga noise
@@ -40,7 +40,7 @@ The templates are xschem schematics under benches/, one per sign-off bench. Each
    * - benches/tb_mc.sch
      - benches/mc/mc.sp and pinsize.figures mc
      - pga mc
-     - mc_yield (0 or 1 for one sample)
+     - mc_yield (0 or 1 for one sample), cmrr (dB), psrr (dB)
 
 The benches compute the worst value over the codes in ngspice, the way pinsize.figures does from the per-code prints. tb_bias.sch serves both datasheets. pga_bias reads its first column and pga its second (``null`` ignores the other). The models come from ``.lib .../combined/sky130.lib.spice CORNER`` (``tt_mm`` for the Monte Carlo row, with ``.option seed`` set to the sample number), which holds the same model files that signoff includes. CACE copies the kit's spinit to each run folder as .spiceinit, so ``ngbehavior=hsa`` is set as in signoff's runs.
 
@@ -78,7 +78,7 @@ Three parameters of pga do not run. dist and startup have no bench, and CACE sto
 Results
 -------
 
-The runs are build/cace/pga_bias/runs/RUN_2026-12-23_23-29-33 and build/cace/pga/runs/RUN_2026-12-23_23-30-04 (4 min 32 s for both), from ``make cace`` on 8 cores with 3 jobs, on the first-pass sizing of commit 30e7c76, before the refinement (doc/refinement.rst) was written. CACE has not run on the refined sizing yet. The worst values below come from CACE's summary.md of each run (three decimals). The corner names are those of signoff/pga.toml. Every row passes in CACE. The two stretch rows (``fail: false``) miss their limit, and CACE reports them without failing.
+The runs are build/cace/pga_bias/runs/RUN_2026-12-23_23-29-33 and build/cace/pga/runs/RUN_2026-12-23_23-30-04 (4 min 32 s for both), from ``make cace`` on 8 cores with 3 jobs, on the first-pass sizing of commit 30e7c76, before the refinement (doc/refinement.rst) was written. CACE has not run on the refined sizing yet. The worst values below come from CACE's summary.md of each run (three decimals). The corner names are those of signoff/pga.toml. Every row passes in CACE. The two stretch rows (``fail: false``) miss their limit, and CACE reports them without failing. In these runs the amp parameter still held cmrr and psrr as the output common mode's response, the figures now named cm_to_cm and supply_to_cm. The cmrr and psrr rows now belong to the mc parameter, and CACE has not run them there yet.
 
 .. list-table::
    :header-rows: 1

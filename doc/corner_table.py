@@ -17,13 +17,13 @@ COLUMNS = (
     ("THD %", "dist", "post.log", "thd_pct", max),
     ("vcm_ref mV", "bias", "run.log", "vcm_ref_err_mv", max),
     ("ibias uA", "bias", "run.log", "ibias_ua", max),
-    ("CMRR dB", "amp", "post.log", "cmrr_db", min),
-    ("PSRR dB", "amp", "post.log", "psrr_db", min),
+    ("CM to CM dB", "amp", "post.log", "cm_to_cm_db", min),
+    ("supply to CM dB", "amp", "post.log", "supply_to_cm_db", min),
 )
 
 
-def figure(build, bench, corner, log, name, pick):
-    path = build / f"pga.sim.{bench}" / "spec" / bench / corner / log
+def figure(run, bench, corner, log, name, pick):
+    path = run / "spec" / bench / corner / log
     try:
         text = path.read_text()
     except OSError:
@@ -35,12 +35,12 @@ def figure(build, bench, corner, log, name, pick):
 
 
 def main():
-    build = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pga")
     lines = [".. list-table::", "   :header-rows: 1", ""]
     lines += ["   * - corner"] + [f"     - {heading}" for heading, *_ in COLUMNS]
     for corner in CORNERS:
         lines.append(f"   * - {corner}")
-        lines += [f"     - {figure(build, bench, corner, log, name, pick):.2f}"
+        lines += [f"     - {figure(run, bench, corner, log, name, pick):.2f}"
                   for _, bench, log, name, pick in COLUMNS]
     print("\n".join(lines))
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two readings of the plan found the faults below before any circuit was drawn. The table keeps each finding with its fix and the test or run that covers it. A row whose test does not exist yet says so, and its item stays open in signoff/pending.
+Two readings of the plan found the faults below before any circuit was drawn, and a third reading of the benches found two more. The table keeps each finding with its fix and the test or run that covers it. A row whose test does not exist yet says so, and its item stays open in signoff/pending.
 
 First review
 ------------
@@ -27,7 +27,7 @@ First review
      - high
      - The first pass carries the four loss terms and aims code 7 at 19.5 dB or more at the worst corner before extraction, with a lower Rs at rs = 1.
      - `pinsize size --first-pass` carries the follower, output-conductance, roll-off and M8-at-VDD/2 terms and the coupling divider at every corner (doc/first_pass.rst). Its code 7 agrees with an ngspice AC run of the whole pga within 0.07 dB at tt, at fs, 85 C, 1.08 V and at ss, 0 C, 1.08 V (tests/test_first_pass.py, doc/first_pass.rst). Code 7 is aimed at 20.0 dB at tt, and the refined design lands at 19.09 dB at its worst corner in the amp bench (fs_hot_low; doc/pga_benches.rst), 0.41 dB under the 19.5 dB aim and 1.09 dB over the row.
-     - pga:spec:gain_max, misses:first_pass_gain_ss_cold_low
+     - pga:spec:gain_max
    * - 3
      - M8 at VDD/2 carries 6 to 15 % more than k times M6 at 0.18 V, which the CMFB trim cannot absorb at L = 0.5 um.
      - high
@@ -146,3 +146,28 @@ A reading of the changed plan found four more faults, all fixed in the plan.
      - At most 100 kOhm seen from the tap.
      - The first pass taps the string at 100 kOhm (doc/first_pass.rst), and the bias bench gives 9.90 to 10.10 mV under 100 nA either way at the 21 corners on the schematic. The crossing study does not exist yet.
      - pga:spec:vcm_ref, study:crossings
+
+Third reading: the benches against their rows
+---------------------------------------------
+
+A reading of what each sign-off bench measures against what its row means found two figures that measured something else. One fed two stretch rows and the other the noise row, and both are fixed in the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 30 22 16
+
+   * - #
+     - failing case
+     - fix
+     - run or state
+     - open item
+   * - 15
+     - The amp bench divided the differential gain by the output common mode's response to an input common-mode source and to the supply, so it printed 15.4 dB and 0.98 dB as CMRR and PSRR. Without mismatch a common-mode or supply input reaches the differential output only through numerical noise.
+     - CMRR and PSRR are read from the mc bench, on the differential output, worst code in each of the 40 mismatch samples at tt, 1.08 V. The amp bench keeps its ratios under the names cm_to_cm_db and supply_to_cm_db.
+     - The sign-off run gives CMRR of 36.24 to 63.53 dB (one sample under 40 dB) and PSRR of 41.07 to 68.14 dB over the 40 samples on the schematic (doc/pga_benches.rst). benches/mc/cmrr_tran.py repeats one sample with transients and the same mismatch, within 0.03 dB on sample 9. tests/test_figures.py picks the worst code in both orders and refuses missing or garbled lines.
+     - stretch:cmrr, stretch:psrr
+   * - 16
+     - ngspice gives the kit's res_xhigh_po body no thermal noise, so the two 800 kOhm gate-bias strings added nothing to irn_nv.
+     - The noise bench puts a plain resistor of each string's resistance, measured in the same run, in parallel with a transconductance of minus its conductance across the string. That adds 4kT/R and moves no DC level or gain.
+     - irn_nv rises from 30.33 to 31.58 nV/rtHz at the worst corner (ff_hot_low) and from 27.05 to 28.23 nV/rtHz at tt. tests/test_noise_bench.py holds the gain to 0.01 dB with and without the stand-ins, and irn_nv to the root-sum-square of the bench without them and 4kT/R of both strings referred to the input within 3 %. It also checks that stand-ins on a missing net fail the run.
+     - pga:spec:noise

@@ -13,11 +13,11 @@ Five benches measure the rows of the specification. Each is an entry of signoff/
    * - amp
      - benches/amp/amp.sp, then ``python3 -m pinsize.figures amp``
      - pga
-     - gain_db_codeN (every code at 2 MHz), gain_max_db, gain_min_db, monotonic, bw_mhz, idd_ua, vocm_err_mv, cmrr_db, psrr_db
+     - gain_db_codeN (every code at 2 MHz), gain_max_db, gain_min_db, monotonic, bw_mhz, idd_ua, vocm_err_mv, cm_to_cm_db, supply_to_cm_db
    * - noise
      - benches/noise/noise.sp
      - pga
-     - irn_nv, onoise_nv, gain_db
+     - irn_nv, onoise_nv, gain_db, rbias_p_kohm, rbias_n_kohm
    * - loop
      - ``python3 -m pinsize.loop`` (pinsize/loop.py)
      - pga
@@ -25,7 +25,7 @@ Five benches measure the rows of the specification. Each is an entry of signoff/
    * - mc
      - benches/mc/mc.sp, then ``python3 -m pinsize.figures mc``
      - pga
-     - pass, gain_err_db, vocm_err_mv
+     - pass, gain_err_db, vocm_err_mv, cmrr_db, psrr_db
    * - bias
      - benches/bias/bias.sp
      - pga_bias
@@ -93,19 +93,33 @@ The deck first sweeps code 7 from 10 kHz to 100 MHz and takes bw_mhz where the g
      - greatest supply current over the codes
    * - vocm_err_mv
      - greatest distance of (outp + outn)/2 from VDD/2 over the codes, as an absolute value
-   * - cmrr_db
-     - least over the codes of the differential gain over the common-mode gain (output common mode per input common mode)
-   * - psrr_db
+   * - cm_to_cm_db
+     - least over the codes of the differential gain over the gain from an input common-mode source to the output common mode
+   * - supply_to_cm_db
      - least over the codes of the differential gain over the gain from the supply to the output common mode
 
-A corner run has no mismatch, so the conversion of a common-mode or supply input into a differential output is zero by symmetry. cmrr_db and psrr_db therefore use the common-mode output, which is what the ADC's input common mode sees. A missing or doubled NAME_codeN line, or a value that is not a finite number, makes the post fail (tests/test_figures.py).
+The last two are not CMRR and PSRR. A corner run has no mismatch, so a common-mode or supply input reaches the differential output only through numerical noise. They describe the output common mode, which the ADC's input range sees, and no row reads them. CMRR and PSRR come from the mismatch samples of the mc bench. A missing or doubled NAME_codeN line, or a value that is not a finite number, makes the post fail (tests/test_figures.py).
 
 noise
 -----
 
 One .noise point at 2 MHz at code 7, referred to the differential input source. It is a bench of its own so that a fault planted on the input pair simulates only this bench. tests/test_noise_bench.py runs the same circuit at tt with ngspice's per-device noise summary and checks that the root-sum-square of every device's output noise, divided by the gain from the input pins, gives irn_nv within 3 %. In that run the largest input-referred terms per device are M1P and M1N (10.80 nV/rtHz each), M2P and M2N (8.34), M6 (6.65) and Rs (6.71).
 
-The 800 kOhm gate-bias resistors of M1 are res_xhigh_po. The kit models that body as a voltage-dependent resistor, which ngspice simulates without thermal noise, so irn_nv reads about 5 % low. Replacing those two resistors by plain resistors of the same value in a scratch run moved irn_nv from 25.03 to 26.29 nV/rtHz at tt and from 28.60 to 29.92 nV/rtHz at ss, 85 C, 1.08 V. The row keeps about 10 nV/rtHz of margin either way. The gap is listed as misses:noise_xhigh_po.
+The 800 kOhm gate-bias strings of M1 are res_xhigh_po units. The kit models their body as a resistance that depends on its own voltage, which ngspice turns into a behavioural element with no thermal noise, so without help irn_nv would leave out both strings. The bench therefore places a noise-only stand-in across each string, from vbi (``xdut.vbi``) to the gate (``xdut.xcore.gp`` and ``xdut.xcore.gn``):
+
+- a plain resistor of the string's resistance, which adds 4kT/R;
+- a voltage-controlled current source of minus its conductance on the same two nodes, which takes the resistor's current back out, so the operating point and every gain stay exactly as they were.
+
+The resistance comes from the kit in the same run. The gates draw no current, so the control block runs an operating point, pushes 10 nA into each gate, runs a second one and divides the change of each string's voltage by 10 nA. It prints both values (rbias_p_kohm, rbias_n_kohm), sets the stand-ins with ``alter`` and removes the test currents before the noise run. A string outside 400 kOhm to 1.6 MOhm stops ngspice with exit code 1. That catches stand-ins on a net that does not exist, whose floating node reads about -3 kOhm. The strings read 800.3 to 800.5 kOhm at every corner. The kit's temperature coefficient of the body (tc1 of -1.47e-3 /K) is not applied to that behavioural element either, so a lone unit reads 100.10 kOhm at 0 C and 100.08 kOhm at 85 C. The bench uses the resistance that the kit simulates.
+
+tests/test_noise_bench.py checks the stand-ins at tt, 27 C, 1.2 V:
+
+- code 7's gain is 19.821 dB with and without them (0.01 dB allowed);
+- irn_nv with them (28.24 nV/rtHz) equals the root-sum-square of irn_nv without them (27.07 nV/rtHz) and 4kT/R of each string referred to the input, within 3 %. The referral is an AC run of its own: a 1 A current across each string against the gain from vid. Each string adds about 5.8 nV/rtHz;
+- the per-device summary still adds up to irn_nv within 3 %, with the stand-ins set as the bench sets them;
+- stand-ins moved to a missing net fail the run.
+
+On the extracted netlist the stand-ins must reach the same three nets. signoff reaches an inner net by its schematic name (``xdut.xcore.gp``), and under a layout fault only where the top cell labels it, so pga's layout labels vbi and pga_core's layout labels gp and gn on metal. The first run on the extracted pga must show the strings at their 800 kOhm. A net that the extracted netlist does not have becomes a new floating node, the string reads far outside its range and the run fails, so the figure cannot read low without notice.
 
 loop
 ----
@@ -119,7 +133,9 @@ The loop is not second order: T0 is only 13.6 dB at tt, and the phase reaches -1
 mc
 --
 
-Per sample, the deck prints the gain of every code at 2 MHz and the output common mode of every code. pinsize.figures compares each gain with its typical value from doc/pga_gain_table.csv and prints pass = 1 when every code is within the gain window and every common mode within the common-mode window of VDD/2. The two windows (1 dB and 50 mV) are default conditions of cace/pga.yaml. It also prints the sample's worst gain error and common-mode error. A missing, short or garbled gain table makes the post fail, and the run with it (tests/test_figures.py).
+Per sample and per code, the deck prints the gain at 2 MHz, the output common mode, and the gains from the input common-mode source (vic) and from the supply to the differential output v(outp) - v(outn), each from a single-frequency AC run. The deck takes the output common mode from the operating point of the code's first AC run (``.option keepopinfo``) instead of an op of its own, and starts each operating point with gmin stepping (``noopiter``), because nearly every one here needs it. The 40 samples give the same gains and common modes as the deck with separate operating points did. pinsize.figures compares each gain with its typical value from doc/pga_gain_table.csv and prints pass = 1 when every code is within the gain window and every common mode within the common-mode window of VDD/2. The two windows (1 dB and 50 mV) are default conditions of cace/pga.yaml. It also prints the sample's worst gain error and common-mode error, and cmrr_db and psrr_db. CMRR is the differential gain over the common-mode-to-differential gain of the same code, PSRR the differential gain over the supply-to-differential gain, and each is the least over the eight codes. A missing, short or garbled gain table, a missing or doubled per-code line or a value that is not finite makes the post fail, and the run with it (tests/test_figures.py, which also picks the worst code in both orders).
+
+A second simulation checks one sample. ``python3 benches/mc/cmrr_tran.py RUN_FOLDER`` takes a sample's own deck from a sign-off run (its seed and mismatch switch, and signoff's .spiceinit, which sets ``ngbehavior=hsa``), replaces the control block and runs a transient for each tone at the sample's worst code: 10 mV differential, 20 mV common mode and 20 mV on the supply at 2 MHz, each settled for 10 periods and read over 4 by pinsize.thd. It fails beyond 1 dB. On sample 9 of the sign-off run (code 0, its worst) the transients give a CMRR of 55.24 dB against 55.26 dB printed, and a PSRR of 48.52 dB against 48.54 dB. On sample 30, the least, they give 36.02 dB against 36.24 dB.
 
 The typical gain table is written by ``make gains``: a nominal amp run at tt, 27 C and 1.08 V (``signoff sim signoff/pga.toml amp --schematic --corner tt --at vdd=1.08``), read by ``pinsize gains``. Until the layout of the whole pga exists, that run is on the schematic, and the table says so in its header. signoff's rebuilt check holds the committed table to the one just built. A mismatch run cannot give its own nominal, because a run keeps one sample's mismatch throughout, and a faulted build cannot move the reference, because the table is committed.
 

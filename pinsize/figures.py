@@ -58,15 +58,15 @@ def monotonic(gains):
 
 
 def amp(log):
-    values = per_code(log, ("gain_db", "idd_ua", "vocm_mv", "cmrr_db", "psrr_db"))
+    values = per_code(log, ("gain_db", "idd_ua", "vocm_mv", "cm_to_cm_db", "supply_to_cm_db"))
     gains = values["gain_db"]
     return {"gain_max_db": max(gains.values()),
             "gain_min_db": min(gains.values()),
             "monotonic": monotonic(gains),
             "idd_ua": max(values["idd_ua"].values()),
             "vocm_err_mv": max(abs(v) for v in values["vocm_mv"].values()),
-            "cmrr_db": min(values["cmrr_db"].values()),
-            "psrr_db": min(values["psrr_db"].values())}
+            "cm_to_cm_db": min(values["cm_to_cm_db"].values()),
+            "supply_to_cm_db": min(values["supply_to_cm_db"].values())}
 
 
 def read_gain_table(path):
@@ -104,13 +104,21 @@ def windows(path=DATASHEET):
     return number(str(gain), "gain_window"), number(str(common), "cm_window")
 
 
+def rejection(gains, leaks):
+    """The least over the codes of the differential gain over a leak's gain to the differential output, in dB."""
+    return min(gains[code] - leaks[code] for code in CODES)
+
+
 def mc(log, typical, gain_window, cm_window):
-    """pass, the worst gain error in dB and the common-mode error in mV of one Monte Carlo sample."""
-    values = per_code(log, ("gain_db", "vocm_mv"))
-    gain_error = max(abs(values["gain_db"][code] - typical[code]) for code in CODES)
+    """pass, the worst gain error in dB, the common-mode error in mV, CMRR and PSRR of one Monte Carlo sample."""
+    values = per_code(log, ("gain_db", "vocm_mv", "cm_to_dm_db", "supply_to_dm_db"))
+    gains = values["gain_db"]
+    gain_error = max(abs(gains[code] - typical[code]) for code in CODES)
     cm_error = max(abs(v) for v in values["vocm_mv"].values())
     passed = gain_error <= gain_window and cm_error <= cm_window
-    return {"pass": int(passed), "gain_err_db": gain_error, "vocm_err_mv": cm_error}
+    return {"pass": int(passed), "gain_err_db": gain_error, "vocm_err_mv": cm_error,
+            "cmrr_db": rejection(gains, values["cm_to_dm_db"]),
+            "psrr_db": rejection(gains, values["supply_to_dm_db"])}
 
 
 def write_gain_table(log, path, about):

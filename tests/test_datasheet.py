@@ -142,9 +142,9 @@ def test_the_monte_carlo_row(sheets):
     assert row.monte_carlo.corners == ("tt",) and row.monte_carlo.at == {"vdd": 1.08}
 
 
-def test_bias_current_is_a_stretch_row_without_a_bound(sheets):
+def test_bias_current_is_a_stretch_row_with_its_window(sheets):
     row = sheets[1].row("bias_current")
-    assert (row.minimum, row.maximum, row.stretch, row.unit, row.cell) == (None, None, True, "uA", "pga_bias")
+    assert (row.minimum, row.maximum, row.stretch, row.unit, row.cell) == (9.5, 10.5, True, "uA", "pga_bias")
 
 
 # ONE UNIT OFF
@@ -182,7 +182,7 @@ def test_a_limit_one_unit_off_fails_the_comparison(tmp_path, cell, name, bound, 
 
 
 def test_bounds_cover_every_numeric_limit():
-    assert len(BOUNDS) == sum(("min" in s) + ("max" in s) for s in lock()["spec"]) == 15
+    assert len(BOUNDS) == sum(("min" in s) + ("max" in s) for s in lock()["spec"]) == 17
 
 
 @pytest.mark.parametrize("samples", [39, 41])
@@ -299,20 +299,33 @@ def test_refused_rows(tmp_path, case, edit, words):
     refused(changed_copy(tmp_path, "pga", edit), *words)
 
 
-def test_bias_current_without_its_any_bounds_is_refused(tmp_path):
+def unbounded(data):
+    """bias_current as a stretch row without a limit, its minimum and maximum written as any."""
+    spec = result(data, "bias_current")[1]
+    spec["minimum"]["value"] = spec["maximum"]["value"] = "any"
+    return spec
+
+
+def test_a_stretch_row_without_its_any_bounds_is_refused(tmp_path):
     def edit(data):
-        spec = result(data, "bias_current")[1]
+        spec = unbounded(data)
         del spec["minimum"], spec["maximum"]
 
     refused(changed_copy(tmp_path, "pga_bias", edit), "row bias_current", "no limit")
 
 
-def test_bias_current_made_binding_is_refused(tmp_path):
+def test_a_row_without_a_limit_made_binding_is_refused(tmp_path):
     def edit(data):
+        spec = unbounded(data)
         for entry in ("minimum", "typical", "maximum"):
-            del result(data, "bias_current")[1][entry]["fail"]
+            del spec[entry]["fail"]
 
     refused(changed_copy(tmp_path, "pga_bias", edit), "row bias_current", "no limit")
+
+
+def test_a_stretch_row_without_a_limit_is_read(tmp_path):
+    row = read_datasheet(changed_copy(tmp_path, "pga_bias", unbounded)).row("bias_current")
+    assert (row.minimum, row.maximum, row.stretch) == (None, None, True)
 
 
 # CACE'S LOG

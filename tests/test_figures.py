@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -21,7 +22,7 @@ def log(**columns):
 
 
 def amp_log(**changes):
-    columns = {"gain_db": GAINS, "idd_ua": 99.0, "vocm_mv": -3.5, "cmrr_db": 30.0, "psrr_db": 20.0}
+    columns = {"gain_db": GAINS, "idd_ua": 99.0, "vocm_mv": -3.5, "cm_to_cm_db": 30.0, "supply_to_cm_db": 20.0}
     columns.update(changes)
     return log(**columns)
 
@@ -36,19 +37,19 @@ def with_code(values, code, value):
 def test_amp_figures():
     figures = amp(amp_log())
     assert figures == {"gain_max_db": 20.0, "gain_min_db": 2.5, "monotonic": 1, "idd_ua": 99.0,
-                       "vocm_err_mv": 3.5, "cmrr_db": 30.0, "psrr_db": 20.0}
+                       "vocm_err_mv": 3.5, "cm_to_cm_db": 30.0, "supply_to_cm_db": 20.0}
 
 
 @pytest.mark.parametrize("first,second", [(0, 7), (7, 0)])
 def test_worst_code_picks_in_both_orders(first, second):
     figures = amp(amp_log(idd_ua=with_code(with_code(99.0, first, 120.0), second, 80.0),
                           vocm_mv=with_code(with_code(1.0, first, -30.0), second, 20.0),
-                          cmrr_db=with_code(with_code(30.0, first, 12.0), second, 45.0),
-                          psrr_db=with_code(with_code(20.0, first, 41.0), second, 6.0)))
+                          cm_to_cm_db=with_code(with_code(30.0, first, 12.0), second, 45.0),
+                          supply_to_cm_db=with_code(with_code(20.0, first, 41.0), second, 6.0)))
     assert figures["idd_ua"] == 120.0
     assert figures["vocm_err_mv"] == 30.0
-    assert figures["cmrr_db"] == 12.0
-    assert figures["psrr_db"] == 6.0
+    assert figures["cm_to_cm_db"] == 12.0
+    assert figures["supply_to_cm_db"] == 6.0
 
 
 def test_gain_max_and_min_are_the_extremes_whatever_the_code():
@@ -74,9 +75,12 @@ def test_negative_gain_is_kept():
 @pytest.mark.parametrize("text,words", [
     ("gain_db_code7 = 20\n", "no gain_db for codes 6, 5"),
     (amp_log().replace("gain_db_code3 = 10.0\n", ""), "no gain_db for code 3"),
-    (amp_log().replace("psrr_db_code0 = 20.0", "psrr_db_code0 = nan"), "not a finite number"),
+    (amp_log().replace("supply_to_cm_db_code0 = 20.0", "supply_to_cm_db_code0 = nan"), "not a finite number"),
     (amp_log().replace("idd_ua_code5 = 99.0", "idd_ua_code5 = 9x9"), "not a number"),
-    (amp_log() + "cmrr_db_code2 = 3\n", "printed twice"),
+    (amp_log().replace("cm_to_cm_db_code4 = 30.0", "cm_to_cm_db_code4 = 30.0.0"), "not a number"),
+    (amp_log().replace("cm_to_cm_db_code6 = 30.0\n", ""), "no cm_to_cm_db for code 6"),
+    (amp_log().replace("cm_to_cm_db", "cmrr_db"), "no cm_to_cm_db for codes 7, 6"),
+    (amp_log() + "cm_to_cm_db_code2 = 3\n", "printed twice"),
     ("", "no gain_db"),
 ])
 def test_missing_or_garbled_log_fails(text, words):
@@ -85,8 +89,12 @@ def test_missing_or_garbled_log_fails(text, words):
 
 
 # MC
-def mc_log(gains=GAINS, vocm=-3.5):
-    return log(gain_db=gains, vocm_mv=vocm)
+CM_LEAKS = {code: gain - 60.0 for code, gain in GAINS.items()}           # CMRR 60 dB at every code
+SUPPLY_LEAKS = {code: gain - 50.0 for code, gain in GAINS.items()}       # PSRR 50 dB at every code
+
+
+def mc_log(gains=GAINS, vocm=-3.5, cm_leaks=CM_LEAKS, supply_leaks=SUPPLY_LEAKS):
+    return log(gain_db=gains, vocm_mv=vocm, cm_to_dm_db=cm_leaks, supply_to_dm_db=supply_leaks)
 
 
 @pytest.mark.parametrize("error,passed", [(0.999, 1), (-0.999, 1), (1.001, 0), (-1.001, 0)])
@@ -112,6 +120,41 @@ def test_mc_compares_each_code_with_its_own_typical_gain():
     # code 6 landing on code 7's gain, as an opened b0 unit does, fails by 2.5 dB
     figures = mc(mc_log(with_code(GAINS, 6, GAINS[7])), GAINS, 1.0, 50.0)
     assert (figures["pass"], figures["gain_err_db"]) == (0, 2.5)
+
+
+def test_mc_rejection_figures():
+    # the leaks grow with the gain, so pairing the lowest gain with the highest leak would give 42.5 dB
+    figures = mc(mc_log(), GAINS, 1.0, 50.0)
+    assert figures == {"pass": 1, "gain_err_db": 0.0, "vocm_err_mv": 3.5,
+                       "cmrr_db": pytest.approx(60.0), "psrr_db": pytest.approx(50.0)}
+
+
+@pytest.mark.parametrize("first,second", [(7, 0), (0, 7)])
+def test_mc_worst_rejection_in_both_orders(first, second):
+    cm_leaks = with_code(with_code(CM_LEAKS, first, GAINS[first] - 41.5), second, GAINS[second] - 44.0)
+    supply_leaks = with_code(with_code(SUPPLY_LEAKS, first, GAINS[first] - 47.0), second, GAINS[second] - 38.5)
+    figures = mc(mc_log(cm_leaks=cm_leaks, supply_leaks=supply_leaks), GAINS, 1.0, 50.0)
+    assert figures["cmrr_db"] == pytest.approx(41.5)
+    assert figures["psrr_db"] == pytest.approx(38.5)
+
+
+def test_mc_rejection_does_not_change_pass():
+    figures = mc(mc_log(cm_leaks={code: GAINS[code] - 5.0 for code in CODES}), GAINS, 1.0, 50.0)
+    assert (figures["pass"], figures["cmrr_db"]) == (1, pytest.approx(5.0))
+
+
+@pytest.mark.parametrize("text,words", [
+    (mc_log().replace(f"cm_to_dm_db_code4 = {CM_LEAKS[4]}\n", ""), "no cm_to_dm_db for code 4"),
+    (mc_log().replace(f"supply_to_dm_db_code0 = {SUPPLY_LEAKS[0]}\n", ""), "no supply_to_dm_db for code 0"),
+    (log(gain_db=GAINS, vocm_mv=-3.5), "no cm_to_dm_db for codes 7, 6"),
+    (mc_log().replace(f"cm_to_dm_db_code7 = {CM_LEAKS[7]}", "cm_to_dm_db_code7 = -40.0.0"), "not a number"),
+    (mc_log().replace(f"supply_to_dm_db_code3 = {SUPPLY_LEAKS[3]}", "supply_to_dm_db_code3 = -inf"),
+     "not a finite number"),
+    (mc_log() + "cm_to_dm_db_code1 = -55\n", "printed twice"),
+])
+def test_mc_missing_or_garbled_rejection_fails(text, words):
+    with pytest.raises(FiguresError, match=words):
+        mc(text, GAINS, 1.0, 50.0)
 
 
 # GAIN TABLE
@@ -211,10 +254,23 @@ def test_mc_post_with_a_garbled_gain_table_fails(tmp_path):
 
 def test_mc_post_passes_on_the_committed_table(tmp_path):
     table = read_gain_table(ROOT / "doc" / "pga_gain_table.csv")
-    (tmp_path / "run.log").write_text(mc_log(table))
+    cm_leaks = {code: gain - 60.0 for code, gain in table.items()}
+    supply_leaks = {code: gain - 50.0 for code, gain in table.items()}
+    (tmp_path / "run.log").write_text(mc_log(table, cm_leaks=cm_leaks, supply_leaks=supply_leaks))
     result = post("mc", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "pass = 1\n" in result.stdout
+    assert "cmrr_db = 60\n" in result.stdout and "psrr_db = 50\n" in result.stdout
+
+
+@pytest.mark.parametrize("bench,names", [
+    ("amp", ("gain_db", "idd_ua", "vocm_mv", "cm_to_cm_db", "supply_to_cm_db")),
+    ("mc", ("gain_db", "vocm_mv", "cm_to_dm_db", "supply_to_dm_db")),
+])
+def test_decks_print_what_the_post_reads(bench, names):
+    deck = (ROOT / "benches" / bench / f"{bench}.sp").read_text()
+    printed = set(re.findall(r"^\s*echo (\w+)_code\$code = ", deck, re.M))
+    assert printed == set(names)
 
 
 def test_unknown_bench_is_refused():

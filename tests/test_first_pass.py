@@ -1,11 +1,17 @@
+import json
 import math
+from itertools import count
 from pathlib import Path
 
 import pytest
+from scipy.constants import Boltzmann, zero_Celsius
 
 from pinsize.datasheet import read_datasheet
-from pinsize.first_pass import (CODES, MSW_SOURCES, SWING_MARGIN, CornerFigures, FirstPassError, check_swing, db,
-                                gain, least_swing, length_for, predicted, switch_at, targets, with_unit, worst)
+from pinsize.first_pass import (BIAS_NOISE, CODES, DIVIDER_LOSS_DB, HIGHPASS_FRACTION, MSW_SOURCES, SATURATION_MARGIN,
+                                SWING_MARGIN, TRIM_MINIMUM, CornerFigures, Design, FirstPassError, Path1, check,
+                                check_swing, corner_figures, corner_values, db, design_of, first_pass, gain,
+                                least_swing, length_for, predicted, replica_fingers, set_replica, switch_at, targets,
+                                with_unit, worst)
 from pinsize.lookup import Lookup
 from pinsize.sizing import read_sizing
 from pinsize.spice import kit_lib, run_deck
@@ -15,6 +21,8 @@ SIZING = ROOT / "design" / "pga" / "sizing.toml"
 DESIGN = ROOT / "design"
 TABLES = ROOT / "build" / "tables"
 NETLISTS = [DESIGN / cell / f"{cell}.spice" for cell in ("pga_gm", "pga_core", "pga_bias", "pga")]
+UNITS = ROOT / "tests" / "cases" / "refine_first_pass.json"
+GAIN_LIMITS = targets(read_datasheet(ROOT / "cace" / "pga.yaml")).gain_limits
 
 
 def ac_deck(corner, code):
@@ -91,6 +99,68 @@ def test_swing_margin_agrees_with_a_transient(tmp_path):
     assert abs(figures.swings["M6"] - simulated["least"]) <= 0.008, (figures.swings["M6"], simulated)
 
 
+# THE MODEL AT TT
+def typical_figures():
+    """First-pass figures of the committed design at tt, on the unit values kept in tests/cases."""
+    t = targets(read_datasheet(ROOT / "cace" / "pga.yaml"))
+    lookup, design = Lookup(TABLES), design_of(read_sizing(SIZING))
+    set_replica(lookup, design, t.typical)
+    values = corner_values(lookup, design, t, json.loads(UNITS.read_text())["measured"], t.typical)
+    return corner_figures(lookup, design, t, values, t.typical)
+
+
+def test_typical_gains_fall_from_code_7_to_code_0():
+    gains = typical_figures().gains_db
+    order = [gains[code] for code in range(7, -1, -1)]
+    assert all(a > b for a, b in zip(order, order[1:])), gains
+
+
+def test_replica_stacks_follow_the_current_of_an_m1_finger():
+    # at 10 uA each of four M1 fingers carries one stack's current, at 20 uA that of two
+    assert [replica_fingers(Design(i1=i1, fingers={"M1": 4})) for i1 in (10e-6, 20e-6)] == [1, 2]
+
+
+# COUPLING CAPACITOR
+def stubbed_pass(monkeypatch, unit, c_in):
+    """first_pass() on fixed unit values, with a path whose coupling divider is c1 against c_in."""
+    values = {"L0": 738.5, "L1": 1199.1, "L0_c": 1.2e-15, "L1_c": 1.8e-15, "SW": 6500.0, "MSW": 400.0, "C1": unit,
+              "RB": 1e5}
+
+    def path_at(lookup, design, corner, t, values):
+        c1 = design.c1_units * values["C1"]
+        return Path1(follower=0.9, mirror=2, source_r=100.0, divider=c1 / (c1 + c_in), g_out=1e-6, c_out=2.5e-12,
+                     i8=20e-6, i12=23e-6, margins={}, vs=0.2, i1=10e-6)
+
+    def size_devices(lookup, design, t, measured):
+        return {name: with_unit(found, design.unit_l, found) for name, found in measured.items()}
+
+    monkeypatch.setattr("pinsize.first_pass.measure", lambda corners, *args: {c.name: values for c in corners})
+    monkeypatch.setattr("pinsize.first_pass.reference_ratios", lambda *args: {})
+    monkeypatch.setattr("pinsize.first_pass.size_devices", size_devices)
+    monkeypatch.setattr("pinsize.first_pass.path_at", path_at)
+    monkeypatch.setattr("pinsize.first_pass.worst_swing", lambda *args: ("tt", 1.0))
+    return first_pass(read_datasheet(ROOT / "cace" / "pga.yaml"), None, "unused")[0]
+
+
+@pytest.mark.parametrize("c_in, units", [(20e-15, 5), (80e-15, 9)])   # the noise binds, then the divider
+def test_coupling_units_from_the_divider_and_the_bias_noise(monkeypatch, c_in, units):
+    unit = 0.4e-12
+    t = targets(read_datasheet(ROOT / "cace" / "pga.yaml"))
+    design = stubbed_pass(monkeypatch, unit, c_in)
+    temperature = t.typical.temp + zero_Celsius
+    corner = t.f_low * HIGHPASS_FRACTION
+    omega = 2 * math.pi * t.f_signal
+
+    def gate_noise(c1):
+        # RB sets the high-pass corner with C1, and its thermal noise reaches the gate through C1 to the input
+        rb = 1 / (2 * math.pi * corner * c1)
+        return math.sqrt(4 * Boltzmann * temperature * rb) / abs(1 + 1j * omega * rb * c1)
+
+    least = next(n for n in count(1) if db(n * unit / (n * unit + c_in)) >= -DIVIDER_LOSS_DB
+                 and gate_noise(n * unit) <= BIAS_NOISE)
+    assert design.c1_units == least == units
+
+
 # PICKS AND CHECKS
 def swing_figures(swings):
     return [CornerFigures(corner, {}, 0.0, 0.0, {}, {}, 0.2, devices) for corner, devices in swings.items()]
@@ -104,6 +174,42 @@ def test_swing_rule_just_either_side(step, passes):
     else:
         with pytest.raises(FirstPassError, match="M6 keeps .* at ss_cold_low"):
             check_swing(figures)
+
+
+def hand_figures(corner, margin=0.1, trim=2.0, code7=19.0, code0=3.0):
+    gains = {code: code0 + (code7 - code0) * code / 7 for code in CODES}
+    return CornerFigures(corner, gains, 6.0, trim, {"M1": 0.2, "M6": margin}, {}, 0.2, {"M6": 0.08})
+
+
+def judge(passes, words, **change):
+    """check() on tt and the headroom corner, the latter with change."""
+    t = targets(read_datasheet(ROOT / "cace" / "pga.yaml"))
+    figures = [hand_figures("tt"), hand_figures(t.headroom.name, **change)]
+    if passes:
+        check(None, t, figures)
+    else:
+        with pytest.raises(FirstPassError, match=words):
+            check(None, t, figures)
+
+
+@pytest.mark.parametrize("step, passes", [(-1e-4, False), (1e-4, True)])
+def test_saturation_margin_just_either_side(step, passes):
+    judge(passes, "M6 keeps 49.9 mV .* at ss_cold_low", margin=SATURATION_MARGIN + step)
+
+
+@pytest.mark.parametrize("step, passes", [(-0.01, False), (0.01, True)])
+def test_trim_just_either_side(step, passes):
+    judge(passes, "M14 sinks 0.99 uA at ss_cold_low", trim=TRIM_MINIMUM * 1e6 + step)
+
+
+@pytest.mark.parametrize("step, passes", [(-0.01, False), (0.01, True)])
+def test_code_7_gain_just_either_side(step, passes):
+    judge(passes, "code 7 reaches only 17.99 dB at ss_cold_low", code7=GAIN_LIMITS[0] + step)
+
+
+@pytest.mark.parametrize("step, passes", [(0.01, False), (-0.01, True)])
+def test_code_0_gain_just_either_side(step, passes):
+    judge(passes, "code 0 reaches 4.01 dB at ss_cold_low", code0=GAIN_LIMITS[1] + step)
 
 
 def test_least_swing_in_both_orders():
@@ -152,7 +258,6 @@ def test_unit_length_law():
 
 def test_gain_of_an_ideal_path():
     # k RLd / Rs with no losses: 2 x 30 units over 4 units is 23.52 dB
-    from pinsize.first_pass import Design, Path1
     design = Design(fixed=15, pairs=[35, 27, 21, 16], inner=10,
                     fingers={"MSW": 1, **{f"SW{i}": 1 for i in range(4)}})
     path = Path1(follower=1, mirror=2, source_r=0, divider=1, g_out=0, c_out=1e-30, i8=0, i12=0, margins={},

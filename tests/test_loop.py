@@ -127,6 +127,21 @@ def test_two_pole_margin():
     assert margin.t0_db == pytest.approx(20 * math.log10(gain), abs=0.01)
 
 
+def test_two_pole_margin_on_a_sparse_sweep():
+    gain, poles = 100, (1e4, 1e6)
+    frequency = np.array([1, 1e5, 1e6, 1e7])
+
+    # |T| = 1 is a quadratic in the square of the frequency
+    a, b, c = 1 / (poles[0] * poles[1]) ** 2, 1 / poles[0] ** 2 + 1 / poles[1] ** 2, 1 - gain ** 2
+    fu = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    pm = 180 - sum(math.degrees(math.atan(fu / pole)) for pole in poles)
+
+    # Linear dB and phase in log f between 100 kHz and 1 MHz put the crossing 6 % low and the margin 1.2 deg low
+    margin = phase_margin(frequency, two_pole(frequency, gain, *poles))
+    assert margin.pm_deg == pytest.approx(pm, abs=2.0)
+    assert margin.fu_hz == pytest.approx(fu, rel=0.1)
+
+
 def shaped(magnitude_db, phase_deg):
     """T whose dB and phase run through the given (frequency, value) points, linear in log frequency."""
     def curve(points):

@@ -1,12 +1,13 @@
 import json
 from pathlib import Path
 
+import optuna
 import pytest
 
 from pinsize import refine
 from pinsize.cli import main
 from pinsize.datasheet import read_datasheet
-from pinsize.first_pass import design_of, targets
+from pinsize.first_pass import CornerFigures, Design, FirstPassError, design_of, targets
 from pinsize.lookup import Lookup
 from pinsize.operating import Corner
 from pinsize.sizing import read_sizing
@@ -50,6 +51,23 @@ def test_trial_outside_the_tables_is_failed_not_zero(setting, monkeypatch):
     assert all(r["trial"] > 0 for r in results if r["state"] == "failed")
 
 
+def test_search_starts_with_eight_random_trials(monkeypatch):
+    real, samplers = optuna.create_study, []
+
+    def create_study(**options):
+        samplers.append(options["sampler"])
+        return real(**options)
+
+    def model_figures(*args):
+        raise FirstPassError("no model in this test")
+
+    monkeypatch.setattr(optuna, "create_study", create_study)
+    monkeypatch.setattr(refine, "model_figures", model_figures)
+    results = refine.search(None, Design(), None, None, refine.TRIALS, seed=1)
+    assert len(results) == refine.TRIALS == 24
+    assert samplers[0]._n_startup_trials == 8
+
+
 # PICKS
 def done(trial, **margins):
     return {"trial": trial, "state": "complete", "margins": margins}
@@ -82,6 +100,13 @@ def test_score_is_the_least_margin_in_both_orders():
     (18.01, 18, "minimum", 1), (17.99, 18, "minimum", -1), (0.99, 1, "maximum", 1), (1.01, 1, "maximum", -1)])
 def test_margin_just_either_side_of_a_limit(value, limit, bound, sign):
     assert refine.normalised(value, limit, bound) * sign > 0
+
+
+def test_trim_margin_is_the_distance_from_one_microamp():
+    t = targets(read_datasheet(ROOT / "cace" / "pga.yaml"))
+    figures = [CornerFigures(corner, {7: 20.0, 0: 2.0}, 6.0, trim, {"M6": 0.1}, {}, 0.2, {"M6": 0.08})
+               for corner, trim in (("tt", 3.0), (t.headroom.name, 1.6))]
+    assert refine.model_margins(figures, t)["trim"] == pytest.approx(0.6)
 
 
 def test_row_limits_come_from_the_datasheet():

@@ -122,6 +122,25 @@ def test_uneven_time_grid_fails():
         harmonics(time, value, FREQUENCY)
 
 
+@pytest.mark.parametrize("spread, uniform", [(0.5e-3, True), (1.5e-3, False)])
+def test_time_step_spread_either_side_of_the_limit(spread, uniform):
+    time, value = waveform()
+    time[100] += spread * (time[1] - time[0])
+    if uniform:
+        harmonics(time, value, FREQUENCY)
+    else:
+        with pytest.raises(ThdError, match="uniform"):
+            harmonics(time, value, FREQUENCY)
+
+
+def test_window_short_of_whole_periods_fails():
+    points = 200
+    time, value = waveform(periods=3, points=points)
+    cut = points // 5
+    with pytest.raises(ThdError, match="2.8000 periods"):
+        harmonics(time[:-cut], value[:-cut], FREQUENCY)
+
+
 @pytest.mark.parametrize("periods,points,words", [(1, 200, "at least 2"), (2, 20, "too few")])
 def test_short_or_coarse_window_fails(periods, points, words):
     with pytest.raises(ThdError, match=words):

@@ -1,4 +1,4 @@
-* amp: gain of every code at 2 MHz, code-7 bandwidth, supply current, output common mode, CMRR and PSRR
+* amp: gain of every code at 2 MHz, code-7 bandwidth, supply current, output common mode and its response to common-mode and supply inputs
 
 * SUPPLY, INPUTS AND CODE
 vdd vdd 0 dc {vdd} ac 0
@@ -33,7 +33,7 @@ meas ac bw_hz when g = edge fall=last
 let bw_mhz = bw_hz / 1e6
 print bw_mhz
 
-* EVERY CODE: OPERATING POINT, THEN DIFFERENTIAL, COMMON-MODE AND SUPPLY GAINS AT 2 MHZ
+* EVERY CODE: OPERATING POINT, DIFFERENTIAL GAIN AT 2 MHZ, THEN THE OUTPUT COMMON MODE'S RESPONSE TO COMMON-MODE AND SUPPLY INPUTS
 foreach code 7 6 5 4 3 2 1 0
   let high = $code ge 4
   let pairs = high * (7 - $code) + (1 - high) * (3 - $code)
@@ -60,15 +60,15 @@ foreach code 7 6 5 4 3 2 1 0
   alter @vic[acmag] = 1
   ac lin 1 2e6 2e6
   let acm = mag((v(outp) + v(outn)) / 2)
-  let cmrr = db($differential / acm)
-  echo cmrr_db_code$code = $&cmrr
+  let cm_to_cm = db($differential / acm)
+  echo cm_to_cm_db_code$code = $&cm_to_cm
 
   alter @vic[acmag] = 0
   alter @vdd[acmag] = 1
   ac lin 1 2e6 2e6
   let asup = mag((v(outp) + v(outn)) / 2)
-  let psrr = db($differential / asup)
-  echo psrr_db_code$code = $&psrr
+  let supply_to_cm = db($differential / asup)
+  echo supply_to_cm_db_code$code = $&supply_to_cm
   alter @vdd[acmag] = 0
 end
 .endc

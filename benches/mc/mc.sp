@@ -1,10 +1,15 @@
-* mc: gain of every code at 2 MHz and output common mode in one mismatch sample
+* mc: every code's gain, output common mode and rejection of common-mode and supply inputs at 2 MHz in one mismatch sample
+
+* Skip the direct Newton attempt (noopiter), because nearly every operating point of this deck needs
+* gmin stepping. Keep the operating point of each AC run (keepopinfo) to read the output common mode
+* from it without an op of its own.
+.option noopiter keepopinfo
 
 * SUPPLY, INPUTS AND CODE
-vdd vdd 0 {vdd}
+vdd vdd 0 dc {vdd} ac 0
 vss vss 0 0
-vic cm 0 {vdd/2}
-vid id 0 dc 0 ac 1
+vic cm 0 dc {vdd/2} ac 0
+vid id 0 dc 0 ac 0
 einp inp cm id 0 0.5
 einn inn cm id 0 -0.5
 vb3 b3 0 0
@@ -23,7 +28,7 @@ op
 let vs = v(vdd)
 set supply = "$&vs"
 
-* EVERY CODE: OUTPUT COMMON MODE, THEN GAIN AT 2 MHZ
+* EVERY CODE: GAIN AT 2 MHZ AND OUTPUT COMMON MODE, THEN DIFFERENTIAL OUTPUT FROM COMMON-MODE AND SUPPLY INPUTS
 foreach code 7 6 5 4 3 2 1 0
   let high = $code ge 4
   let pairs = high * (7 - $code) + (1 - high) * (3 - $code)
@@ -31,12 +36,27 @@ foreach code 7 6 5 4 3 2 1 0
   alter vb0 dc = (pairs gt 0) * $supply
   alter vb1 dc = (pairs gt 1) * $supply
   alter vb2 dc = (pairs gt 2) * $supply
-  op
-  let vocm = 1e3 * ((v(outp) + v(outn)) / 2 - $supply / 2)
-  echo vocm_mv_code$code = $&vocm
+
+  alter @vid[acmag] = 1
   ac lin 1 2e6 2e6
   let gain = db(mag(v(outp) - v(outn)))
   echo gain_db_code$code = $&gain
+  setplot previous
+  let vocm = 1e3 * ((v(outp) + v(outn)) / 2 - $supply / 2)
+  echo vocm_mv_code$code = $&vocm
+
+  alter @vid[acmag] = 0
+  alter @vic[acmag] = 1
+  ac lin 1 2e6 2e6
+  let cm_gain = db(mag(v(outp) - v(outn)))
+  echo cm_to_dm_db_code$code = $&cm_gain
+
+  alter @vic[acmag] = 0
+  alter @vdd[acmag] = 1
+  ac lin 1 2e6 2e6
+  let supply_gain = db(mag(v(outp) - v(outn)))
+  echo supply_to_dm_db_code$code = $&supply_gain
+  alter @vdd[acmag] = 0
 end
 .endc
 .end

@@ -1,5 +1,6 @@
 * noise contributions: the noise bench's circuit, each device's output noise and the pin-to-pin gain at 2 MHz
 
+* The test runs the noise bench's stand-in step ahead of this block
 .control
 set num_threads=1
 
@@ -11,7 +12,6 @@ print pin_gain
 
 * ONE SUMMARY OF EVERY NOISE SOURCE
 noise v(outp, outn) vid lin 1 2e6 2e6 1
-setplot noise1
 print all
 .endc
 .end

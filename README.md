@@ -51,4 +51,4 @@ Generated files (GDS, extraction, logs, tables) go to build/ and are never commi
 
 ## State
 
-Every cell has its schematic and sized netlist: pga_gm, pga_core, pga_bias and the top cell pga. Only pga_gm has a layout so far. design/pga/sizing.toml is written by `pinsize refine` from the first pass in build/pga/first_pass.toml (doc/first_pass.rst, doc/refinement.rst), and design/pga_bias/sizing.toml by `pinsize size --first-pass` from it; `make` writes both again into build/ and sign-off holds the committed copies to them. `make sizing` copies new ones into design/. The sign-off benches amp, noise, loop, mc and bias exist and every binding row they measure is met on the schematic at all 21 corners (doc/pga_benches.rst); the rows stay open until the whole pga is laid out and extracted. doc/ holds the notes of each cell and their runs, and signoff/pending lists everything that is not built or not met.
+Every cell has its schematic and sized netlist: pga_gm, pga_core, pga_bias and the top cell pga. Only pga_gm has a layout so far. design/pga/sizing.toml is written by `pinsize refine` from the first pass in build/pga/first_pass.toml (doc/first_pass.rst, doc/refinement.rst), and design/pga_bias/sizing.toml by `pinsize size --first-pass` from it; `make` writes both again into build/ and sign-off holds the committed copies to them. `make sizing` copies new ones into design/. The sign-off benches amp, noise, loop, mc, bias, dist and startup exist. pga_core, pga_bias and pga have `layout = ""` in signoff/pga.toml, so every sign-off run holds their schematic netlists to every binding row (the items ROW/schematic), and every such item passes at all 21 corners (doc/pga_benches.rst). The rows themselves stay open until the whole pga is laid out and extracted. doc/ holds the notes of each cell and their runs, and signoff/pending lists everything that is not built or not met.
