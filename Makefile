@@ -11,12 +11,12 @@ SIZING := design/pga/sizing.toml
 BIAS_SIZING := design/pga_bias/sizing.toml
 PGA_CELLS := pga_gm pga_core pga
 BIAS_CELLS := pga_bias
-LAYOUT_CELLS := pga_gm
+LAYOUT_CELLS := pga_gm pga_core
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup size sizing views tables opcheck oprun layout check-rings gains gain-table pictures gm-study test signoff cace clean
+.PHONY: all setup size sizing views tables opcheck oprun layout check-rings check-centroid gains gain-table pictures gm-study core-extract test signoff cace clean
 
-all: setup tables size views opcheck layout check-rings gains
+all: setup tables size views opcheck layout check-rings check-centroid gains
 
 # SET-UP
 setup: build/.setup
@@ -85,8 +85,16 @@ build/gds/%.gds: layout/%.tcl build/%/params.tcl
 		|| { tail -30 build/magic/$*.log; exit 1; }
 	test -s $@
 
+# pga_core reads pga_gm's GDS and places it as a subcell
+build/gds/pga_core.gds: build/gds/pga_gm.gds layout/draw.tcl
+build/gds/pga_gm.gds: layout/draw.tcl
+
 check-rings: layout
 	$(KLAYOUT_PYTHON) layout/check_guard_rings.py $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
+
+# the load array of pga_core: every pair on the common centroid, dummies at every row end
+check-centroid: build/gds/pga_core.gds
+	$(KLAYOUT_PYTHON) layout/check_centroid.py build/gds/pga_core.gds
 
 # TYPICAL GAINS
 # The mc bench's reference: a nominal amp run at tt, 27 C, 1.08 V (on the schematic until the pga layout exists)
@@ -120,6 +128,10 @@ gm-study: views layout
 	    printf '%s rs=%s ' $$netlist $$rs; ngspice -b build/pga_gm/gm_study.sp 2>&1 | grep '^gm0 ='; \
 	  done; \
 	done | tee build/pga_gm/gm_study.txt
+
+# pga_core on its schematic against its extraction with c and with rc, inside the whole pga (a study)
+core-extract: views layout
+	$(PYTHON) benches/core_study/extracted.py --workers $(WORKERS)
 
 # TESTS AND SIGN-OFF
 test: setup tables

@@ -165,7 +165,7 @@ On the schematic every corner settles, at most 11.2 us after a 1 us ramp (sf_col
 Schematic-level results
 -----------------------
 
-From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit afd49c2 (the sizing of ``pinsize refine``, doc/refinement.rst), all 21 corners, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. Every binding row is met on the schematic. The rows still stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist.
+From the whole sign-off run (``signoff run signoff/pga.toml``) of the two-core clean-clone .ci/run of commit 4ac1991, with the sizing of ``pinsize refine`` (doc/refinement.rst): all 21 corners, both ramps, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. pga_core, pga_bias and pga have ``layout = ""``, so the run holds their schematic to every row as the items ROW/schematic, and every such item passes. The rows themselves stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist. Against the earlier table (``signoff sim`` of each bench at commit afd49c2) only the noise row moved, by the gate-bias stand-ins, and CMRR and PSRR now come from the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -197,9 +197,9 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - 5.00 to 5.23
    * - noise (nV/rtHz)
      - at most 40
-     - 30.33
+     - 31.58
      - ff_hot_low
-     - 25.51 to 30.33
+     - 26.64 to 31.58
    * - supply_current (uA)
      - at most 150
      - 121.78
@@ -237,21 +237,21 @@ From ``signoff sim signoff/pga.toml BENCH --schematic`` for each bench at commit
      - 9.90 to 10.10
    * - cmrr (dB, stretch)
      - at least 40
-     - 15.41
-     - sf_cold_nom
-     - 15.41 to 18.42
+     - 36.24
+     - tt, 1.08 V, sample 30, code 0
+     - 36.24 to 63.53 over the 40 samples, median 54.83; one sample under 40
    * - psrr (dB, stretch)
      - at least 40
-     - 0.98
-     - ff_hot_nom
-     - 0.98 to 13.13
+     - 41.07
+     - tt, 1.08 V, sample 30, code 3
+     - 41.07 to 68.14 over the 40 samples, median 51.33
    * - bias_current (uA, stretch)
-     - 10 within 10 %
+     - 9.5 to 10.5
      - 7.66 and 11.88
      - sf_cold_low, fs_hot_nom
-     - -20 % to +25 % of 9.53 at tt
+     - 18 of the 21 corners outside; 9.53 at tt
 
-By corner (worst code where the row picks one, and the worse vcm_ref load). The table is written by ``python3 doc/corner_table.py`` from the run folders of the runs above:
+By corner (worst code where the row picks one, and the worse vcm_ref load). The table is written by ``python3 doc/corner_table.py build/signoff/pga`` from the run folders of the sign-off run above. The last two columns are the amp bench's ratios of the differential gain to the output common mode's response, not CMRR and PSRR:
 
 .. list-table::
    :header-rows: 1
@@ -549,7 +549,7 @@ Cross-checks between runs:
 - The output common mode at tt is -2.25 mV in the amp bench and -2.25 mV in ``make oprun`` (doc/pga_oprun.rst), and the supply current 99.16 uA in both.
 - Code 7's bandwidth at tt is 5.13 MHz against the model's output pole of 4.89 MHz (doc/first_pass.rst).
 
-The stretch rows CMRR and PSRR are far from 40 dB. At 2 MHz the common-mode loop has little gain left (its unity-gain frequency is 1.5 to 1.9 MHz), so it does little to hold the output common mode against a common-mode or supply input there. We have not yet traced which devices carry the supply to the outputs. PSRR is least at the fast and hot corners and at code 0, where the differential gain is smallest. Both rows stay in signoff/pending with these figures.
+The output common mode follows a common-mode or supply input at 2 MHz almost freely (cm_to_cm_db 15.4 dB and supply_to_cm_db 0.98 dB at their worst corners), because the common-mode loop has little gain left there (its unity-gain frequency is 1.5 to 1.9 MHz). Mismatch turns that common-mode swing into a differential one, so CMRR is least at codes 0 and 3, the low-gain codes, in 31 of the 40 samples, and PSRR at code 3 in 28. CMRR misses 40 dB in one sample (sample 30, 36.24 dB at code 0), and PSRR meets it in all 40. Both rows stay listed in signoff/pending until they are measured on the extracted pga.
 
 Bench times
 -----------

@@ -185,6 +185,86 @@ Decoding
 
 Each load bit drives one inverter (pfet_01v8 of 2 / 0.15 um over nfet_01v8 of 1 / 0.15 um) whose output gbi is the gate of SWi, so bi = 1 gives gbi = 0 and pair i is on. rs passes two such inverters to rsi, the gate of MSW in pga_gm. At ss, 0 C and 1.08 V with every bit low, gb0, gb3 and rsi (rs high) all sit at 1.080 V in headroom.sp.
 
+Layout
+------
+
+layout/pga_core.tcl draws the cell in Magic from build/pga_core/params.tcl and places pga_gm as an instance of its own generated cell (read from build/gds/pga_gm.gds). The drawing procedures that both generators use are in layout/draw.tcl. The cell is 100.44 x 127.33 um (12,789 um2).
+
+.. image:: pga_core_layout.png
+
+The left column holds the MIM block above pga_gm. The right column holds, from the top, the gate-bias strings and the inverters, the load array, two rows of switches ([SW3 | SW0] and [SW2 | SW1]), and the row of M12 beside the row of M14.
+
+- The load array is 8 rows of 27 units with a dummy at each row end (and 8 spare places filled with dummies). The units follow a path down the even columns and up the odd ones, so consecutive units of a chain are neighbours joined by metal1, and 14 metal2 and metal3 jumpers join the runs. The second half of the path is the first half turned by 180 degrees, so the P units of one half face the N units of the other. The fixed pair, pair 0 and pair 3 have their P and N centroids exactly on the array centre. pair 1 and pair 2 have odd counts (25 and 19 a side), so their odd unit sits next to the centre and their P and N centroids lie 0.51 and 0.22 unit pitches apart. Each group's centroid lies on the fixed pair's.
+- Each switch has its own n-well with an n-tap ring on ct, as in the schematic, and no dummies.
+- M12 is drawn P N N P P N N P P N (5 fingers a side cannot be exact, so P and N lie 0.1 finger off centre), M14 in an exact ABBA pattern, each row with a dummy at both ends.
+- The coupling capacitors are a block of 2 x 4 MIM units, P N N P in the left column and the complement in the right. The top plates are on gp and gn, the bottom plates on inp and inn.
+- Every port is labelled on metal with the schematic's name, and gp and gn carry metal4 labels, because the noise bench reaches them by name.
+
+Three checks run on the GDS in ``make``:
+
+- layout/check_guard_rings.py finds every gate of the twelve listed groups inside its ring (layout/guard_rings.toml; pga_gm's four groups are listed again, since the check flattens the cell).
+- layout/check_centroid.py reads the instance names that the generator gives the load units (LOAD_GROUP_SIDE_K and LOAD_dummy_K, which Magic writes as GDS property 61). It fails unless every row begins and ends with a dummy, the P and N units of every group lie within one unit pitch of each other, and every group's centroid lies within one pitch of the fixed pair's. tests/test_centroid.py holds it to arrays of its own (tests/cases/centroid.py): shifts and splits of 0.99 and 1.01 pitch, a pair three pitches off, a dummy missing at either end, a garbled name, an array without the fixed pair, and a missing GDS.
+- signoff's drc, lvs and pex of pga_core. LVS matches 275 devices and 15 ports after series and parallel merging.
+
+The planted fault gain_resistor_open (tests/faults/gain_resistor_open.patch) leaves out the first metal1 link inside a run of pair 0's P side, which opens that chain. signoff's LVS of the patched copy reports 14 res_high_po against 13 and two unmatched nets, so the fault entry passes. Its second entry, on spec:mc_yield, needs the layout of the whole pga.
+
+Extraction study
+----------------
+
+``python3 benches/core_study/extracted.py`` extracts pga_core with ``signoff extract`` twice, with capacitance only (c) and with wire resistance too (rc), and runs the whole pga with each netlist of pga_core and the schematic of pga_bias (benches/core_study/extracted.sp): the gain of every code at 2 MHz and at 500 kHz, and the -3 dB bandwidth of code 7.
+
+.. list-table:: Code 7 (rs = 1) and code 3 (rs = 0), schematic, c and rc
+   :header-rows: 1
+
+   * - corner
+     - figure
+     - schematic
+     - c
+     - rc
+   * - tt
+     - code 7 at 2 MHz (dB)
+     - 19.821
+     - 19.333
+     - 19.175
+   * - tt
+     - code 7 at 500 kHz (dB)
+     - 20.323
+     - 20.149
+     - 20.023
+   * - tt
+     - code 3 at 500 kHz (dB)
+     - 10.079
+     - 9.909
+     - 9.905
+   * - tt
+     - code 7 bandwidth (MHz)
+     - 4.971
+     - 4.062
+     - 3.989
+   * - ss, 85 C, 1.08 V
+     - code 7 at 2 MHz (dB)
+     - 19.232
+     - 18.738
+     - 18.586
+   * - ss, 85 C, 1.08 V
+     - code 7 at 500 kHz (dB)
+     - 19.753
+     - 19.577
+     - 19.457
+   * - ss, 85 C, 1.08 V
+     - code 7 bandwidth (MHz)
+     - 4.898
+     - 4.010
+     - 3.938
+
+At tt the codes lose from 0.18 dB (code 0) to 0.65 dB (code 7) at 2 MHz. The losses split into three terms:
+
+- Gate capacitance. Every code loses 0.14 to 0.17 dB at 500 kHz with capacitance alone. gp and gn each gain about 8 fF to vss and 11.8 fF to each other, which is about 32 fF per gate in differential mode against the 2.01 pF of C1. Removing the capacitors on gp and gn from the c netlist gives back 0.15 dB at 500 kHz.
+- Capacitance of the load chains. Code 7's bandwidth falls from 4.97 to 4.06 MHz. With every switch off, the four pairs hang on each output, and their 223 inner nodes carry 549 fF of wiring (2.1 fF median, mostly coupling to neighbouring units and to the metal3 lines that cross the array). Removing those capacitors from the c netlist takes the bandwidth back to 4.81 MHz, and removing the capacitors of outp and outn alone to 4.23 MHz. On the output pole the chains act as about 22 % more capacitance on each output (4.97/4.06).
+- Wire resistance in series with Rs. rc loses a further 0.13 dB at code 7 and none at code 3 (9.909 against 9.905 dB at 500 kHz). Only Rs at rs = 1 sees it: the wiring of the MSW path in series with the outer units of Rs.
+
+The extracted bandwidth misses the 4 MHz row at tt (3.99 MHz) and at ss, 85 C, 1.08 V (3.94 MHz). The first pass does not carry these terms yet, so the miss is listed (misses:core_extracted_bandwidth).
+
 Testbenches
 -----------
 
