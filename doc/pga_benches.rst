@@ -114,7 +114,7 @@ The resistance comes from the kit in the same run. The gates draw no current, so
 
 tests/test_noise_bench.py checks the stand-ins at tt, 27 C, 1.2 V:
 
-- code 7's gain is 19.821 dB with and without them (0.01 dB allowed);
+- code 7's gain is 19.821 dB with and without them (0.01 dB allowed; the test runs without the kit's .spiceinit, which the sign-off runs have, so it reads 0.047 dB under them);
 - irn_nv with them (28.24 nV/rtHz) equals the root-sum-square of irn_nv without them (27.07 nV/rtHz) and 4kT/R of each string referred to the input, within 3 %. The referral is an AC run of its own: a 1 A current across each string against the gain from vid. Each string adds about 5.8 nV/rtHz;
 - the per-device summary still adds up to irn_nv within 3 %, with the stand-ins set as the bench sets them;
 - stand-ins moved to a missing net fail the run.
@@ -165,7 +165,7 @@ On the schematic every corner settles, at most 11.2 us after a 1 us ramp (sf_col
 Schematic-level results
 -----------------------
 
-From the whole sign-off run (``signoff run signoff/pga.toml``) of the two-core clean-clone .ci/run of commit 4ac1991, with the sizing of ``pinsize refine`` (doc/refinement.rst): all 21 corners, both ramps, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. pga_core, pga_bias and pga have ``layout = ""``, so the run holds their schematic to every row as the items ROW/schematic, and every such item passes. The rows themselves stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist. Against the earlier table (``signoff sim`` of each bench at commit afd49c2) only the noise row moved, by the gate-bias stand-ins, and CMRR and PSRR now come from the mismatch samples.
+From the whole sign-off run (``signoff run signoff/pga.toml``) of the two-core clean-clone .ci/run of commit 13b8a96, with the sizing of ``pinsize refine`` (doc/refinement.rst): all 21 corners, both ramps, and the mc bench with its 40 samples at tt, 27 C and 1.08 V. pga_core, pga_bias and pga have ``layout = ""``, so the run holds their schematic to every row as the items ROW/schematic, and every such item passes. The rows themselves stand in signoff/pending because the layout of pga is not drawn, so the extracted runs that sign-off needs do not exist. Against the earlier table (``signoff sim`` of each bench at commit afd49c2) only the noise row moved, by the gate-bias stand-ins, and CMRR and PSRR now come from the mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -267,13 +267,13 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - THD %
      - vcm_ref mV
      - ibias uA
-     - CMRR dB
-     - PSRR dB
+     - CM to CM dB
+     - supply to CM dB
    * - tt
      - 19.87
      - 2.10
      - 5.13
-     - 27.05
+     - 28.23
      - 99.16
      - 85.30
      - 2.25
@@ -286,7 +286,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.79
      - 2.14
      - 5.18
-     - 25.57
+     - 26.70
      - 86.38
      - 86.56
      - 8.52
@@ -299,7 +299,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 20.00
      - 2.21
      - 5.17
-     - 25.61
+     - 26.74
      - 91.05
      - 82.77
      - 5.99
@@ -312,7 +312,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.29
      - 1.77
      - 5.08
-     - 30.22
+     - 31.48
      - 111.30
      - 94.71
      - 19.04
@@ -325,7 +325,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.57
      - 1.88
      - 5.04
-     - 30.18
+     - 31.44
      - 116.48
      - 91.75
      - 4.20
@@ -338,7 +338,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.76
      - 2.22
      - 5.15
-     - 25.52
+     - 26.66
      - 84.13
      - 87.30
      - 13.17
@@ -351,7 +351,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.98
      - 2.25
      - 5.14
-     - 25.53
+     - 26.66
      - 88.97
      - 82.75
      - 1.27
@@ -364,7 +364,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.26
      - 1.78
      - 5.05
-     - 30.19
+     - 31.45
      - 109.12
      - 86.53
      - 24.11
@@ -377,7 +377,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.57
      - 1.89
      - 5.01
-     - 30.11
+     - 31.37
      - 114.42
      - 86.45
      - 9.62
@@ -390,7 +390,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.83
      - 2.13
      - 5.22
-     - 25.61
+     - 26.74
      - 88.55
      - 88.74
      - 2.91
@@ -403,7 +403,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 20.02
      - 2.22
      - 5.21
-     - 25.68
+     - 26.81
      - 93.10
      - 90.18
      - 11.89
@@ -416,7 +416,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.26
      - 1.76
      - 5.13
-     - 30.33
+     - 31.58
      - 113.92
      - 96.02
      - 12.45
@@ -429,7 +429,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.55
      - 1.88
      - 5.09
-     - 30.31
+     - 31.56
      - 119.00
      - 91.90
      - 2.62
@@ -442,7 +442,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.84
      - 2.47
      - 5.13
-     - 25.64
+     - 26.77
      - 82.56
      - 87.42
      - 0.86
@@ -455,7 +455,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 20.00
      - 2.37
      - 5.13
-     - 25.68
+     - 26.81
      - 87.20
      - 82.70
      - 11.91
@@ -468,7 +468,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.37
      - 1.84
      - 5.03
-     - 30.28
+     - 31.53
      - 107.63
      - 84.20
      - 12.33
@@ -481,7 +481,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.59
      - 1.92
      - 5.00
-     - 30.28
+     - 31.53
      - 112.52
      - 80.82
      - 0.67
@@ -494,7 +494,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.69
      - 2.06
      - 5.23
-     - 25.51
+     - 26.64
      - 89.93
      - 95.50
      - 15.62
@@ -507,7 +507,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.98
      - 2.17
      - 5.21
-     - 25.51
+     - 26.65
      - 94.92
      - 92.87
      - 1.51
@@ -520,7 +520,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.09
      - 1.69
      - 5.15
-     - 30.26
+     - 31.51
      - 115.90
      - 97.47
      - 24.79
@@ -533,7 +533,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
      - 19.52
      - 1.84
      - 5.10
-     - 30.12
+     - 31.38
      - 121.78
      - 92.71
      - 7.44
@@ -545,7 +545,7 @@ By corner (worst code where the row picks one, and the worse vcm_ref load). The 
 
 Cross-checks between runs:
 
-- The gain of code 7 at tt is 19.868 dB in the amp bench and 19.868 dB in the noise bench (onoise over inoise), two separate analyses.
+- The gain of code 7 at tt is 19.868 dB in the amp bench and 19.868 dB in the noise bench (onoise over inoise, with the gate-bias stand-ins set), two separate analyses.
 - The output common mode at tt is -2.25 mV in the amp bench and -2.25 mV in ``make oprun`` (doc/pga_oprun.rst), and the supply current 99.16 uA in both.
 - Code 7's bandwidth at tt is 5.13 MHz against the model's output pole of 4.89 MHz (doc/first_pass.rst).
 

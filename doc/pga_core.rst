@@ -192,6 +192,8 @@ layout/pga_core.tcl draws the cell in Magic from build/pga_core/params.tcl and p
 
 .. image:: pga_core_layout.png
 
+The picture is written by ``make pictures`` from build/gds/pga_core.gds.
+
 The left column holds the MIM block above pga_gm. The right column holds, from the top, the gate-bias strings and the inverters, the load array, two rows of switches ([SW3 | SW0] and [SW2 | SW1]), and the row of M12 beside the row of M14.
 
 - The load array is 8 rows of 27 units with a dummy at each row end (and 8 spare places filled with dummies). The units follow a path down the even columns and up the odd ones, so consecutive units of a chain are neighbours joined by metal1, and 14 metal2 and metal3 jumpers join the runs. The second half of the path is the first half turned by 180 degrees, so the P units of one half face the N units of the other. The fixed pair, pair 0 and pair 3 have their P and N centroids exactly on the array centre. pair 1 and pair 2 have odd counts (25 and 19 a side), so their odd unit sits next to the centre and their P and N centroids lie 0.51 and 0.22 unit pitches apart. Each group's centroid lies on the fixed pair's.

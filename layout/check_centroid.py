@@ -5,7 +5,7 @@ import sys
 from collections import defaultdict
 from pathlib import Path
 
-import klayout.db as kdb
+from check_guard_rings import CheckError, read_cell
 
 NAME_PROPERTY = 61   # Magic writes an instance's name as GDS property 61
 UNIT = re.compile(r"^LOAD_([a-z]+[0-9]*)_([pn])_([0-9]+)$")
@@ -14,25 +14,11 @@ REFERENCE = "fixed"
 ROW_SLIP = 0.01      # um, centres closer than this in y share a row
 
 
-class CheckError(Exception):
-    pass
-
-
 def read_units(path):
     """{name: (x, y)} of the centres of every instance named LOAD_*, in um, over the whole hierarchy."""
-    if not Path(path).is_file():
-        raise CheckError(f"GDS {path} does not exist")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"cannot read GDS {path}: {error}")
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path} has {len(tops)} top cells, not one")
-
+    _, top = read_cell(path, None)
     units = {}
-    found = tops[0].begin_instances_rec()
+    found = top.begin_instances_rec()
     while not found.at_end():
         name = found.current_inst_element().inst().property(NAME_PROPERTY)
         if isinstance(name, str) and name.startswith("LOAD_"):
