@@ -59,4 +59,4 @@ Each bench was timed when it landed with ``taskset -c 0,1 signoff sim signoff/pg
 
 Together they took about 7 minutes on two cores; dist alone took 202 s with other workers loading the machine, and about 100 s is expected on two free cores (8.1 s for one run on an idle core). The whole sign-off run of 13b8a96 above simulates all of them in 352 s on two cores. ``make gains`` runs in ``make``.
 
-The mc bench gained two AC points per code for CMRR and PSRR. Timed alternately with the earlier deck on two cores of a shared machine (``taskset -c 4,5 signoff sim signoff/pga.toml mc --schematic``, the tree of commit 4ac1991), it took 80 and 84 s against 68 to 73 s before. The noise bench gained two operating points for its stand-ins, a few seconds over its 21 corners.
+The mc bench gained two AC points per code for CMRR and PSRR. Timed alternately with the earlier deck on two cores of a shared machine (``taskset -c 4,5 signoff sim signoff/pga.toml mc --schematic``, the tree of commit 4ac1991), it took 80 and 84 s against 68 to 73 s before. The noise bench gained two operating points per corner for its stand-ins, and its time alone was not measured again.

@@ -213,7 +213,7 @@ The planted fault gain_resistor_open (tests/faults/gain_resistor_open.patch) lea
 Extraction study
 ----------------
 
-``python3 benches/core_study/extracted.py`` extracts pga_core with ``signoff extract`` twice, with capacitance only (c) and with wire resistance too (rc), and runs the whole pga with each netlist of pga_core and the schematic of pga_bias (benches/core_study/extracted.sp): the gain of every code at 2 MHz and at 500 kHz, and the -3 dB bandwidth of code 7.
+``python3 benches/core_study/extracted.py`` extracts pga_core with ``signoff extract`` twice, with capacitance only (c) and with wire resistance too (rc), and runs the whole pga with each netlist of pga_core and the schematic of pga_bias (benches/core_study/extracted.sp): the gain of every code at 2 MHz and at 500 kHz, and the -3 dB bandwidth of code 7. The figures below are from ``python3 benches/core_study/extracted.py --workers 3`` on a clean checkout of commit 13b8a96 (about 4 minutes on 3 cores). The decks run without the kit's .spiceinit, so the schematic's code 7 reads 19.821 dB at tt where the sign-off runs, which have it, read 19.868 dB.
 
 .. list-table:: Code 7 (rs = 1) and code 3 (rs = 0), schematic, c and rc
    :header-rows: 1
