@@ -196,8 +196,9 @@ The picture is written by ``make pictures`` from build/gds/pga_core.gds.
 
 The left column holds the MIM block above pga_gm. The right column holds, from the top, the gate-bias strings and the inverters, the load array, two rows of switches ([SW3 | SW0] and [SW2 | SW1]), and the row of M12 beside the row of M14.
 
-- The load array is 8 rows of 27 units with a dummy at each row end (and 8 spare places filled with dummies). The units follow a path down the even columns and up the odd ones, so consecutive units of a chain are neighbours joined by metal1, and 14 metal2 and metal3 jumpers join the runs. The second half of the path is the first half turned by 180 degrees, so the P units of one half face the N units of the other. The fixed pair, pair 0 and pair 3 have their P and N centroids exactly on the array centre. pair 1 and pair 2 have odd counts (25 and 19 a side), so their odd unit sits next to the centre and their P and N centroids lie 0.51 and 0.22 unit pitches apart. Each group's centroid lies on the fixed pair's.
-- Each switch has its own n-well with an n-tap ring on ct, as in the schematic, and no dummies.
+- The load array is 8 rows of 27 units with a dummy at each row end, and 8 spare places filled with dummies. The units follow a path down the even columns and up the odd ones, so consecutive units of a chain are neighbours joined by metal1, and 14 jumpers on metal2, metal3 and metal4 join the runs. The second half of the path is the first half turned by 180 degrees, so every group side keeps its centroid on the array centre whatever the order of the runs. The runs are ordered so that P units fill both ends of the array and N units the middle, with the spares where P meets N. In differential mode a P node and an N node swing in opposite phase, so their coupling would load the outputs twice. The fixed pair, pair 0 and pair 3 have their P and N centroids exactly on the centre. pair 1 and pair 2 have odd counts (25 and 19 a side), so their odd unit sits next to the centre and their P and N centroids lie 0.51 and 0.22 unit pitches apart. Each group's centroid lies on the fixed pair's.
+- The switch gates gb0 to gb3 and rsi cross the array on metal5, away from the chain nodes.
+- Each switch has its own n-well with an n-tap ring on ct, as in the schematic, and no dummies. Its source and drain strips stay on li, with metal1 only at the vias to the tracks, which keeps the capacitance between api and ani low. The strips of M12 and M14 are drawn the same way.
 - M12 is drawn P N N P P N N P P N (5 fingers a side cannot be exact, so P and N lie 0.1 finger off centre), M14 in an exact ABBA pattern, each row with a dummy at both ends.
 - The coupling capacitors are a block of 2 x 4 MIM units, P N N P in the left column and the complement in the right. The top plates are on gp and gn, the bottom plates on inp and inn.
 - Every port is labelled on metal with the schematic's name, and gp and gn carry metal4 labels, because the noise bench reaches them by name.

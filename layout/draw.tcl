@@ -118,12 +118,17 @@ proc guard_ring {kind x1 y1 x2 y2} {
 #   rail     the bulk net (vss or vdd) the dummies and the ring belong to
 #   xc       the row centre (default 0)
 #   gap      the diffusion gap between fingers (default fgap)
+#   sdmetal  full: metal1 over the whole of every S/D strip (default); pads: the
+#            strips stay on li, with metal1 only at their via to the track.
+#            pads cuts the coupling between the strips on either side of a
+#            gate by more than half, for some li resistance in series.
 # Returns a dict: ring (centre-line box of the ring), top and bottom (outer
 # y of the ring), half (outer half width of the ring), xs (finger centres),
 # sx (S/D strip offset from a finger centre), gy (gate bus offset from YC).
-proc device_row {name dev yc fingers gside tracks rail {xc 0} {gap ""}} {
+proc device_row {name dev yc fingers gside tracks rail {xc 0} {gap ""} {sdmetal full}} {
     global G fgap ring_w ring_clear trk_w
     if {$gap eq ""} { set gap $fgap }
+    set cover [expr {$sdmetal eq "full" ? 100 : 0}]               ;# mcon coverage of the strips (%)
     upvar #0 $dev P
     set model $P(model)
     set w [expr {double($P(w)) / $P(nf)}]     ;# gencell w is per finger
@@ -132,7 +137,7 @@ proc device_row {name dev yc fingers gside tracks rail {xc 0} {gap ""}} {
     set gtp [expr {$pmos ? $G(polycont_p) : $G(polycont_n)}]
 
     set cellname [magic::gencell_makecell sky130::$model w $w l $l nf 1 m 1 \
-        guard 0 topc 1 botc 1 viasrc 100 viadrn 100 viagate 100 full_metal 1]
+        guard 0 topc 1 botc 1 viasrc $cover viadrn $cover viagate 100 full_metal 1]
     load $::cell
 
     set n [llength $fingers]
@@ -154,6 +159,11 @@ proc device_row {name dev yc fingers gside tracks rail {xc 0} {gap ""}} {
             # DUMMY: metal1 over the whole finger ties drain, gate and source together
             set e [expr {$sx + $G(strip_hw)}]
             rect m1 [expr {$x - $e}] [expr {$yc - $gy - 0.115}] [expr {$x + $e}] [expr {$yc + $gy + 0.115}]
+            # li strips need an mcon each to reach the metal1
+            if {!$cover} {
+                via_stack [expr {$x - $sx}] $yc li m1
+                via_stack [expr {$x + $sx}] $yc li m1
+            }
         } else {
             # GATE: metal1 riser from the top or bottom contact to a via1 on the bus
             set s [expr {[dict get $gside $gate] eq "top" ? 1 : -1}]
@@ -168,7 +178,7 @@ proc device_row {name dev yc fingers gside tracks rail {xc 0} {gap ""}} {
         foreach {net xx} [list $left [expr {$x - $sx}] $right [expr {$x + $sx}]] {
             if {[dict exists $tracks $net]} {
                 set y [expr {$yc + [dict get $tracks $net]}]
-                via_stack $xx $y m1 m2
+                via_stack $xx $y [expr {$cover ? "m1" : "li"}] m2
                 add_seg $net $y $xx $xx
             }
         }

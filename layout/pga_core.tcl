@@ -19,8 +19,9 @@ set cap_clear  2.14   ;# pga_gm's top edge to the MIM block (capm.11 keeps metal
 set col_gap    2.40   ;# between the MIM column and the right-hand column
 set well_gap   2.00   ;# between the rings of two n-wells (nwell.2a plus the 0.3 well margins)
 set array_rows 8      ;# rows of the load array
-# group sides in the order of their runs along the first half of the array path
-set seg_order {{pair3 p} {pair3 n} {pair0 p} {pair0 n} {fixed p} {fixed n} {pair1 p} {pair1 n} {pair2 p} {pair2 n}}
+# group sides in the order of their runs along the first half of the array path:
+# every P side, then every N side, with the fixed pair's two sides in the middle
+set seg_order {{pair3 p} {pair0 p} {pair1 p} {pair2 p} {fixed p} {fixed n} {pair2 n} {pair1 n} {pair0 n} {pair3 n}}
 
 # START
 drc off
@@ -31,10 +32,20 @@ cellname create $cell
 load $cell
 
 # REGISTRIES
-# Each routed metal3 line and metal2 track is checked against those of other
-# nets already drawn; a clash stops the generator.
+# Each routed metal3 line, metal2 track and horizontal metal4 line is checked
+# against those of other nets already drawn; a clash stops the generator.
 set m3_lines {}
 set m2_lines {}
+set m4_lines {}
+array set m3_side {p {} n {}}
+# the load array's side of a net: P or N chain nodes and their switch ends
+proc net_side {net} {
+    global jside
+    if {[info exists jside($net)]} { return $jside($net) }
+    if {$net eq "outp" || [string match ap* $net]} { return p }
+    if {$net eq "outn" || [string match an* $net]} { return n }
+    return ""
+}
 proc m3_free {net x y1 y2} {
     global m3_lines
     lassign [lsort -real [list $y1 $y2]] y1 y2
@@ -45,11 +56,18 @@ proc m3_free {net x y1 y2} {
     return 1
 }
 proc m3_line {net x y1 y2} {
-    global m3_lines m3_w
+    global m3_lines m3_w m3_side
     if {![m3_free $net $x $y1 $y2]} { error "metal3 of $net at x=$x y=$y1..$y2 clashes" }
     lassign [lsort -real [list $y1 $y2]] y1 y2
     lappend m3_lines [list $net $x $y1 $y2]
-    rect m3 [expr {$x - $m3_w/2}] [expr {$y1 - 0.2}] [expr {$x + $m3_w/2}] [expr {$y2 + 0.2}]
+    set side [net_side $net]
+    if {$side ne ""} { lappend m3_side($side) [list $x $y1 $y2] }
+    if {$y2 - $y1 < 0.2} {
+        # a landing pad alone: wide enough for the minimum area
+        rect m3 [expr {$x - 0.3}] [expr {$y1 - 0.21}] [expr {$x + 0.3}] [expr {$y2 + 0.21}]
+    } else {
+        rect m3 [expr {$x - $m3_w/2}] [expr {$y1 - 0.2}] [expr {$x + $m3_w/2}] [expr {$y2 + 0.2}]
+    }
 }
 proc m2_free {net y x1 x2} {
     global m2_lines
@@ -66,6 +84,22 @@ proc m2_line {net y x1 x2} {
     lassign [lsort -real [list $x1 $x2]] x1 x2
     lappend m2_lines [list $net $y $x1 $x2]
     rect m2 [expr {$x1 - 0.2}] [expr {$y - $trk_w/2}] [expr {$x2 + 0.2}] [expr {$y + $trk_w/2}]
+}
+proc m4_free {net y x1 x2} {
+    global m4_lines
+    lassign [lsort -real [list $x1 $x2]] x1 x2
+    foreach l $m4_lines {
+        lassign $l n ly lx1 lx2
+        if {$n ne $net && abs($ly - $y) < 0.70 && $lx1 < $x2 + 0.7 && $lx2 > $x1 - 0.7} { return 0 }
+    }
+    return 1
+}
+proc m4_line {net y x1 x2} {
+    global m4_lines
+    if {![m4_free $net $y $x1 $x2]} { error "metal4 of $net at y=$y x=$x1..$x2 clashes" }
+    lassign [lsort -real [list $x1 $x2]] x1 x2
+    lappend m4_lines [list $net $y $x1 $x2]
+    rect m4 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
 }
 
 # PGA_GM
@@ -313,9 +347,11 @@ foreach col {L R} s {-1 1} {
 # The units sit on a path that runs down the even columns and up the odd ones,
 # so consecutive units are neighbours. With an odd column count the path read
 # backwards is the array turned by 180 degrees. The first half of the path is
-# spare dummies, one run of half the units of every group side, and the odd
-# units of the odd-sized groups (P sides) next to the centre; the second half
-# is its point reflection, where those odd units turn into the N sides.
+# one run of half the units of every P side, the spare dummies, one run of
+# half the units of every N side, and the odd units of the odd-sized groups
+# (P sides) next to the centre; the second half is its point reflection, where
+# those odd units turn into the N sides. The P units so fill both ends of the
+# array and the N units its middle, and few P and N units are neighbours.
 set groups {fixed pair0 pair1 pair2 pair3}
 set total 0
 foreach g $groups { incr total [expr {2 * $load_units($g)}] }
@@ -341,9 +377,14 @@ foreach g [lsort -command {apply {{a b} {
 }
 set spares [expr {($N - $total) / 2}]
 set seq {}
-for {set i 0} {$i < $spares} {incr i} { lappend seq spare }
+set prev p
 foreach gs $seg_order {
     lassign $gs g s
+    # the spares go where the P runs meet the N runs, to part the two sides
+    if {$s ne $prev} {
+        for {set i 0} {$i < $spares} {incr i} { lappend seq spare }
+        set prev $s
+    }
     for {set i 0} {$i < $load_units($g) / 2} {incr i} { lappend seq [list $g $s] }
 }
 foreach g [lreverse $odd] { lappend seq [list $g p] }
@@ -408,7 +449,21 @@ set ru_hb [expr {double($RU(l)) / 2.0 + $G(res_ldelta)}]
 set ru_pady [expr {$ru_hb + $G(res_end) / 2.0}]
 set py [expr {2 * ($ru_hb + $G(res_end)) + $rgap}]
 
-# chains with the shortest jumpers
+# Switch rows from the top, left switch first. Each switch sits under one half
+# of the array, and the switch end of its pair's chains is kept on that half.
+set swrows {{3 0} {2 1}}
+foreach pair $swrows {
+    lassign $pair i0 i1
+    set sw_half($i0) -1
+    set sw_half($i1) 1
+}
+# The fixed pair's runs border the spares, and the ct ends of both its chains
+# are kept by the spares of the second half. The nodes there barely swing, so
+# their P and N units may be neighbours, and the signal current through ct
+# takes a short way from one chain to the other.
+set ct_col [lindex [path_cell [expr {$N - 1 - [lsearch $seq spare]}]] 1]
+# chains with the shortest jumpers, each inner end (ct or the switch side)
+# counted by its distance from where it is kept
 foreach g $groups {
     foreach s {p n} {
         set mine {}
@@ -432,6 +487,14 @@ foreach g $groups {
                     lassign [lindex $ch $i] a1 b1
                     lassign [lindex $ch [expr {$i + 1}]] a2 b2
                     set len [expr {$len + [pin_dist [path_cell $b1] [path_cell $a2]]}]
+                }
+                set end [expr {$s eq "p" ? [lindex $ch end 1] : [lindex $ch 0 0]}]
+                set c [lindex [path_cell $end] 1]
+                if {$g eq "fixed"} {
+                    set len [expr {$len + abs($c - $ct_col) * $px}]
+                } else {
+                    set off [expr {$sw_half([string range $g 4 end]) * ($c - ($C - 1) / 2.0)}]
+                    set len [expr {$len + max(0.0, -$off) * $px}]
                 }
                 if {$len < $bestlen - 1e-9} { set bestlen $len; set best $ch }
             }
@@ -471,6 +534,7 @@ foreach g $groups {
                 lappend pins [list [lindex $ends($g,$s) 0] $pin_in]
             } else {
                 set jn j[incr njump]
+                set jside($jn) $s
                 lappend pins [list $jn $prev] [list $jn $pin_in]
             }
             set prev $pin_out
@@ -510,7 +574,8 @@ for {set r 0} {$r < $R} {incr r} {
         unit_m1 [col_x $j] [row_y $r]
     }
 }
-# units of the path: names, spares tied to the neighbouring dummy, links
+# units of the path: names, spares, links
+array set spare_rows {}
 for {set p 0} {$p < $N} {incr p} {
     lassign [path_cell $p] r c
     set x [col_x [expr {$c + 1}]]
@@ -519,8 +584,7 @@ for {set p 0} {$p < $N} {incr p} {
     if {[lindex $seq $p] eq "spare"} {
         identify LOAD_dummy_[incr ndummy]
         unit_m1 $x $y
-        set xd [col_x [expr {$c == 0 ? 0 : $C + 1}]]
-        rect m1 $x [expr {$y - 0.5}] $xd [expr {$y + 0.5}]
+        lappend spare_rows($c) $r
     } else {
         identify $unitname($p)
     }
@@ -545,6 +609,24 @@ foreach j [list 0 [expr {$C + 1}]] xe [list [expr {$arr_left + 0.1}] [expr {$arr
 }
 set arr_ring [guard_ring p $arr_left $arr_bot $arr_right $arr_top]
 lassign $arr_ring al ab ar at
+# spares: the run in each column joined on metal1, and a metal3 tie to the
+# nearer bar of the ring
+foreach c [array names spare_rows] {
+    lassign [lsort -integer $spare_rows($c)] r1
+    set r2 [lindex [lsort -integer $spare_rows($c)] end]
+    if {$r2 - $r1 + 1 != [llength $spare_rows($c)]} { error "the spares of column $c are not one run" }
+    set x [col_x [expr {$c + 1}]]
+    rect m1 [expr {$x - $ru_padw / 2}] [pad_y $r2 bottom] [expr {$x + $ru_padw / 2}] [pad_y $r1 top]
+    set xt [snapv [expr {$x - $px / 4.0}]]
+    if {$r1 <= $R - 1 - $r2} {
+        set y1 [pad_y $r1 top]; set y2 $at
+    } else {
+        set y1 [pad_y $r2 bottom]; set y2 $ab
+    }
+    via_stack $xt $y1 m1 m3
+    via_stack $xt $y2 m1 m3
+    m3_line vss $xt $y1 $y2
+}
 puts "ARRAY RING: [expr {$arr_right - $arr_left}] x [expr {2 * $arr_hh}]"
 
 # MOS ROWS
@@ -580,8 +662,9 @@ array set role {
 # (the body, ct). Fingers alternate so that neighbouring strips share a net.
 # The left switch of a row has its gate bus on top and its tracks high, the
 # right one its gate below and its tracks low, so that either switch's buses
-# may run on over the other.
-set swrows {{3 0} {2 1}}
+# may run on over the other. The S/D strips stay on li, as do those of M12 and
+# M14, to cut the coupling across each gate: with every switch off, ap and an
+# swing in opposite phase.
 set ytop [expr {$arr_bot - $row_gap}]
 set sw_right $xr0
 foreach pair $swrows {
@@ -601,7 +684,7 @@ foreach pair $swrows {
         }
         set tracks [list ap$i [expr {$side * $t1}] an$i [expr {$side * $t2}]]
         set sw($i) [device_row SW$i SW$i $yc $fingers [list gb$i [expr {$side > 0 ? "top" : "bottom"}]] \
-            $tracks ct [expr {$x + $rhalf}]]
+            $tracks ct [expr {$x + $rhalf}] "" pads]
         dict set sw($i) yc $yc
         dict set sw($i) tracks $tracks
         dict set sw($i) gate [expr {$yc + $side * [dict get $sw($i) gy]}]
@@ -628,15 +711,16 @@ set hh [expr {max([row_hh M12], [row_hh M14])}]
 set ymc [expr {$ytop - $hh}]
 set half12 [row_half M12 [expr {[llength $pat12] + 2}]]
 set half14 [row_half M14 [expr {[llength $pat14] + 2}]]
-set m12 [device_row M12 M12 $ymc [pattern_row $pat12 vdd] {vbp top} {outp 1.2 outn 0.0 vdd -1.2} vdd [expr {$xr0 + $half12}]]
+set m12 [device_row M12 M12 $ymc [pattern_row $pat12 vdd] {vbp top} {outp 1.2 outn 0.0 vdd -1.2} vdd \
+    [expr {$xr0 + $half12}] "" pads]
 set m14 [device_row M14 M14 $ymc [pattern_row $pat14 vss] {vfb bottom} {outp 1.2 outn 0.0 vss -1.2} vss \
-    [expr {$xr0 + 2 * $half12 + $row_gap + $half14}]]
+    [expr {$xr0 + 2 * $half12 + $row_gap + $half14}] "" pads]
 set mrow_right [expr {$xr0 + 2 * $half12 + $row_gap + 2 * $half14}]
 
 # INVERTERS
 # Right of the gate bias strings: the pMOS row over the nMOS row, one finger
-# each per inverter, at the pitch of the array columns so that each output
-# drops on a metal3 slot over the array. Inputs leave upwards, outputs down.
+# each per inverter, at the pitch of the array columns so that each input and
+# output runs on a metal3 slot. Inputs leave upwards, outputs down.
 set invs {{b0 gb0} {b1 gb1} {b2 gb2} {b3 gb3} {rs rsb} {rsb rsi}}
 set ninv [llength $invs]
 set inv_gap [expr {$px - double($INVP(l)) - 2 * $G(diffext)}]
@@ -671,10 +755,12 @@ puts "RIGHT COLUMN: x $xr0 .. [expr {max($arr_right, $sw_right, $mrow_right)}], 
 
 # ROUTING
 # Vertical metal3 runs on slots a quarter column either side of each array
-# column, over the array and the rows below it.
+# column, over the array and the rows below it. The slots are snapped to the
+# grid, because a via centred off the grid is rounded to less than its full
+# size and Magic then writes no cut for it.
 set slots {}
 for {set j 0} {$j <= $C + 1} {incr j} {
-    lappend slots [expr {[col_x $j] - $px / 4.0}] [expr {[col_x $j] + $px / 4.0}]
+    lappend slots [snapv [expr {[col_x $j] - $px / 4.0}]] [snapv [expr {[col_x $j] + $px / 4.0}]]
 }
 proc find_slot {net xpref y1 y2 {xmin -1e9} {xmax 1e9}} {
     global slots
@@ -706,9 +792,10 @@ set dest(outp) [expr {$ymc + 1.2}]
 set dest(outn) $ymc
 set dest(ct) $ct_y(0)
 set ybc(vss) [lindex $gmpin(vss) 1]
-set ybc(rsi) [expr {$gm_y1 - 0.60}]
-set ybc(outp) [expr {$ybc(rsi) - 0.80}]
-set ybc(outn) [expr {$ybc(outp) - 0.80}]
+# rsi runs between outp and outn, which swing in opposite phase
+set ybc(outp) [expr {$gm_y1 - 0.60}]
+set ybc(rsi) [expr {$ybc(outp) - 0.80}]
+set ybc(outn) [expr {$ybc(rsi) - 0.80}]
 set dest(rsi) $ybc(rsi)
 set cell_bot [expr {$ybc(outn) - 0.40}]
 set cell_top [expr {$cap_top + 2.00}]
@@ -721,6 +808,21 @@ set gyp [expr {$ypc - [dict get $invp gy]}]
 set gyn [expr {$ync + [dict get $invn gy]}]
 set ydp [expr {$ypc - $inv_t(INVP)}]
 set ydn [expr {$ync + $inv_t(INVN)}]
+# The outputs cross the load array on metal5, clear of the array's own metal3
+# and metal4. Below the nMOS row each output steps on metal4 to its metal5
+# line, and the lines are spread to metal5's pitch.
+set outs {}
+foreach inv $invs {
+    if {[lindex $inv 1] ne "rsb"} { lappend outs [lindex $inv 1] }
+}
+set x5c [expr {([lindex $inv_xs 0] + [lindex $inv_xs end]) / 2.0 + $inv_sx}]
+set drop [dict create]
+set k 0
+foreach out $outs {
+    dict set drop $out [list [snapv [expr {$x5c + ($k - ([llength $outs] - 1) / 2.0) * 3.2}]] \
+        [snapv [expr {$ync - $hn - 0.8 - 1.3 * $k}]]]
+    incr k
+}
 set i 0
 foreach inv $invs {
     lassign $inv in out
@@ -733,8 +835,15 @@ foreach inv $invs {
         m3_line $out $xd $ydp $ydn
         set rsb_x $xd
     } else {
-        m3_line $out $xd $ydp $dest($out)
-        if {$out ne "rsi"} { land_on $out $xd $dest($out) }
+        lassign [dict get $drop $out] x5 yj
+        m3_line $out $xd $ydp $yj
+        via_stack $xd $yj m3 m4
+        m4_line $out $yj $xd $x5
+        via_stack $x5 $yj m4 m5
+        rect m5 [expr {$x5 - 0.8}] $dest($out) [expr {$x5 + 0.8}] $yj
+        via_stack $x5 $dest($out) m2 m5
+        m3_line $out $x5 $dest($out) $dest($out)
+        if {$out ne "rsi"} { lappend land($out) [list $x5 $dest($out)] }
     }
     foreach y [list $gyp $gyn] {
         m2_line $in $y $xi $xg
@@ -759,76 +868,197 @@ foreach row [list $invp $invn] net {vdd vss} y [list [expr {$ypc + $inv_t(INVP)}
 
 # ARRAY PINS
 # A pin is the free end pad of a segment. Each gets a via1 on one of four
-# metal2 levels over its pad row and a short piece to a metal3 slot. Outer
-# nets run down on their slot to the rows below; a jumper runs on its slot to
-# the other pin's pad row and along it on metal2.
+# metal2 levels over its pad row and a short piece to a metal3 slot of its own
+# column. A P node and an N node swing in opposite phase, so a net is kept off
+# the units of the other side: its metal3 runs take the slots with the fewest
+# such units under them, and runs across columns go on metal4, well above the
+# unit pads.
 set levels {-0.81 -0.27 0.27 0.81}
 proc pin_xy {pin} {
     lassign $pin r c end
     return [list [col_x [expr {$c + 1}]] [pad_y $r $end]]
 }
-proc route_pin {net pin ydest} {
-    global levels slots
-    lassign [pin_xy $pin] xp yp
-    set cands {}
-    foreach x $slots { lappend cands [list [expr {abs($x - $xp)}] $x] }
-    foreach cand [lsort -real -index 0 $cands] {
-        set x [lindex $cand 1]
-        if {[lindex $cand 0] > 12.0} { break }
-        foreach off $levels {
-            set y [expr {$yp + $off}]
-            if {[m2_free $net $y $xp $x] && [m3_free $net $x $y $ydest]} {
-                via_stack $xp $y m1 m2
-                m2_line $net $y $xp $x
-                via_stack $x $y m2 m3
-                m3_line $net $x $y $ydest
-                return $x
-            }
-        }
-    }
-    error "array pin of $net at $pin has no route"
+
+# side of every unit by drawing column and row
+array set side_at {}
+for {set p 0} {$p < $N} {incr p} {
+    lassign [path_cell $p] r c
+    set side_at($r,[expr {$c + 1}]) [expr {[lindex $seq $p] eq "spare" ? "" : [lindex $seq $p 1]}]
 }
-proc route_jumper {net pa pb} {
-    global levels slots
-    lassign [pin_xy $pa] xa ya
-    lassign [pin_xy $pb] xb yb
-    if {abs($ya - $yb) < 1e-6} {
-        foreach off $levels {
-            set y [expr {$ya + $off}]
-            if {[m2_free $net $y $xa $xb]} {
-                via_stack $xa $y m1 m2
-                via_stack $xb $y m1 m2
-                m2_line $net $y $xa $xb
-                return
+# units of the other side under a metal3 run, each counted by the share of
+# its length that the run covers, and metal3 of the other side in the next
+# slots, whose coupling over a unit's length counts twice a unit's
+proc slot_cost {side x y1 y2} {
+    global side_at R py rgap px m3_side
+    if {$side eq ""} { return 0.0 }
+    lassign [lsort -real [list $y1 $y2]] y1 y2
+    set j [expr {round(($x - [col_x 0]) / $px)}]
+    set h [expr {($py - $rgap) / 2.0}]
+    set cost 0.0
+    for {set r 0} {$r < $R} {incr r} {
+        if {![info exists side_at($r,$j)] || $side_at($r,$j) in [list "" $side]} { continue }
+        set yc [row_y $r]
+        set cover [expr {min($y2, $yc + $h) - max($y1, $yc - $h)}]
+        if {$cover > 0} { set cost [expr {$cost + $cover / (2 * $h)}] }
+    }
+    foreach l $m3_side([expr {$side eq "p" ? "n" : "p"}]) {
+        lassign $l lx ly1 ly2
+        if {abs($lx - $x) > 1.0} { continue }
+        set cover [expr {min($y2, $ly2) - max($y1, $ly1)}]
+        if {$cover > 0} { set cost [expr {$cost + 2.0 * $cover / (2 * $h)}] }
+    }
+    return $cost
+}
+# slots for the metal2 piece from a pin: the two over its own column, then the
+# nearest of each neighbour, whose pad the piece crosses
+proc stub_slots {pin} {
+    global px side_at
+    lassign $pin r c
+    lassign [pin_xy $pin] xp
+    set out [list [list [snapv [expr {$xp - $px / 4.0}]] 0.0] [list [snapv [expr {$xp + $px / 4.0}]] 0.0]]
+    foreach s {-1 1} {
+        set j [expr {$c + 1 + $s}]
+        set cost 2.0
+        if {[info exists side_at($r,$j)] && $side_at($r,$j) ni [list "" $side_at($r,[expr {$c + 1}])]} {
+            set cost 5.0
+        }
+        lappend out [list [snapv [expr {$xp + $s * 0.75 * $px}]] $cost]
+    }
+    return $out
+}
+
+# heights for a metal4 run near Y: steps from Y and the middles of the unit
+# bodies, where a run crosses no pad
+proc m4_heights {y} {
+    global R
+    set out {}
+    foreach k {0 1 -1 2 -2 3 -3 4 -4} { lappend out [expr {$y + 0.8 * $k}] }
+    for {set r 0} {$r < $R} {incr r} {
+        foreach d {0 -0.8 0.8} {
+            set yb [expr {[row_y $r] + $d}]
+            if {abs($yb - $y) < 4.0} { lappend out $yb }
+        }
+    }
+    return $out
+}
+# pads of the other side under a metal4 run, and metal4 of the other side
+# alongside it
+proc m4_cost {side y x1 x2} {
+    global side_at R C px py rgap G m4_lines
+    if {$side eq ""} { return 0.0 }
+    lassign [lsort -real [list $x1 $x2]] x1 x2
+    set cost 0.0
+    for {set j 0} {$j <= $C + 1} {incr j} {
+        if {[col_x $j] < $x1 - 0.7 || [col_x $j] > $x2 + 0.7} { continue }
+        for {set r 0} {$r < $R} {incr r} {
+            if {![info exists side_at($r,$j)] || $side_at($r,$j) in [list "" $side]} { continue }
+            foreach end {top bottom} {
+                if {abs($y - [pad_y $r $end]) < $G(res_end) / 2.0 + 0.2} { set cost [expr {$cost + 1.5}] }
             }
         }
     }
-    set cands {}
-    foreach x $slots {
-        set len [expr {abs($x - $xa) + abs($x - $xb)}]
-        lappend cands [list [expr {$len + 0.01 * min(abs($x - $xa), abs($x - $xb))}] $x]
+    foreach l $m4_lines {
+        lassign $l n ly lx1 lx2
+        if {abs($ly - $y) > 1.5 || [net_side $n] in [list "" $side]} { continue }
+        set cover [expr {min($x2, $lx2) - max($x1, $lx1)}]
+        if {$cover > 0} { set cost [expr {$cost + 2.0 * $cover / ($py - $rgap)}] }
     }
-    foreach cand [lsort -real -index 0 $cands] {
-        set x [lindex $cand 1]
-        foreach oa $levels {
-            set y1 [expr {$ya + $oa}]
-            if {![m2_free $net $y1 $xa $x]} { continue }
-            foreach ob $levels {
-                set y2 [expr {$yb + $ob}]
-                if {[m2_free $net $y2 $xb $x] && [m3_free $net $x $y1 $y2]} {
-                    via_stack $xa $y1 m1 m2
-                    m2_line $net $y1 $xa $x
-                    via_stack $x $y1 m2 m3
-                    m3_line $net $x $y1 $y2
-                    via_stack $x $y2 m2 m3
-                    m2_line $net $y2 $x $xb
-                    via_stack $xb $y2 m1 m2
-                    return
+    return $cost
+}
+# a route from a pin at XP: metal2 at level Y to slot XS, metal3 to YH,
+# metal4 along YH to slot X (where X is not XS), and metal3 on to Y2
+proc draw_route {net xp y xs yh x y2} {
+    via_stack $xp $y m1 m2
+    m2_line $net $y $xp $xs
+    via_stack $xs $y m2 m3
+    m3_line $net $xs $y $yh
+    if {abs($x - $xs) > 1e-6} {
+        via_stack $xs $yh m3 m4
+        m4_line $net $yh $xs $x
+        via_stack $x $yh m3 m4
+    }
+    m3_line $net $x $yh $y2
+}
+proc route_ok {net xp y xs yh x y2} {
+    if {![m2_free $net $y $xp $xs] || ![m3_free $net $xs $y $yh] || ![m3_free $net $x $yh $y2]} { return 0 }
+    return [expr {abs($x - $xs) < 1e-6 || [m4_free $net $yh $xs $x]}]
+}
+
+# OUTER PINS
+# from the pin's slot down, or along metal4 to a better slot first. A route
+# costs 10 for each unit of the other side that its metal3 crosses, and a
+# little for its length, its metal4 and a piece over a neighbouring pad.
+proc route_pin {net pin ydest} {
+    global levels slots px
+    lassign [pin_xy $pin] xp yp
+    set side [net_side $net]
+    set best ""
+    foreach off $levels {
+        set y [expr {$yp + $off}]
+        foreach stub [stub_slots $pin] {
+            lassign $stub xs cs
+            foreach yh [m4_heights $y] {
+                set c1 [expr {$cs + 10 * [slot_cost $side $xs $y $yh] + 0.01 * abs($yh - $y)}]
+                foreach x $slots {
+                    set cost [expr {$c1 + 10 * [slot_cost $side $x $yh $ydest]}]
+                    if {abs($x - $xs) > 1e-6} {
+                        set cost [expr {$cost + 0.5 + 0.1 * abs($x - $xs) / $px}]
+                        if {$best ne "" && $cost >= [lindex $best 0] - 1e-9} { continue }
+                        set cost [expr {$cost + [m4_cost $side $yh $xs $x]}]
+                    } elseif {abs($yh - $y) > 1e-6} { continue }
+                    if {$best ne "" && $cost >= [lindex $best 0] - 1e-9} { continue }
+                    if {![route_ok $net $xp $y $xs $yh $x $ydest]} { continue }
+                    set best [list $cost $xp $y $xs $yh $x]
                 }
             }
         }
     }
-    error "jumper $net from $pa to $pb has no route"
+    if {$best eq ""} { error "array pin of $net at $pin has no route" }
+    draw_route $net {*}[lrange $best 1 end] $ydest
+    return [lindex $best end]
+}
+
+# JUMPERS
+# from one pin's slot along metal4 to a slot of the other pin's column, and on
+# metal3 to the other pin's level
+proc route_jumper {net pa pb} {
+    global levels px
+    set side [net_side $net]
+    set best ""
+    foreach {p1 p2} [list $pa $pb $pb $pa] {
+        lassign [pin_xy $p1] xa ya
+        lassign [pin_xy $p2] xb yb
+        foreach oa $levels {
+            set y1 [expr {$ya + $oa}]
+            foreach stub_a [stub_slots $p1] {
+                lassign $stub_a sa ca
+                if {![m2_free $net $y1 $xa $sa]} { continue }
+                foreach yh [m4_heights $y1] {
+                    set c1 [expr {$ca + 10 * [slot_cost $side $sa $y1 $yh] + 0.01 * abs($yh - $y1)}]
+                    foreach ob $levels {
+                        set y2 [expr {$yb + $ob}]
+                        foreach stub_b [stub_slots $p2] {
+                            lassign $stub_b sb cb
+                            if {abs($sa - $sb) < 1e-6 && abs($yh - $y1) > 1e-6} { continue }
+                            set cost [expr {$c1 + $cb + 10 * [slot_cost $side $sb $yh $y2] + 0.1 * abs($sb - $sa) / $px
+                                + 0.01 * abs($y2 - $yh)}]
+                            if {$best ne "" && $cost >= [lindex $best 0] - 1e-9} { continue }
+                            set cost [expr {$cost + [m4_cost $side $yh $sa $sb]}]
+                            if {$best ne "" && $cost >= [lindex $best 0] - 1e-9} { continue }
+                            if {![m2_free $net $y2 $xb $sb] || ![route_ok $net $xa $y1 $sa $yh $sb $y2]} { continue }
+                            set best [list $cost $xa $y1 $sa $yh $sb $y2 $xb]
+                        }
+                    }
+                }
+            }
+        }
+    }
+    if {$best eq ""} { error "jumper $net from $pa to $pb has no route" }
+    lassign $best cost xa y1 sa yh sb y2 xb
+    via_stack $sb $y2 m2 m3
+    draw_route $net $xa $y1 $sa $yh $sb $y2
+    m2_line $net $y2 $sb $xb
+    via_stack $xb $y2 m1 m2
 }
 set outer {}
 set jumps {}
@@ -897,9 +1127,7 @@ foreach net {rs outp outn} bnet {rsi outp outn} {
     m3_line $bnet $x $y $ybc($bnet)
     via_stack $x $ybc($bnet) m2 m3
 }
-set x_rsi [expr {[lindex $inv_xs end] + $inv_sx}]
-m2_line rsi $ybc(rsi) [lindex $gmpin(rs) 0] $x_rsi
-via_stack $x_rsi $ybc(rsi) m2 m3
+m2_line rsi $ybc(rsi) [lindex $gmpin(rs) 0] [lindex [dict get $drop rsi] 0]
 foreach net {outp outn} {
     set x [find_slot $net $xr0 $ybc($net) $dest($net) $xr0 $mrow_right]
     m3_line $net $x $ybc($net) $dest($net)
