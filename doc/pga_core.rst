@@ -214,7 +214,7 @@ The planted fault gain_resistor_open (tests/faults/gain_resistor_open.patch) lea
 Extraction study
 ----------------
 
-``python3 benches/core_study/extracted.py`` extracts pga_core with ``signoff extract`` twice, with capacitance only (c) and with wire resistance too (rc), and runs the whole pga with each netlist of pga_core and the schematic of pga_bias (benches/core_study/extracted.sp): the gain of every code at 2 MHz and at 500 kHz, and the -3 dB bandwidth of code 7. The figures below are from ``python3 benches/core_study/extracted.py --workers 3`` on a clean checkout of commit 13b8a96 (about 4 minutes on 3 cores). The decks run without the kit's .spiceinit, so the schematic's code 7 reads 19.821 dB at tt where the sign-off runs, which have it, read 19.868 dB.
+``python3 benches/core_study/extracted.py`` extracts pga_core with ``signoff extract`` twice, with capacitance only (c) and with wire resistance too (rc), and runs the whole pga with each netlist of pga_core and the schematic of pga_bias (benches/core_study/extracted.sp): the gain of every code at 2 MHz and at 500 kHz, and the -3 dB bandwidth of code 7. The figures below are from ``python3 benches/core_study/extracted.py --workers 4`` on a clean checkout of commit d4175e7 (about 4 minutes on 4 cores). The decks run without the kit's .spiceinit, so the schematic's code 7 reads 19.821 dB at tt where the sign-off runs, which have it, read 19.868 dB.
 
 .. list-table:: Code 7 (rs = 1) and code 3 (rs = 0), schematic, c and rc
    :header-rows: 1
@@ -227,46 +227,54 @@ Extraction study
    * - tt
      - code 7 at 2 MHz (dB)
      - 19.821
-     - 19.333
-     - 19.175
+     - 19.508
+     - 19.361
    * - tt
      - code 7 at 500 kHz (dB)
      - 20.323
-     - 20.149
-     - 20.023
+     - 20.162
+     - 20.044
    * - tt
      - code 3 at 500 kHz (dB)
      - 10.079
-     - 9.909
-     - 9.905
+     - 9.922
+     - 9.926
    * - tt
      - code 7 bandwidth (MHz)
      - 4.971
-     - 4.062
-     - 3.989
+     - 4.491
+     - 4.404
    * - ss, 85 C, 1.08 V
      - code 7 at 2 MHz (dB)
      - 19.232
-     - 18.738
-     - 18.586
+     - 18.916
+     - 18.776
    * - ss, 85 C, 1.08 V
      - code 7 at 500 kHz (dB)
      - 19.753
-     - 19.577
-     - 19.457
+     - 19.591
+     - 19.480
    * - ss, 85 C, 1.08 V
      - code 7 bandwidth (MHz)
      - 4.898
-     - 4.010
-     - 3.938
+     - 4.429
+     - 4.344
 
-At tt the codes lose from 0.18 dB (code 0) to 0.65 dB (code 7) at 2 MHz. The losses split into three terms:
+At tt the codes lose from 0.17 dB (code 0) to 0.46 dB (code 7) at 2 MHz. The losses split into four terms:
 
-- Gate capacitance. Every code loses 0.14 to 0.17 dB at 500 kHz with capacitance alone. gp and gn each gain about 8 fF to vss and 11.8 fF to each other, which is about 32 fF per gate in differential mode against the 2.01 pF of C1. Removing the capacitors on gp and gn from the c netlist gives back 0.15 dB at 500 kHz.
-- Capacitance of the load chains. Code 7's bandwidth falls from 4.97 to 4.06 MHz. With every switch off, the four pairs hang on each output, and their 223 inner nodes carry 549 fF of wiring (2.1 fF median, mostly coupling to neighbouring units and to the metal3 lines that cross the array). Removing those capacitors from the c netlist takes the bandwidth back to 4.81 MHz, and removing the capacitors of outp and outn alone to 4.23 MHz. On the output pole the chains act as about 22 % more capacitance on each output (4.97/4.06).
-- Wire resistance in series with Rs. rc loses a further 0.13 dB at code 7 and none at code 3 (9.909 against 9.905 dB at 500 kHz). Only Rs at rs = 1 sees it: the wiring of the MSW path in series with the outer units of Rs.
+- Gate capacitance. Every code loses 0.14 to 0.16 dB at 500 kHz with capacitance alone. gp and gn each carry about 8 fF to vss and 11.8 fF to each other, which counts twice in differential mode. Against the 2.01 pF of C1 the loss is worth about 37 fF more at each gate.
+- Capacitance of the load chains. With every switch off, the four pairs hang on each output, and the wiring of their inner nodes loads the outputs: code 7's bandwidth falls from 4.97 to 4.49 MHz with capacitance alone. Spread over the 94.7 units that the first pass counts on each output (the fixed pair a third), that is about 2.8 fF a unit, against 1.6 fF of the unit's own body. The first layout of the array put P and N units side by side and lines of other nets over it, and lost twice as much (4.06 MHz with c, 3.99 MHz with rc, commit 13b8a96).
+- Resistance of the links between units. Magic puts 11.5 Ohm in each link within a column and about 21 Ohm in each turn from one column to the next, inside the units' heads, about 2.4 % of a unit (26 Ohm). It scales the load and Rs alike, so the gains keep their ratio, and it lowers the output pole by about 2 % (4.49 to 4.40 MHz).
+- Resistance in series with MSW. At rs = 1, rc loses 0.12 dB more than c at code 7, and code 3 does not move (9.922 against 9.926 dB at 500 kHz). After the 2.4 % of the links, about 66 Ohm is left in series with MSW, in the wiring of ta and tb.
 
-The extracted bandwidth misses the 4 MHz row at tt (3.99 MHz) and at ss, 85 C, 1.08 V (3.94 MHz). The first pass does not carry these terms yet, so the miss is listed (misses:core_extracted_bandwidth).
+The extracted bandwidth meets the 4 MHz row at both corners of the study (4.40 MHz at tt and 4.34 MHz at ss, 85 C, 1.08 V, rc). The sign-off judges it at every corner once the whole pga is laid out.
+
+First-pass terms
+----------------
+
+The first pass does not carry these terms yet. A trial copy of pinsize/first_pass.py (not committed) held them as 2.76 fF a unit on each output, 37 fF at each gate, 25.7 Ohm in series with every unit and 66 Ohm in series with MSW. On the committed sizing at tt it predicts code 7 at 19.40 dB and an output pole of 4.32 MHz, against 19.36 dB and a -3 dB bandwidth of 4.40 MHz in the rc study (the pole lies 1.7 % under the -3 dB frequency on the schematic too: 4.89 against 4.97 MHz). The change of codes 3 and 0 from schematic to rc (-0.33 and -0.17 dB in the study) comes out at -0.35 and -0.19 dB, although these terms were fitted on code 7 alone.
+
+With the terms in the sizing and the output pole aimed at 4.4 MHz at tt (1.10 times the limit, since extraction is then counted on its own), the trial first pass keeps I1 at 10 uA and gives a unit of 3.11 um, a fixed pair of 15 units and pairs of 34, 26, 20 and 15. It also asks for 6 coupling units where the committed design has 4, because the gate wiring takes the divider past its 0.2 dB. The MIM block of layout/pga_core.tcl takes only multiples of 4, so this sizing cannot be drawn yet. Before the terms enter the sizing, the gate wiring (most of it the coupling between gp and gn) should come down, or the MIM block take any even count. This is listed as misses:first_pass_wiring.
 
 Testbenches
 -----------

@@ -321,3 +321,14 @@ proc check_centroid {pattern} {
         }
     }
 }
+
+# WRITE: the cell as GDS, then leave Magic
+proc write_cell {cell gds_out} {
+    load $cell
+    select top cell
+    puts "CELL $cell bbox (internal) [box values]"
+    file mkdir [file dirname $gds_out]
+    gds write $gds_out
+    puts "wrote $gds_out"
+    quit -noprompt
+}

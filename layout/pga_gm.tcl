@@ -207,10 +207,4 @@ foreach net {gp gn outp outn vbp rs vdd vss} {
 }
 
 # WRITE
-select top cell
-set bb [box values]
-puts "CELL $cell bbox (internal) $bb"
-file mkdir [file dirname $gds_out]
-gds write $gds_out
-puts "wrote $gds_out"
-quit -noprompt
+write_cell $cell $gds_out
