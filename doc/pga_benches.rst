@@ -110,7 +110,7 @@ The 800 kOhm gate-bias strings of M1 are res_xhigh_po units. The kit models thei
 - a plain resistor of the string's resistance, which adds 4kT/R;
 - a voltage-controlled current source of minus its conductance on the same two nodes, which takes the resistor's current back out, so the operating point and every gain stay exactly as they were.
 
-The resistance comes from the kit in the same run. The gates draw no current, so the control block runs an operating point, pushes 10 nA into each gate, runs a second one and divides the change of each string's voltage by 10 nA. It prints both values (rbias_p_kohm, rbias_n_kohm), sets the stand-ins with ``alter`` and removes the test currents before the noise run. A string outside 400 kOhm to 1.6 MOhm stops ngspice with exit code 1. That catches stand-ins on a net that does not exist, whose floating node reads about -3 kOhm. The strings read 800.3 to 800.5 kOhm at every corner. The kit's temperature coefficient of the body (tc1 of -1.47e-3 /K) is not applied to that behavioural element either, so a lone unit reads 100.10 kOhm at 0 C and 100.08 kOhm at 85 C. The bench uses the resistance that the kit simulates.
+The resistance comes from the kit in the same run. The gates draw no current, so the control block runs an operating point, pushes 10 nA into each gate, runs a second one and divides the change of each string's voltage by 10 nA. It prints both values (rbias_p_kohm, rbias_n_kohm), sets the stand-ins with ``alter`` and removes the test currents before the noise run. A string outside 400 kOhm to 1.6 MOhm stops ngspice with exit code 1 (tested just either side of both ends, by pushing 4.99, 5.01, 19.97 and 19.99 nA where the bench divides by 10 nA). That catches stand-ins on a net that does not exist, whose floating node reads about -3 kOhm. The strings read 800.3 to 800.5 kOhm at every corner. The kit's temperature coefficient of the body (tc1 of -1.47e-3 /K) is not applied to that behavioural element either, so a lone unit reads 100.10 kOhm at 0 C and 100.08 kOhm at 85 C. The bench uses the resistance that the kit simulates.
 
 tests/test_noise_bench.py checks the stand-ins at tt, 27 C, 1.2 V:
 

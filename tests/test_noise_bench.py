@@ -128,3 +128,20 @@ def test_stand_ins_on_a_missing_net_fail_the_run(tmp_path):
     deck = with_header(title, body.replace("xdut.xcore.gp", "xdut.xcore.gq"), stand_ins + NOISE_STEP + noise)
     with pytest.raises(SpiceError):
         run_deck(deck, tmp_path, "misplaced")
+
+
+@pytest.mark.parametrize("current, passes", [("4.99n", False), ("5.01n", True), ("19.97n", True), ("19.99n", False)])
+def test_string_range_just_either_side(tmp_path, current, passes):
+    # The bench divides by 10 nA, so pushing another current scales the reading of the 800.5 kOhm strings
+    # at tt to just either side of 400 kOhm and 1.6 MOhm.
+    title, body = circuit(BENCH)
+    stand_ins, noise = bench_control()
+    pushed = stand_ins.replace("alter iprobep dc = 10n", f"alter iprobep dc = {current}")
+    pushed = pushed.replace("alter iproben dc = 10n", f"alter iproben dc = {current}")
+    assert pushed.count(current) == 2
+    deck = with_header(title, body, pushed + NOISE_STEP + noise)
+    if passes:
+        run_deck(deck, tmp_path, "pushed", count=5)
+    else:
+        with pytest.raises(SpiceError):
+            run_deck(deck, tmp_path, "pushed")
