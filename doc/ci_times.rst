@@ -19,7 +19,7 @@ CI step times
    * - total
      - 1769
 
-The run ended with SIGNOFF OPEN and exit 0. Against the run of commit ef8be71 (1342 s), the sign-off run grew by 368 s, because the schematic of the whole pga is now held to every row in every run, and make by the layout of pga_core. The clean-clone run of commit 4ac1991 on two cores took 1580 s (install 9, make test 474, make 661, signoff run 436); it failed rebuilt, because the datasheets had changed after the sizings in design/ were written, which 13b8a96 mends. After the layout of the whole pga lands, the benches run on the extracted netlist, and the times must be measured again.
+The run ended with SIGNOFF OPEN and exit 0. The same two-core run of commit d4175e7, whose array generator routes the jumpers by a search (about 10 s against 2 s), took 1724 s: install 11, make test 557, make 699 and signoff run 457 s (spec 344 s, faults 112 s), with another clean-clone run on six other cores. A clean-clone run of commit f7893a0 on six cores took 980 s. Against the run of commit ef8be71 (1342 s), the sign-off run grew by 368 s, because the schematic of the whole pga is now held to every row in every run, and make by the layout of pga_core. The clean-clone run of commit 4ac1991 on two cores took 1580 s (install 9, make test 474, make 661, signoff run 436); it failed rebuilt, because the datasheets had changed after the sizings in design/ were written, which 13b8a96 mends. After the layout of the whole pga lands, the benches run on the extracted netlist, and the times must be measured again.
 
 Sign-off benches on two cores
 -----------------------------

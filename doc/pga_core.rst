@@ -272,7 +272,7 @@ The extracted bandwidth meets the 4 MHz row at both corners of the study (4.40 M
 First-pass terms
 ----------------
 
-The first pass does not carry these terms yet. A trial copy of pinsize/first_pass.py (not committed) held them as 2.76 fF a unit on each output, 37 fF at each gate, 25.7 Ohm in series with every unit and 66 Ohm in series with MSW. On the committed sizing at tt it predicts code 7 at 19.40 dB and an output pole of 4.32 MHz, against 19.36 dB and a -3 dB bandwidth of 4.40 MHz in the rc study (the pole lies 1.7 % under the -3 dB frequency on the schematic too: 4.89 against 4.97 MHz). The change of codes 3 and 0 from schematic to rc (-0.33 and -0.17 dB in the study) comes out at -0.35 and -0.19 dB, although these terms were fitted on code 7 alone.
+The first pass does not carry these terms yet. A trial copy of pinsize/first_pass.py (not committed) held them as 2.76 fF a unit on each output, 37 fF at each gate, 25.7 Ohm in series with every unit and 66 Ohm in series with MSW. On the committed sizing at tt it predicts code 7 at 19.40 dB and an output pole of 4.32 MHz, against 19.36 dB and a -3 dB bandwidth of 4.40 MHz in the rc study (the pole lies 1.7 % under the -3 dB frequency on the schematic too: 4.89 against 4.97 MHz). The change of codes 3 and 0 from schematic to rc (-0.33 and -0.17 dB in the study) comes out at -0.35 and -0.19 dB, although the terms were fitted on code 7's bandwidth and on the losses at 500 kHz.
 
 With the terms in the sizing and the output pole aimed at 4.4 MHz at tt (1.10 times the limit, since extraction is then counted on its own), the trial first pass keeps I1 at 10 uA and gives a unit of 3.11 um, a fixed pair of 15 units and pairs of 34, 26, 20 and 15. It also asks for 6 coupling units where the committed design has 4, because the gate wiring takes the divider past its 0.2 dB. The MIM block of layout/pga_core.tcl takes only multiples of 4, so this sizing cannot be drawn yet. Before the terms enter the sizing, the gate wiring (most of it the coupling between gp and gn) should come down, or the MIM block take any even count. This is listed as misses:first_pass_wiring.
 
