@@ -200,7 +200,7 @@ The left column holds the MIM block above pga_gm. The right column holds, from t
 - The switch gates gb0 to gb3 and rsi cross the array on metal5, away from the chain nodes.
 - Each switch has its own n-well with an n-tap ring on ct, as in the schematic, and no dummies. Its source and drain strips stay on li, with metal1 only at the vias to the tracks, which keeps the capacitance between api and ani low. The strips of M12 and M14 are drawn the same way.
 - M12 is drawn P N N P P N N P P N (5 fingers a side cannot be exact, so P and N lie 0.1 finger off centre), M14 in an exact ABBA pattern, each row with a dummy at both ends.
-- The coupling capacitors are a block of 2 x 4 MIM units, P N N P in the left column and the complement in the right. The top plates are on gp and gn, the bottom plates on inp and inn.
+- The coupling capacitors are a block of two columns of MIM units (2 x 4 now), P N N P down the left column from the bottom and the complement in the right, for any even count of at least 4 a side. The top plates are on gp and gn, the bottom plates on inp and inn.
 - Every port is labelled on metal with the schematic's name, and gp and gn carry metal4 labels, because the noise bench reaches them by name.
 
 Three checks run on the GDS in ``make``:
@@ -274,7 +274,7 @@ First-pass terms
 
 The first pass does not carry these terms yet. A trial copy of pinsize/first_pass.py (not committed) held them as 2.76 fF a unit on each output, 37 fF at each gate, 25.7 Ohm in series with every unit and 66 Ohm in series with MSW. On the committed sizing at tt it predicts code 7 at 19.40 dB and an output pole of 4.32 MHz, against 19.36 dB and a -3 dB bandwidth of 4.40 MHz in the rc study (the pole lies 1.7 % under the -3 dB frequency on the schematic too: 4.89 against 4.97 MHz). The change of codes 3 and 0 from schematic to rc (-0.33 and -0.17 dB in the study) comes out at -0.35 and -0.19 dB, although the terms were fitted on code 7's bandwidth and on the losses at 500 kHz.
 
-With the terms in the sizing and the output pole aimed at 4.4 MHz at tt (1.10 times the limit, since extraction is then counted on its own), the trial first pass keeps I1 at 10 uA and gives a unit of 3.11 um, a fixed pair of 15 units and pairs of 34, 26, 20 and 15. It also asks for 6 coupling units where the committed design has 4, because the gate wiring takes the divider past its 0.2 dB. The MIM block of layout/pga_core.tcl takes only multiples of 4, so this sizing cannot be drawn yet. Before the terms enter the sizing, the gate wiring (most of it the coupling between gp and gn) should come down, or the MIM block take any even count. This is listed as misses:first_pass_wiring.
+With the terms in the sizing and the output pole aimed at 4.4 MHz at tt (1.10 times the limit, since extraction is then counted on its own), the trial first pass keeps I1 at 10 uA and gives a unit of 3.11 um, a fixed pair of 15 units and pairs of 34, 26, 20 and 15. It also asks for 6 coupling units where the committed design has 4, because the gate wiring takes the divider past its 0.2 dB. The MIM block now takes any even count of at least 4 a side (P N N P down the left column from the bottom, the complement in the right, so every row holds one P and one N and both sides share a centroid). With 6 units a side pga_core passes drc, lvs and pex at 100.44 x 161.93 um (16,264 um2 against 12,789), and gp and gn couple by 16.1 fF against 11.8 fF. Spending 3,475 um2 (a sixth of the 20,000 um2 area goal of the whole PGA) to cover 37 fF of gate wiring is a poor trade, so the terms stay out of the sizing until the gate wiring comes down. This is listed as misses:first_pass_wiring.
 
 Testbenches
 -----------

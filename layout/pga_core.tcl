@@ -121,10 +121,10 @@ identify GM
 # c1_units rows of two MIM units above pga_gm. The left column is mirrored, so
 # the bottom-plate contact strips are on the outer edges and the top plates of
 # both columns face a central channel. Down the left column the sides go P N N P
-# (repeated) and the right column holds the complement, so each side has one
-# unit in every row and half its units in each column.
+# (repeated, cut at the top row) and the right column holds the complement, so
+# each side has one unit in every row and half its units in each column.
 set ncap $c1_units(count)
-if {$ncap % 4} { error "the MIM block is drawn for a multiple of 4 units per side" }
+if {$ncap < 2 || $ncap % 2} { error "the MIM block is drawn for an even number of units per side" }
 set capcell [magic::gencell_makecell sky130::$C1(model) w $C1(w) l $C1(l) nx 1 ny 1]
 load $capcell
 select top cell
@@ -171,7 +171,7 @@ puts "MIM BLOCK: $ncap rows, pitch $cap_pitch, top $cap_top"
 
 # TOP PLATES
 # P: a metal4 line down the central channel, joined to every P plate (all of
-# them border the channel). N: pairs of N plates in the left column are bridged
+# them border the channel). N: pairs of N plates in one column are bridged
 # across their gap, and where an N plate in the right column and one in the
 # left column meet a gap from either side, a metal5 hop over the P line joins
 # metal4 tabs on the two plates. via4 may not sit on a plate's contact array,
@@ -207,9 +207,11 @@ for {set k 0} {$k < $ncap - 1} {incr k} {
     set k1 [expr {$k + 1}]
     set ylo [expr {$ycap($k) + $plate_hh}]
     set yhi [expr {$ycap($k1) - $plate_hh}]
-    if {$capside($k,L) eq "N" && $capside($k1,L) eq "N"} {
-        lassign $pl(L) x1 x2
-        rect m4 $x1 $ylo $x2 $yhi
+    foreach col {L R} {
+        if {$capside($k,$col) eq "N" && $capside($k1,$col) eq "N"} {
+            lassign $pl($col) x1 x2
+            rect m4 $x1 $ylo $x2 $yhi
+        }
     }
     set hop {}
     if {$capside($k,R) eq "N" && $capside($k1,L) eq "N"} {
@@ -257,6 +259,11 @@ foreach col {L R} s {-1 1} {
 }
 set yjoin(inp) [expr {$ycap(0) + $chh + $cap_gap / 2.0}]
 set yjoin(inn) [expr {$ycap([expr {$ncap - 1}]) - $chh - $cap_gap / 2.0}]
+# two rows leave one gap, so the joins share it 0.6 apart
+if {$ncap == 2} {
+    set yjoin(inp) [expr {$yjoin(inp) - 0.30}]
+    set yjoin(inn) [expr {$yjoin(inn) + 0.30}]
+}
 foreach net {inp inn} {
     foreach col {L R} {
         via_stack $xline($col,$lineof($net)) $yjoin($net) m2 m3
@@ -329,12 +336,16 @@ foreach net {vbi gp gn} {
 }
 puts "RB ROW: $rb_n units, pitch $rb_pitch, ring [expr {2 * $rb_hw}] x [expr {2 * $rb_hh}]"
 
-# gp and gn from the top row's plates over the block to the strings: gn on the
-# lower metal4 line, gp on the upper one, each down to its terminal on metal3
-set ytrk(gn) [expr {$cap_top + 0.60}]
-set ytrk(gp) [expr {$cap_top + 1.40}]
+# gp and gn from the top row's plates over the block to the strings, each down
+# to its terminal on metal3. The net on the left plate takes the upper metal4
+# line, so its line passes over the other's tab.
+set ktop [expr {$ncap - 1}]
+set topnet(L) [expr {$capside($ktop,L) eq "P" ? "gp" : "gn"}]
+set topnet(R) [expr {$capside($ktop,R) eq "P" ? "gp" : "gn"}]
+set ytrk($topnet(R)) [expr {$cap_top + 0.60}]
+set ytrk($topnet(L)) [expr {$cap_top + 1.40}]
 foreach col {L R} s {-1 1} {
-    set net [expr {$capside([expr {$ncap - 1}],$col) eq "P" ? "gp" : "gn"}]
+    set net $topnet($col)
     set xt [expr {$s * ($chan + 0.40)}]
     rect m4 [expr {$xt - 0.2}] $ytop_plate [expr {$xt + 0.2}] [expr {$ytrk($net) + 0.2}]
     lassign $rbpin($net) xr yr
@@ -1107,8 +1118,10 @@ rect m3 [expr {$xg - 0.2}] [expr {$yg - 0.2}] [expr {$xg + 0.2}] [expr {$ychan +
 via_stack $xg $ychan m2 m3
 m2_line vbp $ychan $xg $x_vbp
 via_stack $x_vbp $ychan m2 m3
-m3_line vbp $x_vbp $ychan $cell_bot
-land_on vbp $x_vbp [expr {$ymc + [dict get $m12 gy]}]
+# a tall MIM block lifts M12's gate bus above the channel
+set y_m12g [expr {$ymc + [dict get $m12 gy]}]
+m3_line vbp $x_vbp [expr {max($ychan, $y_m12g)}] $cell_bot
+land_on vbp $x_vbp $y_m12g
 set port_at(vbp) [list $x_vbp $cell_bot m3]
 
 # vfb up from the bottom edge to M14's gate bus
