@@ -110,7 +110,7 @@ The 800 kOhm gate-bias strings of M1 are res_xhigh_po units. The kit models thei
 - a plain resistor of the string's resistance, which adds 4kT/R;
 - a voltage-controlled current source of minus its conductance on the same two nodes, which takes the resistor's current back out, so the operating point and every gain stay exactly as they were.
 
-The resistance comes from the kit in the same run. The gates draw no current, so the control block runs an operating point, pushes 10 nA into each gate, runs a second one and divides the change of each string's voltage by 10 nA. It prints both values (rbias_p_kohm, rbias_n_kohm), sets the stand-ins with ``alter`` and removes the test currents before the noise run. A string outside 400 kOhm to 1.6 MOhm stops ngspice with exit code 1 (tested just either side of both ends, by pushing 4.99, 5.01, 19.97 and 19.99 nA where the bench divides by 10 nA). That catches stand-ins on a net that does not exist, whose floating node reads about -3 kOhm. The strings read 800.3 to 800.5 kOhm at every corner. The kit's temperature coefficient of the body (tc1 of -1.47e-3 /K) is not applied to that behavioural element either, so a lone unit reads 100.10 kOhm at 0 C and 100.08 kOhm at 85 C. The bench uses the resistance that the kit simulates.
+The resistance comes from the kit in the same run. The gates draw no current, so the control block runs an operating point, pushes 10 nA into each gate, runs a second one and divides the change of each string's voltage by 10 nA. It prints both values (rbias_p_kohm, rbias_n_kohm), sets the stand-ins with ``alter`` and removes the test currents before the noise run. A string outside 400 kOhm to 1.6 MOhm stops ngspice with exit code 1 (tested just either side of both ends, by pushing 4.99, 5.01, 19.97 and 19.99 nA where the bench divides by 10 nA). That catches stand-ins on a net that does not exist, whose floating node reads about -3 kOhm. The strings read 800.3 to 800.5 kOhm at every corner in the sign-off run of commit 13b8a96 (see Schematic-level results). The kit's temperature coefficient of the body (tc1 of -1.47e-3 /K) is not applied to that behavioural element either, so a lone unit reads 100.10 kOhm at 0 C and 100.08 kOhm at 85 C. The bench uses the resistance that the kit simulates.
 
 tests/test_noise_bench.py checks the stand-ins at tt, 27 C, 1.2 V:
 
@@ -135,7 +135,7 @@ mc
 
 Per sample and per code, the deck prints the gain at 2 MHz, the output common mode, and the gains from the input common-mode source (vic) and from the supply to the differential output v(outp) - v(outn), each from a single-frequency AC run. The deck takes the output common mode from the operating point of the code's first AC run (``.option keepopinfo``) instead of an op of its own, and starts each operating point with gmin stepping (``noopiter``), because nearly every one here needs it. The 40 samples give the same gains and common modes as the deck with separate operating points did. pinsize.figures compares each gain with its typical value from doc/pga_gain_table.csv and prints pass = 1 when every code is within the gain window and every common mode within the common-mode window of VDD/2. The two windows (1 dB and 50 mV) are default conditions of cace/pga.yaml. It also prints the sample's worst gain error and common-mode error, and cmrr_db and psrr_db. CMRR is the differential gain over the common-mode-to-differential gain of the same code, PSRR the differential gain over the supply-to-differential gain, and each is the least over the eight codes. A missing, short or garbled gain table, a missing or doubled per-code line or a value that is not finite makes the post fail, and the run with it (tests/test_figures.py, which also picks the worst code in both orders).
 
-A second simulation checks one sample. ``python3 benches/mc/cmrr_tran.py RUN_FOLDER`` takes a sample's own deck from a sign-off run (its seed and mismatch switch, and signoff's .spiceinit, which sets ``ngbehavior=hsa``), replaces the control block and runs a transient for each tone at the sample's worst code: 10 mV differential, 20 mV common mode and 20 mV on the supply at 2 MHz, each settled for 10 periods and read over 4 by pinsize.thd. It fails beyond 1 dB. On sample 9 of the sign-off run (code 0, its worst) the transients give a CMRR of 55.24 dB against 55.26 dB printed, and a PSRR of 48.52 dB against 48.54 dB. On sample 30, the least, they give 36.02 dB against 36.24 dB.
+A second simulation checks one sample. ``python3 benches/mc/cmrr_tran.py RUN_FOLDER`` takes a sample's own deck from a sign-off run (its seed and mismatch switch, and signoff's .spiceinit, which sets ``ngbehavior=hsa``), replaces the control block and runs a transient for each tone at the sample's worst code: 10 mV differential, 20 mV common mode and 20 mV on the supply at 2 MHz, each settled for 10 periods and read over 4 by pinsize.thd. It fails beyond 1 dB. On sample 9 of a sign-off run of the tree of commit 4ac1991 (code 0, its worst; that run's least CMRR and PSRR, sample 30, equal those of the 13b8a96 run below) the transients give a CMRR of 55.24 dB against 55.26 dB printed, and a PSRR of 48.52 dB against 48.54 dB. On sample 30, the least, they give 36.02 dB against 36.24 dB.
 
 The typical gain table is written by ``make gains``: a nominal amp run at tt, 27 C and 1.08 V (``signoff sim signoff/pga.toml amp --schematic --corner tt --at vdd=1.08``), read by ``pinsize gains``. Until the layout of the whole pga exists, that run is on the schematic, and the table says so in its header. signoff's rebuilt check holds the committed table to the one just built. A mismatch run cannot give its own nominal, because a run keeps one sample's mismatch throughout, and a faulted build cannot move the reference, because the table is committed.
 

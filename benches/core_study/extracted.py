@@ -23,9 +23,9 @@ class StudyError(RuntimeError):
     pass
 
 
-def config_with(parasitics):
-    """signoff/pga.toml with pga_core extracted at the given parasitics."""
-    text = CONFIG.read_text()
+def config_with(parasitics, text=None):
+    """signoff/pga.toml, or text, with pga_core extracted at the given parasitics."""
+    text = CONFIG.read_text() if text is None else text
     block = re.search(r'^\[\[cell\]\]\nname = "pga_core"\n(?:(?!\[).*\n)*', text, re.M)
     if not block:
         raise StudyError(f"{CONFIG} has no [[cell]] pga_core")

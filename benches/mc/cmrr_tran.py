@@ -107,6 +107,10 @@ def deck(run_sp, code):
     return netlist + CONTROL.format(code=code, frequency=FREQUENCY, transients=transients) + rest
 
 
+def agrees(transient_db, printed_db):
+    return abs(transient_db - printed_db) <= TOLERANCE_DB
+
+
 def fundamental(folder, name):
     time, value = read_waveform(folder / f"tran_{name}.txt")
     return harmonics(time, value, FREQUENCY, count=2, where=f"tran_{name}.txt")[0]
@@ -161,7 +165,7 @@ def main(argv=None):
         print(f"{name:<16} {first:9.3f} {again:9.3f} {transient:10.3f}")
     difference = cmrr - cmrr_printed[code]
     print(f"CMRR, transient minus mc run: {difference:+.3f} dB")
-    return 0 if abs(difference) <= TOLERANCE_DB else 1
+    return 0 if agrees(cmrr, cmrr_printed[code]) else 1
 
 
 if __name__ == "__main__":
