@@ -39,7 +39,7 @@ con outn 0 CACE\{cl\}
 set num_threads=1
 
 * Typical gain in dB of codes 0 to 7, copied from doc/pga_gain_table.csv; copy it again after make gain-table
-compose typical values 2.01 4.51 7.00 9.52 12.14 14.64 17.12 19.64
+compose typical values 2.62 5.14 7.69 10.24 12.66 15.18 17.73 20.27
 
 op
 let vs = v(vdd)

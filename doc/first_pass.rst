@@ -10,7 +10,7 @@ pga
 
 I1 follows the reference of pga_bias over the corners. The pass takes the branch current of the beta multiplier at each corner from the same tables, with the resistor the pga_bias pass gives it, and scales I1 by it. The source of M1, V(S), comes from the vbi replica of pga_bias: MP5A over MP5B on vbp into the diode MN4 (one finger of M1), whose source sits on RV. RV puts the replica's source at 0.18 V at tt and follows the load unit's resistance elsewhere, since both are res_high_po. V(S) is the replica's gate less the gate voltage of M1 at I1, so a lower current per finger in M1 than in MN4 lifts V(S). The rs switch is measured at sources from 0.10 to 0.40 V and read at each corner's V(S), because its on-resistance nearly doubles from 0.18 to 0.24 V at fs, 85 C, 1.08 V.
 
-The choices the equations do not set are named constants: k = 2, two Rs units a side at rs = 1 (the fewest that the input pair's centroid takes), code 7 at 20.0 dB at tt (the top of the code table), the output pole at 1.25 times the bandwidth row at tt, a 10 dB rs step and 2.5 dB load steps, the peak signal current of M8 at most 0.75 of k I1, gm/ID of 15 S/A for M6 with M6 and M8 at L = 0.5 um (doc/output_level.rst), an even finger count for each half of M1, M2, M6 and M8 (their rows are common-centroid), 5 uA a 5/1 finger on vbp, 0.5 uA a 5/1 finger on vfb, a 3 uA trim, the load switches at 5 % of their pair and the rs switch at 2.5 % of the inner units, the high-pass corner at 1/15 of the lower band edge, 0.2 dB for the coupling divider and 6 nV/rtHz at each gate from its bias resistor.
+The choices the equations do not set are named constants: k = 2, two Rs units a side at rs = 1 (the fewest that the input pair's centroid takes), code 7 at 20.0 dB at tt (the top of the code table), the output pole at 1.10 times the bandwidth row at tt with the wiring of the drawn pga_core counted (doc/pga_core.rst, section First-pass terms), a 10 dB rs step and 2.5 dB load steps, the peak signal current of M8 at most 0.75 of k I1, gm/ID of 15 S/A for M6 with M6 and M8 at L = 0.5 um (doc/output_level.rst), an even finger count for each half of M1, M2, M6 and M8 (their rows are common-centroid), 5 uA a 5/1 finger on vbp, 0.5 uA a 5/1 finger on vfb, a 3 uA trim, the load switches at 5 % of their pair and the rs switch at 2.5 % of the inner units, the high-pass corner at 1/15 of the lower band edge, 0.4 dB for the coupling divider with the gate wiring, an even count of at least 4 coupling units, and 6 nV/rtHz at each gate from its bias resistor.
 
 The equations are solved in this order, and the whole order is repeated six times because the later steps feed the earlier ones:
 
@@ -58,7 +58,7 @@ The equations are solved in this order, and the whole order is repeated six time
      - 10 uA
      - 10 uA
    * - coupling capacitor
-     - the larger of the divider (C1 over the input of M1 for 0.2 dB) and the bias resistor noise (C1 of at least 8 pi k T f_hp / (w v_n)^2)
+     - the larger of the divider (C1 over the input of M1 and 37 fF of gate wiring for 0.4 dB) and the bias resistor noise (C1 of at least 8 pi k T f_hp / (w v_n)^2)
      - 4 units (2.0 pF)
      - 4
    * - gate bias resistor

@@ -142,9 +142,9 @@ The typical gain table is written by ``make gains``: a nominal amp run at tt, 27
 bias
 ----
 
-pga_bias alone, with ct held at VDD/2 by a source (it is the core's centre tap) and the other outputs unloaded, since their loads in the core are gates. ibias_ua is the drain current of MN3 (the 10 uA output) and tail_ua that of MP4 (the OTA tail), both read by device probes. vcm_ref_err_mv is printed twice, with 100 nA drawn from vcm_ref and with 100 nA pushed into it, so the row is judged on the worse of the two.
+pga_bias alone, with ct held at VDD/2 by a source (it is the core's centre tap) and the other outputs unloaded, since their loads in the core are gates. ibias_ua is the drain current of MN3 (the 10 uA output) and tail_ua that of MP4 (the OTA tail). vcm_ref_err_mv is printed twice, with 100 nA drawn from vcm_ref and with 100 nA pushed into it, so the row is judged on the worse of the two.
 
-Device names change in an extracted netlist, so the two device probes will not work there. Before the layout of pga_bias is signed off, the bench must read the same currents another way, for example with replicas of MN3 and MP4 in the bench on the labelled inner nets vbn, vbp_ota and tail. This is listed in signoff/pending.
+Extraction renumbers the devices, so the bench reads the two currents through copies of MN3 and MP4 (same model, size and count), each at the gate, drain and source voltages of its original, taken from the inner nets vbn, vbp_ota and tail by voltage-controlled sources. The gates draw nothing and the sources only sense, so the cell is not loaded. tests/test_bias_bench.py holds the copies' lines to those of design/pga_bias/pga_bias.spice and compares the copies with device probes of the schematic at tt and at fs, 85 C, 1.2 V (within 0.01 %). A missing inner net leaves the copy's gate floating, and ngspice fails the run.
 
 dist
 ----

@@ -47,7 +47,7 @@ The ports of pga are vdd, vss, inp, inn, outp, outn, b3, b2, b1, b0, rs and vcm_
 Devices
 -------
 
-Sizes are the hand starting point in design/pga/sizing.toml (cell pga_core). Every transistor except the logic inverters is a number of single 5 um fingers, drawn and netlisted as single-finger devices with mult set to the finger count. The inverters are narrower because they switch static levels, carry no signal and are not sized from the gm/ID tables, and a small gate keeps the load on the b and rs pins low.
+pinsize writes the sizes into design/pga/sizing.toml (cell pga_core). The table gives the sizing of this commit, whose first pass counts the wiring of the drawn cell (First-pass terms, below). Every transistor except the logic inverters is a number of single 5 um fingers, drawn and netlisted as single-finger devices with mult set to the finger count. The inverters are narrower because they switch static levels, carry no signal and are not sized from the gm/ID tables, and a small gate keeps the load on the b and rs pins low.
 
 .. list-table::
    :header-rows: 1
@@ -80,32 +80,32 @@ Sizes are the hand starting point in design/pga/sizing.toml (cell pga_core). Eve
    * - M14P, M14N
      - M14
      - nfet_01v8
-     - 7 fingers of 5 / 1 um
-     - CMFB trim sink on vfb, 3.5 uA nominal
+     - 6 fingers of 5 / 1 um
+     - CMFB trim sink on vfb, 3 uA nominal
    * - RFP, RFN
      - RU
      - res_high_po
-     - 15 units of 1.41 x 3.2 um each side
+     - 15 units of 1.41 x 3.11 um each side
      - fixed pair, outp to ct to outn
    * - RS0P, RS0N and SW0
      - RU, SW0
      - res_high_po, pfet_01v8_lvt
-     - 35 units each side, switch 9 fingers of 5 / 0.35 um
+     - 34 units each side, switch 10 fingers of 5 / 0.35 um
      - pair 0, b0
    * - RS1P, RS1N and SW1
      - RU, SW1
      - res_high_po, pfet_01v8_lvt
-     - 27 units each side, switch 12 fingers of 5 / 0.35 um
+     - 26 units each side, switch 12 fingers of 5 / 0.35 um
      - pair 1, b1
    * - RS2P, RS2N and SW2
      - RU, SW2
      - res_high_po, pfet_01v8_lvt
-     - 21 units each side, switch 15 fingers of 5 / 0.35 um
+     - 20 units each side, switch 16 fingers of 5 / 0.35 um
      - pair 2, b2
    * - RS3P, RS3N and SW3
      - RU, SW3
      - res_high_po, pfet_01v8_lvt
-     - 16 units each side, switch 20 fingers of 5 / 0.35 um
+     - 15 units each side, switch 21 fingers of 5 / 0.35 um
      - pair 3, b3 (ninth setting)
    * - MPB0..MPB3, MNB0..MNB3
      - INVP, INVN
@@ -133,7 +133,7 @@ M8 carries 21.0 uA at tt with the outputs at VDD/2, 5 % over k I1 because its dr
 Load array
 ----------
 
-Every resistor of the array is the pga_gm unit RU, about 1.015 kOhm at tt, in series only. The fixed pair has 15 units a side, so the differential load at code 7 is 30.4 kOhm. Each switched pair is two chains of N units with its switch in the middle. With all four switches off, the pairs hang on the outputs at their full signal swing, but they carry no current.
+The counts and figures of this section and of Load switches come from the hand sizing that preceded pinsize's first pass (commit 7d669da), and are kept because they show how the counts were chosen. Every resistor of the array is the pga_gm unit RU, about 1.015 kOhm at tt, in series only. The fixed pair has 15 units a side, so the differential load at code 7 is 30.4 kOhm. Each switched pair is two chains of N units with its switch in the middle. With all four switches off, the pairs hang on the outputs at their full signal swing, but they carry no current.
 
 The counts were chosen in two steps.
 
@@ -188,7 +188,7 @@ Each load bit drives one inverter (pfet_01v8 of 2 / 0.15 um over nfet_01v8 of 1 
 Layout
 ------
 
-layout/pga_core.tcl draws the cell in Magic from build/pga_core/params.tcl and places pga_gm as an instance of its own generated cell (read from build/gds/pga_gm.gds). The drawing procedures that both generators use are in layout/draw.tcl. The cell is 100.44 x 127.33 um (12,789 um2, pga_core.area_um2 of the sign-off run in the clean-clone .ci/run of commit 8ed1a5e). The checks and figures of this section come from that run, except where another is named.
+layout/pga_core.tcl draws the cell in Magic from build/pga_core/params.tcl and places pga_gm as an instance of its own generated cell (read from build/gds/pga_gm.gds). The drawing procedures that both generators use are in layout/draw.tcl. The cell is about 103 x 127 um (13,129 um2, pga_core.area_um2 of ``signoff run signoff/pga.toml`` on the working tree of the commit that brought the wiring terms into the first pass). The checks and figures of this section come from that run, except where another is named. With the hand-tuned sizing of commit 8ed1a5e the cell was 100.44 x 127.33 um (12,789 um2).
 
 .. image:: pga_core_layout.png
 
@@ -196,12 +196,13 @@ The picture is written by ``make pictures`` from build/gds/pga_core.gds.
 
 The left column holds the MIM block above pga_gm. The right column holds, from the top, the gate-bias strings and the inverters, the load array, two rows of switches ([SW3 | SW0] and [SW2 | SW1]), and the row of M12 beside the row of M14.
 
-- The load array is 8 rows of 27 units with a dummy at each row end, and 8 spare places filled with dummies. The units follow a path down the even columns and up the odd ones, so consecutive units of a chain are neighbours joined by metal1, and 14 jumpers on metal2, metal3 and metal4 join the runs. The second half of the path is the first half turned by 180 degrees, so every group side keeps its centroid on the array centre whatever the order of the runs. The runs are ordered so that P units fill both ends of the array and N units the middle, with the spares where P meets N. In differential mode a P node and an N node swing in opposite phase, so their coupling would load the outputs twice. The fixed pair, pair 0 and pair 3 have their P and N centroids exactly on the centre. pair 1 and pair 2 have odd counts (25 and 19 a side), so their odd unit sits next to the centre and their P and N centroids lie 0.51 and 0.22 unit pitches apart. Each group's centroid lies on the fixed pair's.
+- The load array is 8 rows of 29 units with a dummy at each row end, and 12 spare places filled with dummies. The units follow a path down the even columns and up the odd ones, so consecutive units of a chain are neighbours joined by metal1, and 13 jumpers on metal2, metal3 and metal4 join the runs. The second half of the path is the first half turned by 180 degrees, so every group side keeps its centroid on the array centre whatever the order of the runs. The runs are ordered so that P units fill both ends of the array and N units the middle, with the spares where P meets N. In differential mode a P node and an N node swing in opposite phase, so their coupling would load the outputs twice. pair 0, pair 1 and pair 2 have their P and N centroids exactly on the centre. The fixed pair and pair 3 have odd counts (15 a side), so their odd unit sits next to the centre and their P and N centroids lie 0.27 and 0.82 unit pitches apart (layout/check_centroid.py). Each group's centroid lies on the fixed pair's.
 - The switch gates gb0 to gb3 and rsi cross the array on metal5, away from the chain nodes.
 - Each switch has its own n-well with an n-tap ring on ct, as in the schematic, and no dummies. Its source and drain strips stay on li, with metal1 only at the vias to the tracks, which keeps the capacitance between api and ani low. The strips of M12 and M14 are drawn the same way.
 - M12 is drawn P N N P P N N P P N (5 fingers a side cannot be exact, so P and N lie 0.1 finger off centre), M14 in an exact ABBA pattern, each row with a dummy at both ends.
 - The coupling capacitors are a block of two columns of MIM units (2 x 4 now), P N N P down the left column from the bottom and the complement in the right, for any even count of at least 4 a side. The top plates are on gp and gn, the bottom plates on inp and inn.
-- Every port is labelled on metal with the schematic's name, and gp and gn carry metal4 labels, because the noise bench reaches them by name.
+- The ct pins of the array land on the metal2 lines over the switch rows' rings, and each line is drawn out to every landing at its height. With narrower switch rows a landing once fell beyond the line's end, which LVS caught as one unit end left off ct.
+- The ports leave the cell on metal3: ct, vbp, vfb, outp, outn, vdd and vss at the bottom edge, where pga_bias sits in the top cell, and inp, inn, the code bits and vbi at the top edge. gp and gn carry metal4 labels, because the noise bench reaches them by name.
 
 Three checks run on the GDS in ``make``:
 
@@ -214,7 +215,7 @@ The planted fault gain_resistor_open (tests/faults/gain_resistor_open.patch) lea
 Extraction study
 ----------------
 
-``python3 benches/core_study/extracted.py`` extracts pga_core with ``signoff extract`` twice, with capacitance only (c) and with wire resistance too (rc), and runs the whole pga with each netlist of pga_core and the schematic of pga_bias (benches/core_study/extracted.sp): the gain of every code at 2 MHz and at 500 kHz, and the -3 dB bandwidth of code 7. The figures below are from ``python3 benches/core_study/extracted.py --workers 4`` on a clean checkout of commit d4175e7 (about 4 minutes on 4 cores). The decks run without the kit's .spiceinit, so the schematic's code 7 reads 19.821 dB at tt where the sign-off runs, which have it, read 19.868 dB.
+``python3 benches/core_study/extracted.py`` extracts pga_core with ``signoff extract`` twice, with capacitance only (c) and with wire resistance too (rc), and runs the whole pga with each netlist of pga_core and the schematic of pga_bias (benches/core_study/extracted.sp): the gain of every code at 2 MHz and at 500 kHz, and the -3 dB bandwidth of code 7. The figures below are from ``make core-extract WORKERS=6`` (about 4 minutes) on the build of the sizing that first counted the wiring, the same build as the Layout figures. The decks run without the kit's .spiceinit, so their schematic gains lie about 0.05 dB under those of the sign-off runs, which have it.
 
 .. list-table:: Code 7 (rs = 1) and code 3 (rs = 0), schematic, c and rc
    :header-rows: 1
@@ -226,55 +227,93 @@ Extraction study
      - rc
    * - tt
      - code 7 at 2 MHz (dB)
-     - 19.821
-     - 19.508
-     - 19.361
+     - 20.483
+     - 20.194
+     - 20.023
    * - tt
      - code 7 at 500 kHz (dB)
-     - 20.323
-     - 20.162
-     - 20.044
+     - 20.951
+     - 20.801
+     - 20.661
    * - tt
      - code 3 at 500 kHz (dB)
-     - 10.079
-     - 9.922
-     - 9.926
+     - 10.767
+     - 10.618
+     - 10.624
    * - tt
      - code 7 bandwidth (MHz)
-     - 4.971
-     - 4.491
-     - 4.404
+     - 5.104
+     - 4.633
+     - 4.537
    * - ss, 85 C, 1.08 V
      - code 7 at 2 MHz (dB)
-     - 19.232
-     - 18.916
-     - 18.776
+     - 19.836
+     - 19.545
+     - 19.385
    * - ss, 85 C, 1.08 V
      - code 7 at 500 kHz (dB)
-     - 19.753
-     - 19.591
-     - 19.480
+     - 20.319
+     - 20.169
+     - 20.039
    * - ss, 85 C, 1.08 V
      - code 7 bandwidth (MHz)
-     - 4.898
-     - 4.429
-     - 4.344
+     - 5.041
+     - 4.579
+     - 4.485
 
-At tt the codes lose from 0.17 dB (code 0) to 0.46 dB (code 7) at 2 MHz. The losses split into four terms:
+At tt the codes lose from 0.17 dB (code 0) to 0.46 dB (code 7) at 2 MHz. The terms below were fitted on the same study of the earlier sizing (commit d4175e7, code 7 at 19.821, 19.508 and 19.361 dB and a bandwidth of 4.971, 4.491 and 4.404 MHz, schematic, c and rc, at tt). The losses split into four terms:
 
 - Gate capacitance. Every code loses 0.14 to 0.16 dB at 500 kHz with capacitance alone. gp and gn each carry about 8 fF to vss and 11.8 fF to each other, which counts twice in differential mode. Against the 2.01 pF of C1 the loss is worth about 37 fF more at each gate.
-- Capacitance of the load chains. With every switch off, the four pairs hang on each output, and the wiring of their inner nodes loads the outputs: code 7's bandwidth falls from 4.97 to 4.49 MHz with capacitance alone. Spread over the 94.7 units that the first pass counts on each output (the fixed pair a third), that is about 2.8 fF a unit, against 1.6 fF of the unit's own body. The first layout of the array put P and N units side by side and lines of other nets over it, and lost twice as much (4.06 MHz with c, 3.99 MHz with rc, commit 13b8a96).
-- Resistance of the links between units. Magic puts 11.5 Ohm in each link within a column and about 21 Ohm in each turn from one column to the next, inside the units' heads, about 2.4 % of a unit (26 Ohm). It scales the load and Rs alike, so the gains keep their ratio, and it lowers the output pole by about 2 % (4.49 to 4.40 MHz).
-- Resistance in series with MSW. At rs = 1, rc loses 0.12 dB more than c at code 7, and code 3 does not move (9.922 against 9.926 dB at 500 kHz). After the 2.4 % of the links, about 66 Ohm is left in series with MSW, in the wiring of ta and tb.
+- Capacitance of the load chains. With every switch off, the four pairs hang on each output, and the wiring of their inner nodes loads the outputs. In the d4175e7 study code 7's bandwidth fell from 4.97 to 4.49 MHz with capacitance alone. Spread over the 94.7 units that the first pass counted on each output (the fixed pair a third), that is about 2.8 fF a unit, against 1.6 fF of the unit's own body. The first layout of the array put P and N units side by side and lines of other nets over it, and lost twice as much (4.06 MHz with c, 3.99 MHz with rc, commit 13b8a96).
+- Resistance of the links between units. Magic puts 11.5 Ohm in each link within a column and about 21 Ohm in each turn from one column to the next, inside the units' heads, about 26 Ohm a unit. It scales the load and Rs alike, so the gains keep their ratio, and it lowers the output pole by about 2 %.
+- Resistance in series with MSW. At rs = 1, rc loses 0.12 dB more than c at code 7, and code 3 does not move. After the links, about 66 Ohm is left in series with MSW, in the wiring of ta and tb.
 
-The extracted bandwidth meets the 4 MHz row at both corners of the study (4.40 MHz at tt and 4.34 MHz at ss, 85 C, 1.08 V, rc). The sign-off judges it at every corner once the whole pga is laid out.
+The extracted bandwidth meets the 4 MHz row at both corners of the study (4.54 MHz at tt and 4.49 MHz at ss, 85 C, 1.08 V, rc). The sign-off judges it at every corner once the whole pga is laid out.
 
 First-pass terms
 ----------------
 
-The first pass does not carry these terms yet. A trial copy of pinsize/first_pass.py (not committed) held them as 2.76 fF a unit on each output, 37 fF at each gate, 25.7 Ohm in series with every unit and 66 Ohm in series with MSW. On the committed sizing at tt it predicts code 7 at 19.40 dB and an output pole of 4.32 MHz, against 19.36 dB and a -3 dB bandwidth of 4.40 MHz in the rc study (the pole lies 1.7 % under the -3 dB frequency on the schematic too: 4.89 against 4.97 MHz). The change of codes 3 and 0 from schematic to rc (-0.33 and -0.17 dB in the study) comes out at -0.35 and -0.19 dB, although the terms were fitted on code 7's bandwidth and on the losses at 500 kHz.
+The first pass (pinsize/first_pass.py) carries the four terms as the Wiring of the drawn cell (DRAWN): 2.76 fF on each output for every load unit counted there, 37 fF at each gate, 25.7 Ohm in series with every load and Rs unit, and 66 Ohm in series with MSW. A Design without them (NO_WIRING) gives the schematic's figures, which the tests against ngspice runs of the schematic use. The sizing's [origin] lists the terms it was made with.
 
-With the terms in the sizing and the output pole aimed at 4.4 MHz at tt (1.10 times the limit, since extraction is then counted on its own), the trial first pass keeps I1 at 10 uA and gives a unit of 3.11 um, a fixed pair of 15 units and pairs of 34, 26, 20 and 15. It also asks for 6 coupling units where the committed design has 4, because the gate wiring takes the divider past its 0.2 dB. The MIM block now takes any even count of at least 4 a side (P N N P down the left column from the bottom, the complement in the right, so every row holds one P and one N and both sides share a centroid). With 6 units a side pga_core passes drc, lvs and pex at 100.44 x 161.93 um (16,264 um2 against 12,789), and gp and gn couple by 16.1 fF against 11.8 fF. Spending 3,475 um2 (a sixth of the 20,000 um2 area goal of the whole PGA) to cover 37 fF of gate wiring is a poor trade, so the terms stay out of the sizing until the gate wiring comes down. This is listed as misses:first_pass_wiring.
+Two choices changed with the terms:
+
+- The output pole at tt is aimed at 1.10 times the 4 MHz row (BANDWIDTH_FACTOR), where 1.25 covered extraction too. Over the 21 corners the first pass puts the pole within about 2 % of its tt value, so the remaining 10 % is for the slow and hot corners and mismatch.
+- The coupling divider may lose 0.4 dB (DIVIDER_LOSS_DB), counting the gate wiring, where 0.2 dB counted the gate of M1 alone. At 0.2 dB the 37 fF of wiring asked for 6 coupling units a side, which take pga_core from 12,789 to 16,264 um2 (a sixth of the PGA's 20,000 um2 area goal). The extra 0.2 dB costs 2.3 % of input noise, and the loads make up the gain. The worst noise on the schematic went from 31.58 to 30.74 nV/rtHz with the new sizing against the 40 nV/rtHz row, because the other choices moved too. The count is now rounded up to an even number of at least 4, which the MIM block needs.
+
+With the terms the first pass keeps I1 at 10 uA, 4 coupling units and 8 gate-bias units, and gives a unit of 3.11 um, a fixed pair of 15 units and pairs of 34, 26, 20 and 15. The refinement kept the first pass's own choices (trial 0, 40 of 40 Monte Carlo samples).
+
+The first pass against the study at tt, on this sizing:
+
+.. list-table:: First pass (DRAWN and NO_WIRING) against the extraction study at tt
+   :header-rows: 1
+
+   * - figure
+     - first pass, no wiring
+     - study, schematic
+     - first pass, wiring
+     - study, rc
+   * - code 7 at 2 MHz (dB)
+     - 20.49
+     - 20.483
+     - 20.02
+     - 20.023
+   * - code 3 at 2 MHz (dB)
+     - 10.11
+     - 10.309
+     - 9.76
+     - 10.001
+   * - code 0 at 2 MHz (dB)
+     - 2.49
+     - 2.695
+     - 2.29
+     - 2.530
+   * - code 7 pole against -3 dB bandwidth (MHz)
+     - 5.02
+     - 5.104
+     - 4.40
+     - 4.537
+
+The change from schematic to rc comes out at -0.47, -0.35 and -0.20 dB for codes 7, 3 and 0 against -0.46, -0.31 and -0.17 dB in the study, and the pole falls by 12.4 % against 11.1 % for the bandwidth. tests/test_first_pass.py holds the code-7 change within 0.05 dB of the study and the pole's ratio within 0.03 of the bandwidth's.
 
 Testbenches
 -----------
@@ -495,6 +534,8 @@ The output common mode is 600.2 mV at every code, 0.2 mV above VDD/2, with vcm_r
 
 Not met
 -------
+
+These points concern the hand sizing of commit 7d669da.
 
 - pinsize architecture (section Bandwidth) puts the output pole at 5 MHz or more at tt, counting about 0.2 pF of the block's own per output. The block's own capacitance is 0.41 pF per output, mostly the body capacitance of the load units that hang on each output with their pairs off (99 units a side) and the drains of M8, M12, M14 and the switches. With 15 units in the fixed pair the pole is 4.81 MHz and the -3 dB bandwidth 4.92 MHz at tt. We keep 15 units because code 7 is aimed at 19.5 dB or more at the worst corner before extraction. With 14 units (and pairs of 33, 26, 20 and 15 units), gains_tt.sp and gains_ss.sp gave a bandwidth of 5.27 MHz at tt but code 7 at 19.24 dB at ss, 85 C, 1.08 V. Either choice keeps the sign-off rows of 18 dB and 4 MHz with margin at schematic level.
 - The whole pga drew 104.6 uA at tt, 1.2 V in pga_tt.sp at commit adb839c, over the design target of 100 uA. pga_core takes 69.3 uA of it. M12 comes in whole 5 uA fingers, so each side carries 3.8 uA of trim where pinsize architecture (section Current budget) counts 2 uA, which is 3.6 uA over that budget for the two sides.

@@ -1091,11 +1091,18 @@ puts "ARRAY ROUTED: [llength $outer] outer pins, [dict size $jumps] jumpers"
 
 # CONTROL AND OUTPUT WIRING
 # ct: a metal2 line over the top bar of each switch row's rings, via1 onto
-# every ring, the two lines joined by a metal3 drop that runs on to the port
+# every ring, the two lines joined by a metal3 drop that runs on to the port;
+# each line reaches every landing of the array's ct pins at its height
+set x_ct [find_slot ct $xr0 $ct_y(0) $cell_bot]
+lappend land(ct) [list $x_ct $ct_y(0)] [list $x_ct $ct_y(1)]
 foreach k {0 1} {
     set ids [lindex $swrows $k]
     set x1 [lindex [dict get $sw([lindex $ids 0]) ring] 0]
     set x2 [lindex [dict get $sw([lindex $ids 1]) ring] 2]
+    foreach l $land(ct) {
+        lassign $l lx ly
+        if {abs($ly - $ct_y($k)) < 1e-3} { set x1 [expr {min($x1, $lx)}]; set x2 [expr {max($x2, $lx)}] }
+    }
     m2_line ct $ct_y($k) $x1 $x2
     foreach i $ids {
         lassign [dict get $sw($i) ring] rl rb rr rt
@@ -1104,11 +1111,10 @@ foreach k {0 1} {
         }
     }
 }
-set x [find_slot ct $xr0 $ct_y(0) $cell_bot]
-land_on ct $x $ct_y(0)
-land_on ct $x $ct_y(1)
-m3_line ct $x $ct_y(0) $cell_bot
-set port_at(ct) [list $x $cell_bot m3]
+via_stack $x_ct $ct_y(0) m2 m3
+via_stack $x_ct $ct_y(1) m2 m3
+m3_line ct $x_ct $ct_y(0) $cell_bot
+set port_at(ct) [list $x_ct $cell_bot m3]
 
 # vbp from pga_gm's top over to the gap beside the MIM block, down to M12's gate bus
 set x_vdd [expr {$capcol_right + 0.60}]
@@ -1142,12 +1148,12 @@ foreach net {rs outp outn} bnet {rsi outp outn} {
 }
 m2_line rsi $ybc(rsi) [lindex $gmpin(rs) 0] [lindex [dict get $drop rsi] 0]
 foreach net {outp outn} {
-    set x [find_slot $net $xr0 $ybc($net) $dest($net) $xr0 $mrow_right]
-    m3_line $net $x $ybc($net) $dest($net)
+    set x [find_slot $net $xr0 $cell_bot $dest($net) $xr0 $mrow_right]
+    m3_line $net $x $cell_bot $dest($net)
     land_on $net $x $dest($net)
     via_stack $x $ybc($net) m2 m3
     m2_line $net $ybc($net) [lindex $gmpin($net) 0] $x
-    set port_at($net) [list $x $ybc($net) m2]
+    set port_at($net) [list $x $cell_bot m3]
 }
 
 # DEVICE ROW TRACKS

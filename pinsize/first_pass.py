@@ -19,13 +19,13 @@ K = 2                        # M8 against M6
 RS_OUTER = 2                 # Rs units on each side at rs = 1, the fewest the input pair's centroid takes
 GAIN_MARGIN_DB = 1.5         # code 7 above its limit at the worst corner, before extraction (reported)
 CODE7_DB = 20.0              # code 7 at tt, the top of the code table
-BANDWIDTH_FACTOR = 1.25      # output pole at tt against the bandwidth limit, for ss, hot and extraction
+BANDWIDTH_FACTOR = 1.10      # output pole at tt, wiring counted, against the bandwidth limit: for ss and hot
 LOAD_STEP_DB = 2.5
 RS_STEP_DB = 10.0
 PAIRS = 4
 SWING_SHARE = 0.75           # most of the bias k I1 of M8 that its peak signal current may take
 HIGHPASS_FRACTION = 1 / 15   # input high-pass corner against the lower band edge
-DIVIDER_LOSS_DB = 0.2        # coupling capacitor against the input of M1
+DIVIDER_LOSS_DB = 0.4        # coupling capacitor against the input of M1 and its gate wiring
 MSW_SOURCES = tuple(0.1 + 0.025 * i for i in range(13))   # V, sources at which MSW is measured
 SWITCH_SHARE = 0.05          # on-resistance of a switch against the units it switches
 MSW_SHARE = 0.025            # the rs switch against the inner units; its resistance rises with V(S) when hot
@@ -58,6 +58,20 @@ CODES = {7: (0, 1), 6: (1, 1), 5: (2, 1), 4: (3, 1), 3: (0, 0), 2: (1, 0), 1: (2
 
 class FirstPassError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Wiring of the drawn pga_core that its schematic lacks, each side (the extraction study of
+    doc/pga_core.rst: pga_core extracted with rc inside the whole pga, tt)."""
+    load_c: float = 0.0      # F on each output for each load unit counted there
+    gate_c: float = 0.0      # F at each gate of M1, gp and gn to vss and to each other
+    link: float = 0.0        # Ohm in series with every load and Rs unit, its links to its neighbours
+    msw: float = 0.0         # Ohm in series with MSW, the wiring of ta and tb
+
+
+NO_WIRING = Wiring()
+DRAWN = Wiring(load_c=2.76e-15, gate_c=37e-15, link=25.7, msw=66.0)
 
 
 @dataclass(frozen=True)
@@ -94,6 +108,7 @@ class Design:
     load_share: float = SWITCH_SHARE
     lengths: dict = field(default_factory=lambda: dict(LENGTH))
     replica_ohms: float = 0.0  # RV of the replica, from set_replica()
+    wiring: Wiring = NO_WIRING
 
 
 # DATASHEET
@@ -170,8 +185,9 @@ def measure(corners, folder, workers):
         return dict(pool.map(one, corners))
 
 
-def with_unit(values, length, typical=None):
-    """The measured values with RU and RU_c for a load unit of this length, and RU_tt from typical."""
+def with_unit(values, length, typical=None, link=0.0):
+    """The measured values with RU and RU_c for a load unit of this length, and RU_tt from typical.
+    RU holds the unit's links (link Ohm); RU_body, RU_c and RU_tt are the drawn body alone."""
     (l0, l1) = LOAD_UNIT_L
     found = dict(values)
     if typical is not None:
@@ -179,6 +195,8 @@ def with_unit(values, length, typical=None):
     for key in ("", "_c"):
         low, high = values["L0" + key], values["L1" + key]
         found["RU" + key] = low + (high - low) * (length - l0) / (l1 - l0)
+    found["RU_body"] = found["RU"]
+    found["RU"] += link
     return found
 
 
@@ -204,7 +222,7 @@ def length_for(values, resistance):
 
 def corner_values(lookup, design, t, measured, corner):
     """Measured values at a corner with the load unit of the design and MSW at the corner's V(S)."""
-    values = with_unit(measured[corner.name], design.unit_l, measured[t.typical.name])
+    values = with_unit(measured[corner.name], design.unit_l, measured[t.typical.name], design.wiring.link)
     values["MSW"] = switch_at(values, source_voltage(lookup, design, corner, values))
     return values
 
@@ -229,7 +247,7 @@ def currents(design, corner, values):
     """I1 and the source of the vbi replica at a corner: both follow the reference, and the replica's
     source also follows its res_high_po, which tracks the load unit."""
     scale = design.scale.get(corner.name, 1.0)
-    resistor = values["RU"] / values["RU_tt"] if "RU_tt" in values else 1.0
+    resistor = values["RU_body"] / values["RU_tt"] if "RU_tt" in values else 1.0
     return design.i1 * scale, design.source_v * scale * resistor, corner.vdd / 2
 
 
@@ -264,7 +282,7 @@ def source_voltage(lookup, design, corner, values):
     source source_v at tt and follows the load unit elsewhere. M1's lower current per finger than the
     replica's is what lifts V(S) above the replica's source."""
     i1, _, _ = currents(design, corner, values)
-    resistor = values["RU"] / values["RU_tt"] if "RU_tt" in values else 1.0
+    resistor = values["RU_body"] / values["RU_tt"] if "RU_tt" in values else 1.0
     _, _, vbi = replica(lookup, design, corner, ohms=design.replica_ohms * resistor)
     f = design.fingers
     vs = design.source_v
@@ -303,14 +321,14 @@ def path_at(lookup, design, corner, targets, values):
 
     follower = m1["gm"] / (m1["gm"] + m1["gmbs"] + m1["gds"])
     cgb = max(m1["cgg"] - m1["cgs"] - m1["cgd"], 0.0)
-    c_in = m1["cgd"] + cgb + m1["cgs"] * (1 - follower)
+    c_in = m1["cgd"] + cgb + m1["cgs"] * (1 - follower) + design.wiring.gate_c
     c1 = design.c1_units * values["C1"]
 
     units_on_output = design.fixed / 3 + sum(design.pairs)  # a chain to ct counts a third, a floating one whole
     junctions = sum(values[f"C{name}"] * f[name] for name in ("M8", "M12", "M14"))
     switches = values["CSWOFF"] * sum(f[f"SW{i}"] for i in range(PAIRS))
     c_out = (targets.load_f + m8["cdd"] + m12["cdd"] + m14["cdd"] + junctions + switches
-             + units_on_output * values["RU_c"])
+             + units_on_output * (values["RU_c"] + design.wiring.load_c))
     margins = {"M1": vx - vs - m1["vdsat"], "M2": corner.vdd - vx - m2["vdsat"], "M6": vs - m6["vdsat"],
                "M8": out - m8["vdsat"], "M12": corner.vdd - out - m12["vdsat"], "M14": out - m14["vdsat"]}
     return Path1(follower=follower, mirror=K * m8["gm"] / f["M8"] / (m6["gm"] / f["M6"]),
@@ -364,7 +382,7 @@ def rs_value(design, values, rs):
     outer = 2 * RS_OUTER * values["RU"]
     inner = design.inner * values["RU"]
     if rs:
-        ron = values["MSW"] / design.fingers["MSW"]
+        ron = values["MSW"] / design.fingers["MSW"] + design.wiring.msw
         inner = inner * ron / (inner + ron)
     return outer + inner
 
@@ -445,7 +463,7 @@ def size_switches(design, every, rule):
 def first_pass(sheet, lookup, folder, workers=1):
     """Sizes of the signal path from the datasheet of pga, by a fixed count of rounds."""
     t = targets(sheet)
-    design = Design(fingers={"M12": 5, "M14": 7, "MSW": 4, **{f"SW{i}": 10 for i in range(PAIRS)}})
+    design = Design(fingers={"M12": 5, "M14": 7, "MSW": 4, **{f"SW{i}": 10 for i in range(PAIRS)}}, wiring=DRAWN)
     measured = measure(t.corners, Path(folder), workers)
     design.scale = reference_ratios(lookup, t.corners, t.typical, Path(folder) / "reference", VBP_FINGER * 1e6)
     step = 10 ** (RS_STEP_DB / 20)
@@ -461,9 +479,9 @@ def first_pass(sheet, lookup, folder, workers=1):
         gain7 = db(gain(design, path, typical, 7, t.f_signal))
         design.fixed = max(1, round(design.fixed * 10 ** ((CODE7_DB - gain7) / 20)))
         side = 1 / (2 * math.pi * t.pole_hz * path.c_out - path.g_out)
-        design.unit_l = length_for(typical, side / design.fixed)
-        typical = with_unit(typical, design.unit_l, measured[t.typical.name])
-        rule = with_unit(rule, design.unit_l, measured[t.typical.name])
+        design.unit_l = length_for(typical, side / design.fixed - design.wiring.link)
+        typical = with_unit(typical, design.unit_l, measured[t.typical.name], design.wiring.link)
+        rule = with_unit(rule, design.unit_l, measured[t.typical.name], design.wiring.link)
 
         # pairs, switches and Rs at rs = 0
         design.pairs = load_counts(design, path, typical, t.f_signal)
@@ -482,7 +500,8 @@ def first_pass(sheet, lookup, folder, workers=1):
         c_in = typical["C1"] * design.c1_units * (1 / path.divider - 1)
         c_noise = 8 * math.pi * BOLTZMANN * (t.typical.temp + KELVIN) * highpass / (
             2 * math.pi * t.f_signal * BIAS_NOISE) ** 2
-        design.c1_units = math.ceil(max(c_in * keep / (1 - keep), c_noise) / typical["C1"])
+        # an even count of at least 4: the MIM block of the layout holds P N N P down each column
+        design.c1_units = max(4, even(max(c_in * keep / (1 - keep), c_noise) / typical["C1"]))
         design.rb_units = math.ceil(1 / (2 * math.pi * highpass * design.c1_units * typical["C1"]) / typical["RB"])
 
         # the swing rule: a less dense M1 lifts V(S), so step M1's gm/ID up until code 0 keeps M6 saturated
@@ -584,11 +603,13 @@ def entries(design):
         Entry("pga_gm", "M8", mos("M8", f["M8"]), f"k = {K} times M6"),
         Entry("pga_gm", "MSW", mos("MSW", f["MSW"]), f"rs switch, {design.msw_share:.1%} of the inner units"
               " at every corner"),
-        Entry("pga_gm", "RU", unit, "resistor unit of Rs and the load, its length from the output pole at tt"),
+        Entry("pga_gm", "RU", unit, "resistor unit of Rs and the load, its length from the output pole at tt,"
+              " wiring counted"),
         Entry("pga_gm", "rs_units", {"outer": RS_OUTER, "inner": design.inner},
               f"Rs in units, inner units for the {RS_STEP_DB:g} dB step of rs"),
         Entry("pga_core", "C1", dict(zip(("model", "w", "l"), COUPLING_UNIT)), "coupling capacitor unit"),
-        Entry("pga_core", "c1_units", {"count": design.c1_units}, "from the divider loss and the bias resistor noise"),
+        Entry("pga_core", "c1_units", {"count": design.c1_units}, "from the divider loss, gate wiring counted,"
+              " and the bias resistor noise"),
         Entry("pga_core", "RB", dict(zip(("model", "w", "l"), BIAS_UNIT)), "gate bias resistor unit"),
         Entry("pga_core", "rb_units", {"count": design.rb_units}, "input high-pass corner"),
         Entry("pga_core", "M12", mos("M12", f["M12"]), "M8 at VDD/2 plus the trim, on the vbp line"),
@@ -628,11 +649,14 @@ def origin_of(design, t, figures):
         "swing_worst_mv": round(least_swing(figures)[1] * 1e3, 1),
         "swing_worst_at": " ".join(least_swing(figures)[0]),
         "pole_tt_mhz": round(next(f.pole_mhz for f in figures if f.corner == t.typical.name), 3),
+        "wiring_load_ff": round(design.wiring.load_c * 1e15, 3), "wiring_gate_ff": round(design.wiring.gate_c * 1e15, 3),
+        "wiring_link_ohm": design.wiring.link, "wiring_msw_ohm": design.wiring.msw,
     }
 
 
-def design_of(sizing):
-    """The Design held in a written pga sizing, for figures of a committed file."""
+def design_of(sizing, wiring=DRAWN):
+    """The Design held in a written pga sizing, for figures of a committed file: with the wiring of the
+    drawn pga_core, or with NO_WIRING for figures of the schematic."""
     f = {name: sizing.device("pga_gm", name).nf for name in ("M1", "M2", "M6", "M8", "MSW")}
     lengths = dict(LENGTH)
     lengths.update({name: sizing.device("pga_gm", name).l for name in ("M1", "M2", "M6", "M8", "MSW")})
@@ -645,16 +669,16 @@ def design_of(sizing):
                   rb_units=sizing.count("pga_core", "rb_units", "count"), source_v=sizing.origin["source_v"],
                   lengths=lengths, gm_id_m1=sizing.origin["gm_id_m1"], gm_id_m6=sizing.origin["gm_id_m6"],
                   trim=sizing.origin["trim_ua"] * 1e-6, msw_share=sizing.origin["msw_share"],
-                  load_share=sizing.origin["load_share"])
+                  load_share=sizing.origin["load_share"], wiring=wiring)
 
 
-def predicted(sheet, sizing, lookup, corner_name, folder):
-    """First-pass figures of a written sizing at one corner of the datasheet."""
+def predicted(sheet, sizing, lookup, corner_name, folder, wiring=DRAWN):
+    """First-pass figures of a written sizing at one corner of the datasheet, with the given wiring."""
     t = targets(sheet)
     corner = next((c for c in t.corners if c.name == corner_name), None)
     if corner is None:
         raise FirstPassError(f"{sheet.path}: no corner {corner_name}")
-    design = design_of(sizing)
+    design = design_of(sizing, wiring)
     corners = [t.typical] + ([corner] if corner != t.typical else [])
     design.scale = reference_ratios(lookup, corners, t.typical, Path(folder) / "reference", VBP_FINGER * 1e6)
     set_replica(lookup, design, t.typical)

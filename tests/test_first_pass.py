@@ -1,5 +1,6 @@
 import json
 import math
+from dataclasses import replace
 from itertools import count
 from pathlib import Path
 
@@ -9,8 +10,8 @@ from scipy.constants import Boltzmann, zero_Celsius
 from pinsize.datasheet import read_datasheet
 from pinsize.first_pass import (BIAS_NOISE, CODES, DIVIDER_LOSS_DB, HIGHPASS_FRACTION, MSW_SOURCES, SATURATION_MARGIN,
                                 SWING_MARGIN, TRIM_MINIMUM, CornerFigures, Design, FirstPassError, Path1, check,
-                                check_swing, corner_figures, corner_values, db, design_of, first_pass, gain,
-                                least_swing, length_for, predicted, replica_fingers, set_replica, switch_at, targets,
+                                check_swing, corner_figures, corner_values, db, design_of, first_pass, gain, pole,
+                                least_swing, length_for, predicted, DRAWN, NO_WIRING, Wiring, path_at, rs_value, replica_fingers, set_replica, switch_at, targets,
                                 with_unit, worst)
 from pinsize.lookup import Lookup
 from pinsize.sizing import read_sizing
@@ -57,7 +58,7 @@ print gain
 @pytest.mark.parametrize("corner_name", ["tt", "fs_hot_low", "ss_cold_low"])
 def test_code_7_gain_agrees_with_an_ac_run(tmp_path, corner_name):
     sheet = read_datasheet(ROOT / "cace" / "pga.yaml")
-    figures = predicted(sheet, read_sizing(SIZING), Lookup(TABLES), corner_name, tmp_path / "units")
+    figures = predicted(sheet, read_sizing(SIZING), Lookup(TABLES), corner_name, tmp_path / "units", NO_WIRING)
     corner = next(c for c in targets(sheet).corners if c.name == corner_name)
     simulated = run_deck(ac_deck(corner, 7), tmp_path, "ac", count=1)["gain"]
     assert abs(figures.gains_db[7] - simulated) <= 0.3, (figures.gains_db[7], simulated)
@@ -92,7 +93,7 @@ def test_swing_margin_agrees_with_a_transient(tmp_path):
     # ss, 0 C, 1.08 V, code 0: the corner and code that bind. The pass reads V(S) about 10 mV high
     # (the replica's RV is a whole number of units), so 8 mV still tells a halved or a doubled margin.
     sheet = read_datasheet(ROOT / "cace" / "pga.yaml")
-    figures = predicted(sheet, read_sizing(SIZING), Lookup(TABLES), "ss_cold_low", tmp_path / "units")
+    figures = predicted(sheet, read_sizing(SIZING), Lookup(TABLES), "ss_cold_low", tmp_path / "units", NO_WIRING)
     corner = next(c for c in targets(sheet).corners if c.name == "ss_cold_low")
     simulated = run_deck(swing_deck(corner, 0), tmp_path, "swing", count=2)
     assert abs(figures.vs - simulated["v(xdut.xcore.xgm.sp)"]) <= 0.015, (figures.vs, simulated)
@@ -107,6 +108,55 @@ def typical_figures():
     set_replica(lookup, design, t.typical)
     values = corner_values(lookup, design, t, json.loads(UNITS.read_text())["measured"], t.typical)
     return corner_figures(lookup, design, t, values, t.typical)
+
+
+# WIRING TERMS
+def typical_paths():
+    """The path of the committed design at tt on the schematic and with the drawn wiring."""
+    t = targets(read_datasheet(ROOT / "cace" / "pga.yaml"))
+    lookup, found = Lookup(TABLES), {}
+    for wiring in (NO_WIRING, DRAWN):
+        design = design_of(read_sizing(SIZING), wiring)
+        set_replica(lookup, design, t.typical)
+        values = corner_values(lookup, design, t, json.loads(UNITS.read_text())["measured"], t.typical)
+        found[wiring] = (design, values, path_at(lookup, design, t.typical, t, values))
+    return found
+
+
+def test_wiring_adds_its_capacitance_at_the_outputs_and_the_gates():
+    paths = typical_paths()
+    (design, _, bare), (_, _, drawn) = paths[NO_WIRING], paths[DRAWN]
+    units = design.fixed / 3 + sum(design.pairs)
+    assert drawn.c_out - bare.c_out == pytest.approx(units * DRAWN.load_c, rel=1e-9)
+    c1 = design.c1_units * json.loads(UNITS.read_text())["measured"]["tt"]["C1"]
+    gate = c1 * (1 / drawn.divider - 1) - c1 * (1 / bare.divider - 1)
+    assert gate == pytest.approx(DRAWN.gate_c, rel=1e-6)
+
+
+def test_wiring_adds_its_resistance_to_every_unit_and_to_msw():
+    paths = typical_paths()
+    (design, bare, _), (_, drawn, _) = paths[NO_WIRING], paths[DRAWN]
+    assert drawn["RU"] - bare["RU"] == pytest.approx(DRAWN.link)
+    assert drawn["RU_body"] == bare["RU_body"] == bare["RU"]
+    # rs low: 4 outer and the inner units, each with its link
+    assert rs_value(design, drawn, 0) - rs_value(design, bare, 0) == pytest.approx(
+        (2 * 2 + design.inner) * DRAWN.link)
+    # rs high: the inner units in parallel with MSW and its wiring, by hand
+    inner = design.inner * drawn["RU"]
+    ron = drawn["MSW"] / design.fingers["MSW"] + DRAWN.msw
+    assert rs_value(replace(design, wiring=DRAWN), drawn, 1) == pytest.approx(4 * drawn["RU"] + inner * ron / (inner + ron))
+
+
+def test_wiring_takes_code_7_and_its_pole_to_the_extracted_figures():
+    # the extraction study of the committed layout at tt (doc/pga_core.rst): code 7 loses 0.460 dB at 2 MHz
+    # from schematic to rc, and its -3 dB bandwidth goes from 5.104 to 4.537 MHz
+    t = targets(read_datasheet(ROOT / "cace" / "pga.yaml"))
+    paths = typical_paths()
+    (bare_design, bare_values, bare), (design, values, drawn) = paths[NO_WIRING], paths[DRAWN]
+    loss = db(gain(design, drawn, values, 7, t.f_signal)) - db(gain(bare_design, bare, bare_values, 7, t.f_signal))
+    assert loss == pytest.approx(-0.460, abs=0.05)
+    ratio = pole(design, drawn, values) / pole(bare_design, bare, bare_values)
+    assert ratio == pytest.approx(4.537 / 5.104, abs=0.03)
 
 
 def test_typical_gains_fall_from_code_7_to_code_0():
@@ -142,9 +192,9 @@ def stubbed_pass(monkeypatch, unit, c_in):
     return first_pass(read_datasheet(ROOT / "cace" / "pga.yaml"), None, "unused")[0]
 
 
-@pytest.mark.parametrize("c_in, units", [(20e-15, 5), (80e-15, 9)])   # the noise binds, then the divider
-def test_coupling_units_from_the_divider_and_the_bias_noise(monkeypatch, c_in, units):
-    unit = 0.4e-12
+# the noise binds at 5 units, then the divider at 7; each goes up to an even count, and never under 4
+@pytest.mark.parametrize("unit, c_in, units", [(0.4e-12, 20e-15, 6), (0.4e-12, 130e-15, 8), (1.0e-12, 20e-15, 4)])
+def test_coupling_units_from_the_divider_and_the_bias_noise(monkeypatch, unit, c_in, units):
     t = targets(read_datasheet(ROOT / "cace" / "pga.yaml"))
     design = stubbed_pass(monkeypatch, unit, c_in)
     temperature = t.typical.temp + zero_Celsius
@@ -158,7 +208,7 @@ def test_coupling_units_from_the_divider_and_the_bias_noise(monkeypatch, c_in, u
 
     least = next(n for n in count(1) if db(n * unit / (n * unit + c_in)) >= -DIVIDER_LOSS_DB
                  and gate_noise(n * unit) <= BIAS_NOISE)
-    assert design.c1_units == least == units
+    assert design.c1_units == max(4, least + least % 2) == units
 
 
 # PICKS AND CHECKS

@@ -38,51 +38,51 @@ N 300 -410 300 -430 {lab=outn}
 N 300 -350 300 -330 {lab=vss}
 N 260 -380 240 -380 {lab=vfb}
 N 300 -380 320 -380 {lab=vss}
-N -1100 -10 -1100 10 {lab=outp,fp[1:13]}
-N -1100 -70 -1100 -90 {lab=fp[1:13],ct}
+N -1100 -10 -1100 10 {lab=outp,fp[1:14]}
+N -1100 -70 -1100 -90 {lab=fp[1:14],ct}
 N -1120 -40 -1140 -40 {lab=vss}
-N -980 -10 -980 10 {lab=ct,fn[1:13]}
-N -980 -70 -980 -90 {lab=fn[1:13],outn}
+N -980 -10 -980 10 {lab=ct,fn[1:14]}
+N -980 -70 -980 -90 {lab=fn[1:14],outn}
 N -1000 -40 -1020 -40 {lab=vss}
-N -780 -10 -780 10 {lab=outp,s0p[1:31]}
-N -780 -70 -780 -90 {lab=s0p[1:31],ap0}
+N -780 -10 -780 10 {lab=outp,s0p[1:33]}
+N -780 -70 -780 -90 {lab=s0p[1:33],ap0}
 N -800 -40 -820 -40 {lab=vss}
 N -680 -70 -680 -90 {lab=an0}
 N -680 -10 -680 10 {lab=ap0}
 N -720 -40 -740 -40 {lab=gb0}
 N -680 -40 -660 -40 {lab=ct}
-N -540 -10 -540 10 {lab=an0,s0n[1:31]}
-N -540 -70 -540 -90 {lab=s0n[1:31],outn}
+N -540 -10 -540 10 {lab=an0,s0n[1:33]}
+N -540 -70 -540 -90 {lab=s0n[1:33],outn}
 N -560 -40 -580 -40 {lab=vss}
-N -420 -10 -420 10 {lab=outp,s1p[1:24]}
-N -420 -70 -420 -90 {lab=s1p[1:24],ap1}
+N -420 -10 -420 10 {lab=outp,s1p[1:25]}
+N -420 -70 -420 -90 {lab=s1p[1:25],ap1}
 N -440 -40 -460 -40 {lab=vss}
 N -320 -70 -320 -90 {lab=an1}
 N -320 -10 -320 10 {lab=ap1}
 N -360 -40 -380 -40 {lab=gb1}
 N -320 -40 -300 -40 {lab=ct}
-N -180 -10 -180 10 {lab=an1,s1n[1:24]}
-N -180 -70 -180 -90 {lab=s1n[1:24],outn}
+N -180 -10 -180 10 {lab=an1,s1n[1:25]}
+N -180 -70 -180 -90 {lab=s1n[1:25],outn}
 N -200 -40 -220 -40 {lab=vss}
-N -60 -10 -60 10 {lab=outp,s2p[1:18]}
-N -60 -70 -60 -90 {lab=s2p[1:18],ap2}
+N -60 -10 -60 10 {lab=outp,s2p[1:19]}
+N -60 -70 -60 -90 {lab=s2p[1:19],ap2}
 N -80 -40 -100 -40 {lab=vss}
 N 40 -70 40 -90 {lab=an2}
 N 40 -10 40 10 {lab=ap2}
 N 0 -40 -20 -40 {lab=gb2}
 N 40 -40 60 -40 {lab=ct}
-N 180 -10 180 10 {lab=an2,s2n[1:18]}
-N 180 -70 180 -90 {lab=s2n[1:18],outn}
+N 180 -10 180 10 {lab=an2,s2n[1:19]}
+N 180 -70 180 -90 {lab=s2n[1:19],outn}
 N 160 -40 140 -40 {lab=vss}
-N 300 -10 300 10 {lab=outp,s3p[1:13]}
-N 300 -70 300 -90 {lab=s3p[1:13],ap3}
+N 300 -10 300 10 {lab=outp,s3p[1:14]}
+N 300 -70 300 -90 {lab=s3p[1:14],ap3}
 N 280 -40 260 -40 {lab=vss}
 N 400 -70 400 -90 {lab=an3}
 N 400 -10 400 10 {lab=ap3}
 N 360 -40 340 -40 {lab=gb3}
 N 400 -40 420 -40 {lab=ct}
-N 540 -10 540 10 {lab=an3,s3n[1:13]}
-N 540 -70 540 -90 {lab=s3n[1:13],outn}
+N 540 -10 540 10 {lab=an3,s3n[1:14]}
+N 540 -70 540 -90 {lab=s3n[1:14],outn}
 N 520 -40 500 -40 {lab=vss}
 N -1060 250 -1060 230 {lab=vdd}
 N -1060 280 -1040 280 {lab=vdd}
@@ -280,38 +280,38 @@ C {devices/lab_pin.sym} 300 -330 1 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 240 -380 0 0 {name=l33 lab=vfb}
 C {devices/lab_pin.sym} 320 -380 0 1 {name=l34 lab=vss}
 T {load array, res_high_po units; each switch sits at the output common mode with its n-well on ct} -1160 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/res_high_po.sym} -1100 -40 0 0 {name=RFP[1:14]
+C {sky130_fd_pr/res_high_po.sym} -1100 -40 0 0 {name=RFP[1:15]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -1100 10 1 1 {name=l35 lab=outp,fp[1:13]}
-C {devices/lab_pin.sym} -1100 -90 1 0 {name=l36 lab=fp[1:13],ct}
+C {devices/lab_pin.sym} -1100 10 1 1 {name=l35 lab=outp,fp[1:14]}
+C {devices/lab_pin.sym} -1100 -90 1 0 {name=l36 lab=fp[1:14],ct}
 C {devices/lab_pin.sym} -1140 -40 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -980 -40 0 0 {name=RFN[1:14]
+C {sky130_fd_pr/res_high_po.sym} -980 -40 0 0 {name=RFN[1:15]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -980 10 1 1 {name=l38 lab=ct,fn[1:13]}
-C {devices/lab_pin.sym} -980 -90 1 0 {name=l39 lab=fn[1:13],outn}
+C {devices/lab_pin.sym} -980 10 1 1 {name=l38 lab=ct,fn[1:14]}
+C {devices/lab_pin.sym} -980 -90 1 0 {name=l39 lab=fn[1:14],outn}
 C {devices/lab_pin.sym} -1020 -40 0 0 {name=l40 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -780 -40 0 0 {name=RS0P[1:32]
+C {sky130_fd_pr/res_high_po.sym} -780 -40 0 0 {name=RS0P[1:34]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -780 10 1 1 {name=l41 lab=outp,s0p[1:31]}
-C {devices/lab_pin.sym} -780 -90 1 0 {name=l42 lab=s0p[1:31],ap0}
+C {devices/lab_pin.sym} -780 10 1 1 {name=l41 lab=outp,s0p[1:33]}
+C {devices/lab_pin.sym} -780 -90 1 0 {name=l42 lab=s0p[1:33],ap0}
 C {devices/lab_pin.sym} -820 -40 0 0 {name=l43 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -700 -40 0 0 {name=SW0
 W=5
 L=0.35
 nf=1
-mult=13
+mult=10
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -325,29 +325,29 @@ C {devices/lab_pin.sym} -680 -90 1 0 {name=l44 lab=an0}
 C {devices/lab_pin.sym} -680 10 1 1 {name=l45 lab=ap0}
 C {devices/lab_pin.sym} -740 -40 0 0 {name=l46 lab=gb0}
 C {devices/lab_pin.sym} -660 -40 0 1 {name=l47 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} -540 -40 0 0 {name=RS0N[1:32]
+C {sky130_fd_pr/res_high_po.sym} -540 -40 0 0 {name=RS0N[1:34]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -540 10 1 1 {name=l48 lab=an0,s0n[1:31]}
-C {devices/lab_pin.sym} -540 -90 1 0 {name=l49 lab=s0n[1:31],outn}
+C {devices/lab_pin.sym} -540 10 1 1 {name=l48 lab=an0,s0n[1:33]}
+C {devices/lab_pin.sym} -540 -90 1 0 {name=l49 lab=s0n[1:33],outn}
 C {devices/lab_pin.sym} -580 -40 0 0 {name=l50 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -420 -40 0 0 {name=RS1P[1:25]
+C {sky130_fd_pr/res_high_po.sym} -420 -40 0 0 {name=RS1P[1:26]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -420 10 1 1 {name=l51 lab=outp,s1p[1:24]}
-C {devices/lab_pin.sym} -420 -90 1 0 {name=l52 lab=s1p[1:24],ap1}
+C {devices/lab_pin.sym} -420 10 1 1 {name=l51 lab=outp,s1p[1:25]}
+C {devices/lab_pin.sym} -420 -90 1 0 {name=l52 lab=s1p[1:25],ap1}
 C {devices/lab_pin.sym} -460 -40 0 0 {name=l53 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -340 -40 0 0 {name=SW1
 W=5
 L=0.35
 nf=1
-mult=16
+mult=12
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -361,29 +361,29 @@ C {devices/lab_pin.sym} -320 -90 1 0 {name=l54 lab=an1}
 C {devices/lab_pin.sym} -320 10 1 1 {name=l55 lab=ap1}
 C {devices/lab_pin.sym} -380 -40 0 0 {name=l56 lab=gb1}
 C {devices/lab_pin.sym} -300 -40 0 1 {name=l57 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} -180 -40 0 0 {name=RS1N[1:25]
+C {sky130_fd_pr/res_high_po.sym} -180 -40 0 0 {name=RS1N[1:26]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -180 10 1 1 {name=l58 lab=an1,s1n[1:24]}
-C {devices/lab_pin.sym} -180 -90 1 0 {name=l59 lab=s1n[1:24],outn}
+C {devices/lab_pin.sym} -180 10 1 1 {name=l58 lab=an1,s1n[1:25]}
+C {devices/lab_pin.sym} -180 -90 1 0 {name=l59 lab=s1n[1:25],outn}
 C {devices/lab_pin.sym} -220 -40 0 0 {name=l60 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} -60 -40 0 0 {name=RS2P[1:19]
+C {sky130_fd_pr/res_high_po.sym} -60 -40 0 0 {name=RS2P[1:20]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} -60 10 1 1 {name=l61 lab=outp,s2p[1:18]}
-C {devices/lab_pin.sym} -60 -90 1 0 {name=l62 lab=s2p[1:18],ap2}
+C {devices/lab_pin.sym} -60 10 1 1 {name=l61 lab=outp,s2p[1:19]}
+C {devices/lab_pin.sym} -60 -90 1 0 {name=l62 lab=s2p[1:19],ap2}
 C {devices/lab_pin.sym} -100 -40 0 0 {name=l63 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 20 -40 0 0 {name=SW2
 W=5
 L=0.35
 nf=1
-mult=21
+mult=16
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -397,29 +397,29 @@ C {devices/lab_pin.sym} 40 -90 1 0 {name=l64 lab=an2}
 C {devices/lab_pin.sym} 40 10 1 1 {name=l65 lab=ap2}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l66 lab=gb2}
 C {devices/lab_pin.sym} 60 -40 0 1 {name=l67 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} 180 -40 0 0 {name=RS2N[1:19]
+C {sky130_fd_pr/res_high_po.sym} 180 -40 0 0 {name=RS2N[1:20]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 180 10 1 1 {name=l68 lab=an2,s2n[1:18]}
-C {devices/lab_pin.sym} 180 -90 1 0 {name=l69 lab=s2n[1:18],outn}
+C {devices/lab_pin.sym} 180 10 1 1 {name=l68 lab=an2,s2n[1:19]}
+C {devices/lab_pin.sym} 180 -90 1 0 {name=l69 lab=s2n[1:19],outn}
 C {devices/lab_pin.sym} 140 -40 0 0 {name=l70 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 -40 0 0 {name=RS3P[1:14]
+C {sky130_fd_pr/res_high_po.sym} 300 -40 0 0 {name=RS3P[1:15]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 300 10 1 1 {name=l71 lab=outp,s3p[1:13]}
-C {devices/lab_pin.sym} 300 -90 1 0 {name=l72 lab=s3p[1:13],ap3}
+C {devices/lab_pin.sym} 300 10 1 1 {name=l71 lab=outp,s3p[1:14]}
+C {devices/lab_pin.sym} 300 -90 1 0 {name=l72 lab=s3p[1:14],ap3}
 C {devices/lab_pin.sym} 260 -40 0 0 {name=l73 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -40 0 0 {name=SW3
 W=5
 L=0.35
 nf=1
-mult=28
+mult=21
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -433,14 +433,14 @@ C {devices/lab_pin.sym} 400 -90 1 0 {name=l74 lab=an3}
 C {devices/lab_pin.sym} 400 10 1 1 {name=l75 lab=ap3}
 C {devices/lab_pin.sym} 340 -40 0 0 {name=l76 lab=gb3}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l77 lab=ct}
-C {sky130_fd_pr/res_high_po.sym} 540 -40 0 0 {name=RS3N[1:14]
+C {sky130_fd_pr/res_high_po.sym} 540 -40 0 0 {name=RS3N[1:15]
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 540 10 1 1 {name=l78 lab=an3,s3n[1:13]}
-C {devices/lab_pin.sym} 540 -90 1 0 {name=l79 lab=s3n[1:13],outn}
+C {devices/lab_pin.sym} 540 10 1 1 {name=l78 lab=an3,s3n[1:14]}
+C {devices/lab_pin.sym} 540 -90 1 0 {name=l79 lab=s3n[1:14],outn}
 C {devices/lab_pin.sym} 500 -40 0 0 {name=l80 lab=vss}
 T {decoding: bi high turns pair i on; rs is buffered to rsi} -1160 160 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1080 280 0 0 {name=MPB0
@@ -647,4 +647,4 @@ C {devices/lab_pin.sym} 140 450 1 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 160 400 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 200 340 0 1 {name=l115 lab=rsi}
 C {devices/lab_pin.sym} 60 340 0 0 {name=l116 lab=rsb}
-T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint 4ea0b74eddfcdaad); do not edit} -1360 530 0 0 0.4 0.4 {}
+T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint e1cfb407d916bd37); do not edit} -1360 530 0 0 0.4 0.4 {}

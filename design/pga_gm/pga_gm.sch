@@ -115,7 +115,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} -780 -100 0 0 {name=M1P
 W=5
 L=0.5
 nf=1
-mult=8
+mult=6
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -174,7 +174,7 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 780 -100 0 1 {name=M1N
 W=5
 L=0.5
 nf=1
-mult=8
+mult=6
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -231,96 +231,96 @@ C {devices/lab_pin.sym} 940 -150 0 1 {name=l5 lab=xn}
 C {devices/lab_pin.sym} 680 0 0 1 {name=l6 lab=sn}
 C {sky130_fd_pr/res_high_po.sym} -650 0 1 0 {name=R1
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -620 0 0 1 {name=l7 lab=rp1}
 C {sky130_fd_pr/res_high_po.sym} -550 0 1 0 {name=R2
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} -450 0 1 0 {name=R3
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -420 0 0 1 {name=l8 lab=ri1}
 C {sky130_fd_pr/res_high_po.sym} -350 0 1 0 {name=R4
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -320 0 0 1 {name=l9 lab=ri2}
 C {sky130_fd_pr/res_high_po.sym} -250 0 1 0 {name=R5
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -220 0 0 1 {name=l10 lab=ri3}
 C {sky130_fd_pr/res_high_po.sym} -150 0 1 0 {name=R6
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -120 0 0 1 {name=l11 lab=ri4}
 C {sky130_fd_pr/res_high_po.sym} -50 0 1 0 {name=R7
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} -20 0 0 1 {name=l12 lab=ri5}
 C {sky130_fd_pr/res_high_po.sym} 50 0 1 0 {name=R8
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l13 lab=ri6}
 C {sky130_fd_pr/res_high_po.sym} 150 0 1 0 {name=R9
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 180 0 0 1 {name=l14 lab=ri7}
 C {sky130_fd_pr/res_high_po.sym} 250 0 1 0 {name=R10
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 280 0 0 1 {name=l15 lab=ri8}
 C {sky130_fd_pr/res_high_po.sym} 350 0 1 0 {name=R11
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 380 0 0 1 {name=l16 lab=ri9}
 C {sky130_fd_pr/res_high_po.sym} 450 0 1 0 {name=R12
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 550 0 1 0 {name=R13
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 580 0 0 1 {name=l17 lab=rn1}
 C {sky130_fd_pr/res_high_po.sym} 650 0 1 0 {name=R14
 W=1.41
-L=3.435
+L=3.11
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -329,7 +329,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 320 3 0 {name=MSW
 W=5
 L=0.15
 nf=1
-mult=11
+mult=7
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -342,4 +342,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} -500 300 0 1 {name=l19 lab=ta}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l20 lab=tb}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l21 lab=vss}
-T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint 4ea0b74eddfcdaad); do not edit} -1120 550 0 0 0.4 0.4 {}
+T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint e1cfb407d916bd37); do not edit} -1120 550 0 0 0.4 0.4 {}
