@@ -11,7 +11,7 @@ SIZING := design/pga/sizing.toml
 BIAS_SIZING := design/pga_bias/sizing.toml
 PGA_CELLS := pga_gm pga_core pga
 BIAS_CELLS := pga_bias
-LAYOUT_CELLS := pga_gm pga_core
+LAYOUT_CELLS := pga_gm pga_core pga_bias
 PINSIZE := $(PYTHON) -m pinsize.cli
 
 .PHONY: all setup size sizing views tables opcheck oprun layout check-rings check-centroid gains gain-table pictures gm-study core-extract test signoff cace clean
