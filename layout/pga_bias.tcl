@@ -76,6 +76,17 @@ proc land_on {net x y} {
     via_stack $x $y m2 m3
     lappend land($net) [list $x $y]
 }
+# the free x nearest to XPREF for a metal3 line of NET, in steps of 0.05
+# between X1 and X2
+proc free_x {net xpref y1 y2 x1 x2} {
+    for {set k 0} {$k < 400} {incr k} {
+        foreach x [list [expr {$xpref + 0.05 * $k}] [expr {$xpref - 0.05 * $k}]] {
+            set x [snapv $x]
+            if {$x >= $x1 && $x <= $x2 && [m3_free $net $x $y1 $y2]} { return $x }
+        }
+    }
+    error "no free metal3 for $net near x=$xpref"
+}
 # a metal3 line from a landing at Y1 to a landing at Y2
 proc drop {net x y1 y2} {
     land_on $net $x $y1
@@ -93,8 +104,9 @@ proc ring_tap {net x y} {
 # Fingers of several devices in one row with every device's centroid on the
 # row centre. With at most one odd count the row is a half and its mirror,
 # the odd device in the middle; each half spreads every device evenly. With
-# more odd counts every arrangement is searched, and the one with the fewest
-# neighbouring fingers of one device is taken.
+# more odd counts every arrangement within half a finger of the centre is
+# searched: the exact ones first, then the fewest neighbouring fingers of one
+# device. Where no arrangement is exact, the offsets are printed.
 proc spread_half {counts size} {
     set slots {}
     foreach {dev c} $counts {
@@ -112,25 +124,30 @@ proc centroid_pattern {counts} {
     if {[llength $odd] <= 1} {
         set half [spread_half [concat {*}[lmap {dev c} $counts { list $dev [expr {$c / 2}] }]] [expr {$total / 2}]]
         set pattern [concat $half $odd [lreverse $half]]
+        check_centroid $pattern
     } else {
         set pattern [search_pattern $counts $total]
     }
-    check_centroid $pattern
+    foreach {dev c} $counts {
+        set off 0.0
+        foreach i [lsearch -all $pattern $dev] { set off [expr {$off + $i - ($total - 1) / 2.0}] }
+        if {abs($off) > 1e-9} { puts [format "PATTERN %s: centroid of %s %.2f fingers off the centre" $pattern $dev [expr {$off / $c}]] }
+    }
     return $pattern
 }
 proc search_pattern {counts total} {
     global best_pattern best_cost
-    if {$total > 16} { error "no centroid search over $total fingers" }
+    if {$total > 14} { error "no centroid search over $total fingers" }
     set best_pattern ""
     set best_cost 1e9
-    place_device $counts [lrepeat $total ""] $total
-    if {$best_pattern eq ""} { error "no common-centroid pattern for $counts" }
+    place_device $counts [lrepeat $total ""] $total 0
+    if {$best_pattern eq ""} { error "no pattern for $counts within half a finger of the centre" }
     return $best_pattern
 }
-proc place_device {counts pattern total} {
+proc place_device {counts pattern total miss} {
     global best_pattern best_cost
     if {[llength $counts] == 0} {
-        set cost 0
+        set cost [expr {100 * $miss}]
         for {set i 1} {$i < $total} {incr i} {
             if {[lindex $pattern $i] eq [lindex $pattern [expr {$i - 1}]]} { incr cost }
         }
@@ -142,15 +159,16 @@ proc place_device {counts pattern total} {
     for {set i 0} {$i < $total} {incr i} {
         if {[lindex $pattern $i] eq ""} { lappend free $i }
     }
-    # the centroid of c places on the row centre: their sum is c (total - 1) / 2
+    # twice the sum of the places against c (total - 1): equal on the centre
     set want [expr {$c * ($total - 1)}]
     foreach pick [choose $free $c] {
         set sum 0
         foreach i $pick { incr sum [expr {2 * $i}] }
-        if {$sum != $want} { continue }
+        set d [expr {abs($sum - $want)}]
+        if {$d > 1} { continue }
         set p $pattern
         foreach i $pick { lset p $i $dev }
-        place_device [lrange $counts 2 end] $p $total
+        place_device [lrange $counts 2 end] $p $total [expr {$miss + $d}]
     }
 }
 proc choose {items k} {
@@ -209,10 +227,12 @@ proc res_cell {dev l} {
     load $::cell
     return $name
 }
-# pieces of one unit of DEV, each at most MAX long, on the 5 nm grid
-proc pieces {dev max} {
+# pieces of one unit of DEV, each at most MAX long, on the 5 nm grid; an
+# even count keeps both ends of every string at the top
+proc pieces {dev max {even 0}} {
     upvar #0 $dev P
     set k [expr {int(ceil(double($P(l)) / $max - 1e-9))}]
+    if {$even && $k % 2} { incr k }
     return [list $k [snapv [expr {double($P(l)) / $k}]]]
 }
 # One row of vertical pieces of DEV, length L, in a p+ ring whose outer left
@@ -288,9 +308,11 @@ proc chain {blk net positions} {
     }
     return $s
 }
-# a terminal of a chain: metal1 to metal3 on level DY of the pad
+# a terminal of a chain: metal1 to metal3 on level DY of the pad, or the
+# other level where a jumper of another net runs on DY
 proc res_pin {net blk i s dy} {
     lassign [pad_xy $blk $i $s] x y
+    if {![m2_free $net [expr {$y + $dy}] $x $x]} { set dy [expr {-$dy}] }
     set y [expr {$y + $dy}]
     via_stack $x $y m1 m3
     m2_line $net $y $x $x
@@ -367,22 +389,25 @@ set x [expr {[dict get $r_pair right] + $well_gap}]
 set r_mp8 [place_row MP8 MPQ $y2 [pattern_row $pat_mp8 trep] {vq bottom} {vbp_ota 1.2 trep -1.2} trep $x]
 set x [expr {[dict get $r_mp8 right] + $well_gap}]
 set r_ref [place_row REF_P MPR $y2 [pattern_row $pat_ref vdd] {vbp top} {vbp 2.2 vbn 1.1 vr 0.0 vbi -1.1 vdd -2.2} vdd $x]
-set x [expr {[dict get $r_ref right] + $well_gap}]
-set r_ms2 [place_row MS2 MSP $y2 [single MS2] {vbn bottom} {su 0.0} vdd $x]
-strip_to_ring $r_ms2 -1
 
 # SHELF 3: the nMOS rows
 set yb2 [expr {$y2 - [device_row_height MPI] / 2.0}]
 set y3 [expr {$yb2 - $row_gap - [device_row_height MND] / 2.0}]
 set x [dict get $r_ota left]
 set r_load [place_row LOAD MND $y3 [pattern_row $pat_load vss] {oa top vfb bottom} {da 1.2 vss 0.0 db -1.2} vss $x]
-set x [expr {[dict get $r_load right] + $row_gap}]
-set r_nref [place_row REF_N MNR $y3 [pattern_row $pat_nref vss] {vbn top} {vbn 2.2 vbp 1.1 vbp_ota 0.0 rsrc -1.1 vss -2.2} vss $x]
+# the reference nMOS row reaches under the vbp row, for the vbp and vbn drops
+set f_nref [pattern_row $pat_nref vss]
+set x [expr {max([dict get $r_load right] + $row_gap, [dict get $r_ref left] + 4.5 - 2 * [row_half MNR [llength $f_nref]])}]
+set r_nref [place_row REF_N MNR $y3 $f_nref {vbn top} {vbn 2.2 vbp 1.1 vbp_ota 0.0 rsrc -1.1 vss -2.2} vss $x]
 set x [expr {[dict get $r_nref right] + $row_gap}]
 set r_ms1 [place_row MS1 MSK $y3 [single MS1] {su top} {vbp 1.1 vbn -1.1} vss $x]
-set x [expr {[dict get $r_ms1 right] + $row_gap}]
+# MS3 sits under MS2 (placed next), whose gate and drain drop onto its own
+set half3 [row_half MSN 1]
+set x [expr {max([dict get $r_ms1 right] + $row_gap, [dict get $r_ref right] + $well_gap - 0.41 - $half3)}]
 set r_ms3 [place_row MS3 MSN $y3 [single MS3] {vbn bottom} {su 0.0} vss $x]
 strip_to_ring $r_ms3 -1
+set r_ms2 [place_row MS2 MSP $y2 [single MS2] {vbn bottom} {su 0.0} vdd [expr {$x + $half3 + 0.41}]]
+strip_to_ring $r_ms2 -1
 set x [expr {[dict get $r_ms3 right] + $row_gap}]
 set r_mn4 [place_row MN4 MNV $y3 [pattern_row {MN4} vss] {vbi top} {vbi 1.1 vbis -1.1} vss $x]
 set yb3 [expr {$y3 - [device_row_height MND] / 2.0}]
@@ -441,10 +466,10 @@ set b_rr [res_block RR RU $l_ru $labels [expr {$cap_right + $G(capm_clear) + 0.2
 set n_rr [expr {[llength $labels] - 2}]
 set pos {}
 for {set i 1} {$i <= $n_rr} {incr i} { lappend pos $i }
-if {[chain $b_rr rr $pos] != 1} { error "the reference resistor must end at the top" }
+set s [chain $b_rr rr $pos]
 # last piece to the dummy: vss
-lassign [pad_xy $b_rr $n_rr 1] xa ya
-lassign [pad_xy $b_rr [expr {$n_rr + 1}] 1] xb
+lassign [pad_xy $b_rr $n_rr $s] xa ya
+lassign [pad_xy $b_rr [expr {$n_rr + 1}] $s] xb
 rect m1 $xa [expr {$ya - 0.5}] $xb [expr {$ya + 0.5}]
 
 # vcm_ref string: RC1 and RC2 (A, vdd to vcm_ref) against RC3 and RC4 (B,
@@ -474,7 +499,7 @@ set y5t [expr {$yb4 - $row_gap}]
 # sense divider and VDD/4 string in one ring: dummy, RD1 (A) and RD2 (B) in
 # ABBA order, B backwards to meet A at ctdiv; then RQ1 to RQ3 (U) either side
 # of RQ4 (L), each an exact common centroid; dummy
-lassign [pieces RQ $piece_max] k_rq l_rq
+lassign [pieces RQ $piece_max 1] k_rq l_rq
 set pat_rd [abba A B $k_rq]
 check_centroid $pat_rd
 set n_rd [llength $pat_rd]
@@ -509,7 +534,7 @@ rect m1 $xa [expr {$ya - 0.5}] $xb [expr {$ya + 0.5}]
 # level shift strings and the vbi replica resistor: dummy, RA (A) and RB (B)
 # in ABBA order, both run from the right (oa, vfb) to the left (da, db); RV;
 # dummy
-lassign [pieces RV $piece_max] k_rv l_rv
+lassign [pieces RV $piece_max 1] k_rv l_rv
 set n_ab [expr {$shift_units(count) * $k_rv}]
 set pat_ab [abba A B $n_ab]
 check_centroid $pat_ab
@@ -547,18 +572,40 @@ set i_rqss [lindex $rq_l end]
 set i_vq [lindex $rq_u end]
 lassign [pad_xy $b_rq $i_vq 1] xa ya
 lassign [pad_xy $b_rq [lindex $rq_l 0] 1] xb
-via_stack $xa [expr {$ya + $lvl}] m1 m2
-via_stack $xb [expr {$ya + $lvl}] m1 m2
-m2_line vq [expr {$ya + $lvl}] $xa $xb
+set dy_vq ""
+foreach dy [list $lvl -$lvl] {
+    if {[m2_free vq [expr {$ya + $dy}] $xa $xb]} { set dy_vq $dy; break }
+}
+if {$dy_vq eq ""} { error "no level for the vq jumper" }
+via_stack $xa [expr {$ya + $dy_vq}] m1 m2
+via_stack $xb [expr {$ya + $dy_vq}] m1 m2
+m2_line vq [expr {$ya + $dy_vq}] $xa $xb
 set pin(ct) [res_pin ct $b_rq $i_ct 1 $lvl]
 set pin(rd_vss) [res_pin vss $b_rq $i_rdss 1 $lvl]
 set pin(rq_vdd) [res_pin vdd $b_rq $i_vdd 1 $lvl]
 set pin(rq_vss) [res_pin vss $b_rq $i_rqss 1 $lvl]
-set pin(vq) [res_pin vq $b_rq $i_vq 1 -$lvl]
+set pin(vq) [res_pin vq $b_rq $i_vq 1 $dy_vq]
 lassign [pad_xy $b_rq $i_ctdiv 1] xa ya
 lassign [pad_xy $b_rq [lindex $rd_b 0] 1] xb
 set pin(ctdiv) [list [expr {($xa + $xb) / 2.0}] $ya]
-via_stack {*}$pin(ctdiv) m1 m3
+# a bar that is not under CD1 steps along a free level of the pads to CD1
+set xt [expr {min([lindex $pin(ctdiv) 0], [lindex $mim(CD1,m3) 2] - 1.0)}]
+if {$xt < [lindex $pin(ctdiv) 0]} {
+    set done 0
+    foreach dy [list $lvl -$lvl] {
+        if {[m2_free ctdiv [expr {$ya + $dy}] $xt $xa]} {
+            via_stack $xa [expr {$ya + $dy}] m1 m2
+            m2_line ctdiv [expr {$ya + $dy}] $xt $xa
+            set pin(ctdiv) [list $xt [expr {$ya + $dy}]]
+            via_stack {*}$pin(ctdiv) m2 m3
+            set done 1
+            break
+        }
+    }
+    if {!$done} { error "no level from the ctdiv bar to CD1" }
+} else {
+    via_stack {*}$pin(ctdiv) m1 m3
+}
 # RA from oa to da, RB from vfb to db, RV from vbis
 set pin(da) [res_pin da $b_rv [lindex $ra end] 1 $lvl]
 set pin(db) [res_pin db $b_rv [lindex $rb end] 1 $lvl]
@@ -703,7 +750,8 @@ m3_line su $x_su2 $y2 $y3
 m2_line vbn $c23(0) $x_vbn $x_vbn2
 m2_line su $c23(1) $x_su1 $x_su2
 # vbi: MP5B's drain and MN4, and the port
-set x_vbi1 [expr {[dict get $r_ref right] - 5.40}]
+set x_vbi1 [free_x vbi [expr {[dict get $r_ref right] - 5.40}] [expr {$y2 - 1.1}] $c23(2) \
+    [expr {[dict get $r_ref left] + 0.8}] [expr {[dict get $r_ref right] - 0.8}]]
 set x_vbi [expr {[dict get $r_mn4 left] + 1.15}]
 drop vbi $x_vbi1 [expr {$y2 - 1.1}] $c23(2)
 foreach y [list $c23(2) $gy_n_top [expr {$y3 + 1.1}]] { land_on vbi $x_vbi $y }
@@ -745,13 +793,13 @@ via_stack [bar $r_ref right] $y_vdd m1 m2
 via_stack [bar $r_ms2 left] $y_vdd m1 m2
 m2_line vdd $y_vdd [bar $r_ref right] [bar $r_ms2 left]
 lassign $pin(rc_vdd) xr yr
-if {$xr < [bar $r_ref right] || $xr > [bar $r_ms2 left]} { error "the vcm_ref string's vdd misses the link at x=$xr" }
-via_stack $xr $y_vdd m2 m3
-via_stack $xr $c45(vdd) m2 m3
-m3_line vdd $xr $y_vdd $c45(vdd)
+set xl [free_x vdd $xr $y_vdd $c45(vdd) [expr {[bar $r_ref right] + 0.3}] [expr {[bar $r_ms2 left] - 0.3}]]
+via_stack $xl $y_vdd m2 m3
+m3_line vdd $xl $y_vdd $c45(vdd)
 lassign $pin(rq_vdd) xq yq
-m2_line vdd $c45(vdd) $xq $xr
-via_stack $xq $c45(vdd) m2 m3
+m2_line vdd $c45(vdd) $xq [expr {max($xl, $xr)}]
+foreach x [list $xl $xr $xq] { via_stack $x $c45(vdd) m2 m3 }
+m3_line vdd $xr $yr $c45(vdd)
 m3_line vdd $xq $c45(vdd) $yq
 
 # vss: port to MN4's ring; the shelf 3 rings joined on metal2 over their top
