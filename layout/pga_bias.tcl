@@ -16,8 +16,9 @@ set G(capm_clear) 1.34    ;# capm.11: unrelated metal3 to a cap
 # Layout choices (not device sizes)
 set well_gap   2.00   ;# between the rings of two n-wells (nwell.2a plus the 0.3 well margins)
 set cap_gap    1.20   ;# metal3 gap between the two MIM caps
+set cap_inset  0.80   ;# the caps' metal3 inside the divider block's outer edge
 set piece_max  23.0   ;# longest resistor piece in the bottom band
-set rc_max     7.0    ;# longest piece of the vcm_ref string
+set rc_max     3.5    ;# longest piece of the vcm_ref string
 set lvl        0.45   ;# metal2 levels over a resistor pad, either side of its centre
 
 # START
@@ -415,54 +416,18 @@ foreach r {r_ota r_pair r_mp8 r_ref r_ms2 r_load r_nref r_ms1 r_ms3 r_mn4} {
     puts [format "ROW %-7s x %.2f .. %.2f" $r [dict get [set $r] left] [dict get [set $r] right]]
 }
 
-# BAND 4: MIM caps, reference resistor, vcm_ref string
+# BAND 4: reference resistor and vcm_ref string
 set y4t [expr {$yb3 - $row_gap}]
 set xleft [dict get $r_ota left]
-set ipu [expr {round(1.0 / [cif scale out])}]
-# CD1 (top plate ct, bottom ctdiv) and CD2 (top ctdiv, bottom vss) side by
-# side, their tops on the band's top; each cap's bottom-plate strip is on its
-# right, so CD1's strip faces CD2's top plate.
-foreach cap {CD1 CD2} dev {CDT CDB} {
-    upvar 0 $dev P
-    set capcell($cap) [magic::gencell_makecell sky130::$P(model) w $P(w) l $P(l) nx 1 ny 1]
-    load $capcell($cap)
-    select top cell
-    lassign [lmap v [box values] { expr {double($v) / $ipu} }] cx1 cy1 cx2 cy2
-    load $cell
-    set cw [expr {double($P(w))}]
-    set cl [expr {double($P(l))}]
-    # edges relative to the unit's origin
-    set mim($cap,m3) [list $cx1 $cy1 $cx2 $cy2]
-    set mim($cap,capm) [list [expr {$cx1 + $G(mim_bot)}] [expr {$cy1 + $G(mim_bot)}] \
-        [expr {$cx1 + $G(mim_bot) + $cw}] [expr {$cy1 + $G(mim_bot) + $cl}]]
-}
-set x $xleft
-foreach cap {CD1 CD2} {
-    lassign $mim($cap,m3) cx1 cy1 cx2 cy2
-    set ox [expr {$x - $cx1}]
-    set oy [expr {$y4t - $cy2}]
-    getcell $capcell($cap) child 0 0 parent [um $ox] [um $oy]
-    identify $cap
-    foreach k {m3 capm} {
-        lassign $mim($cap,$k) a b c d
-        set mim($cap,$k) [list [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}]]
-    }
-    lassign $mim($cap,capm) a b c d
-    set plate($cap) [list [expr {$a + $G(mim_top)}] [expr {$b + $G(mim_top)}] [expr {$c - $G(mim_top)}] [expr {$d - $G(mim_top)}]]
-    # capm.11 for the metal3 of every other net
-    lappend keepout [list [expr {$cap eq "CD1" ? "ctdiv" : "vss"}] [expr {$a - $G(capm_clear)}] \
-        [expr {$b - $G(capm_clear)}] [expr {$c + $G(capm_clear)}] [expr {$d + $G(capm_clear)}]]
-    set x [expr {[lindex $mim($cap,m3) 2] + $cap_gap}]
-    puts "MIM $cap: metal3 $mim($cap,m3)"
-}
-set cap_right [lindex $mim(CD2,m3) 2]
 
 # reference resistor: one chain from rsrc to vss, a dummy at each end
 lassign [pieces RU 100.0] k_ru l_ru
 set labels [list dummy]
 for {set i 1} {$i <= $ref_units(count) * $k_ru} {incr i} { lappend labels RR_$i }
 lappend labels dummy
-set b_rr [res_block RR RU $l_ru $labels [expr {$cap_right + $G(capm_clear) + 0.2}] $y4t]
+# its first piece (rsrc) under the reference nMOS row
+set x [expr {[dict get $r_nref left] + 1.5 - (double($RU(w)) / 2.0 + 1.0 + $ring_w) - double($RU(w)) - $rgap}]
+set b_rr [res_block RR RU $l_ru $labels [expr {max($xleft, $x)}] $y4t]
 set n_rr [expr {[llength $labels] - 2}]
 set pos {}
 for {set i 1} {$i <= $n_rr} {incr i} { lappend pos $i }
@@ -492,7 +457,7 @@ if {abs([lindex $pos_a end] - [lindex $pos_b 0]) != 1} { error "the vcm_ref halv
 lassign [pad_xy $b_rc [lindex $pos_a end] 1] xa ya
 lassign [pad_xy $b_rc [lindex $pos_b 0] 1] xb
 rect m1 $xa [expr {$ya - 0.5}] $xb [expr {$ya + 0.5}]
-set yb4 [tcl::mathfunc::min [lindex $mim(CD1,m3) 1] [lindex $mim(CD2,m3) 1] [dict get $b_rr bottom] [dict get $b_rc bottom]]
+set yb4 [expr {min([dict get $b_rr bottom], [dict get $b_rc bottom])}]
 
 # BAND 5: the res_high_po strings and the res_xhigh_po dividers
 set y5t [expr {$yb4 - $row_gap}]
@@ -519,6 +484,47 @@ foreach p $pat_rq {
 }
 lappend labels dummy
 set b_rq [res_block RQ RQ $l_rq $labels $xleft $y5t]
+set ipu [expr {round(1.0 / [cif scale out])}]
+# MIM caps over the lower half of the divider block, where it has no metal3:
+# CD1 (top plate ct, bottom ctdiv) over RD, CD2 (top ctdiv, bottom vss) beside
+# it; each cap's bottom-plate strip is on its right, so CD1's strip faces
+# CD2's top plate.
+foreach cap {CD1 CD2} dev {CDT CDB} {
+    upvar 0 $dev P
+    set capcell($cap) [magic::gencell_makecell sky130::$P(model) w $P(w) l $P(l) nx 1 ny 1]
+    load $capcell($cap)
+    select top cell
+    lassign [lmap v [box values] { expr {double($v) / $ipu} }] cx1 cy1 cx2 cy2
+    load $cell
+    set cw [expr {double($P(w))}]
+    set cl [expr {double($P(l))}]
+    # edges relative to the unit's origin
+    set mim($cap,m3) [list $cx1 $cy1 $cx2 $cy2]
+    set mim($cap,capm) [list [expr {$cx1 + $G(mim_bot)}] [expr {$cy1 + $G(mim_bot)}] \
+        [expr {$cx1 + $G(mim_bot) + $cw}] [expr {$cy1 + $G(mim_bot) + $cl}]]
+}
+set x [expr {[dict get $b_rq left] + $cap_inset}]
+foreach cap {CD1 CD2} {
+    lassign $mim($cap,m3) cx1 cy1 cx2 cy2
+    set ox [expr {$x - $cx1}]
+    set oy [expr {[dict get $b_rq bottom] + $cap_inset - $cy1}]
+    getcell $capcell($cap) child 0 0 parent [um $ox] [um $oy]
+    identify $cap
+    foreach k {m3 capm} {
+        lassign $mim($cap,$k) a b c d
+        set mim($cap,$k) [list [expr {$a + $ox}] [expr {$b + $oy}] [expr {$c + $ox}] [expr {$d + $oy}]]
+    }
+    lassign $mim($cap,capm) a b c d
+    set plate($cap) [list [expr {$a + $G(mim_top)}] [expr {$b + $G(mim_top)}] [expr {$c - $G(mim_top)}] [expr {$d - $G(mim_top)}]]
+    # capm.11 for the metal3 of every other net
+    lappend keepout [list [expr {$cap eq "CD1" ? "ctdiv" : "vss"}] [expr {$a - $G(capm_clear)}] \
+        [expr {$b - $G(capm_clear)}] [expr {$c + $G(capm_clear)}] [expr {$d + $G(capm_clear)}]]
+    set x [expr {[lindex $mim($cap,m3) 2] + $cap_gap}]
+    puts "MIM $cap: metal3 $mim($cap,m3)"
+}
+if {[lindex $mim(CD2,m3) 2] > [dict get $b_rq right] - $cap_inset} { error "the MIM caps overhang the divider block" }
+
+
 set rd_a [lmap i [lsearch -all $pat_rd A] { expr {$i + 1} }]
 set rd_b [lreverse [lmap i [lsearch -all $pat_rd B] { expr {$i + 1} }]]
 set rq_u [lmap i [lsearch -all $pat_rq U] { expr {$i + 1 + $n_rd} }]
@@ -658,8 +664,7 @@ set x_tail [expr {$xp + 3.80}]
 set x_da [expr {$xp + 6.80}]
 set x_db [expr {$xp + 8.30}]
 set x_oa [expr {$xp + 9.80}]
-set x_vfb [expr {$xp + 11.30}]
-set x_ctdiv [expr {$xp + 12.80}]
+set x_vfb [expr {$xp + 12.80}]
 drop tail $x_tail [expr {$y1 + 1.1}] $y2
 drop oa $x_oa $y1 $gy_n_top
 drop vfb $x_vfb [expr {$y1 - 1.1}] $gy_n_bot
@@ -673,28 +678,30 @@ foreach net {da db} y [list [expr {$y2 + 1.2}] [expr {$y2 - 1.2}]] x [list $x_da
     via_stack $xr $c34($net) m2 m3
     m3_line $net $xr $c34($net) $yr
 }
+# ctdiv: from CD1's bottom plate up through the RD bar to the pair's top bus
+lassign $pin(ctdiv) x_ctdiv
+if {$x_ctdiv < $xp + 1.0 || $x_ctdiv > [dict get $r_pair right] - 1.0} { error "ctdiv misses the pair" }
 land_on ctdiv $x_ctdiv $gy_pair_top
 m3_line ctdiv $x_ctdiv $gy_pair_top [lindex $mim(CD1,m3) 3]
-lassign $pin(ctdiv) xr yr
-m3_line ctdiv $xr [lindex $mim(CD1,m3) 1] $yr
 
-# MIM plates: CD1's bottom-plate strip to CD2's top plate on metal4, and
-# metal4 tabs from CD1's top plate out of the caps to via3 on ct, capm.11 away
+# MIM plates: CD1's bottom-plate strip to CD2's top plate on metal4, a metal4
+# tab from CD1's top plate up out of the cap to via3 on ct, capm.11 away, and
+# CD2's bottom plate down to the ring
 lassign $plate(CD2) px1 py1 px2 py2
 lassign $mim(CD1,m3) mx1 my1 mx2 my2
 rect m4 [expr {$mx2 - 0.50}] [expr {$py1 + 1.0}] [expr {$px1 + 1.0}] [expr {$py2 - 1.0}]
 lassign $plate(CD1) px1 py1 px2 py2
 lassign $mim(CD1,capm) cx1 cy1 cx2 cy2
 set y_up [expr {$cy2 + $G(capm_clear) + 0.25}]
-set y_dn [expr {$cy1 - $G(capm_clear) - 0.25}]
-lassign $pin(ct) xr yr
-foreach x [list $x_ct $xr] y [list $y_up $y_dn] edge [list [expr {$py2 - 0.5}] [expr {$py1 + 0.5}]] {
-    if {$x - 0.2 < $px1 || $x + 0.2 > $px2} { error "ct tab at x=$x misses CD1's top plate" }
-    rect m4 [expr {$x - 0.2}] [expr {min($y, $edge)}] [expr {$x + 0.2}] [expr {max($y, $edge)}]
-    via_stack $x $y m3 m4
-}
+lassign $pin(ct) x_ct
+if {$x_ct - 0.2 < $px1 || $x_ct + 0.2 > $px2} { error "ct tab at x=$x_ct misses CD1's top plate" }
+rect m4 [expr {$x_ct - 0.2}] [expr {$py2 - 0.5}] [expr {$x_ct + 0.2}] $y_up
+via_stack $x_ct $y_up m3 m4
 m3_line ct $x_ct $pin_y $y_up
-m3_line ct $xr $y_dn $yr
+lassign $mim(CD2,m3) mx1 my1 mx2 my2
+set x [expr {($mx1 + $mx2) / 2.0}]
+ring_tap vss $x [bar $b_rq bottom]
+m3_line vss $x [bar $b_rq bottom] $my1
 
 # MP8 and the reference nMOS row (middle)
 set xm [dict get $r_mp8 left]
@@ -804,7 +811,8 @@ m3_line vdd $xq $c45(vdd) $yq
 
 # vss: port to MN4's ring; the shelf 3 rings joined on metal2 over their top
 # bars; one metal3 line from the reference nMOS ring down through the
-# reference resistor's ring to the ring of band 5; CD2's bottom plate and the string ends to band 5's rings
+# reference resistor's ring to the ring of band 5; the string ends to band 5's
+# rings
 set x_vss [expr {[dict get $r_mn4 right] - 0.40}]
 ring_tap vss $x_vss [bar $r_mn4 top]
 m3_line vss $x_vss $pin_y [bar $r_mn4 top]
@@ -813,7 +821,10 @@ foreach row [list $r_load $r_nref $r_ms1 $r_ms3 $r_mn4] {
     via_stack [expr {([dict get $row left] + [dict get $row right]) / 2.0}] $yv m1 m2
 }
 m2_line vss $yv [bar $r_load left] [bar $r_mn4 right]
-set x [expr {[lindex [dict get $b_rr xs] 0] + 0.5 * ([lindex [dict get $b_rr xs] end] - [lindex [dict get $b_rr xs] 0]) + 0.95}]
+set lo [expr {max([dict get $b_rr left], [dict get $r_nref left], [dict get $b_rv left]) + 1.0}]
+set hi [expr {min([dict get $b_rr right], [dict get $r_nref right], [dict get $b_rv right]) - 1.0}]
+set x [free_x vss [expr {([dict get $b_rr left] + [dict get $b_rr right]) / 2.0 + 0.95}] \
+    [bar $r_nref bottom] [bar $b_rv top] $lo $hi]
 foreach y [list [bar $r_nref bottom] [bar $b_rr top] [bar $b_rr bottom] [bar $b_rv top]] { ring_tap vss $x $y }
 m3_line vss $x [bar $r_nref bottom] [bar $b_rv top]
 via_stack [bar $b_rr right] [bar $b_rr top] m1 m2
@@ -822,14 +833,10 @@ m2_line vss [bar $b_rr top] [bar $b_rr right] [bar $b_rc left]
 via_stack [bar $b_rq right] [bar $b_rq top] m1 m2
 via_stack [bar $b_rv left] [bar $b_rv top] m1 m2
 m2_line vss [bar $b_rq top] [bar $b_rq right] [bar $b_rv left]
-lassign $pin(rq_vss) xr yr
-ring_tap vss $xr [bar $b_rq top]
-m3_line vss $xr [lindex $mim(CD2,m3) 1] $yr
-if {$xr < [lindex $mim(CD2,m3) 0] + 0.5 || $xr > [lindex $mim(CD2,m3) 2] - 1.0} { error "RQ4's end misses CD2" }
-foreach p {rd_vss} b [list $b_rq] {
+foreach p {rd_vss rq_vss} {
     lassign $pin($p) xr yr
-    ring_tap vss $xr [bar $b top]
-    m3_line vss $xr [bar $b top] $yr
+    ring_tap vss $xr [bar $b_rq top]
+    m3_line vss $xr [bar $b_rq top] $yr
 }
 lassign $pin(rc_vss) xr yr
 ring_tap vss $xr [bar $b_rc top]
