@@ -1136,6 +1136,92 @@ The figures of this section came from benches/bias_study/mc.sp (command ``python
 
 The deck ran 40 operating points of the whole pga at tt_mm, 27 C, 1.08 V and code 7, with seeds 1 to 40 (``.option seed``), each a mismatch sample of every device. The output common mode runs from -26.0 to +46.8 mV against VDD/2, with a mean of +12.4 mV and a sigma of 18.0 mV. No sample is outside 50 mV, but the highest is within 3.2 mV of it, so the Monte Carlo row has little margin on the common mode. The loop gain of 12 to 14 dB at 1 kHz divides the current errors of the output stage, so a higher OTA gain would narrow the spread, and a trial with MN6, MN7 and MN5 of 15, 11 and 2 fingers (4 dB more loop gain) brought the phase margin at tt down to 48.6 deg in the loop bench, below the 60 deg we hold at tt, so that needs a compensated OTA.
 
+Layout
+------
+
+layout/pga_bias.tcl draws the cell in Magic from build/pga_bias/params.tcl with the procedures of layout/draw.tcl, and writes build/gds/pga_bias.gds. Every size, finger count and unit count comes from params.tcl. The cell is 96.75 x 73.99 um (7,158 um2, pga_bias.area_um2 of ``signoff run signoff/pga.toml --only drc,lvs,pex -v`` on the build of commit fde2d96), with 720 fF of extracted wiring capacitance.
+
+.. image:: pga_bias_layout.png
+
+The picture is written by ``make pictures`` from build/gds/pga_bias.gds.
+
+Floorplan
+~~~~~~~~~
+
+The cell is drawn to sit under pga_core, so the ports that pga_core takes from it leave the top edge. From the top:
+
+- MP3, MP4, MP9 and MP10 in one row of 5/2 um fingers (the vbp_ota sources).
+- The OTA pair (n-well on tail), MP8 (n-well on trep), the vbp row (MP1, MP2, MP5A, MP5B) and MS2, each in its own n-well ring.
+- The OTA loads MN5 to MN7, the reference nMOS row (MN1, MN2, MN3), MS1, MS3 and MN4.
+- The reference resistor RR and the vcm_ref string RC1 to RC4.
+- The divider block (RD1, RD2 and RQ1 to RQ4) with the MIM caps CD1 and CD2 over its lower half, and the block of RA, RB and RV.
+
+Every transistor group has its own guard ring, listed in layout/guard_rings.toml (ten groups, 96 gates). The vertical wiring runs on metal3 and lands on the metal2 tracks and gate buses of the rows. Wiring between rows that share no x runs on metal2 in the gaps between the shelves. Metal4 is used only for the top plates of the caps, their bridge and the ct tab, in the lower left corner of the cell. Metal5 is not used.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - edge
+     - x from the left edge (um)
+   * - ct
+     - metal3
+     - top
+     - 2.72
+   * - vdd
+     - metal3
+     - top
+     - 43.09
+   * - vbp
+     - metal3
+     - top
+     - 63.08
+   * - vbi
+     - metal3
+     - top
+     - 81.07
+   * - vfb
+     - metal3
+     - top
+     - 83.17
+   * - vss
+     - metal3
+     - top
+     - 85.48
+   * - vcm_ref
+     - metal3
+     - right
+     - 34.78 below the top edge
+
+Matching
+~~~~~~~~
+
+- The vbp_ota row is MP3 MP4 MP3 MP3 MP4 MP3 MP9 MP10 MP3 MP4 MP3 MP3 MP4 MP3 and its mirror image, so MP3, MP4, MP9 and MP10 share the row centre.
+- The reference nMOS row is MN2 MN2 MN3 MN2 MN2 MN1 MN2 MN2 MN3 MN2 MN2, with MN1 in the middle. MN2 (K = 8) and MN3 share its centroid.
+- The OTA loads are MN6 MN7 MN5 MN6 MN5 MN6 MN7 MN6 MN7 MN5 MN6. All three counts are odd, so no mirror pattern exists. The generator searches every arrangement and takes one where each device has its centroid exactly on the row centre and no two neighbouring fingers belong to one device.
+- The pair is MP6 MP7 MP7 MP6 MP6 MP7 MP7 MP6.
+- MP1 and MP2 have one finger each and cannot share a centroid. They sit side by side in the middle of the vbp row, between MP5A and MP5B.
+- Every row of a mirror, the pair, MP8 and MN4 has a dummy finger at each end, tied to its ring. MS1, MS2 and MS3 have none.
+
+The resistor strings are drawn as units of one resistor. A unit longer than the band allows is drawn as pieces in series, at most 23 um long (RQ and RD in 6 pieces of 22.61 um, RV, RA and RB in 2 pieces of 21.25 um, RC in 4 pieces of 3.40 um). LVS merges series pieces, so the match is made on the whole strings.
+
+- RD1 and RD2 run ABBA, and RD2 runs backwards, so that the two meet at ctdiv.
+- RQ4 takes the middle of the RQ run, with RQ1 to RQ3 split evenly either side, so both parts of VDD/4 share one centroid.
+- RA and RB run ABBA over 40 pieces, both from oa and vfb at the right end to da and db at the left.
+- RC1 and RC2 against RC3 and RC4 run ABBA, and meet at vcm_ref.
+- RR is one run of 18 units, and RV one run of 8 pieces.
+- Each resistor block has a dummy at both ends, tied to its p+ ring.
+
+Checks
+~~~~~~
+
+- layout/check_guard_rings.py finds all 96 gates of the ten groups inside their rings (``make check-rings``).
+- signoff's drc, lvs and pex of pga_bias pass. LVS matches 75 devices and 7 ports (40 devices after merging).
+- The generator also builds with other counts and lengths (MP3 of 14 fingers, MN2 of 6, MN6 of 6, 17 reference units, 9 level-shift units, RQ of 140.2 um and RC of 14.1 um), and Magic finds no DRC error in that layout. With MN6 of 6 fingers no arrangement is exact, and MN5 and MN7 end 0.17 finger from the centre.
+
+The area goal of 20,000 um2 for the whole PGA leaves little room. pga_core and pga_bias take 19,947 um2 together, before the top cell's own wiring. The gaps left in the layout are about 26 x 10 um in the band of RR and RC and about 11 to 15 um at the right end of the second and third shelves.
+
 Tests
 -----
 
