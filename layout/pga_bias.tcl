@@ -736,8 +736,6 @@ foreach y [list [expr {$y2 + 1.1}] $gy_n_top [expr {$y3 + 2.2}] $c23(0)] { land_
 m3_line vbn $x_vbn [expr {$y2 + 1.1}] [expr {$y3 + 2.2}]
 # vbp runs on to MS1's drain on the merged track at y3 + 1.1
 add_seg vbp [expr {$y3 + 1.1}] [lindex [dict get $r_ms1 xs] 0] [lindex [dict get $r_ms1 xs] 0]
-set xs1 [lindex [dict get $r_ms1 xs] 0]
-set sx1 [dict get $r_ms1 sx]
 set x_vbn1 [expr {[dict get $r_ms1 left] + 0.55}]
 set x_su1 [expr {[dict get $r_ms1 right] - 0.75}]
 drop vbn $x_vbn1 $c23(0) [expr {$y3 - 1.1}]
