@@ -12,11 +12,12 @@ BIAS_SIZING := design/pga_bias/sizing.toml
 PGA_CELLS := pga_gm pga_core pga
 BIAS_CELLS := pga_bias
 LAYOUT_CELLS := pga_gm pga_core pga_bias
+TOP_CELL := pga
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup size sizing views tables opcheck oprun layout check-rings check-centroid gains gain-table pictures gm-study core-extract test signoff cace clean
+.PHONY: all setup size sizing views tables opcheck oprun layout lef check-rings check-centroid gains gain-table pictures gm-study core-extract test signoff cace clean
 
-all: setup tables size views opcheck layout check-rings check-centroid gains
+all: setup tables size views opcheck layout build/lef/pga.lef check-rings check-centroid gains
 
 # SET-UP
 setup: build/.setup
@@ -76,7 +77,7 @@ oprun: views
 	$(PINSIZE) oprun --sizing $(SIZING) --bias-sizing $(BIAS_SIZING) --workers $(WORKERS)
 
 # LAYOUT
-layout: $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
+layout: $(foreach c,$(LAYOUT_CELLS) $(TOP_CELL),build/gds/$(c).gds)
 
 build/gds/%.gds: layout/%.tcl build/%/params.tcl
 	mkdir -p build/gds build/magic
@@ -88,6 +89,21 @@ build/gds/%.gds: layout/%.tcl build/%/params.tcl
 # pga_core reads pga_gm's GDS and places it as a subcell
 build/gds/pga_core.gds: build/gds/pga_gm.gds layout/draw.tcl
 build/gds/pga_gm.gds: layout/draw.tcl
+build/gds/pga_bias.gds: layout/draw.tcl
+# the top cell reads both blocks' GDS
+build/gds/pga.gds: build/gds/pga_core.gds build/gds/pga_bias.gds layout/draw.tcl
+
+# LEF abstract of the top cell; `make lef` copies it into lef/ for committing
+build/lef/pga.lef: build/gds/pga.gds layout/lef.tcl
+	mkdir -p build/lef build/magic
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/magic/lef.log 2>&1 \
+		|| { tail -30 build/magic/lef.log; exit 1; }
+	{ echo "# pga abstract, written by layout/lef.tcl (Magic lef write -hide) from build/gds/pga.gds; do not edit"; \
+	  cat build/lef/pga_magic.lef; } > $@
+
+lef: build/lef/pga.lef
+	mkdir -p lef
+	cp build/lef/pga.lef lef/pga.lef
 
 check-rings: layout
 	$(KLAYOUT_PYTHON) layout/check_guard_rings.py $(foreach c,$(LAYOUT_CELLS),build/gds/$(c).gds)
@@ -97,14 +113,15 @@ check-centroid: build/gds/pga_core.gds
 	$(KLAYOUT_PYTHON) layout/check_centroid.py build/gds/pga_core.gds
 
 # TYPICAL GAINS
-# The mc bench's reference: a nominal amp run at tt, 27 C, 1.08 V (on the schematic until the pga layout exists)
+# The mc bench's reference: a nominal amp run at tt, 27 C, 1.08 V on the extracted pga
 GAIN_RUN := build/signoff/pga.sim.amp/spec/amp/tt_vdd_1.08/run.log
 
 gains: build/pga/gain_table.csv
 
-build/pga/gain_table.csv: $(PGA_VIEWS) $(BIAS_VIEWS) benches/amp/amp.sp pinsize/figures.py
+build/pga/gain_table.csv: $(PGA_VIEWS) $(BIAS_VIEWS) build/gds/pga.gds benches/amp/amp.sp pinsize/figures.py
 	mkdir -p build/pga
-	signoff sim signoff/pga.toml amp --schematic --corner tt --at vdd=1.08 > build/pga/gain_run.txt
+	signoff extract signoff/pga.toml pga > build/pga/gain_extract.txt
+	signoff sim signoff/pga.toml amp --corner tt --at vdd=1.08 > build/pga/gain_run.txt
 	$(PINSIZE) gains --log $(GAIN_RUN) --out $@
 
 # Copies a new gain table into doc/ for committing
@@ -113,7 +130,7 @@ gain-table: gains
 
 # Pictures of the layouts for doc/, committed with this rule as their generator
 pictures: layout
-	$(foreach c,$(LAYOUT_CELLS),$(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$(c).gds doc/$(c)_layout.png;)
+	$(foreach c,$(LAYOUT_CELLS) $(TOP_CELL),$(KLAYOUT_PYTHON) layout/snapshot.py build/gds/$(c).gds doc/$(c)_layout.png;)
 
 # pga_gm transconductance on the schematic and the extracted netlist, rs high and low
 gm-study: views layout

@@ -210,7 +210,7 @@ Three checks run on the GDS in ``make``:
 - layout/check_centroid.py reads the instance names that the generator gives the load units (LOAD_GROUP_SIDE_K and LOAD_dummy_K, which Magic writes as GDS property 61). It fails unless every row begins and ends with a dummy, the P and N units of every group lie within one unit pitch of each other, and every group's centroid lies within one pitch of the fixed pair's. tests/test_centroid.py holds it to arrays of its own (tests/cases/centroid.py): shifts and splits of 0.99 and 1.01 pitch, a pair three pitches off, a dummy missing at either end, a garbled name, an array without the fixed pair, and a missing GDS.
 - signoff's drc, lvs and pex of pga_core. LVS matches 275 devices and 15 ports after series and parallel merging (``signoff run signoff/pga.toml --only lvs,faults -v`` on the build of 8ed1a5e, since the CI run prints no device count).
 
-The planted fault gain_resistor_open (tests/faults/gain_resistor_open.patch) leaves out the first metal1 link inside a run of pair 0's P side, which opens that chain. signoff's LVS of the patched copy reports 14 res_high_po against 13 and two unmatched nets (the same ``--only lvs,faults -v`` run), so the fault entry passes. Its second entry, on spec:mc_yield, needs the layout of the whole pga.
+The planted fault gain_resistor_open (tests/faults/gain_resistor_open.patch) leaves out the first metal1 link inside a run of pair 0's P side, which opens that chain. signoff's LVS of the patched copy reports 14 res_high_po against 13 and two unmatched nets (the same ``--only lvs,faults -v`` run), so the fault entry passes. Its second entry, gain_resistor_open_mc, rebuilds the whole pga with the same patch and must fail spec:mc_yield (doc/pga.rst).
 
 Extraction study
 ----------------

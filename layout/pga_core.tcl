@@ -69,18 +69,20 @@ proc m3_line {net x y1 y2} {
         rect m3 [expr {$x - $m3_w/2}] [expr {$y1 - 0.2}] [expr {$x + $m3_w/2}] [expr {$y2 + 0.2}]
     }
 }
-proc m2_free {net y x1 x2} {
+proc m2_clash {net y x1 x2} {
     global m2_lines
     lassign [lsort -real [list $x1 $x2]] x1 x2
     foreach l $m2_lines {
         lassign $l n ly lx1 lx2
-        if {$n ne $net && abs($ly - $y) < 0.54 && $lx1 < $x2 + 0.6 && $lx2 > $x1 - 0.6} { return 0 }
+        if {$n ne $net && abs($ly - $y) < 0.54 && $lx1 < $x2 + 0.6 && $lx2 > $x1 - 0.6} { return $l }
     }
-    return 1
+    return ""
 }
+proc m2_free {net y x1 x2} { return [expr {[m2_clash $net $y $x1 $x2] eq ""}] }
 proc m2_line {net y x1 x2} {
     global m2_lines trk_w
-    if {![m2_free $net $y $x1 $x2]} { error "metal2 of $net at y=$y x=$x1..$x2 clashes" }
+    set other [m2_clash $net $y $x1 $x2]
+    if {$other ne ""} { error "metal2 of $net at y=$y x=$x1..$x2 clashes with $other" }
     lassign [lsort -real [list $x1 $x2]] x1 x2
     lappend m2_lines [list $net $y $x1 $x2]
     rect m2 [expr {$x1 - 0.2}] [expr {$y - $trk_w/2}] [expr {$x2 + 0.2}] [expr {$y + $trk_w/2}]
@@ -802,9 +804,11 @@ foreach i [array names sw] {
 set dest(outp) [expr {$ymc + 1.2}]
 set dest(outn) $ymc
 set dest(ct) $ct_y(0)
-set ybc(vss) [lindex $gmpin(vss) 1]
+# vss leaves pga_gm's bottom ring under the output rows; a short pga_gm drops it
+# on metal2 first, and the channel below follows it down
+set ybc(vss) [expr {min([lindex $gmpin(vss) 1], $ymc - $hh - 0.60)}]
 # rsi runs between outp and outn, which swing in opposite phase
-set ybc(outp) [expr {$gm_y1 - 0.60}]
+set ybc(outp) [expr {$gm_y1 - ([lindex $gmpin(vss) 1] - $ybc(vss)) - 0.60}]
 set ybc(rsi) [expr {$ybc(outp) - 0.80}]
 set ybc(outn) [expr {$ybc(rsi) - 0.80}]
 set dest(rsi) $ybc(rsi)
@@ -1195,10 +1199,12 @@ set port_at(vdd) [list $x_vdd $cell_bot m3]
 # and the inverters' nMOS ring
 lassign $gmpin(vss) xs ys
 lassign [dict get $m14 ring] rl rb rr rt
-set x [find_slot vss [expr {($rl + $rr) / 2.0}] $ys $cell_bot $rl $rr]
+set y $ybc(vss)
+set x [find_slot vss [expr {($rl + $rr) / 2.0}] $y $cell_bot $rl $rr]
 via_stack [expr {$xs + 1.0}] $ys m1 m2
-m2_line vss $ys [expr {$xs + 1.0}] $x
-via_stack $x $ys m2 m3
+if {$y < $ys} { rect m2 [expr {$xs + 0.8}] $y [expr {$xs + 1.2}] $ys }
+m2_line vss $y [expr {$xs + 1.0}] $x
+via_stack $x $y m2 m3
 via_stack $x $rb m1 m3
 m3_line vss $x $rb $cell_bot
 set port_at(vss) [list $x $cell_bot m3]

@@ -179,7 +179,7 @@ def test_gain_table_round_trip(tmp_path):
 def test_committed_gain_table_reads():
     table = read_gain_table(ROOT / "doc" / "pga_gain_table.csv")
     assert sorted(table) == sorted(CODES)
-    assert "Schematic level" in (ROOT / "doc" / "pga_gain_table.csv").read_text()
+    assert "Extracted level" in (ROOT / "doc" / "pga_gain_table.csv").read_text()
 
 
 @pytest.mark.parametrize("text,words", [

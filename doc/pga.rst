@@ -1,0 +1,135 @@
+The whole PGA
+=============
+
+pga is the top cell of the block. It holds pga_core (instance CORE, schematic XCORE) and pga_bias (instance BIAS, schematic XBIAS), joined by vbp, vbi, vfb and ct, inside two supply rings. Each cell is described in its own note (doc/pga_core.rst, doc/pga_bias.rst, doc/pga_gm.rst). This note gives the floorplan, the area and every row of the specification at its worst corner, on the schematic and after extraction.
+
+Floorplan
+---------
+
+layout/pga.tcl places pga_core as drawn and pga_bias under it with the left edges aligned. It reads both cells' GDS and finds every port by its label.
+
+.. image:: pga_layout.png
+
+The picture is written by ``make pictures`` from build/gds/pga.gds.
+
+- The channel between the two cells holds one metal2 track for each joining net and each output, and three vss tracks. Each net drops from pga_core's bottom edge on metal3 to its track and rises from its track to pga_bias's top edge. The generator takes the first order of the tracks in which no drop of one net meets a rise of another. vfb and ct are high-impedance lines into the signal path, so each has a vss track on either side (order from the top: outp, outn, vdd, vbp, vbi, vss, vfb, vss, ct, vss).
+- vbi leaves pga_core at its top edge, because the gate-bias strings sit there. It runs over the top of pga_core on metal2, down the right-hand side on metal3 and into the channel.
+- The supply rings are metal4, vdd inside and vss outside, each 2 um wide. Every vdd and vss track of the channel reaches both sides of its ring.
+- inp, inn, b3 to b0 and rs leave through the top edge on metal3, under the rings. outp, outn (metal2) and vcm_ref (metal3) leave through the right-hand edge. vdd and vss are labelled on the top side of their rings.
+- The nets that the noise bench probes (gp and gn of pga_core, and vbi) are labelled in the top cell as well, because signoff keeps only the top cell's names when a planted fault rebuilds the layout.
+
+The LEF abstract lef/pga.lef is written from the GDS by layout/lef.tcl (Magic's ``lef write -hide``), with the direction and use of every port. signoff's lef check holds it to the layout, and its [[rebuilt]] check holds the committed file to the one just built.
+
+Area
+----
+
+.. list-table:: Area from signoff (CELL.area_um2)
+   :header-rows: 1
+
+   * - cell
+     - size (um)
+     - area (um2)
+   * - pga_gm
+     - in pga_core
+     - 1,825
+   * - pga_core
+     - about 103 x 127
+     - 13,129
+   * - pga_bias
+     - 96.7 x 74.0
+     - 7,158
+   * - pga
+     - 119.6 x 227.8
+     - 27,239
+
+The whole PGA misses the stretch goal of 20,000 um2 by 36 %. The two blocks alone take 20,287 um2. The rest is the channel (11.4 um high), the vbi line beside pga_core and the two rings with their clearances. The right-hand part of the channel level and of pga_bias is partly empty, because pga_bias is narrower than pga_core. This is listed as stretch:area.
+
+Rows of the specification
+-------------------------
+
+Every row is judged at the 21 corners (mc_yield, cmrr and psrr on 40 mismatch samples at tt, 1.08 V). The extracted netlist is signoff's extraction of the whole pga with wiring capacitance (parasitics = "c"). The schematic figures are from ``signoff run signoff/pga.toml`` on the working tree of commit e5dbdee, the last run before the layout of pga existed, when every row was judged on the schematic. The extracted figures are from the sign-off run named in the table's caption.
+
+.. list-table:: Worst value of every row, schematic and extracted
+   :header-rows: 1
+
+   * - row
+     - limit
+     - schematic
+     - extracted
+   * - gain_max
+     - at least 18 dB
+     - 19.67 dB (fs_hot_low)
+     - 19.34 dB (fs_hot_low)
+   * - gain_min
+     - at most 4 dB
+     - 3.21 dB (sf_cold_low)
+     - 3.00 dB (sf_cold_low)
+   * - monotonic
+     - 1
+     - 1 at every corner
+     - 1 at every corner
+   * - bandwidth
+     - at least 4 MHz
+     - 5.15 MHz (sf_hot_nom)
+     - 4.64 MHz (sf_hot_nom)
+   * - noise
+     - at most 40 nV/rtHz
+     - 30.74 nV/rtHz (ff_hot_low)
+     - 31.17 nV/rtHz (ff_hot_low)
+   * - supply_current
+     - at most 150 uA
+     - 121.80 uA (fs_hot_nom)
+     - 121.74 uA (fs_hot_nom)
+   * - cmfb_phase_margin
+     - at least 45 deg
+     - 80.50 deg (sf_hot_nom)
+     - 79.21 deg (sf_hot_nom)
+   * - mc_yield
+     - at least 0.95
+     - 40 of 40
+     - 40 of 40
+   * - output_cm
+     - at most 50 mV
+     - 22.15 mV (fs_hot_low)
+     - 22.84 mV (fs_hot_low)
+   * - output_thd
+     - at most 1 %
+     - 0.67 % (ss_cold_low)
+     - 0.79 % (ss_cold_low)
+   * - startup
+     - 1
+     - 42 of 42 settle
+     - 42 of 42 settle
+   * - vcm_ref
+     - at most 20 mV
+     - 10.10 mV (ff_cold_nom)
+     - 10.04 mV (ff_cold_nom)
+
+The schematic mc_yield was judged against the schematic gain table, the extracted one against the gain table of the extracted pga (doc/pga_gain_table.csv, ``make gains``).
+
+Extraction costs code 7 about 0.33 dB and the bandwidth about 10 % at every corner, close to what the first pass predicts with its wiring terms (doc/pga_core.rst, section First-pass terms). THD rises by 0.12 % at its worst corner, where the output stages have the least headroom.
+
+The sign-off extraction leaves out wire resistance. An rc extraction of the whole pga gives about 47,000 lines of netlist, and the amp bench then took about 13 minutes a corner (ngspice falls back to gmin stepping at every operating point), which the CI budget cannot hold at 21 corners. The extraction study of pga_core alone measures what the resistance adds: at tt, code 7 loses 0.17 dB more at 2 MHz and the bandwidth 2 % more (4.63 against 4.54 MHz), and at ss, 85 C, 1.08 V the same. On the worst extracted figures that leaves gain_max near 19.2 dB and the bandwidth near 4.55 MHz, both still met. This is listed as misses:pga_rc.
+
+Planted faults
+--------------
+
+.. list-table:: Faults of the sign-off run
+   :header-rows: 1
+
+   * - fault
+     - patch
+     - must fail
+   * - swapped_tables
+     - tests/faults/swapped_tables.patch
+     - opcheck
+   * - gain_resistor_open
+     - tests/faults/gain_resistor_open.patch
+     - lvs
+   * - gain_resistor_open_mc
+     - the same patch, pga_core and pga rebuilt
+     - spec:mc_yield
+
+gain_resistor_open_mc opens one unit of pair 0 in the layout. The mc bench on the rebuilt, extracted pga then finds code 6 near the gain of code 7 in every sample, more than 1 dB from the committed gain table, so the yield falls to 0.
+
+tests/faults/input_pair_quarter.patch cuts M1 and its replica MN4 to a quarter of their width. It has no entry in the sign-off run. The layout generators draw 5 um fingers and cannot draw the 1.25 um fingers of the patch (the rebuilt layout fails lvs, and its extraction sits with the bias at zero current, so spec:noise would fail for the wrong reason). On the schematic (``signoff sim signoff/pga.toml noise --schematic`` on a patched copy) the worst noise is 33.17 nV/rtHz at ss_hot_low against 30.74 nV/rtHz without the fault, under the 40 nV/rtHz row. As pinsize architecture expects, the noise row does not catch a quarter-width input pair. This is listed as pga_fault:input_pair_quarter.
