@@ -1,7 +1,7 @@
 CI step times
 =============
 
-.ci/run prints a line at the start of each step with the time of the step before it. The figures below are from one run of .ci/run on a clean clone of commit 13b8a96, with a copy of the shared folder beside it, an empty HOME and CI=true, pinned to two cores (``taskset -c 0,1``) while helpers ran layout and extraction work on three of the other cores.
+.ci/run prints a line at the start of each step with the time of the step before it. The figures below are from one run of .ci/run on a clean clone of commit 6f63484, with a copy of the shared folder beside it, an empty HOME and CI=true, pinned to two cores with ``taskset -c 0,1``. It is the first run in which every cell has a layout and every row is judged on the extracted pga.
 
 .. list-table::
    :header-rows: 1
@@ -9,17 +9,17 @@ CI step times
    * - step
      - seconds
    * - install (apt-get, pip)
-     - 10
-   * - make test (515 tests; the rest is the 60 gm/ID tables in 20 ngspice processes)
-     - 572
-   * - make (first pass of pga, ``pinsize refine``, pga_bias from the refined sizing, views, opcheck of the whole pga at 21 corners, the layouts of pga_gm and pga_core, guard rings, the centroid check, typical gain table)
-     - 729
-   * - signoff run signoff/pga.toml (drc, lvs and pex of pga_gm and pga_core, rebuilt, every binding row on the schematic at all 21 corners with both ramps and 40 mismatch samples in 352 s, the swapped_tables and gain_resistor_open faults in 106 s)
-     - 458
+     - 9
+   * - make test (539 tests and the 60 gm/ID tables)
+     - 517
+   * - make (first pass, ``pinsize refine``, pga_bias, views, opcheck at 21 corners, the layouts of pga_gm, pga_core, pga_bias and pga, the LEF, guard rings, the centroid check, the extraction of pga and the typical gain table)
+     - 717
+   * - signoff run signoff/pga.toml (drc, lvs and pex of four cells, lef, rebuilt, every row on the extracted pga at all 21 corners with both ramps and 40 mismatch samples in 1118 s, three faults in 422 s)
+     - 1541
    * - total
-     - 1769
+     - 2784
 
-The run ended with SIGNOFF OPEN and exit 0. The same two-core run of commit d4175e7, whose array generator routes the jumpers by a search (about 10 s against 2 s), took 1724 s: install 11, make test 557, make 699 and signoff run 457 s (spec 344 s, faults 112 s), with another clean-clone run on six other cores. A clean-clone run of commit f7893a0 on six cores took 980 s. Against the run of commit ef8be71 (1342 s), the sign-off run grew by 368 s, because the schematic of the whole pga is now held to every row in every run, and make by the layout of pga_core. The clean-clone run of commit 4ac1991 on two cores took 1580 s (install 9, make test 474, make 661, signoff run 436); it failed rebuilt, because the datasheets had changed after the sizings in design/ were written, which 13b8a96 mends. After the layout of the whole pga lands, the benches run on the extracted netlist, and the times must be measured again.
+The run ended with SIGNOFF PASS and exit 0 (signoff/pending still holds project rows, none of which names a failing check). The extracted netlist makes the spec step about three times as long as on the schematic (352 s at commit 13b8a96). The earlier two-core run of commit 13b8a96, on the schematic, took 1769 s.
 
 Sign-off benches on two cores
 -----------------------------

@@ -62,14 +62,14 @@ First review
      - Cutting M1 to a quarter width raises noise only to about 31 nV/rtHz at tt and 35 at 85 C, under the 40 nV/rtHz limit, so the planted fault cannot fail the noise row.
      - medium
      - None to the design. The fault stays as specified and is carried as a listed miss with its figure unless the built design shows otherwise.
-     - Not yet. The noise bench exists (30.33 nV/rtHz worst on the schematic); the fault entry does not. The per-device noise of the first-pass schematic at tt puts M1 at 37 % of the noise power, not under a quarter (doc/pga_benches.rst).
+     - Confirmed on the schematic. With the patch (tests/faults/input_pair_quarter.patch) the worst noise is 33.17 nV/rtHz at ss_hot_low, against 30.74 without it. The generators cannot draw the patch's 1.25 um fingers, so it has no fault entry (doc/pga.rst).
      - pga_fault:input_pair_quarter
    * - 9
      - One opened unit of the b0 pair makes code 6 equal code 7 and fails no gain row.
      - medium
      - The mc bench takes its typical gains from the committed table, and the fault has an lvs entry and a spec:mc_yield entry.
-     - Not yet. The mc bench compares every code with its own committed typical gain, and a test shows code 6 landing on code 7's gain failing it by 2.5 dB (tests/test_figures.py). pga_core's layout and the fault entry do not exist.
-     - pga_fault:gain_resistor_open
+     - Done. The lvs entry (gain_resistor_open) and the spec:mc_yield entry (gain_resistor_open_mc, whole pga rebuilt) both fail as planted, and the typical gains come from the extracted pga (doc/pga_gain_table.csv).
+     - none
    * - 10
      - CI ran sign-off twice and the datasheet runs, past 60 minutes on two cores.
      - medium

@@ -47,7 +47,7 @@ The whole PGA misses the stretch goal of 20,000 um2 by 36 %. The two blocks alon
 Rows of the specification
 -------------------------
 
-Every row is judged at the 21 corners (mc_yield, cmrr and psrr on 40 mismatch samples at tt, 1.08 V). The extracted netlist is signoff's extraction of the whole pga with wiring capacitance (parasitics = "c"). The schematic figures are from ``signoff run signoff/pga.toml`` on the working tree of commit e5dbdee, the last run before the layout of pga existed, when every row was judged on the schematic. The extracted figures are from the sign-off run named in the table's caption.
+Every row is judged at the 21 corners (mc_yield, cmrr and psrr on 40 mismatch samples at tt, 1.08 V). The extracted netlist is signoff's extraction of the whole pga with wiring capacitance (parasitics = "c"). The schematic figures are from ``signoff run signoff/pga.toml`` on the working tree of commit e5dbdee, the last run before the layout of pga existed, when every row was judged on the schematic. The extracted figures are from the sign-off run of the two-core clean-clone .ci/run of commit 6f63484 (SIGNOFF PASS, doc/ci_times.rst); a run of the same tree on eight cores gave the same figures.
 
 .. list-table:: Worst value of every row, schematic and extracted
    :header-rows: 1

@@ -119,7 +119,7 @@ tests/test_noise_bench.py checks the stand-ins at tt, 27 C, 1.2 V:
 - the per-device summary still adds up to irn_nv within 3 %, with the stand-ins set as the bench sets them;
 - stand-ins moved to a missing net fail the run.
 
-On the extracted netlist the stand-ins must reach the same three nets. signoff reaches an inner net by its schematic name (``xdut.xcore.gp``), and under a layout fault only where the top cell labels it, so pga's layout labels vbi and pga_core's layout labels gp and gn on metal. The first run on the extracted pga must show the strings at their 800 kOhm. A net that the extracted netlist does not have becomes a new floating node, the string reads far outside its range and the run fails, so the figure cannot read low without notice.
+On the extracted netlist the stand-ins must reach the same three nets. signoff reaches an inner net by its schematic name (``xdut.xcore.gp``), and under a layout fault only where the top cell labels it, so pga's layout labels vbi and pga_core's layout labels gp and gn on metal. On the extracted pga the strings read 800.7 kOhm at tt, the same as on the schematic, and under a planted layout fault they still read through the top cell's labels (xcore_gp, xcore_gn and vbi). A net that the extracted netlist does not have becomes a new floating node, the string reads far outside its range and the run fails, so the figure cannot read low without notice.
 
 loop
 ----

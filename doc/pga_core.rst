@@ -188,7 +188,7 @@ Each load bit drives one inverter (pfet_01v8 of 2 / 0.15 um over nfet_01v8 of 1 
 Layout
 ------
 
-layout/pga_core.tcl draws the cell in Magic from build/pga_core/params.tcl and places pga_gm as an instance of its own generated cell (read from build/gds/pga_gm.gds). The drawing procedures that both generators use are in layout/draw.tcl. The cell is about 103 x 127 um (13,129 um2, pga_core.area_um2 of ``signoff run signoff/pga.toml`` on the working tree of the commit that brought the wiring terms into the first pass). The checks and figures of this section come from that run, except where another is named. With the hand-tuned sizing of commit 8ed1a5e the cell was 100.44 x 127.33 um (12,789 um2).
+layout/pga_core.tcl draws the cell in Magic from build/pga_core/params.tcl and places pga_gm as an instance of its own generated cell (read from build/gds/pga_gm.gds). The drawing procedures that both generators use are in layout/draw.tcl. The cell is about 103 x 127 um (13,129 um2, pga_core.area_um2 of ``signoff run signoff/pga.toml`` on the working tree of commit e5dbdee, which brought the wiring terms into the first pass; the clean-clone .ci/run of 6f63484 gave the same area). The checks and figures of this section come from that run, except where another is named. With the hand-tuned sizing of commit 8ed1a5e the cell was 100.44 x 127.33 um (12,789 um2).
 
 .. image:: pga_core_layout.png
 
