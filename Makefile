@@ -113,14 +113,13 @@ check-centroid: build/gds/pga_core.gds
 	$(KLAYOUT_PYTHON) layout/check_centroid.py build/gds/pga_core.gds
 
 # TYPICAL GAINS
-# The mc bench's reference: a nominal amp run at tt, 27 C, 1.08 V on the extracted pga
+# The mc bench's reference: a nominal amp run at tt, 27 C, 1.08 V on the pga that signoff sim extracts
 GAIN_RUN := build/signoff/pga.sim.amp/spec/amp/tt_vdd_1.08/run.log
 
 gains: build/pga/gain_table.csv
 
 build/pga/gain_table.csv: $(PGA_VIEWS) $(BIAS_VIEWS) build/gds/pga.gds benches/amp/amp.sp pinsize/figures.py
 	mkdir -p build/pga
-	signoff extract signoff/pga.toml pga > build/pga/gain_extract.txt
 	signoff sim signoff/pga.toml amp --corner tt --at vdd=1.08 > build/pga/gain_run.txt
 	$(PINSIZE) gains --log $(GAIN_RUN) --out $@
 

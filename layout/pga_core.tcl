@@ -804,11 +804,9 @@ foreach i [array names sw] {
 set dest(outp) [expr {$ymc + 1.2}]
 set dest(outn) $ymc
 set dest(ct) $ct_y(0)
-# vss leaves pga_gm's bottom ring under the output rows; a short pga_gm drops it
-# on metal2 first, and the channel below follows it down
-set ybc(vss) [expr {min([lindex $gmpin(vss) 1], $ymc - $hh - 0.60)}]
+set ybc(vss) [lindex $gmpin(vss) 1]
 # rsi runs between outp and outn, which swing in opposite phase
-set ybc(outp) [expr {$gm_y1 - ([lindex $gmpin(vss) 1] - $ybc(vss)) - 0.60}]
+set ybc(outp) [expr {$gm_y1 - 0.60}]
 set ybc(rsi) [expr {$ybc(outp) - 0.80}]
 set ybc(outn) [expr {$ybc(rsi) - 0.80}]
 set dest(rsi) $ybc(rsi)
@@ -1199,12 +1197,10 @@ set port_at(vdd) [list $x_vdd $cell_bot m3]
 # and the inverters' nMOS ring
 lassign $gmpin(vss) xs ys
 lassign [dict get $m14 ring] rl rb rr rt
-set y $ybc(vss)
-set x [find_slot vss [expr {($rl + $rr) / 2.0}] $y $cell_bot $rl $rr]
+set x [find_slot vss [expr {($rl + $rr) / 2.0}] $ys $cell_bot $rl $rr]
 via_stack [expr {$xs + 1.0}] $ys m1 m2
-if {$y < $ys} { rect m2 [expr {$xs + 0.8}] $y [expr {$xs + 1.2}] $ys }
-m2_line vss $y [expr {$xs + 1.0}] $x
-via_stack $x $y m2 m3
+m2_line vss $ys [expr {$xs + 1.0}] $x
+via_stack $x $ys m2 m3
 via_stack $x $rb m1 m3
 m3_line vss $x $rb $cell_bot
 set port_at(vss) [list $x $cell_bot m3]
