@@ -62,7 +62,7 @@ First review
      - Cutting M1 to a quarter width raises noise only to about 31 nV/rtHz at tt and 35 at 85 C, under the 40 nV/rtHz limit, so the planted fault cannot fail the noise row.
      - medium
      - None to the design. The fault stays as specified and is carried as a listed miss with its figure unless the built design shows otherwise.
-     - Confirmed on the schematic. With the patch (tests/faults/input_pair_quarter.patch) the worst noise is 33.17 nV/rtHz at ss_hot_low, against 30.74 without it. The generators cannot draw the patch's 1.25 um fingers, so it has no fault entry (doc/pga.rst).
+     - Confirmed on the schematic. With the patch (tests/faults/input_pair_quarter.patch) the worst noise is 33.17 nV/rtHz at ss_hot_low, against 30.74 without it (both runs are named in doc/pga.rst). The generators cannot draw the patch's 1.25 um fingers, so it has no fault entry (doc/pga.rst).
      - pga_fault:input_pair_quarter
    * - 9
      - One opened unit of the b0 pair makes code 6 equal code 7 and fails no gain row.

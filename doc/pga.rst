@@ -23,7 +23,7 @@ The LEF abstract lef/pga.lef is written from the GDS by layout/lef.tcl (Magic's 
 Area
 ----
 
-.. list-table:: Area from signoff (CELL.area_um2)
+.. list-table:: Area from signoff (CELL.area_um2 of the sign-off run in the two-core clean-clone .ci/run of commit 6f63484)
    :header-rows: 1
 
    * - cell
@@ -107,9 +107,9 @@ Every row is judged at the 21 corners (mc_yield, cmrr and psrr on 40 mismatch sa
 
 The schematic mc_yield was judged against the schematic gain table, the extracted one against the gain table of the extracted pga (doc/pga_gain_table.csv, ``make gains``).
 
-Extraction costs code 7 about 0.33 dB and the bandwidth about 10 % at every corner, close to what the first pass predicts with its wiring terms (doc/pga_core.rst, section First-pass terms). THD rises by 0.12 % at its worst corner, where the output stages have the least headroom.
+At their worst corners (fs_hot_low and sf_hot_nom) extraction costs code 7 0.33 dB and the bandwidth 10 %. The first pass counts 0.47 dB at tt for code 7, with the wire resistance that sign-off leaves out (below, and doc/pga_core.rst, section First-pass terms). THD rises by 0.12 % at its worst corner, where the output stages have the least headroom.
 
-The sign-off extraction leaves out wire resistance. An rc extraction of the whole pga gives about 47,000 lines of netlist, and the amp bench then took about 13 minutes a corner (ngspice falls back to gmin stepping at every operating point), which the CI budget cannot hold at 21 corners. The extraction study of pga_core alone measures what the resistance adds: at tt, code 7 loses 0.17 dB more at 2 MHz and the bandwidth 2 % more (4.63 against 4.54 MHz), and at ss, 85 C, 1.08 V the same. On the worst extracted figures that leaves gain_max near 19.2 dB and the bandwidth near 4.55 MHz, both still met. This is listed as misses:pga_rc.
+The sign-off extraction leaves out wire resistance. An rc extraction of the whole pga gives about 47,000 lines of netlist. In a trial sign-off run with parasitics = "rc" on the working tree before commit 6f63484 (stopped by hand), the amp bench took about 13 minutes a corner, because ngspice falls back to gmin stepping at every operating point. The CI budget cannot hold that at 21 corners. The extraction study of pga_core alone (``make core-extract`` on the build of commit e5dbdee, doc/pga_core.rst) measures what the resistance adds: at tt, code 7 loses 0.17 dB more at 2 MHz and the bandwidth 2 % more (4.63 against 4.54 MHz), and at ss, 85 C, 1.08 V the same. On the worst extracted figures that leaves gain_max near 19.2 dB and the bandwidth near 4.55 MHz, both still met. This is listed as misses:pga_rc.
 
 Planted faults
 --------------
@@ -132,4 +132,4 @@ Planted faults
 
 gain_resistor_open_mc opens one unit of pair 0 in the layout. The mc bench on the rebuilt, extracted pga then finds code 6 near the gain of code 7 in every sample, more than 1 dB from the committed gain table, so the yield falls to 0.
 
-tests/faults/input_pair_quarter.patch cuts M1 and its replica MN4 to a quarter of their width. It has no entry in the sign-off run. The layout generators draw 5 um fingers and cannot draw the 1.25 um fingers of the patch (the rebuilt layout fails lvs, and its extraction sits with the bias at zero current, so spec:noise would fail for the wrong reason). On the schematic (``signoff sim signoff/pga.toml noise --schematic`` on a patched copy) the worst noise is 33.17 nV/rtHz at ss_hot_low against 30.74 nV/rtHz without the fault, under the 40 nV/rtHz row. As pinsize architecture expects, the noise row does not catch a quarter-width input pair. This is listed as pga_fault:input_pair_quarter.
+tests/faults/input_pair_quarter.patch cuts M1 and its replica MN4 to a quarter of their width. It has no entry in the sign-off run. The layout generators draw 5 um fingers and cannot draw the 1.25 um fingers of the patch (the rebuilt layout fails lvs, and its extraction sits with the bias at zero current, so spec:noise would fail for the wrong reason). On the schematic (``signoff sim signoff/pga.toml noise --schematic`` on a patched copy of the tree of commit 6f63484) the worst noise is 33.17 nV/rtHz at ss_hot_low, against 30.74 nV/rtHz without the fault in the schematic run named above, under the 40 nV/rtHz row. As pinsize architecture expects, the noise row does not catch a quarter-width input pair. This is listed as pga_fault:input_pair_quarter.

@@ -90,7 +90,7 @@ Run
 
 Trial 15 held every row and rule in ngspice, so no second finalist ran. Its least margin is the yield term, 39 of 40 samples (0.0263). Sample 18 leaves the common-mode window (58.6 mV). Its next margins are gain_max (0.061, 19.09 dB at fs, 85 C, 1.08 V) and output_thd (0.31, 0.69 % at ss, 0 C, 1.08 V).
 
-With the wiring terms in the first pass (doc/pga_core.rst, section First-pass terms), ``make size WORKERS=8`` took 3 min 49 s. Trial 0, the first pass itself, led the model's ranking (0.0668, gain_max at fs, 85 C, 1.08 V), ahead of trials 22 (0.0656, bandwidth) and 13 (0.0642, gain_max). It held every row and rule in ngspice as the first finalist, with 40 of 40 samples, and its least margin there is the yield term's 0.0526 (design/pga/sizing.toml). The refined sizing is therefore the first pass's.
+With the wiring terms in the first pass (doc/pga_core.rst, section First-pass terms), ``make size WORKERS=8`` on the working tree of commit e5dbdee took 3 min 49 s. Trial 0, the first pass itself, led the model's ranking (0.0668, gain_max at fs, 85 C, 1.08 V), ahead of trials 22 (0.0656, bandwidth) and 13 (0.0642, gain_max). It held every row and rule in ngspice as the first finalist, with 40 of 40 samples, and its least margin there is the yield term's 0.0526 (design/pga/sizing.toml). The refined sizing is therefore the first pass's.
 
 The yield term against the mc bench
 -----------------------------------
