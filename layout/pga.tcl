@@ -9,9 +9,9 @@ source layout/draw.tcl
 # Layout choices
 set pitch      1.00   ;# metal2 tracks of the channels
 set chan_clear 1.20   ;# a cell edge to the first or last track of a channel
-set ring_w     2.00   ;# each supply ring, metal4
-set ring_gap   1.00   ;# between the two rings
-set ring_clear 2.00   ;# a cell or a channel line to the inner ring
+set supply_w     2.00   ;# each supply ring, metal4
+set supply_gap   1.00   ;# between the two rings
+set supply_clear 2.00   ;# a cell or a channel line to the inner ring
 set side_x     2.00   ;# the right-hand metal3 line of vbi, beyond pga_core's edge
 # nets of the channel between pga_core and pga_bias
 set channel_nets {outp outn vdd vbp vbi vfb ct}
@@ -156,29 +156,29 @@ set by1 [expr {$by1 + $dy}]; set by2 [expr {$by2 + $dy}]
 # inner ring (vdd) and outer ring (vss) round both cells and the side line of vbi
 set x_side [expr {max($cx2, $bx2) + $side_x}]
 set top_chan [expr {$cy2 + $chan_clear}]
-set in_l [expr {min($cx1, $bx1) - $ring_clear}]
-set in_r [expr {$x_side + $ring_clear}]
-set in_b [expr {min($cy1, $by1) - $ring_clear}]
-set in_t [expr {$top_chan + $ring_clear}]
+set in_l [expr {min($cx1, $bx1) - $supply_clear}]
+set in_r [expr {$x_side + $supply_clear}]
+set in_b [expr {min($cy1, $by1) - $supply_clear}]
+set in_t [expr {$top_chan + $supply_clear}]
 set ring(vdd) [list $in_l $in_b $in_r $in_t]
-set o [expr {$ring_w + $ring_gap}]
+set o [expr {$supply_w + $supply_gap}]
 set ring(vss) [list [expr {$in_l - $o}] [expr {$in_b - $o}] [expr {$in_r + $o}] [expr {$in_t + $o}]]
 foreach net {vdd vss} {
     lassign $ring($net) l b r t
-    rect m4 [expr {$l - $ring_w}] [expr {$b - $ring_w}] $r $b
-    rect m4 [expr {$l - $ring_w}] $t $r [expr {$t + $ring_w}]
-    rect m4 [expr {$l - $ring_w}] $b $l $t
-    rect m4 $r [expr {$b - $ring_w}] [expr {$r + $ring_w}] [expr {$t + $ring_w}]
+    rect m4 [expr {$l - $supply_w}] [expr {$b - $supply_w}] $r $b
+    rect m4 [expr {$l - $supply_w}] $t $r [expr {$t + $supply_w}]
+    rect m4 [expr {$l - $supply_w}] $b $l $t
+    rect m4 $r [expr {$b - $supply_w}] [expr {$r + $supply_w}] [expr {$t + $supply_w}]
     # the middle of each ring's left and right sides
-    set rmid($net,l) [expr {$l - $ring_w / 2.0}]
-    set rmid($net,r) [expr {$r + $ring_w / 2.0}]
-    set rmid($net,t) [expr {$t + $ring_w / 2.0}]
+    set rmid($net,l) [expr {$l - $supply_w / 2.0}]
+    set rmid($net,r) [expr {$r + $supply_w / 2.0}]
+    set rmid($net,t) [expr {$t + $supply_w / 2.0}]
 }
 lassign $ring(vss) l b r t
-set edge_l [expr {$l - $ring_w}]
-set edge_r [expr {$r + $ring_w}]
-set edge_b [expr {$b - $ring_w}]
-set edge_t [expr {$t + $ring_w}]
+set edge_l [expr {$l - $supply_w}]
+set edge_r [expr {$r + $supply_w}]
+set edge_b [expr {$b - $supply_w}]
+set edge_t [expr {$t + $supply_w}]
 
 # CHANNEL
 # each joining net down from pga_core on metal3 to its track, along the track on
