@@ -15,7 +15,7 @@ LAYOUT_CELLS := pga_gm pga_core pga_bias
 TOP_CELL := pga
 PINSIZE := $(PYTHON) -m pinsize.cli
 
-.PHONY: all setup size sizing views tables opcheck oprun layout lef check-rings check-centroid gains gain-table pictures gm-study core-extract test signoff cace clean
+.PHONY: all setup size sizing views tables opcheck oprun layout lef check-rings check-centroid gains gain-table mc-corners pictures gm-study core-extract test signoff cace clean
 
 all: setup tables size views opcheck layout build/lef/pga.lef check-rings check-centroid gains
 
@@ -113,15 +113,33 @@ check-centroid: build/gds/pga_core.gds
 	$(KLAYOUT_PYTHON) layout/check_centroid.py build/gds/pga_core.gds
 
 # TYPICAL GAINS
-# The mc bench's reference: a nominal amp run at tt, 27 C, 1.08 V on the pga that signoff sim extracts
-GAIN_RUN := build/signoff/pga.sim.amp/spec/amp/tt_vdd_1.08/run.log
+# The mc bench's reference: nominal amp runs at tt and at every 1.08 V corner, 1.08 V, on the pga that
+# signoff sim extracts; the mc row judges each corner's samples against that corner's gains
+GAIN_VDD := 1.08
+GAIN_CORNERS := tt tt_cold_low tt_hot_low ss_cold_low ss_hot_low ff_cold_low ff_hot_low sf_cold_low sf_hot_low \
+	fs_cold_low fs_hot_low
+comma := ,
+empty :=
+space := $(empty) $(empty)
 
 gains: build/pga/gain_table.csv
 
 build/pga/gain_table.csv: $(PGA_VIEWS) $(BIAS_VIEWS) build/gds/pga.gds benches/amp/amp.sp pinsize/figures.py
 	mkdir -p build/pga
-	signoff sim signoff/pga.toml amp --corner tt --at vdd=1.08 > build/pga/gain_run.txt
-	$(PINSIZE) gains --log $(GAIN_RUN) --out $@
+	signoff sim signoff/pga.toml amp --corner $(subst $(space),$(comma),$(GAIN_CORNERS)) --at vdd=$(GAIN_VDD) \
+		> build/pga/gain_run.txt
+	$(PINSIZE) gains --vdd $(GAIN_VDD) --out $@ \
+		$(foreach c,$(GAIN_CORNERS),--run $(c)=build/signoff/pga.sim.amp/spec/amp/$(c)_vdd_$(GAIN_VDD)/run.log)
+
+# The Monte Carlo row at every 1.08 V corner and each corner's passing samples (a study, outside make and CI)
+MC_CORNERS := tt_cold_low tt_hot_low ss_cold_low ss_hot_low ff_cold_low ff_hot_low sf_cold_low sf_hot_low \
+	fs_cold_low fs_hot_low
+
+mc-corners: gains
+	signoff sim signoff/pga_mc_corners.toml mc --out build/signoff/pga_mc_corners > build/pga/mc_corners_run.txt
+	$(PYTHON) -m pinsize.mc_corners build/signoff/pga_mc_corners/spec/values.csv --row mc_yield_corners --samples 40 \
+		$(foreach c,$(MC_CORNERS),--corner $(c)) > build/pga/mc_corners.txt; \
+		status=$$?; cat build/pga/mc_corners.txt; exit $$status
 
 # Copies a new gain table into doc/ for committing
 gain-table: gains

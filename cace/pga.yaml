@@ -327,12 +327,14 @@ parameters:
 
   mc:
     display: Monte Carlo yield
-    description: Mismatch Monte Carlo at 1.08 V on typical models, 40 samples, for the yield, CMRR and PSRR (template benches/tb_mc.sch, sign-off bench benches/mc)
+    description: Mismatch Monte Carlo at 1.08 V, 40 samples, for the yield at tt and at ss and fs at 85 C, and for CMRR and PSRR at tt (template benches/tb_mc.sch, sign-off bench benches/mc)
     spec:
       mc_yield:
         display: Yield
-        description: share of samples with every code within 1 dB of its typical gain and output common mode within 50 mV of VDD/2
+        description: share of samples with every code within 1 dB of its typical gain at the same corner and output common mode within 50 mV of VDD/2
         figure: mc.pass
+        # judged at tt, 27 C, and at ss and fs, 85 C, all at 1.08 V; CACE runs tt only
+        corners: [tt, ss_hot_low, fs_hot_low]
         minimum:
           value: 0.95
           calculation: average
@@ -360,7 +362,7 @@ parameters:
         format: ascii
         suffix: .data
         variables: [mc_yield, cmrr, psrr]
-    # the specification gives the Monte Carlo row at 1.08 V on typical models
+    # CACE runs the template at tt, 27 C, 1.08 V
     conditions:
       corner:
         typical: tt

@@ -47,7 +47,7 @@ The whole PGA misses the stretch goal of 20,000 um2 by 36 %. The two blocks alon
 Rows of the specification
 -------------------------
 
-Every row is judged at the 21 corners (mc_yield, cmrr and psrr on 40 mismatch samples at tt, 1.08 V). The extracted netlist is signoff's extraction of the whole pga with wiring capacitance (parasitics = "c"). The schematic figures are from ``signoff run signoff/pga.toml`` on the working tree of commit e5dbdee, the last run before the layout of pga existed, when every row was judged on the schematic. The extracted figures are from the sign-off run of the two-core clean-clone .ci/run of commit 6f63484 (SIGNOFF PASS, doc/ci_times.rst); a run of the same tree on eight cores gave the same figures.
+Every row is judged at the 21 corners, but mc_yield, on 40 mismatch samples at tt, 27 C, and at ss and fs, 85 C, all at 1.08 V, and cmrr and psrr, on the same samples at tt, 1.08 V. The extracted netlist is signoff's extraction of the whole pga with wiring capacitance (parasitics = "c"). The schematic figures are from ``signoff run signoff/pga.toml`` on the working tree of commit e5dbdee, the last run before the layout of pga existed, when every row was judged on the schematic. The extracted figures are from the sign-off run of the two-core clean-clone .ci/run of commit 6f63484 (SIGNOFF PASS, doc/ci_times.rst); a run of the same tree on eight cores gave the same figures.
 
 .. list-table:: Worst value of every row, schematic and extracted
    :header-rows: 1
@@ -86,8 +86,8 @@ Every row is judged at the 21 corners (mc_yield, cmrr and psrr on 40 mismatch sa
      - 79.21 deg (sf_hot_nom)
    * - mc_yield
      - at least 0.95
-     - 40 of 40
-     - 40 of 40
+     - 40 of 40 (tt only)
+     - missed: 40 of 40 at tt, 36 of 40 at ss_hot_low, 35 of 40 at fs_hot_low (``make mc-corners``)
    * - output_cm
      - at most 50 mV
      - 22.15 mV (fs_hot_low)

@@ -137,7 +137,9 @@ Per sample and per code, the deck prints the gain at 2 MHz, the output common mo
 
 A second simulation checks one sample. ``python3 benches/mc/cmrr_tran.py RUN_FOLDER`` takes a sample's own deck from a sign-off run (its seed and mismatch switch, and signoff's .spiceinit, which sets ``ngbehavior=hsa``), replaces the control block and runs a transient for each tone at the sample's worst code: 10 mV differential, 20 mV common mode and 20 mV on the supply at 2 MHz, each settled for 10 periods and read over 4 by pinsize.thd. It fails beyond 1 dB. On sample 9 of a sign-off run of the tree of commit 4ac1991 (code 0, its worst; that run's least CMRR and PSRR, sample 30, equal those of the 13b8a96 run below) the transients give a CMRR of 55.24 dB against 55.26 dB printed, and a PSRR of 48.52 dB against 48.54 dB. On sample 30, the least, they give 36.02 dB against 36.24 dB.
 
-The typical gain table is written by ``make gains``: a nominal amp run at tt, 27 C and 1.08 V (``signoff sim signoff/pga.toml amp --schematic --corner tt --at vdd=1.08``), read by ``pinsize gains``. Until the layout of the whole pga exists, that run is on the schematic, and the table says so in its header. signoff's rebuilt check holds the committed table to the one just built. A mismatch run cannot give its own nominal, because a run keeps one sample's mismatch throughout, and a faulted build cannot move the reference, because the table is committed.
+The typical gain table is written by ``make gains``: nominal amp runs at tt and at each of the ten 1.08 V corners, all at 1.08 V, on the pga that signoff sim extracts (``signoff sim signoff/pga.toml amp --corner tt,tt_cold_low,... --at vdd=1.08``), read by ``pinsize gains``. The table holds one row for each corner, and the post of the mc bench judges a sample against the row of its own corner and supply, which signoff gives it as SIGNOFF_CORNER and SIGNOFF_VDD. A run whose corner or supply has no row fails. signoff's rebuilt check holds the committed table to the one just built. A mismatch run cannot give its own nominal, because a run keeps one sample's mismatch throughout, and a faulted build cannot move the reference, because the table is committed.
+
+The locked row holds the samples at tt, 27 C, and at ss and fs at 85 C, all at 1.08 V. ``make mc-corners`` runs the same bench at all ten 1.08 V corners (signoff/pga_mc_corners.toml, a row of its own outside CI) and prints each corner's count of passing samples (pinsize.mc_corners, tests/test_mc_corners.py).
 
 bias
 ----

@@ -30,6 +30,8 @@ How the specification is written in CACE's format (see the head of cace/pga.yaml
   samples are that condition's values, its statistic the `calculation` of its limits ("average" is
   signoff's "mean"; CACE's default worst-case means every sample must hold), its corners the
   values of its `corner` condition and `at` the other conditions it sets away from the typical.
+  A Monte Carlo row judged at sign-off corners that are no product of conditions names them in
+  `corners`, pinsize's own key like `figure`; CACE runs it at its conditions only.
 
 A file that is missing, not YAML, not a CACE datasheet, or holds a row pinsize cannot read raises
 DatasheetError naming the file and, where there is one, the row.
@@ -40,7 +42,7 @@ import itertools
 import logging
 import math
 import os
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import yaml
@@ -394,8 +396,15 @@ def _monte_carlo(path, rname, entries, conditions, collate, condition_class, nom
     return MonteCarlo(samples, statistic, tuple(sweep[CORNER_CONDITION]), at)
 
 
+def _named_corners(path, rname, names):
+    if (not isinstance(names, list) or not names or len(set(map(str, names))) != len(names)
+            or not all(isinstance(name, str) and name.strip() == name and name for name in names)):
+        raise DatasheetError(f"{path}: row {rname}: corners {names!r} must be a list of distinct corner names")
+    return tuple(names)
+
+
 def _rows(path, datasheet, condition_class, registered, nominal):
-    rows, sweeps = [], {}
+    rows, sweeps, named = [], {}, {}
     templates = datasheet["paths"].get("templates", "cace/templates")
     for pname, param in datasheet["parameters"].items():
         tool = param["tool"]
@@ -456,6 +465,11 @@ def _rows(path, datasheet, condition_class, registered, nominal):
             if collate:
                 monte_carlo = _monte_carlo(path, rname, entries, conditions, collate, condition_class, nominal,
                                            list(param["conditions"]))
+                if "corners" in result:
+                    named[rname] = _named_corners(path, rname, result["corners"])
+                    monte_carlo = replace(monte_carlo, corners=named[rname])
+            elif "corners" in result:
+                raise DatasheetError(f"{path}: row {rname}: only a Monte Carlo row (collate) names its corners")
             else:
                 for entry, (value, _, calculation) in limits.items():
                     if value is not None and calculation != DEFAULT_CALCULATION[entry]:
@@ -470,7 +484,14 @@ def _rows(path, datasheet, condition_class, registered, nominal):
         raise DatasheetError(f"{path}: the swept parameters do not sweep the same corners: {named}")
     first = _corner(nominal, nominal["corner"], nominal["vdd"], nominal["temperature"])
     swept = corners.pop() if corners else ()
-    return tuple(rows), (first,) + tuple(c for c in swept if c != first)
+    corners = (first,) + tuple(c for c in swept if c != first)
+    known = {c.name for c in corners}
+    for row in rows:
+        unknown = [name for name in named.get(row.name, ()) if name not in known]
+        if unknown:
+            raise DatasheetError(f"{path}: row {row.name}: corners {', '.join(unknown)} are not among the"
+                                 " datasheet's corners")
+    return tuple(rows), corners
 
 
 def _pins(path, datasheet):

@@ -1,7 +1,9 @@
 """Figures that the amp and mc benches derive from the per-code values their decks print.
 
 signoff runs `python3 -m pinsize.figures BENCH` after each run of the bench's deck, from the project's root,
-with SIGNOFF_DIR set to the run's folder; the deck's output is SIGNOFF_DIR/run.log.
+with SIGNOFF_DIR set to the run's folder (the deck's output is SIGNOFF_DIR/run.log) and SIGNOFF_CORNER and
+SIGNOFF_VDD naming the run's corner and supply. The mc bench compares each sample with the typical gains of
+its own corner and supply, from the committed gain table.
 """
 
 import csv
@@ -69,27 +71,40 @@ def amp(log):
             "supply_to_cm_db": min(values["supply_to_cm_db"].values())}
 
 
+GAIN_HEADER = ["corner", "vdd"] + [f"code{code}" for code in CODES]
+
+
 def read_gain_table(path):
-    """{code: typical gain in dB} of the committed table; every code once."""
+    """{(corner, vdd): {code: typical gain in dB}} of the committed table; each corner and supply once."""
     path = Path(path)
     try:
         lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
     except OSError as error:
         raise FiguresError(f"cannot read the gain table {path}: {error.strerror}") from None
     rows = list(csv.reader(lines))
-    if not rows or [cell.strip() for cell in rows[0]] != ["code", "gain_db"]:
-        raise FiguresError(f"{path}: the first row must be 'code,gain_db'")
+    if not rows or [cell.strip() for cell in rows[0]] != GAIN_HEADER:
+        raise FiguresError(f"{path}: the first row must be '{','.join(GAIN_HEADER)}'")
     table = {}
     for row in rows[1:]:
-        if len(row) != 2:
-            raise FiguresError(f"{path}: row {row} must hold a code and a gain")
-        code = number(row[0], f"{path}: code")
-        if code not in CODES or code in table:
-            raise FiguresError(f"{path}: code {row[0]} is unknown or listed twice")
-        table[int(code)] = number(row[1], f"{path}: gain of code {row[0]}")
-    if sorted(table) != sorted(CODES):
-        raise FiguresError(f"{path}: codes {sorted(set(CODES) - set(table))} are missing")
+        if len(row) != len(GAIN_HEADER):
+            raise FiguresError(f"{path}: row {row} must hold a corner, a supply and the gain of each code")
+        corner = row[0].strip()
+        vdd = number(row[1], f"{path}: supply of {corner}")
+        if not corner or (corner, vdd) in table:
+            raise FiguresError(f"{path}: corner {corner!r} at {vdd:g} V is unnamed or listed twice")
+        table[corner, vdd] = {code: number(value, f"{path}: gain of code {code} at {corner}")
+                              for code, value in zip(CODES, row[2:])}
+    if not table:
+        raise FiguresError(f"{path}: no corner is listed")
     return table
+
+
+def typical_gains(table, corner, vdd):
+    """The row of the table for the corner and supply of a run."""
+    for (name, supply), gains in table.items():
+        if name == corner and math.isclose(supply, vdd, abs_tol=1e-9):
+            return gains
+    raise FiguresError(f"the gain table has no row for {corner} at {vdd:g} V")
 
 
 def windows(path=DATASHEET):
@@ -121,15 +136,29 @@ def mc(log, typical, gain_window, cm_window):
             "psrr_db": rejection(gains, values["supply_to_dm_db"])}
 
 
-def write_gain_table(log, path, about):
-    """The typical gain table from the log of a nominal amp run."""
-    gains = per_code(log, ("gain_db",))["gain_db"]
-    lines = [f"# {line}" for line in about] + ["code,gain_db"]
-    lines += [f"{code},{gains[code]:.2f}" for code in CODES]
+def write_gain_table(runs, path, about):
+    """The typical gain table from nominal amp runs, given as (corner, vdd, log); returns their gains."""
+    lines = [f"# {line}" for line in about] + [",".join(GAIN_HEADER)]
+    found = {}
+    for corner, vdd, log in runs:
+        if (corner, vdd) in found:
+            raise FiguresError(f"{corner} at {vdd:g} V is given twice")
+        gains = found[corner, vdd] = per_code(log, ("gain_db",))["gain_db"]
+        lines.append(",".join([corner, f"{vdd:g}"] + [f"{gains[code]:.2f}" for code in CODES]))
+    if not found:
+        raise FiguresError("no amp run is given")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
-    return gains
+    return found
+
+
+def run_place(environ):
+    """Corner and supply of the run that signoff names in the environment of a post."""
+    corner, vdd = environ.get("SIGNOFF_CORNER"), environ.get("SIGNOFF_VDD")
+    if not corner or not vdd:
+        raise FiguresError("SIGNOFF_CORNER and SIGNOFF_VDD must name the run's corner and supply")
+    return corner, number(vdd, "SIGNOFF_VDD")
 
 
 def main(argv=None):
@@ -149,7 +178,9 @@ def main(argv=None):
         if argv[0] == "amp":
             figures = amp(log)
         else:
-            figures = mc(log, read_gain_table(GAIN_TABLE), *windows())
+            place = run_place(os.environ)
+            typical = typical_gains(read_gain_table(GAIN_TABLE), *place)
+            figures = mc(log, typical, *windows())
     except FiguresError as error:
         print(f"figures {argv[0]}: {error}", file=sys.stderr)
         return 1

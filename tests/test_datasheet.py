@@ -139,7 +139,8 @@ def test_default_conditions(sheets):
 def test_the_monte_carlo_row(sheets):
     row = sheets[0].row("mc_yield")
     assert (row.minimum, row.monte_carlo.samples, row.monte_carlo.statistic) == (0.95, 40, "mean")
-    assert row.monte_carlo.corners == ("tt",) and row.monte_carlo.at == {"vdd": 1.08}
+    assert row.monte_carlo.corners == ("tt", "ss_hot_low", "fs_hot_low") and row.monte_carlo.at == {"vdd": 1.08}
+    assert sheets[0].row("cmrr").monte_carlo.corners == ("tt",)
 
 
 def test_bias_current_is_a_stretch_row_with_its_window(sheets):
@@ -219,6 +220,7 @@ def test_a_missing_corner_fails_the_comparison(tmp_path):
         for param in data["parameters"].values():
             if "corner" in param.get("conditions", {}) and "enumerate" in param["conditions"]["corner"]:
                 param["conditions"]["corner"]["enumerate"] = ["tt", "ss", "ff", "sf"]
+        result(data, "mc_yield")[1]["corners"] = ["tt", "ss_hot_low"]
 
     sheets = [read_datasheet(changed_copy(tmp_path, "pga", edit)), read_datasheet(sheet_path("pga_bias"))]
     assert len(sheets[0].corners) == 17
@@ -286,6 +288,14 @@ def test_key_written_twice(tmp_path):
      lambda d: d["parameters"]["mc"]["conditions"].pop("iterations"), ("row mc_yield", "iterations")),
     ("a Monte Carlo step of zero",
      lambda d: d["parameters"]["mc"]["conditions"]["iterations"].update(stepsize=0), ("row mc_yield", "step")),
+    ("Monte Carlo corners that are no list of names",
+     lambda d: result(d, "mc_yield")[1].update(corners="tt, ss_hot_low"), ("row mc_yield", "distinct corner names")),
+    ("a Monte Carlo corner named twice",
+     lambda d: result(d, "mc_yield")[1].update(corners=["tt", "tt"]), ("row mc_yield", "distinct corner names")),
+    ("a Monte Carlo corner the datasheet does not have",
+     lambda d: result(d, "mc_yield")[1].update(corners=["tt", "nokit_hot_low"]), ("row mc_yield", "nokit_hot_low")),
+    ("named corners on a row that is not Monte Carlo",
+     lambda d: result(d, "noise")[1].update(corners=["tt"]), ("row noise", "only a Monte Carlo row")),
     ("an unknown tool",
      lambda d: d["parameters"]["loop"].update(tool={"spectre": {"template": "x.scs"}}), ("parameter loop", "spectre")),
     ("two sweeps",

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from pinsize.figures import CODES, FiguresError, amp, mc, monotonic, read_gain_table, windows, write_gain_table
+from pinsize.figures import (CODES, FiguresError, amp, mc, monotonic, read_gain_table, run_place, typical_gains,
+                             windows, write_gain_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 GAINS = {7: 20.0, 6: 17.5, 5: 15.0, 4: 12.5, 3: 10.0, 2: 7.5, 1: 5.0, 0: 2.5}
@@ -158,37 +159,77 @@ def test_mc_missing_or_garbled_rejection_fails(text, words):
 
 
 # GAIN TABLE
+HEADER = "corner,vdd," + ",".join(f"code{code}" for code in CODES)
+HOT = {code: gain - 0.3 for code, gain in GAINS.items()}
+CI_CORNERS = ("tt", "ss_hot_low", "fs_hot_low")
+
+
 def write_table(tmp_path, text):
     path = tmp_path / "gains.csv"
     path.write_text(text)
     return path
 
 
+def row(corner, gains, vdd="1.08"):
+    return ",".join([corner, vdd] + [str(gains[code]) for code in CODES])
+
+
 def table_text(rows=None):
-    rows = rows if rows is not None else [f"{code},{GAINS[code]}" for code in CODES]
-    return "# schematic level\ncode,gain_db\n" + "\n".join(rows) + "\n"
+    rows = rows if rows is not None else [row("tt", GAINS), row("ss_hot_low", HOT)]
+    return "# schematic level\n" + HEADER + "\n" + "\n".join(rows) + "\n"
 
 
 def test_gain_table_round_trip(tmp_path):
     path = tmp_path / "out" / "gains.csv"
-    write_gain_table(mc_log(), path, ("nominal run", "schematic level"))
-    assert path.read_text().startswith("# nominal run\n# schematic level\ncode,gain_db\n7,20.00\n")
-    assert read_gain_table(path) == GAINS
+    write_gain_table([("tt", 1.08, mc_log()), ("ss_hot_low", 1.08, mc_log(HOT))], path,
+                     ("nominal runs", "schematic level"))
+    assert path.read_text().startswith(f"# nominal runs\n# schematic level\n{HEADER}\n"
+                                       "tt,1.08,20.00,17.50,15.00,12.50,10.00,7.50,5.00,2.50\n")
+    assert read_gain_table(path) == {("tt", 1.08): GAINS, ("ss_hot_low", 1.08): pytest.approx(HOT)}
 
 
-def test_committed_gain_table_reads():
+@pytest.mark.parametrize("runs,words", [
+    ([], "no amp run"),
+    ([("tt", 1.08, mc_log()), ("tt", 1.08, mc_log(HOT))], "given twice"),
+    ([("tt", 1.08, "gain_db_code7 = 20\n")], "no gain_db for codes 6"),
+])
+def test_gain_table_from_bad_runs_fails(tmp_path, runs, words):
+    with pytest.raises(FiguresError, match=words):
+        write_gain_table(runs, tmp_path / "gains.csv", ("nominal runs",))
+
+
+def test_committed_gain_table_holds_the_corners_of_the_mc_row():
     table = read_gain_table(ROOT / "doc" / "pga_gain_table.csv")
-    assert sorted(table) == sorted(CODES)
+    for corner in CI_CORNERS:
+        assert sorted(typical_gains(table, corner, 1.08)) == sorted(CODES)
     assert "Extracted level" in (ROOT / "doc" / "pga_gain_table.csv").read_text()
 
 
+@pytest.mark.parametrize("order", [("tt", "ss_hot_low"), ("ss_hot_low", "tt")])
+def test_typical_gains_are_the_run_corners_own_in_either_order(tmp_path, order):
+    rows = {"tt": row("tt", GAINS), "ss_hot_low": row("ss_hot_low", HOT)}
+    table = read_gain_table(write_table(tmp_path, table_text([rows[name] for name in order])))
+    assert typical_gains(table, "tt", 1.08) == GAINS
+    assert typical_gains(table, "ss_hot_low", 1.08) == pytest.approx(HOT)
+
+
+@pytest.mark.parametrize("corner,vdd", [("fs_hot_low", 1.08), ("tt", 1.2), ("tt", 1.079)])
+def test_a_corner_or_supply_not_in_the_table_fails(tmp_path, corner, vdd):
+    table = read_gain_table(write_table(tmp_path, table_text()))
+    with pytest.raises(FiguresError, match="no row for"):
+        typical_gains(table, corner, vdd)
+
+
 @pytest.mark.parametrize("text,words", [
-    (table_text()[len("# schematic level\n"):].replace("code,gain_db", "code,gain"), "first row"),
-    (table_text([f"{code},{GAINS[code]}" for code in CODES[:-1]]), "missing"),
-    (table_text([f"{code},{GAINS[code]}" for code in CODES] + ["7,20.0"]), "listed twice"),
-    (table_text([f"{code},{GAINS[code]}" for code in CODES[:-1]] + ["8,1.0"]), "unknown"),
-    (table_text([f"{code},{GAINS[code]}" for code in CODES[:-1]] + ["0,two"]), "not a number"),
-    (table_text([f"{code},{GAINS[code]}" for code in CODES[:-1]] + ["0"]), "must hold"),
+    (table_text().replace(HEADER, "code,gain_db"), "first row"),
+    (table_text().replace(HEADER, HEADER.replace("code0", "code8")), "first row"),
+    (table_text([row("tt", GAINS), row("tt", HOT)]), "listed twice"),
+    (table_text([row("", GAINS)]), "unnamed"),
+    (table_text([row("tt", GAINS)[:-len(",2.5")]]), "must hold"),
+    (table_text([row("tt", GAINS) + ",1.0"]), "must hold"),
+    (table_text([row("tt", with_code(GAINS, 0, "two"))]), "not a number"),
+    (table_text([row("tt", GAINS, vdd="low")]), "not a number"),
+    (table_text([]), "no corner"),
     ("", "first row"),
 ])
 def test_garbled_gain_table_fails(tmp_path, text, words):
@@ -201,6 +242,20 @@ def test_missing_gain_table_fails(tmp_path):
         read_gain_table(tmp_path / "absent.csv")
 
 
+@pytest.mark.parametrize("environ,words", [
+    ({"SIGNOFF_VDD": "1.08"}, "SIGNOFF_CORNER"),
+    ({"SIGNOFF_CORNER": "tt"}, "SIGNOFF_VDD"),
+    ({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.08 V"}, "not a number"),
+])
+def test_run_place_needs_corner_and_supply(environ, words):
+    with pytest.raises(FiguresError, match=words):
+        run_place(environ)
+
+
+def test_run_place_reads_corner_and_supply():
+    assert run_place({"SIGNOFF_CORNER": "ss_hot_low", "SIGNOFF_VDD": "1.08"}) == ("ss_hot_low", 1.08)
+
+
 def test_windows_come_from_the_datasheet():
     assert windows(ROOT / "cace" / "pga.yaml") == (1.0, 50.0)
 
@@ -211,10 +266,12 @@ def test_windows_of_a_missing_datasheet_fail(tmp_path):
 
 
 # THE COMMAND, AS THE BENCH'S POST RUNS IT
-def post(bench, folder, cwd=ROOT):
+def post(bench, folder, cwd=ROOT, corner="tt", vdd="1.08"):
     env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)}
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
+    if corner is not None:
+        env.update(SIGNOFF_CORNER=corner, SIGNOFF_VDD=vdd)
     return subprocess.run([sys.executable, "-m", "pinsize.figures", bench], cwd=cwd, env=env,
                           capture_output=True, text=True, timeout=120)
 
@@ -246,21 +303,43 @@ def test_mc_post_with_a_garbled_gain_table_fails(tmp_path):
     (tmp_path / "cace").mkdir()
     (tmp_path / "cace" / "pga.yaml").write_text((ROOT / "cace" / "pga.yaml").read_text())
     (tmp_path / "doc").mkdir()
-    (tmp_path / "doc" / "pga_gain_table.csv").write_text("code,gain_db\n7,twenty\n")
+    (tmp_path / "doc" / "pga_gain_table.csv").write_text(HEADER + "\ntt,1.08,twenty\n")
     (tmp_path / "run.log").write_text(mc_log())
     result = post("mc", tmp_path, cwd=tmp_path)
     assert result.returncode == 1 and "pass" not in result.stdout
 
 
-def test_mc_post_passes_on_the_committed_table(tmp_path):
-    table = read_gain_table(ROOT / "doc" / "pga_gain_table.csv")
+@pytest.mark.parametrize("corner", CI_CORNERS)
+def test_mc_post_passes_on_the_committed_table(tmp_path, corner):
+    table = typical_gains(read_gain_table(ROOT / "doc" / "pga_gain_table.csv"), corner, 1.08)
     cm_leaks = {code: gain - 60.0 for code, gain in table.items()}
     supply_leaks = {code: gain - 50.0 for code, gain in table.items()}
     (tmp_path / "run.log").write_text(mc_log(table, cm_leaks=cm_leaks, supply_leaks=supply_leaks))
-    result = post("mc", tmp_path)
+    result = post("mc", tmp_path, corner=corner)
     assert result.returncode == 0, result.stderr
     assert "pass = 1\n" in result.stdout
     assert "cmrr_db = 60\n" in result.stdout and "psrr_db = 50\n" in result.stdout
+
+
+def test_mc_post_judges_a_sample_by_its_own_corner(tmp_path):
+    # one sample 1.2 dB above the tt row at every code: it fails at tt and passes at a corner whose row is
+    # 1.2 dB higher, in a folder holding such a table
+    (tmp_path / "cace").mkdir()
+    (tmp_path / "cace" / "pga.yaml").write_text((ROOT / "cace" / "pga.yaml").read_text())
+    (tmp_path / "doc").mkdir()
+    higher = {code: gain + 1.2 for code, gain in GAINS.items()}
+    (tmp_path / "doc" / "pga_gain_table.csv").write_text(table_text([row("tt", GAINS), row("ss_hot_low", higher)]))
+    (tmp_path / "run.log").write_text(mc_log(higher))
+    assert "pass = 0\n" in post("mc", tmp_path, cwd=tmp_path, corner="tt").stdout
+    assert "pass = 1\n" in post("mc", tmp_path, cwd=tmp_path, corner="ss_hot_low").stdout
+    result = post("mc", tmp_path, cwd=tmp_path, corner="nokit_corner")
+    assert result.returncode == 1 and "no row for nokit_corner" in result.stderr and "pass" not in result.stdout
+
+
+def test_mc_post_without_corner_fails(tmp_path):
+    (tmp_path / "run.log").write_text(mc_log())
+    result = post("mc", tmp_path, corner=None)
+    assert result.returncode == 1 and "SIGNOFF_CORNER" in result.stderr and "pass" not in result.stdout
 
 
 @pytest.mark.parametrize("bench,names", [
@@ -282,5 +361,30 @@ def test_cace_mc_template_carries_the_committed_gain_table():
     line = next(line for line in (ROOT / "benches" / "tb_mc.sch").read_text().splitlines()
                 if line.startswith("compose typical values"))
     copied = [float(value) for value in line.split()[3:]]
-    table = read_gain_table(ROOT / "doc" / "pga_gain_table.csv")
+    table = typical_gains(read_gain_table(ROOT / "doc" / "pga_gain_table.csv"), "tt", 1.08)
     assert copied == [table[code] for code in range(8)]
+
+
+# THE GAINS COMMAND
+def gains_command(tmp_path, *runs):
+    args = [sys.executable, "-m", "pinsize.cli", "gains", "--vdd", "1.08", "--out", str(tmp_path / "gains.csv")]
+    for run in runs:
+        args += ["--run", run]
+    return subprocess.run(args, cwd=ROOT, env={"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)},
+                          capture_output=True, text=True, timeout=120)
+
+
+def test_gains_command_writes_a_row_for_each_corner(tmp_path):
+    (tmp_path / "tt.log").write_text(mc_log())
+    (tmp_path / "hot.log").write_text(mc_log(HOT))
+    result = gains_command(tmp_path, f"tt={tmp_path / 'tt.log'}", f"ss_hot_low={tmp_path / 'hot.log'}")
+    assert result.returncode == 0, result.stderr
+    table = read_gain_table(tmp_path / "gains.csv")
+    assert typical_gains(table, "ss_hot_low", 1.08) == pytest.approx(HOT)
+
+
+@pytest.mark.parametrize("run,words", [("tt", "CORNER=LOG"), ("tt=absent.log", "cannot read")])
+def test_gains_command_refuses_a_bad_run(tmp_path, run, words):
+    result = gains_command(tmp_path, run)
+    assert result.returncode != 0 and words in result.stderr
+    assert not (tmp_path / "gains.csv").exists()

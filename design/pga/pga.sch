@@ -63,4 +63,4 @@ C {devices/lab_pin.sym} -420 320 0 0 {name=l19 lab=ct}
 C {devices/lab_pin.sym} -140 380 0 1 {name=l20 lab=vcm_ref}
 C {devices/lab_pin.sym} -280 180 1 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} -280 460 1 1 {name=l22 lab=vss}
-T {pga, written by pinsize views from sizing.toml (sizing fingerprint e1cfb407d916bd37); do not edit} -660 540 0 0 0.4 0.4 {}
+T {pga, written by pinsize views from sizing.toml (sizing fingerprint 688f9a10bbddd952); do not edit} -660 540 0 0 0.4 0.4 {}

@@ -678,4 +678,4 @@ C {devices/iopin.sym} -500 60 0 0 {name=p6 lab=vdd sim_pinnumber=6}
 C {devices/lab_pin.sym} -420 60 0 1 {name=l179 sel=true lab=vdd}
 C {devices/iopin.sym} -500 120 0 0 {name=p7 lab=vss sim_pinnumber=7}
 C {devices/lab_pin.sym} -420 120 0 1 {name=l180 sel=true lab=vss}
-T {pga_bias, written by pinsize views from sizing.toml (sizing fingerprint 4c56486fb240f537); do not edit} -500 1480 0 0 0.4 0.4 {}
+T {pga_bias, written by pinsize views from sizing.toml (sizing fingerprint e68e8ae46b2ce08c); do not edit} -500 1480 0 0 0.4 0.4 {}

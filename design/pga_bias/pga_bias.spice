@@ -1,4 +1,4 @@
-* pga_bias, written by pinsize views from sizing.toml (sizing fingerprint 4c56486fb240f537); do not edit
+* pga_bias, written by pinsize views from sizing.toml (sizing fingerprint e68e8ae46b2ce08c); do not edit
 .subckt pga_bias vbp vbi vfb ct vcm_ref vdd vss
 XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 XMP2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1

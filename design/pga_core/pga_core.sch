@@ -647,4 +647,4 @@ C {devices/lab_pin.sym} 140 450 1 1 {name=l113 lab=vss}
 C {devices/lab_pin.sym} 160 400 0 1 {name=l114 lab=vss}
 C {devices/lab_pin.sym} 200 340 0 1 {name=l115 lab=rsi}
 C {devices/lab_pin.sym} 60 340 0 0 {name=l116 lab=rsb}
-T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint e1cfb407d916bd37); do not edit} -1360 530 0 0 0.4 0.4 {}
+T {pga_core, written by pinsize views from sizing.toml (sizing fingerprint 688f9a10bbddd952); do not edit} -1360 530 0 0 0.4 0.4 {}

@@ -1,4 +1,4 @@
-* pga_core, written by pinsize views from sizing.toml (sizing fingerprint e1cfb407d916bd37); do not edit
+* pga_core, written by pinsize views from sizing.toml (sizing fingerprint 688f9a10bbddd952); do not edit
 .subckt pga_core inp inn outp outn b3 b2 b1 b0 rs vbp vbi vfb ct vdd vss
 XGM gp gn outp outn vbp rsi vdd vss pga_gm
 XC1P[1] gp inp sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 MF=1 m=1

@@ -342,4 +342,4 @@ spiceprefix=X
 C {devices/lab_pin.sym} -500 300 0 1 {name=l19 lab=ta}
 C {devices/lab_pin.sym} 500 300 0 0 {name=l20 lab=tb}
 C {devices/lab_pin.sym} 0 190 0 0 {name=l21 lab=vss}
-T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint e1cfb407d916bd37); do not edit} -1120 550 0 0 0.4 0.4 {}
+T {pga_gm, written by pinsize views from sizing.toml (sizing fingerprint 688f9a10bbddd952); do not edit} -1120 550 0 0 0.4 0.4 {}

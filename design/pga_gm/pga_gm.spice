@@ -1,4 +1,4 @@
-* pga_gm, written by pinsize views from sizing.toml (sizing fingerprint e1cfb407d916bd37); do not edit
+* pga_gm, written by pinsize views from sizing.toml (sizing fingerprint 688f9a10bbddd952); do not edit
 .subckt pga_gm gp gn outp outn vbp rs vdd vss
 XM1P xp gp sp vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=6 m=6
 XM2P xp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
