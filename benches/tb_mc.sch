@@ -39,7 +39,7 @@ con outn 0 CACE\{cl\}
 set num_threads=1
 
 * Typical gain in dB of codes 0 to 7, copied from doc/pga_gain_table.csv; copy it again after make gain-table
-compose typical values 2.43 4.92 7.44 9.93 12.46 14.96 17.48 19.96
+compose typical values 2.42 4.92 7.44 9.92 12.46 14.95 17.47 19.95
 
 op
 let vs = v(vdd)

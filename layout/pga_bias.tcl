@@ -465,7 +465,7 @@ set y5t [expr {$yb4 - $row_gap}]
 # ABBA order, B backwards to meet A at ctdiv; then RQ1 to RQ3 (U) either side
 # of RQ4 (L), each an exact common centroid; dummy
 lassign [pieces RQ $piece_max 1] k_rq l_rq
-set pat_rd [abba A B $k_rq]
+set pat_rd [abba A B [expr {$k_rq * $divider_units(count)}]]
 check_centroid $pat_rd
 set n_rd [llength $pat_rd]
 set n_u [expr {3 * $k_rq}]
@@ -503,7 +503,11 @@ foreach cap {CD1 CD2} dev {CDT CDB} {
     set mim($cap,capm) [list [expr {$cx1 + $G(mim_bot)}] [expr {$cy1 + $G(mim_bot)}] \
         [expr {$cx1 + $G(mim_bot) + $cw}] [expr {$cy1 + $G(mim_bot) + $cl}]]
 }
-set x [expr {[dict get $b_rq left] + $cap_inset}]
+# CD1's right edge lies right of the pair column's vertical lines (ct to vfb, up
+# to 12.8 from the pair's left edge), so that the ctdiv line, 1.0 inside that
+# edge, clears them
+set w_cd1 [expr {[lindex $mim(CD1,m3) 2] - [lindex $mim(CD1,m3) 0]}]
+set x [expr {max([dict get $b_rq left] + $cap_inset, [dict get $r_pair left] + 15.30 - $w_cd1)}]
 foreach cap {CD1 CD2} {
     lassign $mim($cap,m3) cx1 cy1 cx2 cy2
     set ox [expr {$x - $cx1}]
@@ -552,7 +556,11 @@ foreach p $pat_ab {
 }
 for {set i 1} {$i <= $n_rv} {incr i} { lappend labels RV_$i }
 lappend labels dummy
-set b_rv [res_block RV RV $l_rv $labels [expr {[dict get $b_rq right] + $row_gap}] $y5t]
+# the first RV piece (vbis) lies under MN4, so that MN4's source track reaches
+# it without running past the rows beside MN4
+set x_rv [expr {[dict get $r_mn4 left] + 1.0 - (double($RV(w)) / 2.0 + 1.0 + $ring_w) \
+    - (2 * $n_ab + 1) * (double($RV(w)) + $rgap)}]
+set b_rv [res_block RV RV $l_rv $labels [expr {max([dict get $b_rq right] + $row_gap, $x_rv)}] $y5t]
 set ra [lreverse [lmap i [lsearch -all $pat_ab A] { expr {$i + 1} }]]
 set rb [lreverse [lmap i [lsearch -all $pat_ab B] { expr {$i + 1} }]]
 set rv {}
@@ -694,8 +702,10 @@ lassign $plate(CD1) px1 py1 px2 py2
 lassign $mim(CD1,capm) cx1 cy1 cx2 cy2
 set y_up [expr {$cy2 + $G(capm_clear) + 0.25}]
 lassign $pin(ct) x_ct
-if {$x_ct - 0.2 < $px1 || $x_ct + 0.2 > $px2} { error "ct tab at x=$x_ct misses CD1's top plate" }
-rect m4 [expr {$x_ct - 0.2}] [expr {$py2 - 0.5}] [expr {$x_ct + 0.2}] $y_up
+# the tab leaves the plate at the x nearest to ct and jogs along y_up to it
+set x_tab [expr {min(max($x_ct, $px1 + 0.2), $px2 - 0.2)}]
+rect m4 [expr {$x_tab - 0.2}] [expr {$py2 - 0.5}] [expr {$x_tab + 0.2}] [expr {$y_up + 0.2}]
+rect m4 [expr {min($x_ct, $x_tab) - 0.2}] [expr {$y_up - 0.2}] [expr {max($x_ct, $x_tab) + 0.2}] [expr {$y_up + 0.2}]
 via_stack $x_ct $y_up m3 m4
 m3_line ct $x_ct $pin_y $y_up
 lassign $mim(CD2,m3) mx1 my1 mx2 my2
@@ -811,7 +821,8 @@ m3_line vdd $xq $c45(vdd) $yq
 # bars; one metal3 line from the reference nMOS ring down through the
 # reference resistor's ring to the ring of band 5; the string ends to band 5's
 # rings
-set x_vss [expr {[dict get $r_mn4 right] - 0.40}]
+set x_vss [free_x vss [expr {[dict get $r_mn4 right] - 0.40}] $pin_y [bar $r_mn4 top] \
+    [expr {[dict get $r_mn4 left] + 0.40}] [expr {[dict get $r_mn4 right] - 0.40}]]
 ring_tap vss $x_vss [bar $r_mn4 top]
 m3_line vss $x_vss $pin_y [bar $r_mn4 top]
 set yv [bar $r_load top]
@@ -841,7 +852,7 @@ ring_tap vss $xr [bar $b_rc top]
 m3_line vss $xr [bar $b_rc top] $yr
 
 # vcm_ref: metal2 from the string's middle to metal3 at the right edge
-set x_right [expr {max([dict get $b_rv right], [dict get $r_ota right])}]
+set x_right [tcl::mathfunc::max {*}[lmap b [list $b_rv $b_rc $r_ota $r_ms2 $r_mn4] { dict get $b right }]]
 lassign $pin(vcm_ref) xr yr
 set x_cm [expr {$x_right - 0.20}]
 m2_line vcm_ref $yr $xr $x_cm

@@ -67,8 +67,11 @@ def pga_bias(sizing):
         Instance("RQ2", "RQ", ("q1", "q2", "vss")),
         Instance("RQ3", "RQ", ("q2", "vq", "vss")),
         Instance("RQ4", "RQ", ("vq", "vss", "vss")),
-        Instance("RD1", "RQ", ("ct", "ctdiv", "vss")),
-        Instance("RD2", "RQ", ("ctdiv", "vss", "vss")),
+    ]
+    divider_units = sizing.count("pga_bias", "divider_units", "count")
+    instances += chain("RD1", "RQ", "ct", "ctdiv", divider_units, "rd1", vector=True)
+    instances += chain("RD2", "RQ", "ctdiv", "vss", divider_units, "rd2", vector=True)
+    instances += [
         Instance("CD1", "CDT", ("ct", "ctdiv")),
         Instance("CD2", "CDB", ("ctdiv", "vss")),
     ]

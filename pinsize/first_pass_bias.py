@@ -21,14 +21,16 @@ REFERENCE_L = 2.0           # nMOS reference devices, half the DIBL of MN2 so th
 VBP_L = 1.0                 # vbp is defined for 1 um fingers
 LINE_FINGER_UA = 0.625      # a 5/2 finger on vbp_ota, low density for a small vdsat of the tail
 LINE_L = 2.0                # MP3, MP4, MP9 and MP10, so the tail follows ibias when MP8 leaves saturation
-TAIL_UA = 5.0               # OTA tail, its line of the current budget
+TAIL_UA = 7.5               # OTA tail, its line of the current budget
 SHIFT_UA = 1.25             # through each level-shift string
 PAIR_GM_ID = 15.0           # /V, a low source-gate voltage of the pair for the tail's headroom
 PAIR_L = 1.0                # OTA pair and its copy MP8
 LOAD_L = 1.0                # MN5 is the 5/1 finger that defines vfb
-MIRROR = Fraction(3, 5)     # MN7 against MN6, as more OTA gain cost phase margin
-QUARTER_STRING_UA = 0.30    # VDD/4 string, and the sense divider from ct
-LOWER_ARM_GATES = 5         # CDB in gate capacitances of MP6
+MIRROR = Fraction(4, 5)     # MN7 against MN6; MN5 keeps a fifth of the current at db, 1 uA
+QUARTER_STRING_UA = 0.30    # VDD/4 string
+DIVIDER_UNITS = 2           # RQ units in each arm of the sense divider, so that the lag network's capacitors stay small
+LAG_ZERO_HZ = 400e3         # zero of the sense divider, a quarter of the CMFB loop's unity-gain frequency
+LAG_RATIO = 0.4             # gain of the sense divider above its zero over its DC gain of 1/2
 START_KICK_L = 0.5          # MS1
 START_PULL_UP_L = 2.0       # MS2
 START_PULL_DOWN_L = 1.0     # MS3
@@ -475,6 +477,7 @@ def size_pga_bias(sheet, pga, lookup, folder):
     pair_ua = TAIL_UA / 2
     density = density_for_gm_id(lookup, PMOS_LVT, typical, PAIR_L, PAIR_GM_ID, SATURATED_VDS)
     fingers["MPI"] = fingers_for(pair_ua * UA, density)
+    fingers["MPI"] += fingers["MPI"] % 2        # MP6 and MP7 are drawn ABBA
     fingers["MPQ"] = fingers_for(IBIAS_UA, pair_ua / fingers["MPI"])
     fingers["MND"], fingers["MNM"] = MIRROR.denominator, MIRROR.numerator
     mn5_ua = (1 - MIRROR) * (pair_ua + SHIFT_UA)
@@ -518,16 +521,20 @@ def size_pga_bias(sheet, pga, lookup, folder):
     quarter_unit = xhigh_value(units_tt, quarter_length)
     half_unit = xhigh_value(units_tt, tap_length)
     strings_ua = (typical.vdd / (4 * half_unit) + typical.vdd / (4 * quarter_unit)
-                  + typical.vdd / 2 / (2 * quarter_unit)) / UA
+                  + typical.vdd / 2 / (2 * DIVIDER_UNITS * quarter_unit)) / UA
     check_strings(strings_ua)
 
-    # DIVIDER CAPACITORS
+    # DIVIDER CAPACITORS: A LAG NETWORK
+    # With arms R (RD1 and RD2, DIVIDER_UNITS units each), C1 (CDT) and C2 (CDB plus the gate of MP6),
+    # ctdiv/ct = (1 + sRC1) / (2 + sR(C1 + C2)): 1/2 at DC, C1/(C1 + C2) above the zero 1/(2 pi R C1),
+    # and a pole at LAG_RATIO times the zero. The loop's gain above the zero falls by LAG_RATIO.
     amps_tt = currents(branch_tt, fingers)
     _, pair_point = ota_point(lookup, typical, fingers, amps_tt, shift_drop(typical, design, amps_tt, units))
     gate = pair_point["cgg"]
-    lower = LOWER_ARM_GATES * gate
+    upper = 1 / (2 * math.pi * DIVIDER_UNITS * quarter_unit * LAG_ZERO_HZ)
+    lower = upper * (2 / LAG_RATIO - 1) - gate
+    upper_side = snap_up(mim_side(units_tt, upper))
     lower_side = snap_up(mim_side(units_tt, lower))
-    upper_side = snap_up(mim_side(units_tt, lower + gate))
 
     nf = fingers
     entries = [
@@ -558,9 +565,11 @@ def size_pga_bias(sheet, pga, lookup, folder):
         count("shift_units", units, "largest worst margin of the pair and the loads, 21 corners"),
         passive("RC", RES_XHIGH, XHIGH_W, tap_length, f"vcm_ref string, one unit seen from the tap, at most "
                 f"{TAP_LIMIT_OHM / 1e3:g} kOhm"),
-        passive("RQ", RES_XHIGH, XHIGH_W, quarter_length, f"VDD/4 string and divider, {QUARTER_STRING_UA:g} uA each"),
-        passive("CDT", MIM, upper_side, upper_side, "divider upper arm, the lower arm plus the gate of MP6"),
-        passive("CDB", MIM, lower_side, lower_side, f"divider lower arm, {LOWER_ARM_GATES} gates of MP6"),
+        passive("RQ", RES_XHIGH, XHIGH_W, quarter_length, f"VDD/4 string, {QUARTER_STRING_UA:g} uA, and the divider"),
+        count("divider_units", DIVIDER_UNITS, "RQ units in each arm of the sense divider"),
+        passive("CDT", MIM, upper_side, upper_side, f"divider upper arm, its zero at {LAG_ZERO_HZ / 1e3:g} kHz"),
+        passive("CDB", MIM, lower_side, lower_side, f"divider lower arm, with the gate of MP6 the divider's gain "
+                f"falls to {LAG_RATIO:g} of DC above the zero"),
     ]
 
     origin = {

@@ -4,7 +4,6 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy import signal
 
 from pinsize import loop
 from pinsize.loop import GATE_NET, LoopError, cut_loop, phase_margin, read_data
@@ -13,8 +12,8 @@ from pinsize.spice import kit_lib, run_deck
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = ("pga_gm", "pga_core", "pga_bias", "pga")  # in the order of signoff/pga.toml
-STEP_DECK = ROOT / "benches" / "loop" / "step.sp"
-AGREEMENT = 10.0  # deg, between the probe and the PM that the step implies
+INJECTION_DECK = ROOT / "benches" / "loop" / "gate_injection.sp"
+AGREEMENT = 10.0  # deg, between the probe and the injection at the OTA input
 
 
 def hierarchical():
@@ -248,72 +247,45 @@ def test_bench_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys):
     assert out == "" and "ngspice failed" in err
 
 
-# CROSS-CHECK AGAINST A CLOSED-LOOP STEP
-def two_pole_model(pm_deg, fu_hz, t0_db):
-    """Poles (Hz) of the two-pole loop with this PM, unity crossing and DC gain, or None if there is none."""
-    excess = math.radians(180 - pm_deg)                 # phase of T at fu, from both poles
-    spread = 2 / 10 ** (t0_db / 20) - math.cos(excess)  # cos of the difference of the two phases
-    if abs(spread) > 1:
-        return None
-    first = (excess + math.acos(spread)) / 2
-    second = excess - first
-    if not 0 < second <= first < math.pi / 2:
-        return None
-    return fu_hz / math.tan(first), fu_hz / math.tan(second)
+# CROSS-CHECK AGAINST A SECOND INJECTION POINT
+def injected_bias(text):
+    """pga_bias with a source Vinj (AC 1 V) from ctdiv to the gate of MP6, which moves to net ginj."""
+    lines = text.splitlines()
+    mp6 = [i for i, line in enumerate(lines) if line.split()[:1] == ["XMP6"]]
+    assert len(mp6) == 1 and lines[mp6[0]].split()[2] == "ctdiv", "MP6's gate is not on ctdiv"
+    words = lines[mp6[0]].split()
+    words[2] = "ginj"
+    lines[mp6[0]] = " ".join(words)
+    end = next(i for i, line in enumerate(lines) if line.startswith(".ends"))
+    lines.insert(end, "Vinj ginj ctdiv dc 0 ac 1")
+    return "\n".join(lines) + "\n"
 
 
-def disturbance_overshoot(pm_deg, fu_hz, t0_db):
-    """Overshoot of the output common mode after a current step at the outputs, for the two-pole loop.
-
-    The output node carries the first pole, so the step sees Zout/(1 + T) with a zero at the second pole.
-    """
-    poles = two_pole_model(pm_deg, fu_hz, t0_db)
-    if poles is None:
-        return None
-    w1, w2 = (2 * math.pi * pole for pole in poles)
-    t0 = 10 ** (t0_db / 20)
-    numerator = np.array([1 / w2, 1]) * (1 + t0)
-    denominator = np.polymul([1 / w1, 1], [1 / w2, 1]) + np.array([0, 0, t0])
-    time = np.linspace(0, 20 / w1, 20001)
-    _time, response = signal.step((numerator, denominator), T=time)
-    return response.max() / response[-1] - 1
-
-
-def implied_margin(overshoot, fu_hz, t0_db):
-    """The PM of the two-pole loop with this fu and T0 whose disturbance step has this overshoot."""
-    low = 180 - math.degrees(math.acos(2 / 10 ** (t0_db / 20) - 1)) + 1e-6
-    high = 90.0
-    if not disturbance_overshoot(high, fu_hz, t0_db) < overshoot < disturbance_overshoot(low, fu_hz, t0_db):
-        return None
-    for _ in range(40):
-        middle = (low + high) / 2
-        if disturbance_overshoot(middle, fu_hz, t0_db) > overshoot:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-def test_model_overshoot_falls_with_margin():
-    overshoots = [disturbance_overshoot(pm, 2e6, 13.6) for pm in (60, 70, 80, 90)]
-    assert overshoots == sorted(overshoots, reverse=True)
-    assert overshoots[-1] < 0.001 < overshoots[0]
-    assert disturbance_overshoot(40, 2e6, 13.6) is None
-
-
-def test_probe_agrees_with_a_closed_loop_step(tmp_path):
+def test_probe_agrees_with_an_injection_at_the_ota_input(tmp_path):
+    # The probe cuts the loop at the gates of M14; the deck opens it at the gate of MP6, where a single voltage
+    # source suffices, and pinsize.loop's phase_margin reads both. tt, 27 C, 1.2 V, code 7, on the schematic.
     header = tmp_path / "header.spice"
     header.write_text(f".lib {kit_lib()} tt\n.temp 27\n.param vdd=1.2\n")
     probe = loop.run(tmp_path / "probe", header, hierarchical())[7]
 
-    deck = STEP_DECK.read_text().replace("@LIB@", str(kit_lib())).replace("@ROOT@", str(ROOT))
-    step = run_deck(deck, tmp_path / "step", "step")
-    assert 0 < step["rise_mv"] < 10  # 100 nA into each output stays small-signal
+    bias = tmp_path / "pga_bias_injected.spice"
+    bias.write_text(injected_bias((ROOT / "design" / "pga_bias" / "pga_bias.spice").read_text()))
+    deck = (INJECTION_DECK.read_text().replace("@LIB@", str(kit_lib())).replace("@ROOT@", str(ROOT))
+            .replace("@BIAS@", str(bias)))
+    run_deck(deck, tmp_path / "injection", "injection")
+    injected = phase_margin(*read_data(tmp_path / "injection" / "gate_injection.txt"))
 
-    implied = implied_margin(step["overshoot"], probe.fu_hz, probe.t0_db)
-    assert implied is not None, f"overshoot {step['overshoot']:.3f} fits no two-pole loop"
-    assert abs(implied - probe.pm_deg) <= AGREEMENT, (probe, step, implied)
+    assert abs(injected.t0_db - probe.t0_db) <= 0.5, (probe, injected)
+    assert abs(injected.fu_hz / probe.fu_hz - 1) <= 0.1, (probe, injected)
+    assert abs(injected.pm_deg - probe.pm_deg) <= AGREEMENT, (probe, injected)
 
     # The same tolerance would catch a probe off by a factor of 2 or with its sense swapped
     for wrong in (probe.pm_deg / 2, probe.pm_deg * 2, probe.pm_deg - 180):
-        assert abs(implied - wrong) > AGREEMENT
+        assert abs(injected.pm_deg - wrong) > AGREEMENT
+
+
+def test_injected_bias_moves_only_the_gate_of_mp6():
+    text = (ROOT / "design" / "pga_bias" / "pga_bias.spice").read_text()
+    changed = injected_bias(text)
+    assert "XMP6 da ginj tail tail" in changed and "Vinj ginj ctdiv dc 0 ac 1\n.ends pga_bias" in changed
+    assert len(changed.splitlines()) == len(text.splitlines()) + 1

@@ -123,11 +123,11 @@ N 1420 1340 1380 1340 {lab=vss}
 N 1680 1310 1680 1280 {lab=vss}
 N 1680 1370 1680 1400 {lab=vq}
 N 1660 1340 1620 1340 {lab=vss}
-N 1920 1310 1920 1280 {lab=ctdiv}
-N 1920 1370 1920 1400 {lab=ct}
+N 1920 1310 1920 1280 {lab=rd1[1:DIVIDER_UNITS__COUNT__LESS1],ctdiv}
+N 1920 1370 1920 1400 {lab=ct,rd1[1:DIVIDER_UNITS__COUNT__LESS1]}
 N 1900 1340 1860 1340 {lab=vss}
-N 2160 1310 2160 1280 {lab=vss}
-N 2160 1370 2160 1400 {lab=ctdiv}
+N 2160 1310 2160 1280 {lab=rd2[1:DIVIDER_UNITS__COUNT__LESS1],vss}
+N 2160 1370 2160 1400 {lab=ctdiv,rd2[1:DIVIDER_UNITS__COUNT__LESS1]}
 N 2140 1340 2100 1340 {lab=vss}
 N 2400 1310 2400 1280 {lab=ct}
 N 2400 1370 2400 1400 {lab=ctdiv}
@@ -640,23 +640,23 @@ mult=1}
 C {devices/lab_pin.sym} 1680 1280 0 0 {name=l161 sel=true lab=vss}
 C {devices/lab_pin.sym} 1680 1400 0 0 {name=l162 sel=true lab=vq}
 C {devices/lab_pin.sym} 1620 1340 0 0 {name=l163 sel=true lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1920 1340 0 0 {name=RD1
+C {sky130_fd_pr/res_xhigh_po.sym} 1920 1340 0 0 {name=RD1[1:DIVIDER_UNITS__COUNT]
 W=RQ_W
 L=RQ_L
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1920 1280 0 0 {name=l164 sel=true lab=ctdiv}
-C {devices/lab_pin.sym} 1920 1400 0 0 {name=l165 sel=true lab=ct}
+C {devices/lab_pin.sym} 1920 1280 0 0 {name=l164 sel=true lab=rd1[1:DIVIDER_UNITS__COUNT__LESS1],ctdiv}
+C {devices/lab_pin.sym} 1920 1400 0 0 {name=l165 sel=true lab=ct,rd1[1:DIVIDER_UNITS__COUNT__LESS1]}
 C {devices/lab_pin.sym} 1860 1340 0 0 {name=l166 sel=true lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 2160 1340 0 0 {name=RD2
+C {sky130_fd_pr/res_xhigh_po.sym} 2160 1340 0 0 {name=RD2[1:DIVIDER_UNITS__COUNT]
 W=RQ_W
 L=RQ_L
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2160 1280 0 0 {name=l167 sel=true lab=vss}
-C {devices/lab_pin.sym} 2160 1400 0 0 {name=l168 sel=true lab=ctdiv}
+C {devices/lab_pin.sym} 2160 1280 0 0 {name=l167 sel=true lab=rd2[1:DIVIDER_UNITS__COUNT__LESS1],vss}
+C {devices/lab_pin.sym} 2160 1400 0 0 {name=l168 sel=true lab=ctdiv,rd2[1:DIVIDER_UNITS__COUNT__LESS1]}
 C {devices/lab_pin.sym} 2100 1340 0 0 {name=l169 sel=true lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1340 0 0 {name=CD1 model=cap_mim_m3_1 W=CDT_W L=CDT_L MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1280 0 0 {name=l170 sel=true lab=ct}

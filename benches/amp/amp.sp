@@ -19,8 +19,8 @@ con outn 0 2p
 
 .control
 set num_threads=1
-op
-let vs = v(vdd)
+* the supply from the source itself, without an operating point of its own
+let vs = @vdd[dc]
 set supply = "$&vs"
 
 * BANDWIDTH OF CODE 7, THE STARTING CODE

@@ -19,7 +19,7 @@ xsense3 sibias xdut.vbn 0 0 sky130_fd_pr__nfet_01v8 L=2 W=5 nf=1 ad=1.45 as=1.45
 etail dtail 0 xdut.tail 0 1
 vtail stail dtail 0
 xsense4 stail xdut.vbp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=8 m=8
++ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=12 m=12
 
 .control
 set num_threads=1

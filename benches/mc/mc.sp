@@ -24,8 +24,8 @@ con outn 0 2p
 
 .control
 set num_threads=1
-op
-let vs = v(vdd)
+* the supply from the source itself, without an operating point of its own
+let vs = @vdd[dc]
 set supply = "$&vs"
 
 * EVERY CODE: GAIN AT 2 MHZ AND OUTPUT COMMON MODE, THEN DIFFERENTIAL OUTPUT FROM COMMON-MODE AND SUPPLY INPUTS

@@ -123,11 +123,11 @@ N 1420 1340 1380 1340 {lab=vss}
 N 1680 1310 1680 1280 {lab=vss}
 N 1680 1370 1680 1400 {lab=vq}
 N 1660 1340 1620 1340 {lab=vss}
-N 1920 1310 1920 1280 {lab=ctdiv}
-N 1920 1370 1920 1400 {lab=ct}
+N 1920 1310 1920 1280 {lab=rd1[1:1],ctdiv}
+N 1920 1370 1920 1400 {lab=ct,rd1[1:1]}
 N 1900 1340 1860 1340 {lab=vss}
-N 2160 1310 2160 1280 {lab=vss}
-N 2160 1370 2160 1400 {lab=ctdiv}
+N 2160 1310 2160 1280 {lab=rd2[1:1],vss}
+N 2160 1370 2160 1400 {lab=ctdiv,rd2[1:1]}
 N 2140 1340 2100 1340 {lab=vss}
 N 2400 1310 2400 1280 {lab=ct}
 N 2400 1370 2400 1400 {lab=ctdiv}
@@ -410,7 +410,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 880 0 0 {name=MP4
 W=5
 L=2
 nf=1
-mult=8
+mult=12
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -428,7 +428,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 240 880 0 0 {name=MP6
 W=5
 L=1
 nf=1
-mult=4
+mult=6
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -446,7 +446,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 880 0 0 {name=MP7
 W=5
 L=1
 nf=1
-mult=4
+mult=6
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -464,7 +464,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 720 880 0 0 {name=MN5
 W=5
 L=1
 nf=1
-mult=3
+mult=2
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -500,7 +500,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 880 0 0 {name=MN7
 W=5
 L=1
 nf=1
-mult=3
+mult=4
 ad="'int((nf+1)/2)*W/nf*0.29'"
 as="'int((nf+2)/2)*W/nf*0.29'"
 pd="'2*int((nf+1)/2)*(W/nf+0.29)'"
@@ -640,28 +640,28 @@ mult=1}
 C {devices/lab_pin.sym} 1680 1280 0 0 {name=l161 sel=true lab=vss}
 C {devices/lab_pin.sym} 1680 1400 0 0 {name=l162 sel=true lab=vq}
 C {devices/lab_pin.sym} 1620 1340 0 0 {name=l163 sel=true lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 1920 1340 0 0 {name=RD1
+C {sky130_fd_pr/res_xhigh_po.sym} 1920 1340 0 0 {name=RD1[1:2]
 W=0.35
 L=135.65
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1920 1280 0 0 {name=l164 sel=true lab=ctdiv}
-C {devices/lab_pin.sym} 1920 1400 0 0 {name=l165 sel=true lab=ct}
+C {devices/lab_pin.sym} 1920 1280 0 0 {name=l164 sel=true lab=rd1[1:1],ctdiv}
+C {devices/lab_pin.sym} 1920 1400 0 0 {name=l165 sel=true lab=ct,rd1[1:1]}
 C {devices/lab_pin.sym} 1860 1340 0 0 {name=l166 sel=true lab=vss}
-C {sky130_fd_pr/res_xhigh_po.sym} 2160 1340 0 0 {name=RD2
+C {sky130_fd_pr/res_xhigh_po.sym} 2160 1340 0 0 {name=RD2[1:2]
 W=0.35
 L=135.65
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2160 1280 0 0 {name=l167 sel=true lab=vss}
-C {devices/lab_pin.sym} 2160 1400 0 0 {name=l168 sel=true lab=ctdiv}
+C {devices/lab_pin.sym} 2160 1280 0 0 {name=l167 sel=true lab=rd2[1:1],vss}
+C {devices/lab_pin.sym} 2160 1400 0 0 {name=l168 sel=true lab=ctdiv,rd2[1:1]}
 C {devices/lab_pin.sym} 2100 1340 0 0 {name=l169 sel=true lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1340 0 0 {name=CD1 model=cap_mim_m3_1 W=12.655 L=12.655 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1340 0 0 {name=CD1 model=cap_mim_m3_1 W=9.825 L=9.825 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2400 1280 0 0 {name=l170 sel=true lab=ct}
 C {devices/lab_pin.sym} 2400 1400 0 0 {name=l171 sel=true lab=ctdiv}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 1340 0 0 {name=CD2 model=cap_mim_m3_1 W=11.535 L=11.535 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2640 1340 0 0 {name=CD2 model=cap_mim_m3_1 W=18.745 L=18.745 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2640 1280 0 0 {name=l172 sel=true lab=ctdiv}
 C {devices/lab_pin.sym} 2640 1400 0 0 {name=l173 sel=true lab=vss}
 C {devices/opin.sym} -500 -240 0 1 {name=p1 lab=vbp sim_pinnumber=1}
@@ -678,4 +678,4 @@ C {devices/iopin.sym} -500 60 0 0 {name=p6 lab=vdd sim_pinnumber=6}
 C {devices/lab_pin.sym} -420 60 0 1 {name=l179 sel=true lab=vdd}
 C {devices/iopin.sym} -500 120 0 0 {name=p7 lab=vss sim_pinnumber=7}
 C {devices/lab_pin.sym} -420 120 0 1 {name=l180 sel=true lab=vss}
-T {pga_bias, written by pinsize views from sizing.toml (sizing fingerprint e68e8ae46b2ce08c); do not edit} -500 1480 0 0 0.4 0.4 {}
+T {pga_bias, written by pinsize views from sizing.toml (sizing fingerprint 095af0e561425071); do not edit} -500 1480 0 0 0.4 0.4 {}

@@ -1,4 +1,4 @@
-* pga_bias, written by pinsize views from sizing.toml (sizing fingerprint e68e8ae46b2ce08c); do not edit
+* pga_bias, written by pinsize views from sizing.toml (sizing fingerprint 095af0e561425071); do not edit
 .subckt pga_bias vbp vbi vfb ct vcm_ref vdd vss
 XMP1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
 XMP2 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
@@ -35,12 +35,12 @@ XRV[1] vbis rv[1] vss sky130_fd_pr__res_high_po W=0.69 L=42.5 mult=1 m=1
 XRV[2] rv[1] rv[2] vss sky130_fd_pr__res_high_po W=0.69 L=42.5 mult=1 m=1
 XRV[3] rv[2] rv[3] vss sky130_fd_pr__res_high_po W=0.69 L=42.5 mult=1 m=1
 XRV[4] rv[3] vss vss sky130_fd_pr__res_high_po W=0.69 L=42.5 mult=1 m=1
-XMP4 tail vbp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=8 m=8
-XMP6 da ctdiv tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
-XMP7 db vq tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
-XMN5 db vfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=3 m=3
+XMP4 tail vbp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=12 m=12
+XMP6 da ctdiv tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=6 m=6
+XMP7 db vq tail tail sky130_fd_pr__pfet_01v8_lvt L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=6 m=6
+XMN5 db vfb vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
 XMN6 da oa vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=5 m=5
-XMN7 db oa vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=3 m=3
+XMN7 db oa vss vss sky130_fd_pr__nfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=4 m=4
 XMP9 oa vbp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
 XMP10 vfb vbp_ota vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=2 m=2
 XRA[1] oa ra[1] vss sky130_fd_pr__res_high_po W=0.69 L=42.5 mult=1 m=1
@@ -71,8 +71,10 @@ XRQ1 vdd q1 vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
 XRQ2 q1 q2 vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
 XRQ3 q2 vq vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
 XRQ4 vq vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
-XRD1 ct ctdiv vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
-XRD2 ctdiv vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
-XCD1 ct ctdiv sky130_fd_pr__cap_mim_m3_1 W=12.655 L=12.655 MF=1 m=1
-XCD2 ctdiv vss sky130_fd_pr__cap_mim_m3_1 W=11.535 L=11.535 MF=1 m=1
+XRD1[1] ct rd1[1] vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
+XRD1[2] rd1[1] ctdiv vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
+XRD2[1] ctdiv rd2[1] vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
+XRD2[2] rd2[1] vss vss sky130_fd_pr__res_xhigh_po W=0.35 L=135.65 mult=1 m=1
+XCD1 ct ctdiv sky130_fd_pr__cap_mim_m3_1 W=9.825 L=9.825 MF=1 m=1
+XCD2 ctdiv vss sky130_fd_pr__cap_mim_m3_1 W=18.745 L=18.745 MF=1 m=1
 .ends pga_bias
