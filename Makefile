@@ -113,30 +113,39 @@ check-centroid: build/gds/pga_core.gds
 	$(KLAYOUT_PYTHON) layout/check_centroid.py build/gds/pga_core.gds
 
 # TYPICAL GAINS
-# The mc bench's reference: nominal amp runs at tt and at every 1.08 V corner, 1.08 V, on the pga that
-# signoff sim extracts; the mc row judges each corner's samples against that corner's gains
+# The mc bench's reference: nominal amp runs at the corners of the locked Monte Carlo row, at 1.08 V, on the
+# pga that signoff sim extracts; the row judges each corner's samples against that corner's gains
 GAIN_VDD := 1.08
-GAIN_CORNERS := tt tt_cold_low tt_hot_low ss_cold_low ss_hot_low ff_cold_low ff_hot_low sf_cold_low sf_hot_low \
+GAIN_CORNERS := tt ss_hot_low fs_hot_low
+MC_CORNERS := tt_cold_low tt_hot_low ss_cold_low ss_hot_low ff_cold_low ff_hot_low sf_cold_low sf_hot_low \
 	fs_cold_low fs_hot_low
+GAIN_SOURCES := $(PGA_VIEWS) $(BIAS_VIEWS) build/gds/pga.gds benches/amp/amp.sp pinsize/figures.py
 comma := ,
 empty :=
 space := $(empty) $(empty)
 
+# $(call gain_table,TABLE,CORNERS,RUN): the amp bench at the corners into signoff's folder RUN, then the table
+define gain_table
+	mkdir -p build/pga
+	signoff sim signoff/pga.toml amp --corner $(subst $(space),$(comma),$(strip $(2))) --at vdd=$(GAIN_VDD) \
+		--out build/signoff/$(3) > build/signoff/$(3).txt
+	$(PINSIZE) gains --vdd $(GAIN_VDD) --out $(1) \
+		$(foreach c,$(2),--run $(c)=build/signoff/$(3)/spec/amp/$(c)_vdd_$(GAIN_VDD)/run.log)
+endef
+
 gains: build/pga/gain_table.csv
 
-build/pga/gain_table.csv: $(PGA_VIEWS) $(BIAS_VIEWS) build/gds/pga.gds benches/amp/amp.sp pinsize/figures.py
-	mkdir -p build/pga
-	signoff sim signoff/pga.toml amp --corner $(subst $(space),$(comma),$(GAIN_CORNERS)) --at vdd=$(GAIN_VDD) \
-		> build/pga/gain_run.txt
-	$(PINSIZE) gains --vdd $(GAIN_VDD) --out $@ \
-		$(foreach c,$(GAIN_CORNERS),--run $(c)=build/signoff/pga.sim.amp/spec/amp/$(c)_vdd_$(GAIN_VDD)/run.log)
+build/pga/gain_table.csv: $(GAIN_SOURCES)
+	$(call gain_table,$@,$(GAIN_CORNERS),pga.sim.amp)
 
-# The Monte Carlo row at every 1.08 V corner and each corner's passing samples (a study, outside make and CI)
-MC_CORNERS := tt_cold_low tt_hot_low ss_cold_low ss_hot_low ff_cold_low ff_hot_low sf_cold_low sf_hot_low \
-	fs_cold_low fs_hot_low
+# The Monte Carlo row at every 1.08 V corner and each corner's passing samples (a study, outside make and CI).
+# The committed table holds the locked row's corners only, so the study takes the others' gains the same way.
+build/pga/gain_table_corners.csv: $(GAIN_SOURCES)
+	$(call gain_table,$@,tt $(MC_CORNERS),pga.sim.amp_corners)
 
-mc-corners: gains
-	signoff sim signoff/pga_mc_corners.toml mc --out build/signoff/pga_mc_corners > build/pga/mc_corners_run.txt
+mc-corners: build/pga/gain_table_corners.csv
+	PINSIZE_GAIN_TABLE=build/pga/gain_table_corners.csv \
+		signoff sim signoff/pga_mc_corners.toml mc --out build/signoff/pga_mc_corners > build/pga/mc_corners_run.txt
 	$(PYTHON) -m pinsize.mc_corners build/signoff/pga_mc_corners/spec/values.csv --row mc_yield_corners --samples 40 \
 		$(foreach c,$(MC_CORNERS),--corner $(c)) > build/pga/mc_corners.txt; \
 		status=$$?; cat build/pga/mc_corners.txt; exit $$status
@@ -168,8 +177,15 @@ core-extract: views layout
 	$(PYTHON) benches/core_study/extracted.py --workers $(WORKERS)
 
 # TESTS AND SIGN-OFF
+# Two pytest processes, one for each of CI's two cores; the first takes the longest files
+TESTS_FIRST := tests/test_first_pass.py tests/test_tables.py tests/test_refine.py
+
 test: setup tables
-	$(PYTHON) -m pytest -q
+	mkdir -p build
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(TESTS_FIRST) > build/pytest_first.log 2>&1 & first=$$!; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider $(addprefix --ignore=,$(TESTS_FIRST)); rest=$$?; \
+	wait $$first; first=$$?; cat build/pytest_first.log; \
+	test $$first -eq 0 && test $$rest -eq 0
 
 signoff: all
 	signoff run signoff/pga.toml

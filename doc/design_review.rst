@@ -171,3 +171,8 @@ A reading of what each sign-off bench measures against what its row means found 
      - The noise bench puts a plain resistor of each string's resistance, measured in the same run, in parallel with a transconductance of minus its conductance across the string. That adds 4kT/R and moves no DC level or gain.
      - irn_nv rises from 30.33 to 31.58 nV/rtHz at the worst corner (ff_hot_low) and from 27.05 to 28.23 nV/rtHz at tt. tests/test_noise_bench.py holds the gain to 0.01 dB with and without the stand-ins, and irn_nv to the root-sum-square of the bench without them and 4kT/R of both strings referred to the input within 3 %. It also checks that stand-ins on a missing net fail the run.
      - pga:spec:noise
+   * - 17
+     - At ss and fs, 85 C, 1.08 V, 4 and 5 of 40 mismatch samples left the common-mode window.
+     - CMFB loop gain up 8 dB: 7.5 uA tail, mirror 4/5, lag divider.
+     - make mc-corners: 40 of 40 everywhere.
+     - none

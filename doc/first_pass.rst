@@ -282,7 +282,7 @@ pga_bias
 
 The equations are solved in the order of the table below. Lookups are made at tt, 27 C and 1.2 V unless the step names other corners. Resistor and capacitor units are measured in ngspice once for each temperature and supply of the corner list, because every process corner of sky130A takes the typical passives.
 
-We keep the choices of the hand design that doc/pga_bias.rst gives a reason for. These are the two 5 uA branches, K = 8, L = 2 um for the nMOS reference devices, L = 1 um on vbp, the 10 uA ibias, 0.625 uA a 5/2 finger on vbp_ota, the 5 uA tail, 1.25 uA through each level-shift string, the mirror ratio of 3/5 and the start-up devices. Three values are new choices of the pass: gm/ID = 15 /V for the OTA pair, 0.3 uA through the VDD/4 string and a lower divider capacitor of five gate capacitances of MP6.
+We keep the choices of the hand design that doc/pga_bias.rst gives a reason for. These are the two 5 uA branches, K = 8, L = 2 um for the nMOS reference devices, L = 1 um on vbp, the 10 uA ibias, 0.625 uA a 5/2 finger on vbp_ota, 1.25 uA through each level-shift string and the start-up devices. The other values are choices of the pass: gm/ID = 15 /V for the OTA pair, 0.3 uA through the VDD/4 string, and, for the loop gain of the CMFB loop, a 7.5 uA tail, the mirror ratio of 4/5 and a sense divider of two RQ units an arm that is a lag network (zero at 400 kHz, gain above it 0.4 of DC).
 
 .. list-table::
    :header-rows: 1
@@ -316,28 +316,28 @@ We keep the choices of the hand design that doc/pga_bias.rst gives a reason for.
      - 16
      - 16
    * - tail MP4
-     - fingers = 5 uA / 0.625 uA
-     - 8
-     - 8
+     - fingers = 7.5 uA / 0.625 uA
+     - 12
+     - 8 (5 uA)
    * - level-shift sources MP9, MP10
      - fingers = 1.25 uA / 0.625 uA
      - 2
      - 2
    * - OTA pair MP6, MP7
-     - fingers = 2.5 uA / (current of a 5/1 finger at gm/ID = 15 /V), rounded up
-     - 0.73 uA a finger, so 4
+     - fingers = 3.75 uA / (current of a 5/1 finger at gm/ID = 15 /V), rounded up to an even count (drawn ABBA)
+     - 0.73 uA a finger, so 6
      - 4
    * - MP8
-     - fingers = ibias / (2.5 uA / 4)
+     - fingers = ibias / (3.75 uA / 6)
      - 16
      - 16
    * - loads MN6, MN7
-     - 5 and 3 fingers, the smallest pair with the ratio 3/5
-     - 5 and 3
+     - 5 and 4 fingers, the smallest pair with the ratio 4/5
+     - 5 and 4
      - 5 and 3
    * - vfb load MN5
-     - fingers = (1 - 3/5)(2.5 uA + 1.25 uA) / vfb_finger_ua
-     - 3
+     - fingers = (1 - 4/5)(3.75 uA + 1.25 uA) / vfb_finger_ua
+     - 2
      - 3
    * - vbi feed MP5A, MP5B
      - fingers = M1 current a finger / current of the one-finger stack, rounded
@@ -360,17 +360,17 @@ We keep the choices of the hand design that doc/pga_bias.rst gives a reason for.
      - 0.35 / 13.59 um, 99.998 kOhm at 0 C
      - 0.35 / 25 um, 184 kOhm
    * - VDD/4 string RQ and divider RD
-     - unit = VDD / (4 x 0.3 uA)
+     - unit = VDD / (4 x 0.3 uA); RD1 and RD2 two units each
      - 0.35 / 135.65 um, 1 MOhm
-     - 0.35 / 135 um, 996 kOhm
+     - 0.35 / 135 um, 996 kOhm, one unit each
    * - resistor strings
      - current at 1.2 V, at most the 4 uA line of the current budget
-     - 3.6 uA
+     - 3.45 uA
      - 2.2 uA
-   * - divider capacitors CDB, CDT
-     - CDB = 5 Cgg(MP6), CDT = CDB + Cgg(MP6), so the division is 1/2 at high frequency
-     - Cgg = 54.6 fF, CDB 273 fF (11.535 um), CDT 328 fF (12.655 um)
-     - 300 fF (12 um), 400 fF (14 um)
+   * - divider capacitors CDT, CDB
+     - CDT = 1 / (2 pi R 400 kHz) with R = 2 units; CDT + CDB + Cgg(MP6) = CDT (2 / 0.4 - 1), so the divider's gain above its zero is 0.4 of DC
+     - Cgg = 82.0 fF, CDT 199 fF (9.825 um), CDB 714 fF (18.745 um)
+     - 400 fF (14 um), 300 fF (12 um), flat division
 
 The pass raises an error that names the device and the corner when the saturation check fails. It does the same when the tap sees more than 100 kOhm or the strings draw more than their line of the budget. MP1 and MN5 define the currents of vbp and vfb, so their finger counts must come out whole and are not rounded.
 
@@ -386,9 +386,9 @@ Changes against the hand sizing
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The reference resistor has 18 units, the nearest whole count to 17.79.
-- The level-shift strings have 10 units, 253 mV at tt. The pair's worst margin is then 137.5 mV (fs, 85 C, 1.08 V) and the loads' 115.1 mV (sf, 85 C, 1.2 V), by lookups. One unit less would leave the pair less than the loads.
+- The level-shift strings have 10 units, 253 mV at tt. The pair's worst margin is then 122.1 mV (fs, 85 C, 1.08 V) and the loads' 110.7 mV (sf, 85 C, 1.2 V), by lookups. One unit less would leave the pair less than the loads.
 - The vcm_ref unit is 99.998 kOhm, against 184 kOhm. The string then draws 3.0 uA at 1.2 V, 1.37 uA more than before, which the resistor-strings line of the current budget pays for.
-- RQ is 0.5 % longer. CDT and CDB come out 18 % and 9 % smaller in capacitance, because the gate of MP6 is 55 fF by the tables, where the hand values leave 100 fF for it.
+- RQ is 0.5 % longer.
 
 In circuit
 ~~~~~~~~~~

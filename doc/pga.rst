@@ -23,7 +23,7 @@ The LEF abstract lef/pga.lef is written from the GDS by layout/lef.tcl (Magic's 
 Area
 ----
 
-.. list-table:: Area from signoff (CELL.area_um2 of the sign-off run in the two-core clean-clone .ci/run of commit 6f63484)
+.. list-table:: Area from signoff (CELL.area_um2 of the sign-off run in the two-core clean-clone .ci/run of commit 18d4bdb)
    :header-rows: 1
 
    * - cell
@@ -36,18 +36,18 @@ Area
      - about 103 x 127
      - 13,129
    * - pga_bias
-     - 96.7 x 74.0
-     - 7,158
+     - 106.7 x 74.0
+     - 7,895
    * - pga
-     - 119.6 x 227.8
-     - 27,239
+     - 122.9 x 227.8
+     - 27,998
 
-The whole PGA misses the stretch goal of 20,000 um2 by 36 %. The two blocks alone take 20,287 um2. The rest is the channel (11.4 um high), the vbi line beside pga_core and the two rings with their clearances. The right-hand part of the channel level and of pga_bias is partly empty, because pga_bias is narrower than pga_core. This is listed as stretch:area.
+The whole PGA misses the stretch goal of 20,000 um2 by 40 %. The two blocks alone take 21,024 um2. The rest is the channel (11.4 um high), the vbi line beside pga_core and the two rings with their clearances. pga_bias is about 4 um wider than pga_core, so the level of pga_core is partly empty on its right. This is listed as stretch:area.
 
 Rows of the specification
 -------------------------
 
-Every row is judged at the 21 corners, but mc_yield, on 40 mismatch samples at tt, 27 C, and at ss and fs, 85 C, all at 1.08 V, and cmrr and psrr, on the same samples at tt, 1.08 V. The extracted netlist is signoff's extraction of the whole pga with wiring capacitance (parasitics = "c"). The schematic figures are from ``signoff run signoff/pga.toml`` on the working tree of commit e5dbdee, the last run before the layout of pga existed, when every row was judged on the schematic. The extracted figures are from the sign-off run of the two-core clean-clone .ci/run of commit 6f63484 (SIGNOFF PASS, doc/ci_times.rst); a run of the same tree on eight cores gave the same figures.
+Every row is judged at the 21 corners, but mc_yield, on 40 mismatch samples at tt, 27 C, and at ss and fs, 85 C, all at 1.08 V, and cmrr and psrr, on the same samples at tt, 1.08 V. The extracted netlist is signoff's extraction of the whole pga with wiring capacitance (parasitics = "c"). The schematic figures are from ``signoff sim signoff/pga.toml amp noise loop mc bias dist startup --schematic`` on the design of commit 18d4bdb. The extracted figures are from the sign-off run of the two-core clean-clone .ci/run of commit 18d4bdb (SIGNOFF PASS). The mc deck of the present commit runs the common-mode and supply inputs at 27 C only and gives the same figures.
 
 .. list-table:: Worst value of every row, schematic and extracted
    :header-rows: 1
@@ -62,7 +62,7 @@ Every row is judged at the 21 corners, but mc_yield, on 40 mismatch samples at t
      - 19.34 dB (fs_hot_low)
    * - gain_min
      - at most 4 dB
-     - 3.21 dB (sf_cold_low)
+     - 3.20 dB (sf_cold_low)
      - 3.00 dB (sf_cold_low)
    * - monotonic
      - 1
@@ -74,24 +74,24 @@ Every row is judged at the 21 corners, but mc_yield, on 40 mismatch samples at t
      - 4.64 MHz (sf_hot_nom)
    * - noise
      - at most 40 nV/rtHz
-     - 30.74 nV/rtHz (ff_hot_low)
-     - 31.17 nV/rtHz (ff_hot_low)
+     - 30.75 nV/rtHz (ff_hot_low)
+     - 31.18 nV/rtHz (ff_hot_low)
    * - supply_current
      - at most 150 uA
-     - 121.80 uA (fs_hot_nom)
-     - 121.74 uA (fs_hot_nom)
+     - 124.93 uA (fs_hot_nom)
+     - 124.88 uA (fs_hot_nom)
    * - cmfb_phase_margin
      - at least 45 deg
-     - 80.50 deg (sf_hot_nom)
-     - 79.21 deg (sf_hot_nom)
+     - 64.95 deg (sf_hot_nom)
+     - 61.62 deg (sf_cold_nom)
    * - mc_yield
      - at least 0.95
-     - 40 of 40 (tt only)
-     - missed: 40 of 40 at tt, 36 of 40 at ss_hot_low, 35 of 40 at fs_hot_low (``make mc-corners``)
+     - 39 of 40 at tt, 40 of 40 at ss_hot_low and fs_hot_low
+     - 40 of 40 at tt, ss_hot_low and fs_hot_low
    * - output_cm
      - at most 50 mV
-     - 22.15 mV (fs_hot_low)
-     - 22.84 mV (fs_hot_low)
+     - 9.45 mV (ss_hot_low)
+     - 9.80 mV (ss_hot_low)
    * - output_thd
      - at most 1 %
      - 0.67 % (ss_cold_low)
@@ -105,7 +105,7 @@ Every row is judged at the 21 corners, but mc_yield, on 40 mismatch samples at t
      - 10.10 mV (ff_cold_nom)
      - 10.04 mV (ff_cold_nom)
 
-The schematic mc_yield was judged against the schematic gain table, the extracted one against the gain table of the extracted pga (doc/pga_gain_table.csv, ``make gains``).
+Both mc_yield columns are judged against the committed gain table of the extracted pga (doc/pga_gain_table.csv, ``make gains``). The schematic's gains lie about 0.3 dB above it, so the one schematic sample that fails at tt (sample 15) does so on its gain, 1.02 dB from the extracted typical. ``make mc-corners`` holds the row on the extracted pga at all ten 1.08 V corners: 40 of 40 at each (doc/pga_bias.rst, section Output common mode with mismatch).
 
 At their worst corners (fs_hot_low and sf_hot_nom) extraction costs code 7 0.33 dB and the bandwidth 10 %. The first pass counts 0.47 dB at tt for code 7, with the wire resistance that sign-off leaves out (below, and doc/pga_core.rst, section First-pass terms). THD rises by 0.12 % at its worst corner, where the output stages have the least headroom.
 

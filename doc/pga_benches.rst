@@ -128,18 +128,18 @@ pinsize.loop reads the netlist that signoff gives the bench, flattens pga, moves
 
 Code 7 gives the least margin at every corner. Codes 7 and 3, and codes 4 and 0, give the same margin, because the rs switch carries no common-mode signal.
 
-The loop is not second order: T0 is only 13.6 dB at tt, and the phase reaches -180 deg near 10 MHz. The cross-check (tests/test_loop.py, deck benches/loop/step.sp, tt, 27 C, 1.2 V, code 7) therefore fits a two-pole loop with the probe's fu, T0 and phase margin and compares its step response with a closed-loop transient: 100 nA steps into both outputs give 7.24 % overshoot of the output common mode, which the two-pole model turns into 79.2 deg, against 76.9 deg from the probe. The test allows 10 deg, so half or twice the margin, or a swapped sense, fails it.
+The cross-check (tests/test_loop.py, deck benches/loop/gate_injection.sp, tt, 27 C, 1.2 V, code 7, on the schematic) opens the loop a second time, at the gate of the OTA input MP6, with a single voltage source from ctdiv to the gate: the gate draws no DC current and loads ctdiv far less than the sense divider drives it, so T = -v(ctdiv)/v(gate), and pinsize.loop's phase_margin reads it. The probe gives 69.8 deg at 1.52 MHz and 18.74 dB at 1 kHz, the injection 70.8 deg at 1.56 MHz and 18.74 dB. The test allows 10 deg, 10 % of fu and 0.5 dB, so half or twice the margin, or a swapped sense, fails it. A closed-loop step no longer serves as the check: the sense divider is a lag network, so the loop is not of two poles.
 
 mc
 --
 
-Per sample and per code, the deck prints the gain at 2 MHz, the output common mode, and the gains from the input common-mode source (vic) and from the supply to the differential output v(outp) - v(outn), each from a single-frequency AC run. The deck takes the output common mode from the operating point of the code's first AC run (``.option keepopinfo``) instead of an op of its own, and starts each operating point with gmin stepping (``noopiter``), because nearly every one here needs it. The 40 samples give the same gains and common modes as the deck with separate operating points did. pinsize.figures compares each gain with its typical value from doc/pga_gain_table.csv and prints pass = 1 when every code is within the gain window and every common mode within the common-mode window of VDD/2. The two windows (1 dB and 50 mV) are default conditions of cace/pga.yaml. It also prints the sample's worst gain error and common-mode error, and cmrr_db and psrr_db. CMRR is the differential gain over the common-mode-to-differential gain of the same code, PSRR the differential gain over the supply-to-differential gain, and each is the least over the eight codes. A missing, short or garbled gain table, a missing or doubled per-code line or a value that is not finite makes the post fail, and the run with it (tests/test_figures.py, which also picks the worst code in both orders).
+Per sample and per code, the deck prints the gain at 2 MHz, the output common mode, and the gains from the input common-mode source (vic) and from the supply to the differential output v(outp) - v(outn), each from a single-frequency AC run. The deck takes the output common mode from the operating point of the code's first AC run (``.option keepopinfo``) instead of an op of its own, and the supply from its source (``@vdd[dc]``). The 40 samples give the same gains and common modes as the deck with separate operating points did. Each operating point starts with gmin stepping (``noopiter``): without it, the 120 samples of the three corners of the row (extracted pga, commit 18d4bdb) gave the same figures within 0.004 dB, but sample 35 at tt failed its direct Newton attempt, and the dynamic stepping that followed overflowed in a resistor body, an ngspice error that voids the run. The CMRR and PSRR rows are judged at tt only, the one corner at 27 C, so the deck runs the common-mode and supply inputs only at 27 C (it reads the temperature of the load capacitor), and pinsize.figures fails a run at 27 C that lacks them and gives no CMRR or PSRR elsewhere. At ss and fs, 85 C, a sample then needs 8 AC runs instead of 24. tests/test_figures.py checks that the locked rows of CMRR and PSRR lie at 27 C only. pinsize.figures compares each gain with its typical value from doc/pga_gain_table.csv and prints pass = 1 when every code is within the gain window and every common mode within the common-mode window of VDD/2. The two windows (1 dB and 50 mV) are default conditions of cace/pga.yaml. It also prints the sample's worst gain error and common-mode error, and cmrr_db and psrr_db. CMRR is the differential gain over the common-mode-to-differential gain of the same code, PSRR the differential gain over the supply-to-differential gain, and each is the least over the eight codes. A missing, short or garbled gain table, a missing or doubled per-code line or a value that is not finite makes the post fail, and the run with it (tests/test_figures.py, which also picks the worst code in both orders).
 
 A second simulation checks one sample. ``python3 benches/mc/cmrr_tran.py RUN_FOLDER`` takes a sample's own deck from a sign-off run (its seed and mismatch switch, and signoff's .spiceinit, which sets ``ngbehavior=hsa``), replaces the control block and runs a transient for each tone at the sample's worst code: 10 mV differential, 20 mV common mode and 20 mV on the supply at 2 MHz, each settled for 10 periods and read over 4 by pinsize.thd. It fails beyond 1 dB. On sample 9 of a sign-off run of the tree of commit 4ac1991 (code 0, its worst; that run's least CMRR and PSRR, sample 30, equal those of the 13b8a96 run below) the transients give a CMRR of 55.24 dB against 55.26 dB printed, and a PSRR of 48.52 dB against 48.54 dB. On sample 30, the least, they give 36.02 dB against 36.24 dB.
 
-The typical gain table is written by ``make gains``: nominal amp runs at tt and at each of the ten 1.08 V corners, all at 1.08 V, on the pga that signoff sim extracts (``signoff sim signoff/pga.toml amp --corner tt,tt_cold_low,... --at vdd=1.08``), read by ``pinsize gains``. The table holds one row for each corner, and the post of the mc bench judges a sample against the row of its own corner and supply, which signoff gives it as SIGNOFF_CORNER and SIGNOFF_VDD. A run whose corner or supply has no row fails. signoff's rebuilt check holds the committed table to the one just built. A mismatch run cannot give its own nominal, because a run keeps one sample's mismatch throughout, and a faulted build cannot move the reference, because the table is committed.
+The typical gain table is written by ``make gains``: nominal amp runs at the corners of the locked Monte Carlo row (tt, ss_hot_low and fs_hot_low), all at 1.08 V, on the pga that signoff sim extracts (``signoff sim signoff/pga.toml amp --corner tt,ss_hot_low,fs_hot_low --at vdd=1.08``), read by ``pinsize gains``. The table holds one row for each corner and supply, and the post of the mc bench judges a sample against the row of its own corner and supply, which signoff gives it as SIGNOFF_CORNER and SIGNOFF_VDD. A run whose corner or supply has no row fails. signoff's rebuilt check holds the committed table to the one just built. A mismatch run cannot give its own nominal, because a run keeps one sample's mismatch throughout, and a faulted build cannot move the reference, because the table is committed.
 
-The locked row holds the samples at tt, 27 C, and at ss and fs at 85 C, all at 1.08 V. ``make mc-corners`` runs the same bench at all ten 1.08 V corners (signoff/pga_mc_corners.toml, a row of its own outside CI) and prints each corner's count of passing samples (pinsize.mc_corners, tests/test_mc_corners.py).
+The locked row holds the samples at tt, 27 C, and at ss and fs at 85 C, all at 1.08 V. ``make mc-corners`` runs the same bench at all ten 1.08 V corners (signoff/pga_mc_corners.toml, a row of its own outside CI) and prints each corner's count of passing samples (pinsize.mc_corners, tests/test_mc_corners.py). It first writes build/pga/gain_table_corners.csv from the committed design the same way, at tt and the ten corners, and names it to the post in PINSIZE_GAIN_TABLE.
 
 bias
 ----

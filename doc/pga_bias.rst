@@ -57,11 +57,11 @@ Circuit
      - 40 / 2
      - 8
      - K = 8 device over the reference resistor
-   * - RR1 to RR17
+   * - RR1 to RR18
      - res_high_po
      - 1.41 / 3.2
-     - 17 in series
-     - reference resistor, 17.25 kOhm at tt
+     - 18 in series
+     - reference resistor, 18.27 kOhm at tt
    * - MS1
      - nfet_01v8
      - 5 / 0.5
@@ -94,39 +94,39 @@ Circuit
      - copy of the OTA input device, puts MP3 at the drain voltage of MP4
    * - MP4
      - pfet_01v8_lvt
-     - 40 / 2
-     - 8
-     - OTA tail, 5 uA
+     - 60 / 2
+     - 12
+     - OTA tail, 7.5 uA
    * - MP6, MP7
      - pfet_01v8_lvt
-     - 20 / 1
-     - 4 each
+     - 30 / 1
+     - 6 each
      - OTA input pair (MP6 on ctdiv, MP7 on vq), n-well on tail
    * - MN6
      - nfet_01v8
      - 25 / 1
      - 5
-     - load of MP6, drain da, gate oa
+     - load of MP6, drain da, gate oa, 5 uA at balance
    * - MN5
      - nfet_01v8
-     - 15 / 1
-     - 3
-     - vfb load, drain db, gate vfb, 1.5 uA at balance
+     - 10 / 1
+     - 2
+     - vfb load, drain db, gate vfb, 1 uA at balance
    * - MN7
      - nfet_01v8
-     - 15 / 1
-     - 3
-     - mirror of MN6 into db, 2.25 uA at balance
+     - 20 / 1
+     - 4
+     - mirror of MN6 into db, 4 uA at balance
    * - MP9, MP10
      - pfet_01v8_lvt
      - 10 / 2
      - 2 each
      - level-shift sources on vbp_ota, 1.25 uA into oa (MP9) and vfb (MP10)
-   * - RA1 to RA9, RB1 to RB9
+   * - RA1 to RA10, RB1 to RB10
      - res_high_po
      - 0.69 / 42.5
-     - 9 in series each
-     - level-shift strings from oa to da and from vfb to db, the RV unit, 185 kOhm at tt
+     - 10 in series each
+     - level-shift strings from oa to da and from vfb to db, the RV unit, 202 kOhm at tt
    * - MP5A, MP5B
      - pfet_01v8_lvt
      - 5 / 1
@@ -144,9 +144,9 @@ Circuit
      - replica source resistor, 82 kOhm at tt
    * - RC1 to RC4
      - res_xhigh_po
-     - 0.35 / 25
+     - 0.35 / 13.59
      - 4 in series
-     - vcm_ref string, 184 kOhm a unit
+     - vcm_ref string, 100 kOhm a unit at the tap's worst corner
    * - RQ1 to RQ4
      - res_xhigh_po
      - 0.35 / 135
@@ -155,18 +155,18 @@ Circuit
    * - RD1, RD2
      - res_xhigh_po
      - 0.35 / 135
-     - 1 each
-     - sense divider from ct to ctdiv, same unit as RQ
+     - 2 in series each
+     - sense divider from ct to ctdiv and from ctdiv to vss, same unit as RQ
    * - CD1
      - cap_mim_m3_1
-     - 14 / 14
+     - 9.8 / 9.8
      - 1
-     - divider capacitor from ct to ctdiv, 0.40 pF
+     - lag network, from ct to ctdiv, 0.20 pF
    * - CD2
      - cap_mim_m3_1
-     - 12 / 12
+     - 18.7 / 18.7
      - 1
-     - divider capacitor from ctdiv to vss, 0.30 pF
+     - lag network, from ctdiv to vss, 0.71 pF
 
 Every transistor is drawn as single fingers of 5 um, the width of the gm/ID tables, except MS2. MS2 must pass only a leakage-sized current once the reference runs, so it is a single 0.42 um wide, 2 um long pfet_01v8 (the rule minimum width).
 
@@ -193,50 +193,61 @@ Bias lines
 
 - vbp is the gate of MP1, a 5/1 pfet_01v8_lvt diode at 5 uA, so each 5/1 finger on vbp carries 5 uA.
 - vbn feeds MN3, two MN1 fingers, which carries the 10 uA output (ibias) from vdd through MP3.
-- vbp_ota is the gate of MP3 (16 fingers of 5/2, 0.625 uA a finger). MP4 (8 fingers) gives the OTA its 5 uA tail, and MP9 and MP10 (2 fingers each) give the level-shift strings 1.25 uA each. MP8 is a copy of the OTA input devices at their current per finger (16 fingers at 10 uA against 4 fingers at 2.5 uA), with its gate on vq and its n-well on its source. It holds the drain of MP3 at the tail voltage of the OTA, so MP4 copies MP3 at the same drain-source voltage and the tail follows ibias at low supply.
+- vbp_ota is the gate of MP3 (16 fingers of 5/2, 0.625 uA a finger). MP4 (12 fingers) gives the OTA its 7.5 uA tail, and MP9 and MP10 (2 fingers each) give the level-shift strings 1.25 uA each. MP8 is a copy of the OTA input devices at their current per finger (16 fingers at 10 uA against 6 fingers at 3.75 uA), with its gate on vq and its n-well on its source. It holds the drain of MP3 at the tail voltage of the OTA, so MP4 copies MP3 at the same drain-source voltage and the tail follows ibias at low supply.
 - The low density on vbp_ota keeps the saturation voltage of MP4 small at sf, 0 C, 1.08 V, where the tail has the least headroom. MP3, MP4, MP9 and MP10 are 2 um long because MP8 leaves saturation at hot corners with a fast pMOS. MP3 then sits at a lower drain-source voltage than MP4, and the longer devices keep the tail within a few percent of ibias/2 in spite of it.
 - vbi comes from MN4, a diode copy of one M1 finger (nfet_01v8_lvt 5/0.5 um, bulk on vss like M1). MP5A and MP5B are two vbp fingers in series, about half of 5 uA (2.22 uA at tt). RV is a res_high_po string of 82 kOhm, so the source of MN4 sits at 0.183 V at tt. Because RV and the reference resistor are both res_high_po, this voltage follows only the ratio of the two resistors and the PTAT current, not the resistor corner.
 
 Common-mode references and sense divider
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-- vcm_ref is the middle tap of RC1 to RC4, four res_xhigh_po units of 184 kOhm (tt model) (1.63 uA at 1.2 V). Its source resistance is one unit, 184 kOhm.
+- vcm_ref is the middle tap of RC1 to RC4, four res_xhigh_po units, each at most 100 kOhm at its worst corner. Its source resistance is one unit.
 - vq = VDD/4 is the lowest tap of RQ1 to RQ4, four units of 996 kOhm (0.30 uA). A load on vcm_ref cannot move vq.
-- RD1 and RD2 are two more RQ units, so ctdiv = ct/2 to the ratio of matched units. They draw 0.30 uA from ct, that is 0.15 uA from each output. CD1 and CD2 (0.40 pF and 0.30 pF at tt, plus the gate of MP6) keep the division flat at high frequency. Without them the 0.5 MOhm source resistance of the divider and the gate of MP6 would put a pole inside the CMFB loop.
+- RD1 and RD2 are two RQ units in series each, so ctdiv = ct/2 to the ratio of matched units. They draw 0.15 uA from ct, that is 0.075 uA from each output.
+- CD1 and CD2 make the divider a lag network. With R the resistance of each arm (about 2 MOhm), C1 = CD1 and C2 = CD2 plus the gate of MP6,
+
+  .. math::
+
+     \frac{v_{ctdiv}}{v_{ct}} = \frac{1 + sRC_1}{2 + sR(C_1 + C_2)},
+
+  which is 1/2 at DC and C1/(C1 + C2) above the zero 1/(2 pi R C1). The first pass puts the zero at 400 kHz, about a quarter of the loop's unity-gain frequency, and the gain above it at 0.4 of the DC gain, with a pole at 160 kHz: CD1 is 0.20 pF and CD2 0.71 pF (with 0.08 pF of gate). The loop therefore keeps its full gain at DC, where it sets the output common mode, and crosses unity with 0.4 of it.
 
 CMFB amplifier
 ~~~~~~~~~~~~~~
 
-MP6 and MP7 share the 5 uA tail and work at an input common mode of VDD/4. MP6 drives node da, where the load MN6 (5 fingers) sinks its current. MP7 drives node db, where MN5 (3 fingers) and MN7 (3 fingers, a copy of MN6) share it. The gates of the loads do not sit on their drains. Each gate is lifted above its drain by a level shift:
+MP6 and MP7 share the 7.5 uA tail and work at an input common mode of VDD/4. MP6 drives node da, where the load MN6 (5 fingers) sinks its current. MP7 drives node db, where MN5 (2 fingers) and MN7 (4 fingers, a copy of MN6) share it. The gates of the loads do not sit on their drains. Each gate is lifted above its drain by a level shift:
 
-- MP9 pushes 1.25 uA into oa, the gate of MN6 and MN7, and RA1 to RA9 carry it down to da;
-- MP10 pushes 1.25 uA into vfb, the gate of MN5 and the output, and RB1 to RB9 carry it down to db.
+- MP9 pushes 1.25 uA into oa, the gate of MN6 and MN7, and RA1 to RA10 carry it down to da;
+- MP10 pushes 1.25 uA into vfb, the gate of MN5 and the output, and RB1 to RB10 carry it down to db.
 
-The gates draw no current, so the whole 1.25 uA flows through each string and the drains sit 0.24 V below the gates at tt (0.20 to 0.32 V over the corners, column level shift below). The strings are the RV unit of res_high_po, and the source current follows the reference, so the drop is set by the ratio to the reference resistor and the PTAT current. It rises with temperature, where the pair has the least drain headroom. At DC each gate still follows its drain, so MN5 and MN6 behave as diodes with the drain moved down.
+The gates draw no current, so the whole 1.25 uA flows through each string and the drains sit 0.25 V below the gates at tt. The strings are the RV unit of res_high_po, and the source current follows the reference, so the drop is set by the ratio to the reference resistor and the PTAT current. It rises with temperature, where the pair has the least drain headroom. At DC each gate still follows its drain, so MN5 and MN6 behave as diodes with the drain moved down.
 
-At balance MN6 carries the 2.5 uA of MP6 plus the 1.25 uA of its string, 3.75 uA or 0.75 uA a finger. MN7 copies 3/5 of it, 2.25 uA, and MN5 takes the rest of the 3.75 uA arriving at db, 1.5 uA or 0.5 uA a finger. A 5/1 finger on vfb therefore carries 0.5 uA, and M14 of pga_core (7 fingers) carries 3.5 uA. In the operating-point run at tt MN5 carries 1.56 uA.
+At balance MN6 carries the 3.75 uA of MP6 plus the 1.25 uA of its string, 5 uA or 1 uA a finger. MN7 copies 4/5 of it, 4 uA, and MN5 takes the rest of the 5 uA arriving at db, 1 uA or 0.5 uA a finger. A 5/1 finger on vfb therefore carries 0.5 uA, and M14 of pga_core (6 fingers a side) carries 3 uA.
 
-With alpha = 3/5 the fraction of the MN6 current that MN7 subtracts at db, the gain from ctdiv to vfb is
+With alpha = 4/5 the fraction of the MN6 current that MN7 subtracts at db, the gain from ctdiv to vfb is
 
 .. math::
 
-   A = \frac{g_{m,pair}}{2\, g_{m,MN5}} (1 + \alpha),
+   A = \frac{g_{m,pair}}{2\, g_{m,MN5}} (1 + \alpha).
 
-0.834 at tt (DC sweep of ct in benches/bias_study/op.sp, command ``python3 benches/bias_study/run.py ota``). An increase of the output common mode lifts ctdiv, so MP7 and MN5 carry more and MN7 less, vfb rises and M14 pulls the outputs down.
+Against the first sizing (5 uA tail, alpha = 3/5, MN5 at 1.5 uA) the pair has 1.5 times the transconductance, 1 + alpha is 1.125 times larger and MN5 has 2/3 of its transconductance, so A and the loop gain are 2.5 times (8 dB) higher. An increase of the output common mode lifts ctdiv, so MP7 and MN5 carry more and MN7 less, vfb rises and M14 pulls the outputs down.
+
+The lower transconductance of MN5 lowers the pole at vfb, where the gates of M14 sit, and the higher gain raises the unity-gain frequency towards it. The lag network of the sense divider (above) holds the unity-gain frequency near where it was, so the margin stays above 60 deg.
 
 Why the loads are level-shifted
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 In the previous sizing the drains of the pair sat on nMOS diodes, at the voltage of vfb, which the port definition fixes at the gate voltage of a 5/1 nfet_01v8 at 0.5 uA (0.48 to 0.59 V in build/pga_bias/study/op.csv of the operating-point run below). The gate of the pair is at VDD/4 (0.27 V at 1.08 V), and the source-gate voltage of the pair is lowest with a fast pMOS at 85 C, where the pair lost its saturation. ``python3 -m pinsize.cli oprun`` on that sizing gave vds minus vdsat of -105 mV on MP7 at fs, 85 C, 1.08 V and 7 mV or less at three more corners, and the common mode reached 43.5 mV above VDD/2 there. At the other end, the tail had only 25 mV at sf, 0 C, 1.08 V.
 
-The level shift moves the drains about a quarter volt below the gates of the loads, which gives the pair its drain headroom at the fast, hot corners and still leaves the loads theirs at the slow ones. The pair went from 2 to 4 fingers, which lowers its source-gate voltage and gives the tail its headroom at sf, 0 C, 1.08 V, and the tail line went to the lower density above. The strings carry no capacitor. The loop probe below shows a phase margin of at least 70 deg, a gain margin of at least 13.8 dB and a single 0 dB crossing at every corner, so none is needed.
+The level shift moves the drains about a quarter volt below the gates of the loads, which gives the pair its drain headroom at the fast, hot corners and still leaves the loads theirs at the slow ones. The pair's low gm/ID of 15 /V keeps its source-gate voltage low, which gives the tail its headroom at sf, 0 C, 1.08 V, and the tail line runs at the low density above. The strings carry no capacitor.
 
-The price is 2.5 uA for the two strings. The block current at tt went from 29.8 to 32.4 uA.
+The price is 2.5 uA for the two strings.
 
 Results
 -------
 
-Every run uses the netlist that benches/bias_study/run.py writes from design/pga_bias/sizing.toml into build/pga_bias/pga_bias.spice with pinsize.netlist.subckt, and runs the 21 corners of the locked sign-off list, at most three ngspice processes at a time, one thread each. The benches of the whole pga include design/pga_gm/pga_gm.spice and design/pga_core/pga_core.spice as ``pinsize views`` writes them from design/pga/sizing.toml (M14 of 7 fingers). Tables are written to build/pga_bias/study/.
+The subsections up to the start-up of the whole pga are runs of the sizing of commit 7c50b69, before the CMFB amplifier got its present gain (OTA tail 5 uA, alpha = 3/5, MN5 at 1.5 uA, a sense divider of one unit an arm and no lag network). The reference, the start-up branch and the bias lines other than the OTA tail are the same now; the OTA's own figures are not. The last two subsections are of the present design.
+
+Every run of those studies uses the netlist that benches/bias_study/run.py writes from design/pga_bias/sizing.toml into build/pga_bias/pga_bias.spice with pinsize.netlist.subckt, and runs the 21 corners of the locked sign-off list, at most three ngspice processes at a time, one thread each. The benches of the whole pga include design/pga_gm/pga_gm.spice and design/pga_core/pga_core.spice as ``pinsize views`` writes them from design/pga/sizing.toml (M14 of 6 fingers). Tables are written to build/pga_bias/study/.
 
 Operating points of the whole pga
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -869,277 +880,86 @@ Deck benches/bias_study/startup_pga.sp, command ``python3 benches/bias_study/run
 CMFB loop of the whole pga
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section came from benches/bias_study/cmfb.sp (command ``python3 benches/bias_study/run.py cmfb``) at commit d5503af. That deck and its study have been retired. The loop bench (``signoff sim signoff/pga.toml loop --schematic``, pinsize/loop.py) now measures the phase margin, the unity-gain frequency and the low-frequency gain of the loop, and the amp bench the output common mode.
-
-The deck held the two cells of pga, pga_core and pga_bias, with 2 pF from each output to ground and the inputs at VDD/2, at code 7 (highest gain) and code 0 (lowest gain). The vfb port of pga_core, which reaches only the gates of M14, is on its own net, so the loop is cut at the gates of M14 and probed by double injection: a voltage source between vfb and the gates, and a current source into vfb, with the loop gain combined from the two runs as
-
-.. math::
-
-   T = \frac{T_v T_i - 1}{T_v + T_i + 2}.
-
-The loop probe sources carry no DC, so the operating point is that of the closed loop. The output common mode does not depend on the code (it is the same to 0.1 mV at codes 7 and 0).
+The loop bench (pinsize/loop.py, doc/pga_benches.rst) cuts the loop at the gates of M14 in the extracted pga, with 2 pF on each output, and reads the phase margin, the unity-gain frequency and the loop gain at 1 kHz at every corner and code. Code 7 gives the least margin. The figures are from the sign-off run of the two-core clean-clone .ci/run of commit 18d4bdb:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - output common mode minus VDD/2 (mV)
-     - M14 (uA)
-     - M12 (uA)
-     - M8 (uA)
-     - vfb (V)
      - loop gain at 1 kHz (dB)
      - unity-gain frequency (MHz)
-     - phase margin, code 7 (deg)
-     - gain margin, code 7 (dB)
-     - phase margin, code 0 (deg)
+     - phase margin (deg)
    * - tt
-     - 0.2
-     - 3.78
-     - 25.85
-     - 21.92
-     - 0.546
-     - 13.6
-     - 2.11
-     - 75.9
-     - 16.6
-     - 77.5
-   * - tt_cold_low
-     - 9.6
-     - 3.48
-     - 22.69
-     - 19.07
-     - 0.564
-     - 12.7
-     - 2.02
-     - 75.9
-     - 17.0
-     - 77.2
-   * - tt_cold_nom
-     - -2.3
-     - 3.34
-     - 23.71
-     - 20.22
-     - 0.562
-     - 13.6
-     - 2.12
-     - 72.6
-     - 16.6
-     - 74.2
-   * - tt_hot_low
-     - 16.6
-     - 4.88
-     - 29.27
-     - 24.25
-     - 0.515
-     - 12.4
-     - 2.14
-     - 85.0
-     - 15.0
-     - 86.7
-   * - tt_hot_nom
-     - 3.8
-     - 4.74
-     - 30.42
-     - 25.53
-     - 0.513
-     - 13.6
-     - 2.36
-     - 82.1
-     - 14.1
-     - 84.1
-   * - ss_cold_low
-     - 10.4
-     - 3.40
-     - 22.16
-     - 18.63
-     - 0.579
-     - 12.6
-     - 1.97
-     - 76.7
-     - 16.8
-     - 77.3
-   * - ss_cold_nom
-     - -1.6
-     - 3.26
-     - 23.23
-     - 19.82
-     - 0.577
-     - 13.5
-     - 2.10
-     - 72.4
-     - 15.7
-     - 73.3
-   * - ss_hot_low
-     - 18.6
-     - 4.80
-     - 28.78
-     - 23.84
-     - 0.531
-     - 12.5
-     - 2.12
-     - 76.1
-     - 16.9
-     - 77.6
-   * - ss_hot_nom
-     - 6.0
-     - 4.66
-     - 29.96
-     - 25.15
-     - 0.529
-     - 13.7
-     - 2.18
-     - 77.3
-     - 15.5
-     - 78.8
-   * - ff_cold_low
-     - 8.4
-     - 3.57
-     - 23.19
-     - 19.49
-     - 0.548
-     - 12.7
-     - 1.99
-     - 78.5
-     - 17.6
-     - 80.1
-   * - ff_cold_nom
-     - -3.5
-     - 3.42
-     - 24.18
-     - 20.61
-     - 0.546
-     - 13.7
-     - 2.09
-     - 81.0
-     - 15.9
-     - 82.7
-   * - ff_hot_low
-     - 13.4
-     - 4.99
-     - 29.85
-     - 24.72
-     - 0.499
-     - 12.3
-     - 2.28
-     - 85.4
-     - 14.6
-     - 87.4
-   * - ff_hot_nom
-     - 0.7
-     - 4.85
-     - 30.97
-     - 25.97
-     - 0.497
-     - 13.6
-     - 2.44
-     - 81.6
-     - 14.0
-     - 83.8
-   * - sf_cold_low
-     - 2.3
-     - 3.16
-     - 21.60
-     - 18.30
-     - 0.531
-     - 12.5
-     - 1.96
-     - 76.5
-     - 17.5
-     - 76.7
-   * - sf_cold_nom
-     - -7.7
-     - 3.04
-     - 22.63
-     - 19.45
-     - 0.529
-     - 13.4
-     - 2.08
-     - 72.0
-     - 15.8
-     - 72.4
-   * - sf_hot_low
-     - 10.3
-     - 4.53
-     - 28.24
-     - 23.57
-     - 0.482
-     - 12.7
-     - 2.17
-     - 73.0
-     - 16.6
-     - 74.3
-   * - sf_hot_nom
-     - -0.4
-     - 4.41
-     - 29.33
-     - 24.77
-     - 0.480
-     - 13.7
-     - 2.24
-     - 70.3
-     - 16.4
-     - 71.9
-   * - fs_cold_low
-     - 16.2
-     - 3.83
-     - 23.69
-     - 19.72
-     - 0.597
-     - 12.5
-     - 1.94
-     - 86.5
-     - 16.0
-     - 88.1
-   * - fs_cold_nom
-     - 1.6
-     - 3.65
-     - 24.76
-     - 20.96
-     - 0.595
-     - 13.6
-     - 2.18
-     - 83.9
-     - 14.8
-     - 85.8
-   * - fs_hot_low
-     - 21.9
-     - 5.35
-     - 30.51
-     - 25.03
-     - 0.549
-     - 11.7
-     - 2.20
-     - 87.4
-     - 14.7
-     - 89.4
-   * - fs_hot_nom
-     - 6.1
-     - 5.17
-     - 31.81
-     - 26.49
-     - 0.546
-     - 13.4
-     - 2.42
-     - 83.0
-     - 13.8
-     - 85.2
+     - 18.7
+     - 1.39
+     - 66.7
+   * - sf, 0 C, 1.2 V (least margin)
+     - 18.5
+     - 1.36
+     - 61.6
+   * - fs, 85 C, 1.08 V (least gain)
+     - 17.1
+     - 1.43
+     - 82.3
+   * - every corner
+     - 17.1 to 19.0
+     - 1.28 to 1.56
+     - 61.6 to 82.3
 
-The phase margin is 75.9 deg at tt and at least 70.3 deg at every corner (sf, 85 C, 1.2 V), 71.9 deg at code 0. The gain margin is 16.6 dB at tt and at least 13.8 dB (fs, 85 C, 1.2 V), 14.6 dB at code 0, and the loop gain crosses 0 dB once at every corner and both codes. The output common mode is 0.2 mV above VDD/2 at tt and within -7.7 to +21.9 mV at every corner (fs, 85 C, 1.08 V is the highest). M14 carries at least 3.04 uA (sf, 0 C, 1.2 V) and keeps at least 490 mV of saturation margin. The loop gain at 1 kHz is 11.7 to 13.7 dB, below the 15.4 dB of the previous sizing, because MN5 now carries 1.5 uA at balance instead of 1.0 uA.
+The loop gain at 1 kHz was 9.4 to 11.3 dB with the first sizing of the OTA, whose unity-gain frequency was 1.5 to 1.9 MHz and least margin 79 deg. The lag network holds the unity-gain frequency near where it was while the gain below it rose by 8 dB.
 
-At 1.08 V the common mode sits 2 to 22 mV high, and at 1.2 V within 8 mV of VDD/2. M14 of 8 fingers would lower it, but it puts the common mode 10.9 mV below VDD/2 at tt (a trial of this loop bench before these results), outside the 10 mV that oprun allows, so M14 stays at 7 fingers.
+The output common mode without mismatch (amp bench, extracted, code 7) is within -6.9 to +9.8 mV of VDD/2 at every corner, highest at ss, 85 C, 1.08 V; it was +22.8 mV at fs, 85 C, 1.08 V with the first sizing.
 
 Output common mode with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The figures of this section came from benches/bias_study/mc.sp (command ``python3 benches/bias_study/run.py mc``) at commit d5503af. That deck and its study have been retired. The mc bench (``signoff sim signoff/pga.toml mc --schematic``) now measures the output common mode and the gain of every code in 40 mismatch samples at tt and 1.08 V.
+The mc bench runs 40 mismatch samples of the extracted pga at each corner of the Monte Carlo row. Sign-off holds the row at tt, 27 C, and at ss and fs, 85 C, all at 1.08 V, and ``make mc-corners`` runs all ten 1.08 V corners. The figures below are from the commands of ``make mc-corners`` on a build of the design of commit 18d4bdb (eight cores, 40 samples a corner, seeds 1 to 40); that run also holds the locked row's samples at tt, 27 C. Every sample of every corner passes: the common mode stays within 31.1 mV of VDD/2 and every code within 0.81 dB of its typical gain.
 
-The deck ran 40 operating points of the whole pga at tt_mm, 27 C, 1.08 V and code 7, with seeds 1 to 40 (``.option seed``), each a mismatch sample of every device. The output common mode runs from -26.0 to +46.8 mV against VDD/2, with a mean of +12.4 mV and a sigma of 18.0 mV. No sample is outside 50 mV, but the highest is within 3.2 mV of it, so the Monte Carlo row has little margin on the common mode. The loop gain of 12 to 14 dB at 1 kHz divides the current errors of the output stage, so a higher OTA gain would narrow the spread, and a trial with MN6, MN7 and MN5 of 15, 11 and 2 fingers (4 dB more loop gain) brought the phase margin at tt down to 48.6 deg in the loop bench, below the 60 deg we hold at tt, so that needs a compensated OTA.
+.. list-table::
+   :header-rows: 1
+
+   * - corner (1.08 V)
+     - passing samples
+     - common mode, mean (mV)
+     - common mode, sigma (mV)
+     - furthest sample (mV)
+   * - tt, 27 C
+     - 40 of 40
+     - +3.9
+     - 10.6
+     - +26.1
+   * - tt, 0 C / 85 C
+     - 40 / 40 of 40
+     - +2.2 / +6.7
+     - 10.8 / 10.1
+     - +25.0 / +27.8
+   * - ss, 0 C / 85 C
+     - 40 / 40 of 40
+     - +4.6 / +9.3
+     - 10.9 / 10.2
+     - +28.6 / +31.1
+   * - ff, 0 C / 85 C
+     - 40 / 40 of 40
+     - -0.7 / +3.0
+     - 10.7 / 10.2
+     - -26.6 / +23.9
+   * - sf, 0 C / 85 C
+     - 40 / 40 of 40
+     - -1.3 / +3.5
+     - 11.0 / 10.3
+     - -27.0 / +25.6
+   * - fs, 0 C / 85 C
+     - 40 / 40 of 40
+     - +5.1 / +8.5
+     - 10.9 / 10.4
+     - +27.8 / +30.2
+
+With the first sizing of the OTA the sigma was 19 to 22 mV at every corner and the mean up to +25 mV (fs, 85 C), so 4 and 5 samples left the window at ss and fs, 85 C. The highest mean now leaves 4 sigmas to the 50 mV window.
 
 Layout
 ------
 
-layout/pga_bias.tcl draws the cell in Magic from build/pga_bias/params.tcl with the procedures of layout/draw.tcl, and writes build/gds/pga_bias.gds. Every size, finger count and unit count comes from params.tcl. The cell is 96.75 x 73.99 um (7,158 um2, pga_bias.area_um2 of ``signoff run signoff/pga.toml --only drc,lvs,pex -v`` on the build of commit fde2d96), with 720 fF of extracted wiring capacitance.
+layout/pga_bias.tcl draws the cell in Magic from build/pga_bias/params.tcl with the procedures of layout/draw.tcl, and writes build/gds/pga_bias.gds. Every size, finger count and unit count comes from params.tcl. The cell is 106.71 x 73.99 um (7,895 um2, pga_bias.area_um2 of the sign-off run of the two-core clean-clone .ci/run of commit 18d4bdb).
 
 .. image:: pga_bias_layout.png
 
@@ -1156,7 +976,7 @@ The cell is drawn to sit under pga_core, so the ports that pga_core takes from i
 - The reference resistor RR and the vcm_ref string RC1 to RC4.
 - The divider block (RD1, RD2 and RQ1 to RQ4) with the MIM caps CD1 and CD2 over its lower half, and the block of RA, RB and RV.
 
-Every transistor group has its own guard ring, listed in layout/guard_rings.toml (ten groups, 96 gates). The vertical wiring runs on metal3 and lands on the metal2 tracks and gate buses of the rows. Wiring between rows that share no x runs on metal2 in the gaps between the shelves. Metal4 is used only for the top plates of the caps, their bridge and the ct tab, in the lower left corner of the cell. Metal5 is not used.
+Every transistor group has its own guard ring, listed in layout/guard_rings.toml (ten groups, 104 gates). The vertical wiring runs on metal3 and lands on the metal2 tracks and gate buses of the rows. Wiring between rows that share no x runs on metal2 in the gaps between the shelves. Metal4 is used only for the top plates of the caps, their bridge and the ct tab, in the lower left corner of the cell. Metal5 is not used.
 
 .. list-table::
    :header-rows: 1
@@ -1168,27 +988,27 @@ Every transistor group has its own guard ring, listed in layout/guard_rings.toml
    * - ct
      - metal3
      - top
-     - 2.72
+     - 2.71
    * - vdd
      - metal3
      - top
-     - 43.09
+     - 48.95
    * - vbp
      - metal3
      - top
-     - 63.08
+     - 70.80
    * - vbi
      - metal3
      - top
-     - 81.07
+     - 88.79
    * - vfb
      - metal3
      - top
-     - 83.17
+     - 93.12
    * - vss
      - metal3
      - top
-     - 85.48
+     - 92.30
    * - vcm_ref
      - metal3
      - right
@@ -1197,16 +1017,17 @@ Every transistor group has its own guard ring, listed in layout/guard_rings.toml
 Matching
 ~~~~~~~~
 
-- The vbp_ota row is MP3 MP4 MP3 MP3 MP4 MP3 MP9 MP10 MP3 MP4 MP3 MP3 MP4 MP3 and its mirror image, so MP3, MP4, MP9 and MP10 share the row centre.
+- The vbp_ota row is MP3 MP4 MP3 MP4 MP3 MP4 MP3 MP9 MP10 MP3 MP4 MP3 MP4 MP3 MP4 MP3 and its mirror image, so MP3, MP4, MP9 and MP10 share the row centre.
 - The reference nMOS row is MN2 MN2 MN3 MN2 MN2 MN1 MN2 MN2 MN3 MN2 MN2, with MN1 in the middle. MN2 (K = 8) and MN3 share its centroid.
-- The OTA loads are MN6 MN7 MN5 MN6 MN5 MN6 MN7 MN6 MN7 MN5 MN6. All three counts are odd, so no mirror pattern exists. The generator searches every arrangement and takes one where each device has its centroid exactly on the row centre and no two neighbouring fingers belong to one device.
-- The pair is MP6 MP7 MP7 MP6 MP6 MP7 MP7 MP6.
+- The OTA loads are MN6 MN7 MN5 MN6 MN7 MN6 MN7 MN6 MN5 MN7 MN6, a mirror image about MN6 in the middle. When two or more counts are odd, no mirror pattern exists, and the generator searches every arrangement for one where each device has its centroid on the row centre and no two neighbouring fingers belong to one device.
+- The pair is MP6 MP7 MP7 MP6 three times over.
 - MP1 and MP2 have one finger each and cannot share a centroid. They sit side by side in the middle of the vbp row, between MP5A and MP5B.
 - Every row of a mirror, the pair, MP8 and MN4 has a dummy finger at each end, tied to its ring. MS1, MS2 and MS3 have none.
 
-The resistor strings are drawn as units of one resistor. A unit longer than the band allows is drawn as pieces in series, at most 23 um long (RQ and RD in 6 pieces of 22.61 um, RV, RA and RB in 2 pieces of 21.25 um, RC in 4 pieces of 3.40 um). LVS merges series pieces, so the match is made on the whole strings.
+The resistor strings are drawn as units of one resistor. A unit longer than the band allows is drawn as pieces in series, at most 23 um long (RQ in 6 pieces of 22.61 um and RD in 12, RV, RA and RB in 2 pieces of 21.25 um, RC in 4 pieces of 3.40 um). LVS merges series pieces, so the match is made on the whole strings.
 
 - RD1 and RD2 run ABBA, and RD2 runs backwards, so that the two meet at ctdiv.
+- The MIM caps sit over the lower half of the divider block, CD1 at its left with its right edge clear of the pair's vertical lines, CD2 beside it. The ct tab jogs on metal4 from the pin of RD1 to CD1's top plate.
 - RQ4 takes the middle of the RQ run, with RQ1 to RQ3 split evenly either side, so both parts of VDD/4 share one centroid.
 - RA and RB run ABBA over 40 pieces, both from oa and vfb at the right end to da and db at the left.
 - RC1 and RC2 against RC3 and RC4 run ABBA, and meet at vcm_ref.
@@ -1216,11 +1037,11 @@ The resistor strings are drawn as units of one resistor. A unit longer than the 
 Checks
 ~~~~~~
 
-- layout/check_guard_rings.py finds all 96 gates of the ten groups inside their rings (``make check-rings``).
-- signoff's drc, lvs and pex of pga_bias pass. LVS matches 75 devices and 7 ports (40 devices after merging).
+- layout/check_guard_rings.py finds all 104 gates of the ten groups inside their rings (``make check-rings``).
+- signoff's drc, lvs and pex of pga_bias pass. LVS matches 77 devices and 7 ports.
 - The generator also builds with other counts and lengths (MP3 of 14 fingers, MN2 of 6, MN6 of 6, 17 reference units, 9 level-shift units, RQ of 140.2 um and RC of 14.1 um), and Magic finds no DRC error in that layout. With MN6 of 6 fingers no arrangement is exact, and MN5 and MN7 end 0.17 finger from the centre.
 
-The area goal of 20,000 um2 for the whole PGA leaves little room. pga_core and pga_bias take 19,947 um2 together, before the top cell's own wiring. The gaps left in the layout are about 26 x 10 um in the band of RR and RC and about 11 to 15 um at the right end of the second and third shelves.
+The area goal of 20,000 um2 for the whole PGA leaves little room. pga_core and pga_bias take 21,024 um2 together, before the top cell's own wiring. The gaps left in the layout are about 32 x 10 um at the left of the band of RR and RC and 7 um between the loads and the reference nMOS row.
 
 Tests
 -----

@@ -1,9 +1,10 @@
 """Figures that the amp and mc benches derive from the per-code values their decks print.
 
 signoff runs `python3 -m pinsize.figures BENCH` after each run of the bench's deck, from the project's root,
-with SIGNOFF_DIR set to the run's folder (the deck's output is SIGNOFF_DIR/run.log) and SIGNOFF_CORNER and
-SIGNOFF_VDD naming the run's corner and supply. The mc bench compares each sample with the typical gains of
-its own corner and supply, from the committed gain table.
+with SIGNOFF_DIR set to the run's folder (the deck's output is SIGNOFF_DIR/run.log) and SIGNOFF_CORNER,
+SIGNOFF_VDD and SIGNOFF_TEMP naming the run's corner, supply and temperature. The mc bench compares each
+sample with the typical gains of its own corner and supply, from the committed gain table, or from the
+table that PINSIZE_GAIN_TABLE names (the study of `make mc-corners` runs corners the committed table leaves out).
 """
 
 import csv
@@ -18,6 +19,8 @@ from .datasheet import DatasheetError, read_datasheet
 CODES = (7, 6, 5, 4, 3, 2, 1, 0)
 PER_CODE = re.compile(r"^\s*([a-z_]+)_code(\d)\s*=\s*(\S+)\s*$", re.I)
 GAIN_TABLE = Path("doc/pga_gain_table.csv")
+GAIN_TABLE_VARIABLE = "PINSIZE_GAIN_TABLE"   # names another table, for the study of make mc-corners
+REJECTION_TEMP = 27.0       # C, of the runs that give CMRR and PSRR
 DATASHEET = Path("cace/pga.yaml")
 
 
@@ -124,16 +127,26 @@ def rejection(gains, leaks):
     return min(gains[code] - leaks[code] for code in CODES)
 
 
-def mc(log, typical, gain_window, cm_window):
-    """pass, the worst gain error in dB, the common-mode error in mV, CMRR and PSRR of one Monte Carlo sample."""
-    values = per_code(log, ("gain_db", "vocm_mv", "cm_to_dm_db", "supply_to_dm_db"))
+def mc(log, typical, gain_window, cm_window, rejections=True):
+    """pass, the worst gain error in dB and the common-mode error in mV of one Monte Carlo sample, and with
+    rejections its CMRR and PSRR."""
+    leaks = ("cm_to_dm_db", "supply_to_dm_db") if rejections else ()
+    values = per_code(log, ("gain_db", "vocm_mv") + leaks)
     gains = values["gain_db"]
     gain_error = max(abs(gains[code] - typical[code]) for code in CODES)
     cm_error = max(abs(v) for v in values["vocm_mv"].values())
     passed = gain_error <= gain_window and cm_error <= cm_window
-    return {"pass": int(passed), "gain_err_db": gain_error, "vocm_err_mv": cm_error,
-            "cmrr_db": rejection(gains, values["cm_to_dm_db"]),
-            "psrr_db": rejection(gains, values["supply_to_dm_db"])}
+    figures = {"pass": int(passed), "gain_err_db": gain_error, "vocm_err_mv": cm_error}
+    if rejections:
+        figures.update(cmrr_db=rejection(gains, values["cm_to_dm_db"]),
+                       psrr_db=rejection(gains, values["supply_to_dm_db"]))
+    return figures
+
+
+def rejection_run(temp):
+    """Whether a run at this temperature must give CMRR and PSRR: the mc deck runs them at 27 C only, where
+    the locked rows are judged (at tt, the corner list's one corner at 27 C)."""
+    return math.isclose(temp, REJECTION_TEMP, abs_tol=0.5)
 
 
 def write_gain_table(runs, path, about):
@@ -154,11 +167,12 @@ def write_gain_table(runs, path, about):
 
 
 def run_place(environ):
-    """Corner and supply of the run that signoff names in the environment of a post."""
-    corner, vdd = environ.get("SIGNOFF_CORNER"), environ.get("SIGNOFF_VDD")
-    if not corner or not vdd:
-        raise FiguresError("SIGNOFF_CORNER and SIGNOFF_VDD must name the run's corner and supply")
-    return corner, number(vdd, "SIGNOFF_VDD")
+    """Corner, supply and temperature of the run that signoff names in the environment of a post."""
+    corner, vdd, temp = environ.get("SIGNOFF_CORNER"), environ.get("SIGNOFF_VDD"), environ.get("SIGNOFF_TEMP")
+    if not corner or not vdd or not temp:
+        raise FiguresError("SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP must name the run's corner, supply and "
+                           "temperature")
+    return corner, number(vdd, "SIGNOFF_VDD"), number(temp, "SIGNOFF_TEMP")
 
 
 def main(argv=None):
@@ -178,9 +192,10 @@ def main(argv=None):
         if argv[0] == "amp":
             figures = amp(log)
         else:
-            place = run_place(os.environ)
-            typical = typical_gains(read_gain_table(GAIN_TABLE), *place)
-            figures = mc(log, typical, *windows())
+            corner, vdd, temp = run_place(os.environ)
+            table = Path(os.environ.get(GAIN_TABLE_VARIABLE) or GAIN_TABLE)
+            typical = typical_gains(read_gain_table(table), corner, vdd)
+            figures = mc(log, typical, *windows(), rejections=rejection_run(temp))
     except FiguresError as error:
         print(f"figures {argv[0]}: {error}", file=sys.stderr)
         return 1

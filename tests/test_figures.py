@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from pinsize.figures import (CODES, FiguresError, amp, mc, monotonic, read_gain_table, run_place, typical_gains,
-                             windows, write_gain_table)
+from pinsize.figures import (CODES, REJECTION_TEMP, FiguresError, amp, mc, monotonic, read_gain_table, rejection_run,
+                             run_place, typical_gains, windows, write_gain_table)
 
 ROOT = Path(__file__).resolve().parents[1]
 GAINS = {7: 20.0, 6: 17.5, 5: 15.0, 4: 12.5, 3: 10.0, 2: 7.5, 1: 5.0, 0: 2.5}
@@ -139,6 +139,16 @@ def test_mc_worst_rejection_in_both_orders(first, second):
     assert figures["psrr_db"] == pytest.approx(38.5)
 
 
+def test_mc_without_rejections_reads_no_leaks():
+    figures = mc(log(gain_db=GAINS, vocm_mv=-3.5), GAINS, 1.0, 50.0, rejections=False)
+    assert figures == {"pass": 1, "gain_err_db": 0.0, "vocm_err_mv": 3.5}
+
+
+def test_mc_with_rejections_needs_the_leaks():
+    with pytest.raises(FiguresError, match="no cm_to_dm_db for codes 7, 6"):
+        mc(log(gain_db=GAINS, vocm_mv=-3.5), GAINS, 1.0, 50.0)
+
+
 def test_mc_rejection_does_not_change_pass():
     figures = mc(mc_log(cm_leaks={code: GAINS[code] - 5.0 for code in CODES}), GAINS, 1.0, 50.0)
     assert (figures["pass"], figures["cmrr_db"]) == (1, pytest.approx(5.0))
@@ -242,18 +252,43 @@ def test_missing_gain_table_fails(tmp_path):
         read_gain_table(tmp_path / "absent.csv")
 
 
-@pytest.mark.parametrize("environ,words", [
-    ({"SIGNOFF_VDD": "1.08"}, "SIGNOFF_CORNER"),
-    ({"SIGNOFF_CORNER": "tt"}, "SIGNOFF_VDD"),
-    ({"SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.08 V"}, "not a number"),
-])
-def test_run_place_needs_corner_and_supply(environ, words):
-    with pytest.raises(FiguresError, match=words):
-        run_place(environ)
+PLACE = {"SIGNOFF_CORNER": "ss_hot_low", "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "85"}
 
 
-def test_run_place_reads_corner_and_supply():
-    assert run_place({"SIGNOFF_CORNER": "ss_hot_low", "SIGNOFF_VDD": "1.08"}) == ("ss_hot_low", 1.08)
+@pytest.mark.parametrize("missing", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP"])
+def test_run_place_needs_corner_supply_and_temperature(missing):
+    with pytest.raises(FiguresError, match="SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP"):
+        run_place({k: v for k, v in PLACE.items() if k != missing})
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_VDD", "SIGNOFF_TEMP"])
+def test_run_place_with_a_garbled_number_fails(name):
+    with pytest.raises(FiguresError, match="not a number"):
+        run_place({**PLACE, name: "1.08 V"})
+
+
+def test_run_place_reads_corner_supply_and_temperature():
+    assert run_place(PLACE) == ("ss_hot_low", 1.08, 85.0)
+
+
+@pytest.mark.parametrize("temp,wanted", [(27.0, True), (26.6, True), (27.4, True), (26.4, False), (27.6, False),
+                                         (0.0, False), (85.0, False)])
+def test_rejection_runs_just_either_side_of_27_c(temp, wanted):
+    assert rejection_run(temp) is wanted
+
+
+def test_rejection_rows_are_judged_where_the_deck_runs_them():
+    # the deck runs the common-mode and supply inputs at 27 C only; the locked cmrr and psrr rows must lie there
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff" / "pga.limits.toml").read_text())
+    temps = {c["name"]: c["temp"] for c in limits["corner"]}
+    rows = [spec for spec in limits["spec"] if spec["figure"] in ("mc.cmrr_db", "mc.psrr_db")]
+    assert len(rows) == 2
+    for spec in rows:
+        assert all(temps[name] == REJECTION_TEMP for name in spec["corners"])
+    assert [name for name, temp in temps.items() if temp == REJECTION_TEMP] == ["tt"]
+    deck = (ROOT / "benches" / "mc" / "mc.sp").read_text()
+    assert "let typical_temp = abs(@cop[temp] - 27) lt 0.5" in deck
 
 
 def test_windows_come_from_the_datasheet():
@@ -266,12 +301,14 @@ def test_windows_of_a_missing_datasheet_fail(tmp_path):
 
 
 # THE COMMAND, AS THE BENCH'S POST RUNS IT
-def post(bench, folder, cwd=ROOT, corner="tt", vdd="1.08"):
+def post(bench, folder, cwd=ROOT, corner="tt", vdd="1.08", temp="27", table=None):
     env = {"PATH": "/usr/bin:/bin", "PYTHONPATH": str(ROOT)}
+    if table is not None:
+        env["PINSIZE_GAIN_TABLE"] = str(table)
     if folder is not None:
         env["SIGNOFF_DIR"] = str(folder)
     if corner is not None:
-        env.update(SIGNOFF_CORNER=corner, SIGNOFF_VDD=vdd)
+        env.update(SIGNOFF_CORNER=corner, SIGNOFF_VDD=vdd, SIGNOFF_TEMP=temp)
     return subprocess.run([sys.executable, "-m", "pinsize.figures", bench], cwd=cwd, env=env,
                           capture_output=True, text=True, timeout=120)
 
@@ -315,10 +352,11 @@ def test_mc_post_passes_on_the_committed_table(tmp_path, corner):
     cm_leaks = {code: gain - 60.0 for code, gain in table.items()}
     supply_leaks = {code: gain - 50.0 for code, gain in table.items()}
     (tmp_path / "run.log").write_text(mc_log(table, cm_leaks=cm_leaks, supply_leaks=supply_leaks))
-    result = post("mc", tmp_path, corner=corner)
+    typical_temp = corner == "tt"
+    result = post("mc", tmp_path, corner=corner, temp="27" if typical_temp else "85")
     assert result.returncode == 0, result.stderr
     assert "pass = 1\n" in result.stdout
-    assert "cmrr_db = 60\n" in result.stdout and "psrr_db = 50\n" in result.stdout
+    assert ("cmrr_db = 60\n" in result.stdout and "psrr_db = 50\n" in result.stdout) is typical_temp
 
 
 def test_mc_post_judges_a_sample_by_its_own_corner(tmp_path):
@@ -331,9 +369,36 @@ def test_mc_post_judges_a_sample_by_its_own_corner(tmp_path):
     (tmp_path / "doc" / "pga_gain_table.csv").write_text(table_text([row("tt", GAINS), row("ss_hot_low", higher)]))
     (tmp_path / "run.log").write_text(mc_log(higher))
     assert "pass = 0\n" in post("mc", tmp_path, cwd=tmp_path, corner="tt").stdout
-    assert "pass = 1\n" in post("mc", tmp_path, cwd=tmp_path, corner="ss_hot_low").stdout
+    assert "pass = 1\n" in post("mc", tmp_path, cwd=tmp_path, corner="ss_hot_low", temp="85").stdout
     result = post("mc", tmp_path, cwd=tmp_path, corner="nokit_corner")
     assert result.returncode == 1 and "no row for nokit_corner" in result.stderr and "pass" not in result.stdout
+
+
+def test_mc_post_at_85_c_gives_no_rejections(tmp_path):
+    table = typical_gains(read_gain_table(ROOT / "doc" / "pga_gain_table.csv"), "ss_hot_low", 1.08)
+    (tmp_path / "run.log").write_text(log(gain_db=table, vocm_mv=-3.5))
+    result = post("mc", tmp_path, corner="ss_hot_low", temp="85")
+    assert result.returncode == 0, result.stderr
+    assert "pass = 1\n" in result.stdout and "cmrr_db" not in result.stdout and "psrr_db" not in result.stdout
+
+
+def test_mc_post_at_27_c_without_the_leak_runs_fails(tmp_path):
+    table = typical_gains(read_gain_table(ROOT / "doc" / "pga_gain_table.csv"), "tt", 1.08)
+    (tmp_path / "run.log").write_text(log(gain_db=table, vocm_mv=-3.5))
+    result = post("mc", tmp_path, corner="tt", temp="27")
+    assert result.returncode == 1 and "no cm_to_dm_db" in result.stderr and "pass" not in result.stdout
+
+
+def test_mc_post_reads_the_table_the_variable_names(tmp_path):
+    # the study of make mc-corners names a table of more corners; a corner only it holds then passes
+    hot = {code: gain - 0.3 for code, gain in GAINS.items()}
+    table = write_table(tmp_path, table_text([row("tt", GAINS), row("sf_cold_low", hot)]))
+    (tmp_path / "run.log").write_text(log(gain_db=hot, vocm_mv=-3.5))
+    assert "pass = 1\n" in post("mc", tmp_path, corner="sf_cold_low", temp="0", table=table).stdout
+    result = post("mc", tmp_path, corner="sf_cold_low", temp="0")
+    assert result.returncode == 1 and "no row for sf_cold_low" in result.stderr
+    result = post("mc", tmp_path, corner="sf_cold_low", temp="0", table=tmp_path / "absent.csv")
+    assert result.returncode == 1 and "cannot read the gain table" in result.stderr
 
 
 def test_mc_post_without_corner_fails(tmp_path):

@@ -88,6 +88,18 @@ def test_study_row_covers_every_corner_at_the_low_supply():
     low = sorted(c["name"] for c in limits["corner"] if c["vdd"] == 1.08)
     (row,) = config["spec"]
     assert sorted(row["corners"]) == low and row["at"] == {"vdd": 1.08}
-    makefile = (ROOT / "Makefile").read_text()
-    listed = makefile.split("MC_CORNERS :=")[1].split("\n\n")[0].replace("\\", " ").split()
-    assert sorted(listed) == low
+    assert sorted(make_list("MC_CORNERS")) == low
+    # the committed gain table holds the corners of the locked row, which the study leaves to it
+    locked = next(spec for spec in limits["spec"] if spec["name"] == "mc_yield")
+    assert make_list("GAIN_CORNERS") == locked["corners"]
+
+
+def make_list(name):
+    """The words of a Makefile variable, over its continued lines."""
+    lines = (ROOT / "Makefile").read_text().split(f"\n{name} :=")[1].splitlines()
+    words = []
+    for line in lines:
+        words += line.replace("\\", " ").split()
+        if not line.rstrip().endswith("\\"):
+            return words
+    raise AssertionError(f"{name} runs to the end of the Makefile")

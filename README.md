@@ -8,7 +8,7 @@ On a fresh machine of the project's kind, from a clone of this repository:
 
 | command | what it does |
 |---|---|
-| `make` | the main job: installs the Python package and its dependencies, builds the gm/ID tables, sizes pga and pga_bias by the first pass and refines the pga, writes the sized netlists and filled schematics of every cell, holds every lookup-sized device to a direct ngspice operating point at the 21 sign-off corners (opcheck), builds every layout from source into build/gds/ (pga_gm, pga_core, pga_bias and the top cell pga) and checks their guard rings and the common centroid of the load array, writes the LEF abstract of pga into build/lef/, and writes the typical gain table of the mc bench from the extracted pga at tt and at every 1.08 V corner (`make gains`) |
+| `make` | the main job: installs the Python package and its dependencies, builds the gm/ID tables, sizes pga and pga_bias by the first pass and refines the pga, writes the sized netlists and filled schematics of every cell, holds every lookup-sized device to a direct ngspice operating point at the 21 sign-off corners (opcheck), builds every layout from source into build/gds/ (pga_gm, pga_core, pga_bias and the top cell pga) and checks their guard rings and the common centroid of the load array, writes the LEF abstract of pga into build/lef/, and writes the typical gain table of the mc bench from the extracted pga at the corners of the Monte Carlo row (`make gains`) |
 | `make test` | installs the same, builds the gm/ID tables the tests read, and runs the tests (pytest) |
 
 `make signoff` runs the sign-off after `make`. CI runs `.ci/run`, which installs, runs `make test`, runs `make`, runs `signoff run signoff/pga.toml` once and prints signoff/pending.
@@ -22,7 +22,7 @@ Studies outside `make`:
 | `make core-extract` | the whole pga with pga_core on its schematic and extracted with c and with rc: gains of every code and code 7's bandwidth at tt and ss, 85 C, 1.08 V (doc/pga_core.rst) |
 | `signoff sim signoff/pga.toml BENCH [--schematic]` | one sign-off bench (amp, noise, loop, mc, bias, dist, startup) at its corners on the extracted netlists, or on the schematic; doc/pga_benches.rst gives the benches |
 | `make cace` | both CACE datasheets at schematic level with the installed CACE 2.13 (doc/cace_runs.rst); not part of CI |
-| `make mc-corners` | the Monte Carlo row at every 1.08 V corner on the extracted pga (signoff/pga_mc_corners.toml, 400 samples), and each corner's count of passing samples, into build/pga/mc_corners.txt |
+| `make mc-corners` | the Monte Carlo row at every 1.08 V corner on the extracted pga (signoff/pga_mc_corners.toml, 400 samples, against a gain table of those corners made the way `make gains` makes its own), and each corner's count of passing samples, into build/pga/mc_corners.txt |
 | `make gain-table` | copies a new typical gain table into doc/ for committing |
 | `make lef` | copies a new LEF abstract into lef/ for committing |
 | `make pictures` | pictures of the layouts for doc/ |
