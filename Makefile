@@ -126,7 +126,7 @@ space := $(empty) $(empty)
 
 # $(call gain_table,TABLE,CORNERS,RUN): the amp bench at the corners into signoff's folder RUN, then the table
 define gain_table
-	mkdir -p build/pga
+	mkdir -p build/pga build/signoff
 	signoff sim signoff/pga.toml amp --corner $(subst $(space),$(comma),$(strip $(2))) --at vdd=$(GAIN_VDD) \
 		--out build/signoff/$(3) > build/signoff/$(3).txt
 	$(PINSIZE) gains --vdd $(GAIN_VDD) --out $(1) \

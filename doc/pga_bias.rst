@@ -906,9 +906,9 @@ The loop bench (pinsize/loop.py, doc/pga_benches.rst) cuts the loop at the gates
      - 1.28 to 1.56
      - 61.6 to 82.3
 
-The loop gain at 1 kHz was 9.4 to 11.3 dB with the first sizing of the OTA, whose unity-gain frequency was 1.5 to 1.9 MHz and least margin 79 deg. The lag network holds the unity-gain frequency near where it was while the gain below it rose by 8 dB.
+With the first sizing of the OTA the loop bench gave 9.4 to 11.3 dB at 1 kHz and 1.5 to 1.9 MHz on the schematic (commit 7c50b69), and a least margin of 79.2 deg on the extracted pga. The lag network holds the unity-gain frequency near where it was while the gain below it rose by 8 dB.
 
-The output common mode without mismatch (amp bench, extracted, code 7) is within -6.9 to +9.8 mV of VDD/2 at every corner, highest at ss, 85 C, 1.08 V; it was +22.8 mV at fs, 85 C, 1.08 V with the first sizing.
+The output common mode without mismatch (amp bench of the same run, extracted, code 7) is within -6.9 to +9.8 mV of VDD/2 at every corner, highest at ss, 85 C, 1.08 V; it was +22.8 mV at fs, 85 C, 1.08 V with the first sizing.
 
 Output common mode with mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
