@@ -1,7 +1,7 @@
 CI step times
 =============
 
-.ci/run prints a line at the start of each step with the time of the step before it. The figures below are from one run of .ci/run on a clean clone of commit 6f63484, with a copy of the shared folder beside it, an empty HOME and CI=true, pinned to two cores with ``taskset -c 0,1``. It is the first run in which every cell has a layout and every row is judged on the extracted pga.
+.ci/run prints a line at the start of each step with the time of the step before it. The figures below are from one run of .ci/run on a clean clone of commit c7a659b, with a copy of the shared folder beside it, an empty HOME and CI=true, pinned to two cores with ``taskset -c 0,1``, while the other cores of the machine were nearly idle.
 
 .. list-table::
    :header-rows: 1
@@ -9,17 +9,17 @@ CI step times
    * - step
      - seconds
    * - install (apt-get, pip)
-     - 9
-   * - make test (539 tests and the 60 gm/ID tables)
-     - 517
-   * - make (first pass, ``pinsize refine``, pga_bias, views, opcheck at 21 corners, the layouts of pga_gm, pga_core, pga_bias and pga, the LEF, guard rings, the centroid check, the extraction of pga and the typical gain table)
-     - 717
-   * - signoff run signoff/pga.toml (drc, lvs and pex of four cells, lef, rebuilt, every row on the extracted pga at all 21 corners with both ramps and 40 mismatch samples in 1118 s, three faults in 422 s)
-     - 1541
+     - 10
+   * - make test (603 tests in two pytest processes, and the 60 gm/ID tables)
+     - 420
+   * - make (first pass, ``pinsize refine``, pga_bias, views, opcheck at 21 corners, the layouts of pga_gm, pga_core, pga_bias and pga, the LEF, guard rings, the centroid check, the extraction of pga and the typical gain table at three corners)
+     - 724
+   * - signoff run signoff/pga.toml (drc, lvs and pex of four cells, lef, rebuilt, every row on the extracted pga at all 21 corners with both ramps, 40 mismatch samples at each of three corners in 1515 s, three faults in 989 s)
+     - 2505
    * - total
-     - 2784
+     - 3661
 
-The run ended with SIGNOFF PASS and exit 0 (signoff/pending still holds project rows, none of which names a failing check). The extracted netlist makes the spec step about three times as long as on the schematic (352 s at commit 13b8a96). The earlier two-core run of commit 13b8a96, on the schematic, took 1769 s.
+The run ended with SIGNOFF PASS and exit 0, but 61 s over the 60 minutes that CI allows on two cores. The Monte Carlo row at three corners runs 120 samples in the spec check and 120 again in the fault gain_resistor_open_mc, and these take most of the sign-off step. The run of commit 18d4bdb took 4491 s, with other simulations on the remaining cores; the mc deck's leak runs at 27 C only, the gain table at three corners and the two pytest processes came after it.
 
 Sign-off benches on two cores
 -----------------------------
