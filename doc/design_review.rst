@@ -174,5 +174,5 @@ A reading of what each sign-off bench measures against what its row means found 
    * - 17
      - At ss and fs, 85 C, 1.08 V, 4 and 5 of 40 mismatch samples left the common-mode window.
      - CMFB loop gain up 8 dB: 7.5 uA tail, mirror 4/5, lag divider.
-     - make mc-corners: 40 of 40 everywhere.
+     - make mc-corners on 18d4bdb: 40 of 40 everywhere.
      - none

@@ -128,7 +128,7 @@ pinsize.loop reads the netlist that signoff gives the bench, flattens pga, moves
 
 Code 7 gives the least margin at every corner. Codes 7 and 3, and codes 4 and 0, give the same margin, because the rs switch carries no common-mode signal.
 
-The cross-check (tests/test_loop.py, deck benches/loop/gate_injection.sp, tt, 27 C, 1.2 V, code 7, on the schematic) opens the loop a second time, at the gate of the OTA input MP6, with a single voltage source from ctdiv to the gate: the gate draws no DC current and loads ctdiv far less than the sense divider drives it, so T = -v(ctdiv)/v(gate), and pinsize.loop's phase_margin reads it. The probe gives 69.8 deg at 1.52 MHz and 18.74 dB at 1 kHz, the injection 70.8 deg at 1.56 MHz and 18.74 dB. The test allows 10 deg, 10 % of fu and 0.5 dB, so half or twice the margin, or a swapped sense, fails it. A closed-loop step no longer serves as the check: the sense divider is a lag network, so the loop is not of two poles.
+The cross-check (tests/test_loop.py, deck benches/loop/gate_injection.sp, tt, 27 C, 1.2 V, code 7, on the schematic) opens the loop a second time, at the gate of the OTA input MP6, with a single voltage source from ctdiv to the gate: the gate draws no DC current and loads ctdiv far less than the sense divider drives it, so T = -v(ctdiv)/v(gate), and pinsize.loop's phase_margin reads it. On the design of commit 18d4bdb (the test's own two runs) the probe gives 69.8 deg at 1.52 MHz and 18.74 dB at 1 kHz, the injection 70.8 deg at 1.56 MHz and 18.74 dB. The test allows 10 deg, 10 % of fu and 0.5 dB, so half or twice the margin, or a swapped sense, fails it. A closed-loop step no longer serves as the check: the sense divider is a lag network, so the loop is not of two poles.
 
 mc
 --

@@ -219,7 +219,7 @@ MP6 and MP7 share the 7.5 uA tail and work at an input common mode of VDD/4. MP6
 - MP9 pushes 1.25 uA into oa, the gate of MN6 and MN7, and RA1 to RA10 carry it down to da;
 - MP10 pushes 1.25 uA into vfb, the gate of MN5 and the output, and RB1 to RB10 carry it down to db.
 
-The gates draw no current, so the whole 1.25 uA flows through each string and the drains sit 0.25 V below the gates at tt. The strings are the RV unit of res_high_po, and the source current follows the reference, so the drop is set by the ratio to the reference resistor and the PTAT current. It rises with temperature, where the pair has the least drain headroom. At DC each gate still follows its drain, so MN5 and MN6 behave as diodes with the drain moved down.
+The gates draw no current, so the whole 1.25 uA flows through each string and the drains sit 253 mV below the gates at tt by the first pass (shift_mv in design/pga_bias/sizing.toml). The strings are the RV unit of res_high_po, and the source current follows the reference, so the drop is set by the ratio to the reference resistor and the PTAT current. It rises with temperature, where the pair has the least drain headroom. At DC each gate still follows its drain, so MN5 and MN6 behave as diodes with the drain moved down.
 
 At balance MN6 carries the 3.75 uA of MP6 plus the 1.25 uA of its string, 5 uA or 1 uA a finger. MN7 copies 4/5 of it, 4 uA, and MN5 takes the rest of the 5 uA arriving at db, 1 uA or 0.5 uA a finger. A 5/1 finger on vfb therefore carries 0.5 uA, and M14 of pga_core (6 fingers a side) carries 3 uA.
 
